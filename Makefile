@@ -1,0 +1,80 @@
+# ziguard: compile and sign off one protection network.
+#   make                 compile, sign off and measure the default network (spine)
+#   make DESIGN=spine check
+#   make help            lists the targets
+# Every target is a real file under build/$(DESIGN)/; each stage reads only
+# what the stage before it wrote there.
+
+DESIGN   ?= spine
+SPEC     := designs/$(DESIGN).yaml
+B        := build/$(DESIGN)
+PY       ?= python3
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+export PDK_ROOT ?= /opt/pdk
+CORNERS  ?= tt,slow,fast
+PORTS    := $(shell $(PY) -c "import yaml;print(','.join(yaml.safe_load(open('$(SPEC)'))['pins']))" 2>/dev/null)
+SRC      := $(shell find src/ziguard -name '*.py' -o -name '*.yaml')
+
+GDS      := $(B)/$(DESIGN).gds
+SPICE    := $(B)/$(DESIGN).spice
+DRC      := $(B)/drc/report.json
+OWN      := $(B)/own_rules/report.json
+LVS      := $(B)/lvs/report.json
+EXTRACT  := $(B)/extract/report.json
+POST     := $(B)/extract/$(DESIGN).post.spice
+BENCH    := $(B)/bench/done.json
+CHECK    := $(B)/check.json
+
+.PHONY: all help gds drc lvs extract bench check clean
+.DELETE_ON_ERROR:
+
+all: $(CHECK)
+
+help:
+	@echo "make [DESIGN=name]   all of the below for designs/<name>.yaml (default spine)"
+	@echo "  $(GDS), $(SPICE)   compile: layout and the SPICE view LVS compares against"
+	@echo "  $(DRC)             kit KLayout DRC, main and extra rules (make drc)"
+	@echo "  $(OWN)             our own layout rules: ESD stripe area, closed guard rings"
+	@echo "  $(LVS)             kit LVS (deep) plus the port-order wrapper LVS (make lvs)"
+	@echo "  $(EXTRACT)         Magic C and R, second-tool R, post-layout netlist (make extract)"
+	@echo "  $(BENCH)           ngspice benches on the post-layout netlist at $(CORNERS) (make bench)"
+	@echo "  $(CHECK)           the specification table checker and its unmet list (make check)"
+
+gds: $(GDS)
+drc: $(DRC)
+lvs: $(LVS)
+extract: $(EXTRACT)
+bench: $(BENCH)
+check: $(CHECK)
+
+$(GDS) $(SPICE) &: $(SPEC) $(SRC)
+	$(PY) -m ziguard.compile $(SPEC) --out $(B)
+
+$(DRC): $(GDS)
+	rm -rf $(B)/drc && mkdir -p $(B)/drc
+	$(PY) -m ziguard.signoff.drc $(GDS) --run-dir $(B)/drc/run --out $@.tmp --topcell $(DESIGN)
+	mv $@.tmp $@
+
+$(OWN): $(GDS)
+	rm -rf $(B)/own_rules && mkdir -p $(B)/own_rules
+	$(PY) -m ziguard.signoff.own_rules $(GDS) --out $@.tmp
+	mv $@.tmp $@
+
+$(LVS): $(GDS) $(SPICE)
+	rm -rf $(B)/lvs && mkdir -p $(B)/lvs
+	$(PY) -m ziguard.signoff.lvs $(GDS) $(SPICE) --run-dir $(B)/lvs/run --ports $(PORTS) --out $@.tmp
+	mv $@.tmp $@
+
+$(EXTRACT) $(POST) &: $(GDS) $(LVS)
+	rm -rf $(B)/extract && mkdir -p $(B)/extract
+	$(PY) -m ziguard.signoff.extract $(GDS) --lvs-report $(LVS) --out-dir $(B)/extract --subckt $(DESIGN) --ports $(PORTS)
+
+$(BENCH): $(POST) $(DRC) $(OWN)
+	rm -rf $(B)/bench && mkdir -p $(B)/bench
+	$(PY) -m ziguard.benches $(POST) --subckt $(DESIGN) --design-yaml $(SPEC) --out $(B)/bench --corners $(CORNERS) --short
+
+$(CHECK): $(BENCH) $(DRC) $(OWN) $(LVS) $(EXTRACT)
+	$(PY) -m ziguard.check $(B) --design $(DESIGN) --out $@
+
+clean:
+	rm -rf $(B)

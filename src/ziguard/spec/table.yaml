@@ -1,0 +1,567 @@
+# The specification's table: one row per item of the ziguard specification.
+# `text` holds the specification's own words (fragments joined by " ... ");
+# `section` names the part of the specification the row comes from.
+# Limits are exactly the specification's, in SI units; none is ever revised.
+#
+# Fields of a row:
+#   id        name the benches write results under
+#   kind      binding | stretch | check | fault | view | client | next_release
+#   limit     the specification's limit (true for bool rows; null where the
+#             specification states no tolerance: such a row cannot be judged
+#             and fails if a figure arrives before one is stated)
+#   unit      V, A, F, dB, s, Hz; "1" for a ratio or fraction; count; null for bool
+#   sense     max: figure <= limit; min: figure >= limit;
+#             ratio_within: 1/limit <= figure <= limit; bool: figure is true
+#   corners   corners of corners.yaml the figure must come at; [none] for a
+#             figure that does not depend on a device corner
+#   bench     module that writes the figure, or null
+#   built     false until the lead marks the row built
+#   conditions  the stimulus the specification fixes for the row (SI; the
+#             key's suffix names the unit: _v, _s, _f, _ohm, _hz; plain
+#             numbers are factors)
+#
+# Items of the specification's CI paragraph that have no row because the
+# project has none of the thing they test: memories (write-and-read pattern
+# test), SDC and derates, Liberty entries. The test rules of that paragraph
+# (cases past each limit, garbled inputs, both orders of min and max) are
+# held by the tests, not by rows.
+rows:
+  # ---- Use case 1, the binding table (after extraction, tt and two extreme corners)
+  - id: hbm_gate_peak_ps
+    section: "Use cases, 1"
+    text: "the protected gate stays at or below 5.0 V peak under a 1 kV HBM pulse (1.5 kOhm, 100 pF) in the PS and NS modes"
+    kind: binding
+    limit: 5.0
+    unit: V
+    sense: max
+    corners: [tt, slow, fast]
+    bench: ziguard.benches.hbm
+    built: false
+    conditions: {mode: PS, hbm_v: 1000.0, hbm_r_ohm: 1500.0, hbm_c_f: 1.0e-10}
+    notes: "PS mode: PAD zapped positive, VSS grounded. Figure: peak of the protected gate node over the whole pulse."
+  - id: hbm_gate_peak_ns
+    section: "Use cases, 1"
+    text: "the protected gate stays at or below 5.0 V peak under a 1 kV HBM pulse (1.5 kOhm, 100 pF) in the PS and NS modes"
+    kind: binding
+    limit: 5.0
+    unit: V
+    sense: max
+    corners: [tt, slow, fast]
+    bench: ziguard.benches.hbm
+    built: false
+    conditions: {mode: NS, hbm_v: 1000.0, hbm_r_ohm: 1500.0, hbm_c_f: 1.0e-10}
+    notes: "NS mode: PAD zapped negative, VSS grounded. Figure: magnitude of the most negative excursion of the protected gate, a positive number."
+  - id: ramp_clamp_peak
+    section: "Use cases, 1"
+    text: "the clamp draws at most 2 mA peak during a 0 to 1.2 V supply ramp of 1 us"
+    kind: binding
+    limit: 2.0e-3
+    unit: A
+    sense: max
+    corners: [tt, slow, fast]
+    bench: ziguard.benches.ramp
+    built: false
+    conditions: {ramp_from_v: 0.0, ramp_to_v: 1.2, ramp_s: 1.0e-6}
+    notes: "The ramp is 0 to 1.2 V at every corner (the specification fixes the voltage)."
+  - id: cesd
+    section: "Use cases, 1"
+    text: "C_ESD, pad included, is at most 250 fF"
+    kind: binding
+    limit: 2.5e-13
+    unit: F
+    sense: max
+    corners: [tt, slow, fast]
+    bench: ziguard.benches.cesd
+    built: false
+  - id: lna_s11
+    section: "Use cases, 1"
+    text: "S11 is at or below -10 dB over 2.4 to 2.5 GHz"
+    kind: binding
+    limit: -10.0
+    unit: dB
+    sense: max
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+    conditions: {band_hz: [2.4e+9, 2.5e+9]}
+    notes: "Figure: the largest S11 over the band."
+  - id: lna_nf
+    section: "Use cases, 1"
+    text: "NF is at most 3.5 dB"
+    kind: binding
+    limit: 3.5
+    unit: dB
+    sense: max
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+    notes: "The specification names no frequency for NF; the bench must state where it measures (the project takes the worst over the S11 band)."
+  - id: lna_s21
+    section: "Use cases, 1"
+    text: "S21 is at least 12 dB"
+    kind: binding
+    limit: 12.0
+    unit: dB
+    sense: min
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+    notes: "The project takes the least S21 over the S11 band."
+  - id: lna_supply_current
+    section: "Use cases, 1"
+    text: "at no more than 4 mA from the supply"
+    kind: binding
+    limit: 4.0e-3
+    unit: A
+    sense: max
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+
+  # ---- Stretch rows: measured and printed, gate nothing
+  - id: tlp_clamp_triggers
+    section: "Stretch rows"
+    text: "the clamp still triggers under a TLP-like pulse with 10 ns rise and 100 ns width"
+    kind: stretch
+    limit: true
+    unit: null
+    sense: bool
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+    conditions: {rise_s: 1.0e-8, width_s: 1.0e-7}
+  - id: hbm_2kv_survives
+    section: "Stretch rows"
+    text: "the network survives 2 kV HBM"
+    kind: stretch
+    limit: true
+    unit: null
+    sense: bool
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+    conditions: {hbm_v: 2000.0}
+    notes: "The kit's models have no breakdown or snapback limits; the bench must state the criterion it uses for survival."
+  - id: clamp_leakage
+    section: "Stretch rows"
+    text: "clamp leakage is at most 100 nA"
+    kind: stretch
+    limit: 1.0e-7
+    unit: A
+    sense: max
+    corners: [tt, slow, fast]
+    bench: ziguard.benches.leakage
+    built: false
+  - id: nf_rise
+    section: "Stretch rows"
+    text: "NF rises by at most 0.5 dB over the unprotected LNA"
+    kind: stretch
+    limit: 0.5
+    unit: dB
+    sense: max
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+  - id: lna_bias_settle
+    section: "Stretch rows"
+    text: "the LNA bias settles within 1 us of power-up"
+    kind: stretch
+    limit: 1.0e-6
+    unit: s
+    sense: max
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+
+  # ---- Use case 1: the reference client and the datasheet statement
+  - id: client_lna_laid_out
+    section: "Use cases, 1"
+    text: "a single-stage cascode LNA at 2.44 GHz as the reference client. Its transistors are laid out."
+    kind: client
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+    conditions: {f0_hz: 2.44e+9}
+  - id: client_inductors_resonate
+    section: "Use cases, 1"
+    text: "Its inductors are ideal elements with a stated Q, chosen from equations (1) to (3) so that L_eq resonates out C_ESD."
+    kind: client
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+    notes: "Equations (1) to (3) of the reference paper, Section II.A."
+  - id: datasheet_hbm_model
+    section: "Use cases, 1"
+    text: "The datasheet states that HBM figures come from a stated model, not from silicon."
+    kind: view
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+
+  # ---- Sign-off (use case 1 and the CI paragraph)
+  - id: signoff_laid_out_whole
+    section: "CI"
+    text: "The central block is laid out whole"
+    kind: check
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: signoff_drc
+    section: "CI"
+    text: "each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile)"
+    kind: check
+    limit: 0
+    unit: count
+    sense: max
+    corners: [none]
+    bench: ziguard.signoff.drc
+    built: false
+    notes: "Figure: the violation count of the kit's DRC deck on the block."
+  - id: signoff_lvs
+    section: "CI"
+    text: "matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells)"
+    kind: check
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.lvs
+    built: false
+  - id: signoff_extraction
+    section: "Use cases, 1"
+    text: "extracted for R and C with Magic"
+    kind: check
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.extract
+    built: false
+  - id: signoff_post_layout
+    section: "CI"
+    text: "meets its figures after parasitic extraction"
+    kind: check
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+    notes: "True when the binding rows' figures come from the post-layout netlist."
+
+  # ---- The compiler (opening paragraph)
+  - id: placer_common_centroid
+    section: "Opening paragraph"
+    text: "My own placer interleaves clamp and diode fingers in common-centroid order."
+    kind: check
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: router_equal_resistance
+    section: "Opening paragraph"
+    text: "My own router gives every finger the same path resistance to the pad and the rails."
+    kind: check
+    limit: null
+    unit: "1"
+    sense: ratio_within
+    corners: [none]
+    bench: null
+    built: false
+    notes: "The specification states no tolerance for 'the same'; figure: largest over smallest path resistance. No limit is set here; the row cannot be judged until one is stated."
+
+  # ---- Views (opening paragraph)
+  - id: view_gds
+    section: "Opening paragraph"
+    text: "GDS built by make"
+    kind: view
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: view_spice
+    section: "Opening paragraph"
+    text: "SPICE"
+    kind: view
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: view_lef
+    section: "Opening paragraph"
+    text: "LEF"
+    kind: view
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: view_veriloga
+    section: "Opening paragraph"
+    text: "a Verilog-A model compiled by OpenVAF"
+    kind: view
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: view_datasheet
+    section: "Opening paragraph"
+    text: "a datasheet"
+    kind: view
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+
+  # ---- Use case 2: sweep sizes
+  - id: sweep_drc_lvs
+    section: "Use cases, 2"
+    text: "every generated array passes DRC and LVS"
+    kind: check
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: sweep_cesd_vs_plate
+    section: "Use cases, 2"
+    text: "Its extracted C_ESD is checked against an independent parallel-plate estimate from the kit's layer stack, within a factor of 1.5"
+    kind: check
+    limit: 1.5
+    unit: "1"
+    sense: ratio_within
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+    notes: "Figure: extracted C_ESD over the estimate; both sides of the factor are judged."
+  - id: sweep_finger_sharing
+    section: "Use cases, 2"
+    text: "In an extracted HBM simulation, current shared across the clamp fingers stays within 20%"
+    kind: check
+    limit: 0.2
+    unit: "1"
+    sense: max
+    corners: [tt, slow, fast]
+    bench: null
+    built: false
+    notes: "Figure: the largest deviation of one finger's peak current from the fingers' mean, over the mean."
+  - id: sweep_sharing_mc
+    section: "Use cases, 2; CI"
+    text: "current shared across the clamp fingers stays within 20% ... a short fixed-seed Monte Carlo where matching matters"
+    kind: check
+    limit: 0.2
+    unit: "1"
+    sense: max
+    corners: [tt]
+    bench: null
+    built: false
+    notes: "Figure: the worst sharing figure over the fixed-seed Monte Carlo samples (mismatch at tt)."
+
+  # ---- Use case 3: pad stacks
+  - id: pad_forms_written
+    section: "Use cases, 3"
+    text: "The compiler writes a top-metal-only pad and a pad stacked from lower metals."
+    kind: view
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: cpad_ratio
+    section: "Use cases, 3"
+    text: "I compute the C_pad ratio between the two from the stack, then compare it with the simulated ratio."
+    kind: check
+    limit: null
+    unit: "1"
+    sense: ratio_within
+    corners: [tt]
+    bench: null
+    built: false
+    notes: "The specification states no tolerance for this comparison; figure: computed ratio over simulated ratio. No limit is set here; the row cannot be judged until one is stated."
+  - id: stacked_pad_fails_cesd
+    section: "Use cases, 3"
+    text: "The stacked pad must fail the C_ESD row."
+    kind: check
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+
+  # ---- The specification's planted faults (figure: true when the fault is caught)
+  - id: fault_half_clamp_fingers
+    section: "Planted faults"
+    text: "half the clamp fingers removed, which breaks the HBM peak row"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+    conditions: {fraction_removed: 0.5}
+  - id: fault_detector_cap_cut
+    section: "Planted faults"
+    text: "the detector capacitor cut twentyfold, so the clamp misses the 10 ns edge"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+    conditions: {cap_divisor: 20.0, edge_s: 1.0e-8}
+  - id: fault_guard_segment_deleted
+    section: "Planted faults"
+    text: "a guard-ring segment deleted, which a layout rule of my own must catch"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.own_rules
+    built: false
+  - id: fault_pad_stacked
+    section: "Planted faults"
+    text: "the RF pad swapped to the stacked form"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+    notes: "Caught when the copy with the stacked pad fails the C_ESD row."
+
+  # ---- The CI paragraph's generic planted faults
+  - id: fault_device_missized
+    section: "CI"
+    text: "a key device mis-sized"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: fault_net_shorted
+    section: "CI"
+    text: "a net shorted or opened in the layout"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: fault_net_opened
+    section: "CI"
+    text: "a net shorted or opened in the layout"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: fault_spacing_cut
+    section: "CI"
+    text: "a spacing cut"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: fault_wl_past_tolerance
+    section: "CI"
+    text: "one device's W or L just past the setup's tolerance"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.lvs
+    built: false
+    notes: "LVS alone must fail the damaged copy."
+  - id: fault_ports_swapped
+    section: "CI"
+    text: "two ports swapped in the subcircuit line"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.lvs
+    built: false
+    notes: "LVS alone must fail the damaged copy."
+  - id: ci_runtime
+    section: "CI"
+    text: "ends within 60 minutes"
+    kind: check
+    limit: 3600.0
+    unit: s
+    sense: max
+    corners: [none]
+    bench: null
+    built: false
+
+  # ---- Next release
+  - id: next_sg13hv_pads
+    section: "Next release"
+    text: "sg13_hv pads for 3.3 V pins"
+    kind: next_release
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+    conditions: {pin_v: 3.3}
+  - id: next_analog_mux_pad
+    section: "Next release"
+    text: "an analog mux pad cell"
+    kind: next_release
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
+  - id: next_npn13g2_triggers
+    section: "Next release"
+    text: "npn13G2 clamp triggers"
+    kind: next_release
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: null
+    built: false
