@@ -52,7 +52,7 @@ $(GDS) $(SPICE) &: $(SPEC) $(SRC)
 
 $(DRC): $(GDS)
 	rm -rf $(B)/drc && mkdir -p $(B)/drc
-	$(PY) -m ziguard.signoff.drc $(GDS) --run-dir $(B)/drc/run --out $@.tmp --topcell $(DESIGN)
+	$(PY) -m ziguard.signoff.drc $(GDS) --run-dir $(B)/drc/run --out $@.tmp --topcell $(DESIGN) --antenna
 	mv $@.tmp $@
 
 $(OWN): $(GDS)

@@ -1,0 +1,414 @@
+"""The ballasted clamp finger: one sg13_lv_nmos whose drain reaches VDD
+through an rppd ballast; source and bulk on VSS; gate G. A p+ guard ring
+(tied to VSS) surrounds the finger.
+
+This module also holds the drawing helpers the trigger and detector leaves
+share (MOS wiring, via arrays and stacks, pin test cells). All geometry is
+in integer database units; rule values come from the kit's tech JSON.
+"""
+from __future__ import annotations
+
+import functools
+import json
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ..kit import Kit, KitError, um
+from .base import Leaf, box, shapes, validate
+
+# ----------------------------------------------------------------------------
+# kit PCell technology parameters (the table the kit's PCell code reads)
+
+
+@functools.lru_cache(maxsize=4)
+def _techparams_file(path: str) -> dict:
+    try:
+        data = json.loads(open(path).read())
+    except (OSError, ValueError) as e:
+        raise KitError(f"cannot read the kit's PCell tech parameters: {e}") from e
+    tp = data.get("techParams")
+    if not isinstance(tp, dict) or not tp:
+        raise KitError("no techParams in the kit's PCell tech parameters")
+    return tp
+
+
+def techparams(kit: Kit) -> dict:
+    """The kit's PCell technology table (sg13g2_pycell_lib/sg13g2_tech.json)."""
+    return _techparams_file(str(kit.klayout / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"))
+
+
+def eng(x: str | float) -> float:
+    """A kit engineering string ('35e-6', '0.5u', '1.5m', '40p') as a float."""
+    if isinstance(x, (int, float)):
+        return float(x)
+    s = str(x).strip()
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
+    if s and s[-1] in mult:
+        return float(s[:-1]) * mult[s[-1]]
+    return float(s)
+
+
+def rppd_r(kit: Kit, w_um: float, l_um: float, b: int = 0, ps_um: float | None = None) -> float:
+    """rppd resistance (ohm) by the kit PCell's formula (CbResCalc 'R')."""
+    tp = techparams(kit)
+    rspec = eng(tp["rppdG2_rspec"])
+    rzspec = eng(tp["rppd_rzspec"]) * 1e6          # ohm*um
+    lwd = eng(tp["rppdG2_lwd"]) * 1e6              # um
+    kappa = eng(tp["rppd_kappa"])
+    ps = eng(tp["rppd_defPS"]) * 1e6 if ps_um is None else ps_um
+    weff = w_um + lwd
+    return l_um / weff * (b + 1) * rspec + (2.0 / kappa * weff + ps) * b / weff * rspec + 2.0 / w_um * rzspec
+
+
+def rppd_l_for(kit: Kit, r_ohm: float, w_um: float) -> float:
+    """rppd length (um, b=0) for resistance r_ohm, by the PCell's formula (CbResCalc 'l')."""
+    tp = techparams(kit)
+    rspec = eng(tp["rppdG2_rspec"])
+    rzspec = eng(tp["rppd_rzspec"]) * 1e6
+    lwd = eng(tp["rppdG2_lwd"]) * 1e6
+    weff = w_um + lwd
+    return (weff * r_ohm - 2.0 * weff / w_um * rzspec) / rspec
+
+
+def snap_um(x_um: float, kit: Kit) -> float:
+    """Round a length in um to the kit grid."""
+    g = kit.rule_dbu("grid")
+    return int(round(um(x_um) / g)) * g / 1000.0
+
+
+def fmt_um(x_um: float) -> str:
+    """A length in um as a SPICE/PCell string ('0.13u'), exact to 1 nm."""
+    s = f"{x_um:.3f}".rstrip("0").rstrip(".")
+    return f"{s}u"
+
+
+# ----------------------------------------------------------------------------
+# vias
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+def via_rules(kit: Kit, via: str) -> tuple[int, int, int, int]:
+    """(size, array space, lower-metal enclosure, upper-metal enclosure) in dbu.
+    Arrays use the large-array space (V*_b1) so any array size is clean;
+    enclosures use the endcap value on every side. The tech JSON has no
+    separate upper-metal endcap for Via1..Via4 (the deck's M2.c1 ... M5.c1);
+    Vn_c1 carries the same value there."""
+    if via == "Via1":
+        return (kit.rule_dbu("V1_a"), kit.rule_dbu("V1_b1"), kit.rule_dbu("V1_c1"), kit.rule_dbu("Vn_c1"))
+    if via in ("Via2", "Via3", "Via4"):
+        return (kit.rule_dbu("Vn_a"), kit.rule_dbu("Vn_b1"), kit.rule_dbu("Vn_c1"), kit.rule_dbu("Vn_c1"))
+    if via == "TopVia1":
+        return (kit.rule_dbu("TV1_a"), kit.rule_dbu("TV1_b"), kit.rule_dbu("TV1_c"), kit.rule_dbu("TV1_d"))
+    raise ValueError(f"unknown via {via!r}")
+
+
+def via_array(cell: db.Cell, kit: Kit, via: str, b: db.Box, margin: int) -> int:
+    """Fill box `b` with `via` cuts, keeping `margin` from its edges, centred,
+    on the grid. Returns the number of cuts (0 if none fits)."""
+    size, space, _, _ = via_rules(kit, via)
+    g = kit.rule_dbu("grid")
+    pitch = size + space
+    aw, ah = b.width() - 2 * margin, b.height() - 2 * margin
+    if aw < size or ah < size:
+        return 0
+    nx, ny = (aw - size) // pitch + 1, (ah - size) // pitch + 1
+    x0 = b.left + margin + ((aw - ((nx - 1) * pitch + size)) // 2) // g * g
+    y0 = b.bottom + margin + ((ah - ((ny - 1) * pitch + size)) // 2) // g * g
+    sh = shapes(cell, kit, via)
+    for i in range(nx):
+        for j in range(ny):
+            sh.insert(db.Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size))
+    return nx * ny
+
+
+def via_stack(cell: db.Cell, kit: Kit, b: db.Box, lower: str, upper: str) -> None:
+    """Metal plates on every level from `lower` to `upper` over box `b`, and
+    via arrays between them (each via's enclosure taken inside `b`)."""
+    i0, i1 = METALS.index(lower), METALS.index(upper)
+    if i1 <= i0:
+        raise ValueError("via_stack: upper must be above lower")
+    for m in METALS[i0:i1 + 1]:
+        shapes(cell, kit, m).insert(b)
+    for k in range(i0, i1):
+        via = VIAS[k]
+        _, _, enc_lo, enc_hi = via_rules(kit, via)
+        if via_array(cell, kit, via, b, max(enc_lo, enc_hi)) == 0:
+            raise ValueError(f"via_stack: no {via} fits in {b}")
+
+
+# ----------------------------------------------------------------------------
+# MOS wiring
+
+
+BAND_INSET = 100    # dbu, Metal2 band inside the Activ's ends
+
+
+def min_finger_dbu(kit: Kit) -> int:
+    """Smallest finger width (dbu) this drawing style wires: one Via1 with its
+    Metal2 endcaps inside the band."""
+    return 2 * BAND_INSET + kit.rule_dbu("V1_a") + 2 * kit.rule_dbu("Vn_c1")
+
+
+@dataclass
+class MosWiring:
+    """Where a wired MOS put its terminals (cell coordinates, dbu)."""
+    activ: db.Box       # the device's Activ
+    gate_m2: db.Box     # Metal2 bar over the gate contacts (above the device)
+    gate_m1: db.Box     # Metal1 bar over the gate contacts
+    b_m2: db.Box        # Metal2 band over the odd strips' vias
+    a_m1: db.Box        # Metal1 bus joining the even strips (below the device)
+    bbox: db.Box        # everything drawn here
+
+
+def place_mos(cell: db.Cell, kit: Kit, kind: str, w_um: float, l_um: float, ng: int,
+              origin: tuple[int, int], a_bus_w: int, a_bus_x: tuple[int, int] | None = None) -> MosWiring:
+    """Instance a kit nmos/pmos PCell with its Activ's lower left at `origin`
+    and wire it: even source/drain strips (0, 2, ...) run down to a Metal1 bus
+    ('A', width a_bus_w, spanning a_bus_x or the device); odd strips carry a
+    Via1 column into a Metal2 band ('B') over the device; the gate fingers
+    join in a poly bar above the device, contacted to Metal1 and up to a
+    Metal2 bar. Strips alternate source/drain, and MOS source and drain are
+    interchangeable in the kit's LVS."""
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(kind)
+    ly = cell.layout()
+    pc = kit.pcell(ly, kind, {"w": fmt_um(w_um), "l": fmt_um(l_um), "ng": str(ng)})
+    li = lambda n: ly.layer(kit.layer(n).layer, kit.layer(n).datatype)  # noqa: E731
+    act = db.Region(pc.begin_shapes_rec(li("Activ"))).bbox()
+    t = db.Trans(db.Vector(origin[0] - act.left, origin[1] - act.bottom))
+    cell.insert(db.CellInstArray(pc.cell_index(), t))
+    act = act.transformed(t)
+    H, x0 = act.height(), act.left
+    y0 = act.bottom
+    strips = sorted((b.bbox().transformed(t) for b in db.Region(pc.begin_shapes_rec(li("Metal1"))).each_merged()),
+                    key=lambda b: b.left)
+    fingers = sorted((p.bbox().transformed(t) for p in db.Region(pc.begin_shapes_rec(li("GatPoly"))).each_merged()),
+                     key=lambda b: b.left)
+    if len(strips) != ng + 1 or len(fingers) != ng:
+        raise KitError(f"{kind} PCell: expected {ng + 1} strips and {ng} gates, got {len(strips)}/{len(fingers)}")
+
+    m1, m2, poly, cont = (shapes(cell, kit, n) for n in ("Metal1", "Metal2", "GatPoly", "Cont"))
+    cnt_a, cnt_b = kit.rule_dbu("Cnt_a"), kit.rule_dbu("Cnt_b")
+    cnt_d, cnt_e = kit.rule_dbu("Cnt_d"), kit.rule_dbu("Cnt_e")
+    m1_b, m1_c1 = kit.rule_dbu("M1_b"), kit.rule_dbu("M1_c1")
+    v1_a, v1_b, v1_c, v1_c1 = (kit.rule_dbu(n) for n in ("V1_a", "V1_b", "V1_c", "V1_c1"))
+    mn_c1 = kit.rule_dbu("Vn_c1")
+    g = kit.rule_dbu("grid")
+    top = y0 + H
+
+    # gate: contacts clear of Activ (Cnt_e) and the Metal1 bar clear of the strips (M1_b)
+    m1g_h = 2 * max(v1_a // 2 + v1_c1, cnt_a // 2 + m1_c1) + 2 * g * 10      # 0.39 um with margin
+    cy0 = top + max(cnt_e, m1_b + (m1g_h - cnt_a) // 2) + 100
+    cy1 = cy0 + cnt_a
+    yc = (cy0 + cy1) // 2
+    gbar = box(fingers[0].left, cy0 - cnt_d, fingers[-1].right, cy1 + cnt_d)
+    poly.insert(gbar)
+    for f in fingers:
+        poly.insert(box(f.left, f.top - 10, f.right, gbar.top))
+    gm1 = box(gbar.left, yc - m1g_h // 2, gbar.right, yc + m1g_h // 2)
+    m1.insert(gm1)
+    # contact row along the poly bar
+    n = (gbar.width() - 2 * cnt_d - cnt_a) // (cnt_a + cnt_b) + 1
+    used = (n - 1) * (cnt_a + cnt_b) + cnt_a
+    cx = gbar.left + cnt_d + ((gbar.width() - 2 * cnt_d - used) // 2) // g * g
+    for i in range(n):
+        cont.insert(db.Box(cx + i * (cnt_a + cnt_b), cy0, cx + i * (cnt_a + cnt_b) + cnt_a, cy1))
+    via_array(cell, kit, "Via1", gm1, max(v1_c1, mn_c1))
+    gm2 = box(min(gm1.left, x0), gm1.bottom - 100, max(gm1.right, act.right), gm1.top + 100)
+    m2.insert(gm2)
+
+    # odd strips: widened Metal1 and a Via1 column, Metal2 band over the device
+    bw = v1_a + 2 * max(v1_c, 20)
+    # a band wider than Mn_f_w keeps the wide-metal space Mn_f to the gate bar
+    wide = act.width() > kit.rule_dbu("Mn_f_w")
+    band = box(x0, y0 + BAND_INSET, act.right,
+               min(top - BAND_INSET, gm2.bottom - kit.rule_dbu("Mn_f")) if wide else top - BAND_INSET)
+    if band.height() < v1_a + 2 * mn_c1:
+        raise ValueError(f"place_mos: finger width {H} dbu too short for the drain Via1 column"
+                         f" (drawing style minimum {min_finger_dbu(kit)} dbu, more if the device is wider"
+                         f" than {kit.rule('Mn_f_w')} um)")
+    for k, s in enumerate(strips):
+        if k % 2 == 1:
+            xc = (s.left + s.right) // 2
+            col = box(xc - bw // 2, band.bottom, xc + bw // 2, band.top)
+            m1.insert(col)
+            # one column: space V1_b suffices (no array of more than 3 columns)
+            pitch = v1_a + v1_b
+            avail = band.height() - 2 * mn_c1
+            nv = (avail - v1_a) // pitch + 1
+            vy = band.bottom + mn_c1 + ((avail - ((nv - 1) * pitch + v1_a)) // 2) // g * g
+            for j in range(nv):
+                shapes(cell, kit, "Via1").insert(box(xc - v1_a // 2, vy + j * pitch, xc + v1_a // 2, vy + j * pitch + v1_a))
+    m2.insert(band)
+
+    # even strips: down to the Metal1 bus
+    a_gap = max(m1_b, 500)
+    ax = a_bus_x or (x0, act.right)
+    abus = box(ax[0], y0 - a_gap - a_bus_w, ax[1], y0 - a_gap)
+    m1.insert(abus)
+    for k, s in enumerate(strips):
+        if k % 2 == 0:
+            m1.insert(box(s.left, abus.bottom, s.right, s.top))
+    bb = db.Box(act)
+    for b in (gbar, gm1, gm2, band, abus):
+        bb += b
+    bb += pc.bbox().transformed(t)
+    return MosWiring(activ=act, gate_m2=gm2, gate_m1=gm1, b_m2=band, a_m1=abus, bbox=bb)
+
+
+def m2_pad(cell: db.Cell, kit: Kit, m1_box: db.Box) -> db.Box:
+    """Metal1 + Via1 array + Metal2 over `m1_box`; returns the Metal2 box."""
+    shapes(cell, kit, "Metal1").insert(m1_box)
+    shapes(cell, kit, "Metal2").insert(m1_box)
+    _, _, e1, e2 = via_rules(kit, "Via1")
+    if via_array(cell, kit, "Via1", m1_box, max(e1, e2)) == 0:
+        raise ValueError(f"m2_pad: no Via1 fits in {m1_box}")
+    return m1_box
+
+
+def ring_around(layout: db.Layout, kit: Kit, cell: db.Cell, content: db.Box, kind: str,
+                margin: int) -> tuple[db.Box, list[db.Box]]:
+    """Put a guard ring around `content` with `margin` clearance; returns
+    (opening box, ring Metal1 boxes) in cell coordinates."""
+    from .guard import guard_ring
+    g = kit.rule_dbu("grid")
+    op = content.enlarged(margin, margin)
+    op = box(op.left // g * g, op.bottom // g * g, -(-op.right // g) * g, -(-op.top // g) * g)
+    ring = guard_ring(layout, kit, {"kind": kind, "inner_w": op.width(), "inner_h": op.height()})
+    v = db.Vector(op.left, op.bottom)
+    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(v)))
+    return op, [p.box.moved(v) for p in ring.ports["TAP"]]
+
+
+# ----------------------------------------------------------------------------
+# the clamp finger
+
+
+@dataclass
+class ClampFingerParams:
+    w_um: float = 200.0          # total gate width of the finger
+    l_um: float = 0.13
+    ng: int = 20
+    ballast_w_um: float = 20.0   # rppd ballast in the drain, from VDD
+    ballast_l_um: float = 0.5
+    vss_bus_um: float = 1.0      # width of the Metal1 source bus
+
+    def check(self) -> None:
+        if self.ng < 1:
+            raise ValueError("clamp_finger: ng must be >= 1")
+        if self.w_um / self.ng < 0.15:
+            raise ValueError("clamp_finger: finger width below 0.15 um")
+        if self.l_um < 0.13:
+            raise ValueError("clamp_finger: l_um below 0.13 um")
+        if self.ballast_w_um < 0.5 or self.ballast_l_um < 0.5:
+            raise ValueError("clamp_finger: rppd w and l must be >= 0.5 um")
+        if self.vss_bus_um < 0.3:
+            raise ValueError("clamp_finger: vss_bus_um below 0.3 um")
+
+
+def _fix(p: ClampFingerParams, kit: Kit) -> ClampFingerParams:
+    """Reject lengths off the kit grid (W per finger included)."""
+    wf = snap_um(p.w_um / p.ng, kit)
+    if abs(wf * p.ng - p.w_um) > 1e-6:
+        raise ValueError(f"clamp_finger: w_um/ng = {p.w_um / p.ng} um is not on the kit grid")
+    for v in (p.l_um, p.ballast_w_um, p.ballast_l_um):
+        if abs(snap_um(v, kit) - v) > 1e-9:
+            raise ValueError(f"clamp_finger: {v} um is not on the kit grid")
+    return p
+
+
+def nominal_values(params: dict, kit: Kit | None = None) -> dict:
+    """Ballast resistance by the kit PCell's formula, and the device sizes."""
+    from ..kit import get_kit
+    kit = kit or get_kit()
+    p = validate(ClampFingerParams, params)
+    return {"ballast_r_ohm": rppd_r(kit, p.ballast_w_um, p.ballast_l_um),
+            "w_um": p.w_um, "l_um": p.l_um, "ng": p.ng}
+
+
+def clamp_finger(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
+    """One ballasted clamp finger. Ports (Metal2): VDD, VSS, G. Internal net D."""
+    p = _fix(validate(ClampFingerParams, params), kit)
+    name = (f"zg_clamp_W{um(p.w_um)}_L{um(p.l_um)}_NG{p.ng}"
+            f"_RW{um(p.ballast_w_um)}_RL{um(p.ballast_l_um)}_B{um(p.vss_bus_um)}")
+    cell = layout.cell(name)
+    if cell is not None:
+        return _clamp_leaf(cell, kit, p)
+    cell = layout.create_cell(name)
+    m1_b, m2_b = kit.rule_dbu("M1_b"), kit.rule_dbu("Mn_b")
+    pad_w = 1500
+    margin = 1000                                # content to guard-ring opening
+
+    # the rppd ballast first, to know its width
+    ly = layout
+    rc = kit.pcell(ly, "rppd", {"w": fmt_um(p.ballast_w_um), "l": fmt_um(p.ballast_l_um)})
+    li = lambda n: ly.layer(kit.layer(n).layer, kit.layer(n).datatype)  # noqa: E731
+    rterms = sorted((b.bbox() for b in db.Region(rc.begin_shapes_rec(li("Metal1"))).each_merged()),
+                    key=lambda b: b.bottom)
+    if len(rterms) != 2:
+        raise KitError("rppd PCell: expected two Metal1 terminals")
+    rbb = rc.bbox()
+    half_r = rbb.width() // 2
+
+    # the MOS at the origin; its source bus is widened to the guard ring below
+    mos = place_mos(cell, kit, "nmos", p.w_um, p.l_um, p.ng, (0, 0), um(p.vss_bus_um))
+    wa = mos.activ.width()
+    xc = wa // 2
+    # content x-range: the rppd, and the device with a VSS pad on each side
+    xl = min(xc - half_r, -(m2_b + pad_w))
+    xr = max(xc + half_r, wa + m2_b + pad_w)
+    # rppd under the bus, top terminal M1_b+ below it
+    bus = mos.a_m1
+    ty = bus.bottom - max(m1_b, 600) - rterms[1].top
+    tx = xc - (rbb.left + rbb.right) // 2
+    rt = db.Trans(db.Vector(tx, ty))
+    cell.insert(db.CellInstArray(rc.cell_index(), rt))
+    r_top, r_bot = rterms[1].transformed(rt), rterms[0].transformed(rt)
+    r_bb = rbb.transformed(rt)
+    _, _, e1, e2 = via_rules(kit, "Via1")
+    for tb in (r_top, r_bot):
+        if via_array(cell, kit, "Via1", tb, max(e1, e2)) == 0:
+            raise ValueError("clamp_finger: no Via1 fits on the rppd terminal")
+    m2 = shapes(cell, kit, "Metal2")
+    # drain: band down over the bus to the rppd's top terminal
+    m2.insert(box(mos.b_m2.left, r_top.bottom, mos.b_m2.right, mos.b_m2.top))
+    m2.insert(r_top)
+    # VDD: the rppd's bottom terminal, widened downward
+    vdd = box(r_bot.left, r_bot.bottom - 500, r_bot.right, r_bot.top)
+    m2.insert(vdd)
+
+    content = db.Box(mos.bbox) + r_bb + vdd + box(xl, bus.bottom, xr, bus.top)
+    op, ring_m1 = ring_around(layout, kit, cell, content, "p", margin)
+    # the source bus runs into the ring's Metal1 on both sides
+    rw = ring_m1[0].height()
+    shapes(cell, kit, "Metal1").insert(box(op.left - rw, bus.bottom, op.right + rw, bus.top))
+    vss = [m2_pad(cell, kit, box(xl, bus.bottom, xl + pad_w, bus.top)),
+           m2_pad(cell, kit, box(xr - pad_w, bus.bottom, xr, bus.top))]
+    cell.set_property("zg_ports", json.dumps({
+        "VDD": [list(_bt(vdd))], "VSS": [list(_bt(b)) for b in vss], "G": [list(_bt(mos.gate_m2))]}))
+    return _clamp_leaf(cell, kit, p)
+
+
+def _bt(b: db.Box) -> tuple[int, int, int, int]:
+    return (b.left, b.bottom, b.right, b.top)
+
+
+def leaf_from_props(cell: db.Cell, devices: list[str], internal: list[str]) -> Leaf:
+    """Rebuild a Leaf from the port boxes stored on the cell (so a cached cell
+    gives the same ports)."""
+    leaf = Leaf(cell, devices=devices, internal_nets=internal)
+    for name, bs in json.loads(cell.property("zg_ports")).items():
+        for b in bs:
+            leaf.add_port(name, "Metal2", db.Box(*b))
+    return leaf
+
+
+def _clamp_leaf(cell: db.Cell, kit: Kit, p: ClampFingerParams) -> Leaf:
+    devices = [
+        f"M1 D G VSS VSS sg13_lv_nmos w={fmt_um(p.w_um)} l={fmt_um(p.l_um)} ng={p.ng}",
+        f"R1 VDD D VSS rppd w={fmt_um(p.ballast_w_um)} l={fmt_um(p.ballast_l_um)}",
+    ]
+    return leaf_from_props(cell, devices, ["D"])

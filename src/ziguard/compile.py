@@ -1,0 +1,373 @@
+"""Compile a network spec file into an in-memory design, then write its views.
+
+    python3 -m ziguard.compile designs/spine.yaml --out build/spine
+
+Floor plan: the pad on the left; one row of fingers in common-centroid order
+(clamp C and dual-diode D fingers), then the trigger PMOS and the RC
+detector; below the row a channel of horizontal Metal3 tracks, one per net.
+Every leaf port (Metal2) is reached from above: a Via2/Metal3/Via3 patch on
+the port and a vertical Metal4 strap down to its net's track. Straps of
+different nets in one leaf get disjoint x intervals.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+import yaml
+
+from .cells.base import Leaf, validate
+from .cells.clamp import clamp_finger
+from .cells.detector import rc_detector
+from .cells.diode import dual_diode_finger
+from .cells.pad import rf_pad
+from .cells.trigger import trigger_pmos
+from .kit import Kit, KitError, get_kit, um
+from .netlist_writer import rename_device, write_subckt
+from .place import centroid_order
+from .route import _ins, via_array
+
+# ---------------------------------------------------------------- spec file
+
+
+@dataclass
+class ClampSpec:
+    w_um: float = 200.0
+    l_um: float = 0.13
+    ng: int = 20
+    ballast_w_um: float = 20.0
+    ballast_l_um: float = 0.5
+
+
+@dataclass
+class TriggerSpec:
+    w_um: float = 10.0
+    l_um: float = 0.13
+    ng: int = 2
+
+
+@dataclass
+class DetectorSpec:
+    r_ohm: float = 10000.0
+    c_f: float = 10e-12
+    c_plates: int = 2
+    inv_wp_um: float = 20.0
+    inv_wn_um: float = 10.0
+    inv_l_um: float = 0.13
+
+
+@dataclass
+class PadSpec:
+    form: str = "top_metal"
+    size_um: float = 40.0
+
+
+@dataclass
+class NetworkSpec:
+    design: str
+    kit: str
+    pins: list
+    diode_fingers: int = 1
+    clamp_fingers: int = 2
+    clamp_finger: dict = field(default_factory=dict)
+    trigger: dict = field(default_factory=dict)
+    detector: dict = field(default_factory=dict)
+    pad: dict = field(default_factory=dict)
+    bench: dict = field(default_factory=dict)
+
+    def check(self) -> None:
+        if self.pins != ["PAD", "T", "VDD", "VSS"]:
+            raise ValueError(f"pins must be PAD, T, VDD, VSS in that order, got {self.pins}")
+        if self.diode_fingers < 1 or self.clamp_fingers < 1:
+            raise ValueError("need at least one diode finger and one clamp finger")
+        if not self.design.isidentifier():
+            raise ValueError(f"design name {self.design!r} is not an identifier")
+
+
+def load_spec(path: str | Path) -> NetworkSpec:
+    try:
+        data = yaml.safe_load(Path(path).read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise ValueError(f"cannot read spec file {path}: {e}") from e
+    if not isinstance(data, dict):
+        raise ValueError(f"spec file {path} is not a mapping")
+    spec = validate(NetworkSpec, data)
+    # each sub-block is validated by its own dataclass too
+    validate(ClampSpec, spec.clamp_finger)
+    validate(TriggerSpec, spec.trigger)
+    validate(DetectorSpec, spec.detector)
+    validate(PadSpec, spec.pad)
+    return spec
+
+
+# ---------------------------------------------------------------- design
+
+
+@dataclass
+class Placed:
+    name: str          # instance name, e.g. "C0", "D0", "MT", "DET"
+    kind: str
+    leaf: Leaf
+    trans: db.Trans
+    netmap: dict       # leaf port -> network net
+
+
+@dataclass
+class Design:
+    spec: NetworkSpec
+    kit: Kit
+    layout: db.Layout
+    top: db.Cell
+    placed: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    routes: dict = field(default_factory=dict)   # net -> list of straps (for reports)
+
+    def spice(self) -> str:
+        header = (f"ziguard {self.spec.design}: the SPICE view LVS compares against\n"
+                  f"written by ziguard.compile from designs/{self.spec.design}.yaml")
+        return write_subckt(self.spec.design, self.spec.pins, self.devices, header)
+
+
+# Nets that carry ESD current get straps as wide as the port allows.
+POWER_NETS = ("PAD", "VDD", "VSS")
+NET_ORDER = ["PAD", "T", "X", "G", "VDD", "VSS"]        # strap priority
+TRACK_ORDER = ["G", "X", "T", "PAD", "VDD", "VSS"]      # channel tracks, top down
+
+
+def _track_width(kit: Kit, net: str) -> int:
+    return um(8.0) if net in POWER_NETS else um(2.0)
+
+
+def _x_free(intervals: list[tuple[int, int]], lo: int, hi: int) -> list[tuple[int, int]]:
+    """Parts of [lo, hi] not covered by `intervals`."""
+    out = []
+    cur = lo
+    for a, b in sorted(intervals):
+        if b <= cur:
+            continue
+        if a >= hi:
+            break
+        if a > cur:
+            out.append((cur, min(a, hi)))
+        cur = max(cur, b)
+    if cur < hi:
+        out.append((cur, hi))
+    return out
+
+
+def plan_straps(kit: Kit, ports: dict[str, list[db.Box]], min_w: int,
+                max_w: int, power_nets=POWER_NETS, order=NET_ORDER) -> list[tuple[str, db.Box, int, int]]:
+    """Choose x intervals for straps within one leaf (leaf coordinates).
+    Returns (net, port box, x1, x2) tuples. Pass one gives every net one
+    minimum-width strap, leftmost free; pass two widens the power nets'
+    straps and adds more on their other port shapes where room is left."""
+    taken: list[tuple[str, int, int]] = []
+    sp_min = kit.rule_dbu("Mn_b")          # Metal3/Metal4 space
+    sp_wide = kit.rule_dbu("Mn_e")         # space next to metal wider than Mn_e_w
+    wide = kit.rule_dbu("Mn_e_w")
+
+    def blocked(net, w, skip=None):
+        out = []
+        for t in taken:          # same-net straps too: their via arrays must not merge
+            if t != skip:
+                sp = sp_wide if max(w, t[2] - t[1]) > wide else sp_min
+                out.append((t[1] - sp, t[2] + sp))
+        return out
+
+    chosen: list[tuple[str, db.Box, int, int]] = []
+    nets = [n for n in order if n in ports] + sorted(n for n in ports if n not in order)
+    for net in nets:
+        for shape in sorted(ports[net], key=lambda b: b.width()):
+            done = False
+            for a, b in _x_free(blocked(net, min_w), shape.left, shape.right):
+                if b - a >= min_w:
+                    taken.append((net, a, a + min_w))
+                    chosen.append((net, shape, a, a + min_w))
+                    done = True
+                    break
+            if done:
+                break
+        else:
+            raise ValueError(f"no room for a strap of net {net}")
+    # pass two: widen power straps within their port shape
+    for i, (net, shape, a, b) in enumerate(list(chosen)):
+        if net not in power_nets:
+            continue
+        free = [f for f in _x_free(blocked(net, max_w, (net, a, b)), shape.left, shape.right) if f[0] <= a and f[1] >= b]
+        lo, hi = free[0] if free else (a, b)
+        hi = min(hi, lo + max_w)
+        taken[taken.index((net, a, b))] = (net, lo, hi)
+        chosen[i] = (net, shape, lo, hi)
+    for net in nets:
+        if net not in power_nets:
+            continue
+        for shape in ports[net]:
+            if any(c[1] == shape for c in chosen):
+                continue
+            for a, b in _x_free(blocked(net, max_w), shape.left, shape.right):
+                if b - a >= min_w:
+                    b = min(b, a + max_w)
+                    taken.append((net, a, b))
+                    chosen.append((net, shape, a, b))
+    return chosen
+
+
+def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
+    if spec.kit != "ihp-sg13g2":
+        raise KitError(f"kit {spec.kit!r} is not on this machine (this compiler draws for ihp-sg13g2)")
+    kit = kit or get_kit(spec.kit)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(spec.design)
+    d = Design(spec, kit, ly, top)
+
+    gap = um(3.0)
+    order = centroid_order(spec.clamp_fingers, spec.diode_fingers)
+    row: list[tuple[str, str, Leaf, dict]] = []
+    ci = di = 0
+    for k in order:
+        if k == "C":
+            row.append((f"C{ci}", "clamp", clamp_finger(ly, kit, spec.clamp_finger),
+                        {"VDD": "VDD", "VSS": "VSS", "G": "G"}))
+            ci += 1
+        else:
+            row.append((f"D{di}", "diode", dual_diode_finger(ly, kit, {}),
+                        {"PAD": "PAD", "VDD": "VDD", "VSS": "VSS"}))
+            di += 1
+    row.append(("MT", "trigger", trigger_pmos(ly, kit, spec.trigger),
+                {"T": "T", "G": "G", "X": "X", "VDD": "VDD"}))
+    row.append(("DET", "detector", rc_detector(ly, kit, spec.detector),
+                {"VDD": "VDD", "VSS": "VSS", "X": "X", "G": "G"}))
+
+    # place the row: bottoms at y = 0, left to right
+    x = 0
+    for name, kind, leaf, netmap in row:
+        bb = leaf.cell.bbox()
+        t = db.Trans(db.Vector(x - bb.left, -bb.bottom))
+        top.insert(db.CellInstArray(leaf.cell.cell_index(), t))
+        d.placed.append(Placed(name, kind, leaf, t, netmap))
+        x += bb.width() + gap
+    row_right = x - gap
+
+    # straps
+    min_w = um(0.29)       # one Via2/Via3 cut with end-cap enclosure on both sides
+    max_w = um(9.9)        # stays under the wide-metal spacing rule (Mn.f, > 10 um)
+    straps: list[tuple[str, db.Box]] = []     # net, strap box (top coordinates) without y extent fixed
+    for pl in d.placed:
+        ports = {}
+        for pname, plist in pl.leaf.ports.items():
+            net = pl.netmap.get(pname)
+            if net is None:
+                raise ValueError(f"{pl.name}: port {pname} has no net")
+            ports.setdefault(net, []).extend(p.box for p in plist if p.layer == "Metal2")
+        for net, shape, a, b in plan_straps(kit, ports, min_w, max_w):
+            pb = db.Box(a, shape.bottom, b, shape.top).transformed(pl.trans)
+            # the patch: at most 6 um of the port's height, at its bottom
+            if pb.height() > um(6.0):
+                pb = db.Box(pb.left, pb.bottom, pb.right, pb.bottom + um(6.0))
+            straps.append((net, pb))
+
+    # channel tracks below the row
+    nets = [n for n in TRACK_ORDER if any(s[0] == n for s in straps) or n in ("T", "PAD")]
+    y = -um(4.0)
+    tracks: dict[str, db.Box] = {}
+    pad_spec = validate(PadSpec, spec.pad)
+    pad = rf_pad(ly, kit, {"form": pad_spec.form, "size_um": pad_spec.size_um})
+    pad_land = pad.port("PAD").box
+    pad_clear = um(kit.rule("Pad_d1R")) + um(2.0)     # pad opening to Activ, with margin
+    x_left = -(pad_land.right + pad_clear)
+    for net in nets:
+        w = _track_width(kit, net)
+        xs = [s[1].left for s in straps if s[0] == net] + [s[1].right for s in straps if s[0] == net]
+        lo, hi = (min(xs), max(xs)) if xs else (0, um(10))
+        if net == "PAD":
+            lo = min(lo, x_left + pad_land.left)
+        if net == "T":
+            hi = max(hi, row_right)      # the pin T is labelled at the right end
+        tracks[net] = db.Box(lo - um(1.0), y - w, hi + um(1.0), y)
+        y -= w + um(1.0)
+
+    def ins(layer, b):
+        _ins(top, kit, layer, b)
+
+    for net, tb in tracks.items():
+        ins("Metal3", tb)
+    for net, pb in straps:
+        tb = tracks[net]
+        ins("Metal3", pb)
+        via_array(top, kit, "Via2", pb)
+        via_array(top, kit, "Via3", pb)
+        strap = db.Box(pb.left, tb.bottom, pb.right, pb.top)
+        ins("Metal4", strap)
+        via_array(top, kit, "Via3", db.Box(pb.left, tb.bottom, pb.right, tb.top))
+        d.routes.setdefault(net, []).append([pb.left, tb.bottom, pb.right, pb.top])
+
+    # the pad: left of the row, its tab landing over the PAD track
+    tb = tracks["PAD"]
+    py = (tb.top + tb.bottom) // 2 - (pad_land.top + pad_land.bottom) // 2
+    pt = db.Trans(db.Vector(x_left, py))
+    top.insert(db.CellInstArray(pad.cell.cell_index(), pt))
+    d.placed.append(Placed("PADCELL", "pad", pad, pt, {"PAD": "PAD"}))
+    land = pad_land.transformed(pt)
+    land = db.Box(land.left, max(land.bottom, tb.bottom), land.right, min(land.top, tb.top))
+    from .route import via_stack
+    via_stack(top, kit, land, "Metal3", "TopMetal2")
+
+    # pins: text where the kit's LVS reads it
+    from .route import label
+    label(top, kit, "TopMetal2", "PAD", pad.cell.bbox().transformed(pt).center())
+    for net in ("T", "VDD", "VSS"):
+        b = tracks[net]
+        label(top, kit, "Metal3", net, db.Point(b.right - um(1.0), (b.top + b.bottom) // 2))
+
+    # devices
+    for pl in d.placed:
+        for line in pl.leaf.devices:
+            d.devices.append(rename_device(line, pl.name, pl.netmap))
+    return d
+
+
+def write_views(d: Design, out: Path) -> dict:
+    out.mkdir(parents=True, exist_ok=True)
+    gds = out / f"{d.spec.design}.gds"
+    sp = out / f"{d.spec.design}.spice"
+    d.layout.write(str(gds))
+    sp.write_text(d.spice())
+    bb = d.top.bbox()
+    info = {
+        "design": d.spec.design,
+        "gds": str(gds), "spice": str(sp),
+        "bbox_um": [bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000],
+        "instances": [{"name": p.name, "kind": p.kind, "cell": p.leaf.cell.name,
+                       "at_um": [p.trans.disp.x / 1000, p.trans.disp.y / 1000]} for p in d.placed],
+        "order": [p.name for p in d.placed if p.kind in ("clamp", "diode")],
+        "devices": len(d.devices),
+        "straps": d.routes,
+    }
+    (out / "compile.json").write_text(json.dumps(info, indent=1))
+    return info
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="ziguard.compile", description=__doc__.splitlines()[0])
+    ap.add_argument("spec")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    try:
+        spec = load_spec(a.spec)
+        d = build(spec)
+        info = write_views(d, Path(a.out))
+    except (ValueError, TypeError, KitError) as e:
+        print(f"compile: {e}", file=sys.stderr)
+        return 1
+    print(f"compile: {info['design']}: {info['devices']} devices, order {' '.join(info['order'])}, "
+          f"bbox {info['bbox_um']} um -> {info['gds']}, {info['spice']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
