@@ -22,10 +22,13 @@ OWN      := $(B)/own_rules/report.json
 LVS      := $(B)/lvs/report.json
 EXTRACT  := $(B)/extract/report.json
 POST     := $(B)/extract/$(DESIGN).post.spice
-BENCH    := $(B)/bench/done.json
+BENCHES  := cesd hbm_ps hbm_ns ramp leakage
+BENCH    := $(foreach b,$(BENCHES),$(B)/bench/$(b).json)
+SIGNOFF  := $(B)/rows/signoff.json
+FAULTS   := $(B)/rows/faults.json
 CHECK    := $(B)/check.json
 
-.PHONY: all help gds drc lvs extract bench check clean
+.PHONY: all help gds drc lvs extract bench faults check clean
 .DELETE_ON_ERROR:
 
 all: $(CHECK)
@@ -37,7 +40,10 @@ help:
 	@echo "  $(OWN)             our own layout rules: ESD stripe area, closed guard rings"
 	@echo "  $(LVS)             kit LVS (deep) plus the port-order wrapper LVS (make lvs)"
 	@echo "  $(EXTRACT)         Magic C and R, second-tool R, post-layout netlist (make extract)"
-	@echo "  $(BENCH)           ngspice benches on the post-layout netlist at $(CORNERS) (make bench)"
+	@echo "  $(SIGNOFF)   the sign-off figures as rows of the specification's table"
+	@echo "  $(FAULTS)    planted faults LVS and our own rules must catch (make faults)"
+	@echo "  $(B)/bench/{$(shell echo $(BENCHES) | tr ' ' ,)}.json"
+	@echo "                     ngspice benches on the post-layout netlist at $(CORNERS) (make bench)"
 	@echo "  $(CHECK)           the specification table checker and its unmet list (make check)"
 
 gds: $(GDS)
@@ -45,9 +51,10 @@ drc: $(DRC)
 lvs: $(LVS)
 extract: $(EXTRACT)
 bench: $(BENCH)
+faults: $(FAULTS)
 check: $(CHECK)
 
-$(GDS) $(SPICE) &: $(SPEC) $(SRC)
+$(GDS) $(SPICE) $(B)/compile.json &: $(SPEC) $(SRC)
 	$(PY) -m ziguard.compile $(SPEC) --out $(B)
 
 $(DRC): $(GDS)
@@ -69,12 +76,23 @@ $(EXTRACT) $(POST) &: $(GDS) $(LVS)
 	rm -rf $(B)/extract && mkdir -p $(B)/extract
 	$(PY) -m ziguard.signoff.extract $(GDS) --lvs-report $(LVS) --out-dir $(B)/extract --subckt $(DESIGN) --ports $(PORTS)
 
-$(BENCH): $(POST) $(DRC) $(OWN)
+$(SIGNOFF): $(B)/compile.json $(DRC) $(OWN) $(LVS) $(EXTRACT)
+	mkdir -p $(B)/rows
+	$(PY) -m ziguard.signoff.summary $(B) --design $(DESIGN) --out $@.tmp
+	mv $@.tmp $@
+
+$(FAULTS): $(GDS) $(SPICE) $(LVS)
+	rm -rf $(B)/faults && mkdir -p $(B)/rows
+	$(PY) -m ziguard.signoff.faults $(GDS) $(SPICE) --ports $(PORTS) --topcell $(DESIGN) --run-dir $(B)/faults --out $@.tmp
+	mv $@.tmp $@
+
+$(BENCH) &: $(POST) $(SIGNOFF)
 	rm -rf $(B)/bench && mkdir -p $(B)/bench
 	$(PY) -m ziguard.benches $(POST) --subckt $(DESIGN) --design-yaml $(SPEC) --out $(B)/bench --corners $(CORNERS) --short
 
-$(CHECK): $(BENCH) $(DRC) $(OWN) $(LVS) $(EXTRACT)
-	$(PY) -m ziguard.check $(B) --design $(DESIGN) --out $@
+$(CHECK): $(BENCH) $(SIGNOFF) $(FAULTS)
+	$(PY) -m ziguard.check $(B)/bench $(B)/rows --design $(DESIGN) --out $@.tmp
+	mv $@.tmp $@
 
 clean:
 	rm -rf $(B)

@@ -180,40 +180,63 @@ def plan_straps(kit: Kit, ports: dict[str, list[db.Box]], min_w: int,
 
     chosen: list[tuple[str, db.Box, int, int]] = []
     nets = [n for n in order if n in ports] + sorted(n for n in ports if n not in order)
-    for net in nets:
-        for shape in sorted(ports[net], key=lambda b: b.width()):
-            done = False
+    groups = [(net, g) for net in nets for g in _touching_groups(ports[net])]
+
+    def width_of(g):
+        return min(b.width() for b in g)
+
+    # pass one: every group of touching port shapes gets one minimum strap
+    for net, g in sorted(groups, key=lambda ng: (nets.index(ng[0]), width_of(ng[1]))):
+        placed = False
+        for shape in sorted(g, key=lambda b: b.width()):
             for a, b in _x_free(blocked(net, min_w), shape.left, shape.right):
                 if b - a >= min_w:
                     taken.append((net, a, a + min_w))
                     chosen.append((net, shape, a, a + min_w))
-                    done = True
+                    placed = True
                     break
-            if done:
+            if placed:
                 break
-        else:
-            raise ValueError(f"no room for a strap of net {net}")
-    # pass two: widen power straps within their port shape
-    for i, (net, shape, a, b) in enumerate(list(chosen)):
+        if not placed:
+            raise ValueError(f"no room for a strap of net {net} on port shapes {[str(b) for b in g]}")
+    # pass two: move each power strap to the widest free part of its port shape
+    # (narrowest shape first) and widen it there
+    for i in sorted(range(len(chosen)), key=lambda i: chosen[i][1].width()):
+        net, shape, a, b = chosen[i]
         if net not in power_nets:
             continue
-        free = [f for f in _x_free(blocked(net, max_w, (net, a, b)), shape.left, shape.right) if f[0] <= a and f[1] >= b]
-        lo, hi = free[0] if free else (a, b)
+        free = [f for f in _x_free(blocked(net, max_w, (net, a, b)), shape.left, shape.right)
+                if f[1] - f[0] >= min_w]
+        if not free:
+            continue
+        lo, hi = max(free, key=lambda f: f[1] - f[0])
         hi = min(hi, lo + max_w)
         taken[taken.index((net, a, b))] = (net, lo, hi)
         chosen[i] = (net, shape, lo, hi)
-    for net in nets:
-        if net not in power_nets:
-            continue
-        for shape in ports[net]:
-            if any(c[1] == shape for c in chosen):
-                continue
-            for a, b in _x_free(blocked(net, max_w), shape.left, shape.right):
-                if b - a >= min_w:
-                    b = min(b, a + max_w)
-                    taken.append((net, a, b))
-                    chosen.append((net, shape, a, b))
+    # pass three: more power straps wherever a port shape has room left
+    extra = [(net, b) for net in nets if net in power_nets for b in ports[net]]
+    for net, shape in sorted(extra, key=lambda nb: nb[1].width()):
+        while True:
+            free = [f for f in _x_free(blocked(net, max_w), shape.left, shape.right)
+                    if f[1] - f[0] >= min_w]
+            if not free:
+                break
+            a, b = max(free, key=lambda f: f[1] - f[0])
+            b = min(b, a + max_w)
+            taken.append((net, a, b))
+            chosen.append((net, shape, a, b))
     return chosen
+
+
+def _touching_groups(boxes: list[db.Box]) -> list[list[db.Box]]:
+    """Port shapes of one net that touch or overlap form one group (one piece of
+    metal in the leaf); each group needs its own strap."""
+    groups: list[list[db.Box]] = []
+    for b in boxes:
+        hit = [g for g in groups if any(b.touches(o) for o in g)]
+        merged = [b] + [o for g in hit for o in g]
+        groups = [g for g in groups if g not in hit] + [merged]
+    return groups
 
 
 def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
@@ -266,8 +289,9 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
             ports.setdefault(net, []).extend(p.box for p in plist if p.layer == "Metal2")
         for net, shape, a, b in plan_straps(kit, ports, min_w, max_w):
             pb = db.Box(a, shape.bottom, b, shape.top).transformed(pl.trans)
-            # the patch: at most 6 um of the port's height, at its bottom
-            if pb.height() > um(6.0):
+            # the patch: a power net's whole port shape (the strap runs in
+            # parallel with it); a signal net's at most 6 um, at its bottom
+            if net not in POWER_NETS and pb.height() > um(6.0):
                 pb = db.Box(pb.left, pb.bottom, pb.right, pb.bottom + um(6.0))
             straps.append((net, pb))
 
@@ -320,9 +344,16 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     # pins: text where the kit's LVS reads it
     from .route import label
     label(top, kit, "TopMetal2", "PAD", pad.cell.bbox().transformed(pt).center())
-    for net in ("T", "VDD", "VSS"):
+    # VDD and VSS at the centre of the finger row (where the chip's rails meet
+    # the array: each finger then sees the same share of rail); T at its end
+    fingers = [p for p in d.placed if p.kind in ("clamp", "diode")]
+    fx = [p.leaf.cell.bbox().transformed(p.trans) for p in fingers]
+    mid = (min(b.left for b in fx) + max(b.right for b in fx)) // 2
+    for net in ("VDD", "VSS"):
         b = tracks[net]
-        label(top, kit, "Metal3", net, db.Point(b.right - um(1.0), (b.top + b.bottom) // 2))
+        label(top, kit, "Metal3", net, db.Point(mid, (b.top + b.bottom) // 2))
+    b = tracks["T"]
+    label(top, kit, "Metal3", "T", db.Point(b.right - um(1.0), (b.top + b.bottom) // 2))
 
     # devices
     for pl in d.placed:

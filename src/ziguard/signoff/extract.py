@@ -105,6 +105,29 @@ def magic_version() -> str:
     return r.stdout.strip() or r.stderr.strip()
 
 
+def without_esd_stripes(flat_gds: Path, cell: str, out: Path, kit: Kit) -> tuple[Path, int]:
+    """A copy for Magic's C run with the ESD diodes' PAD stripes' diffusion and
+    contacts removed. Magic does not know the ESD diodes, so it would count the
+    stripe's junction C as a parasitic of PAD, while the kit's diode model
+    holds that junction C already (DEV_A, cj0). The metal over the stripe stays."""
+    from .own_rules import _Flat, _stripes
+    f = _Flat(flat_gds, kit, cell)
+    stripes = db.Region()
+    for _form, poly, _holders in _stripes(f):
+        stripes.insert(poly)
+    ly = f.layout
+    for name in ("Activ", "Cont", "pSD", "nSD"):
+        li = kit.layer(name)
+        idx = ly.find_layer(li.layer, li.datatype)
+        if idx is None:
+            continue
+        r = db.Region(f.top.shapes(idx)) - stripes
+        f.top.shapes(idx).clear()
+        f.top.shapes(idx).insert(r)
+    ly.write(str(out))
+    return out, stripes.count()
+
+
 def run_magic_c(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
                 timeout: int = MAGIC_TIMEOUT_S) -> tuple[Path, Path]:
     """Magic C extraction with coupling caps; returns (.ext, ext2spice netlist)."""
@@ -360,6 +383,11 @@ class LvsDb:
         self.bulk_layers = set()
         return found
 
+    def _front_by_area(self) -> list[int]:
+        if not hasattr(self, "_front_sorted"):
+            self._front_sorted = sorted(self.front, key=lambda li: self.region(li).area())
+        return self._front_sorted
+
     def region(self, li: int) -> db.Region:
         return self.l2n.layer_by_index(li)
 
@@ -370,7 +398,13 @@ class LvsDb:
             li = self.layers.get(PLANE_METAL[plane])
             cands = [li] if li is not None else []
         elif plane in FRONT_PLANES:
-            cands = self.front
+            # front-end layers overlap (diffusion inside a well inside the
+            # substrate): the smallest layer that holds the point names the node
+            for li in self._front_by_area():
+                n = self.l2n.probe_net(self.region(li), db.Point(x, y))
+                if n is not None:
+                    return n.expanded_name()
+            return None
         else:
             cands = list(self.layers.values()) + self.front
         nets = set()
@@ -747,7 +781,10 @@ def klayout_star(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
                 continue
             if key not in groups:
                 raise ExtractError(f"RNetExtractor gave no node for {key} on net {name}")
-            figures.setdefault(name, {})[key] = r_eff(edges, groups[center], groups[key])
+            try:
+                figures.setdefault(name, {})[key] = r_eff(edges, groups[center], groups[key])
+            except ExtractError as e:
+                raise ExtractError(f"net {name}, terminal {key}: {e}") from None
     return figures, whynot
 
 
@@ -878,16 +915,19 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     import klayout
     tools["klayout"] = getattr(klayout, "__version__", tools["klayout"])
 
-    ext_path, _ = run_magic_c(flat, cell, work / "magic_c", kit)
+    flat_c, n_stripes = without_esd_stripes(flat, cell, work / "flat_magic_c.gds", kit)
+    ext_path, _ = run_magic_c(flat_c, cell, work / "magic_c", kit)
     ext = parse_ext(ext_path.read_text())
     types = magic_type_planes(kit)
     cap, cnotes, node_map = map_capacitance(ext, lvs, types, ground, trivial_f)
     notes += cnotes
+    notes.append(f"Magic's C run reads a copy without the diffusion and contacts of the {n_stripes} ESD "
+                 "PAD stripe(s): the kit's ESD diode models hold that junction C (DEV_A, cj0), so it is "
+                 "not counted again as a parasitic")
     esd = [d for d in sc.elements if (d.model or "").startswith(("diodevdd", "diodevss"))]
-    if esd:
-        notes.append("Magic does not recognise the ESD diodes: their diffusion is a plain node "
-                     "there, so its junction C is counted in Magic's node C as well as in the "
-                     "diode model (counted twice).")
+    if esd and n_stripes == 0:
+        raise ExtractError("the LVS netlist has ESD diodes but no ESD stripe was found to keep "
+                           "out of Magic's C run")
 
     stack = kit_stack(kit)
     kfig, whynot = klayout_star(lvs, flat, stack, kit)
@@ -947,6 +987,7 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
                        "klayout_ohm": kfig, "magic_ohm": mfig,
                        "magic_extresist": magic_status, "why": why_r},
         "tools": tools,
+        "devices": _device_table(lvs),
         "inputs": {"gds": str(gds), "lvs_netlist": str(lvs_netlist), "lvsdb": str(lvsdb)},
         "notes": notes,
     }
@@ -959,11 +1000,23 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     return report
 
 
+def _device_table(lvs: "LvsDb") -> dict:
+    """Each LVS device by its name in the .lvsdb: class and terminal -> net. The
+    post-layout step matches these to the extracted netlist's lines, whose
+    device numbers differ from the .lvsdb's."""
+    out: dict[str, dict] = {}
+    for dname, cls, tname, tnet, _ in lvs.terminals():
+        d = out.setdefault(dname, {"class": cls, "terminals": {}})
+        d["terminals"][tname] = tnet
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m ziguard.signoff.extract", description=__doc__.split("\n")[0])
     ap.add_argument("gds")
-    ap.add_argument("--lvs-netlist", required=True)
-    ap.add_argument("--lvsdb", required=True)
+    ap.add_argument("--lvs-report", help="the LVS sign-off report (JSON): gives the extracted netlist and .lvsdb")
+    ap.add_argument("--lvs-netlist")
+    ap.add_argument("--lvsdb")
     ap.add_argument("--out-dir", required=True)
     ap.add_argument("--subckt", required=True)
     ap.add_argument("--ports", required=True, help="comma-separated, in subcircuit order")
@@ -971,6 +1024,19 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--no-magic-r", action="store_true", help="skip Magic extresist (said in the report)")
     a = ap.parse_args(argv)
     ports = [p for p in a.ports.split(",") if p]
+    if a.lvs_report:
+        try:
+            lr = json.loads(Path(a.lvs_report).read_text())
+            if lr.get("verdict") != "pass":
+                raise ExtractError(f"LVS report {a.lvs_report} has no passing verdict")
+            a.lvs_netlist = a.lvs_netlist or lr["extracted_netlist"]
+            a.lvsdb = a.lvsdb or lr["block"]["lvsdb"]
+        except (OSError, ValueError, KeyError, TypeError, ExtractError) as e:
+            print(f"extract: FAIL: cannot use LVS report: {e}", file=sys.stderr)
+            return 1
+    if not a.lvs_netlist or not a.lvsdb:
+        print("extract: FAIL: need --lvs-report or both --lvs-netlist and --lvsdb", file=sys.stderr)
+        return 1
     try:
         from .postlayout import build_postlayout
         rep = extract(a.gds, a.lvs_netlist, a.lvsdb, a.out_dir, a.subckt, ports,
@@ -985,9 +1051,6 @@ def main(argv: list[str] | None = None) -> int:
         print(f"  note: {n}")
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 def wire_resistance_klayout(stack: Stack, layer: str, w_um: float, l_um: float) -> float:
@@ -1010,3 +1073,7 @@ def wire_resistance_klayout(stack: Stack, layer: str, w_um: float, l_um: float) 
         if nd.type() == pex.RNodeType.PolygonPort:
             g[nd.port_index()].add(nd.object_id())
     return r_eff(edges, g[0], g[1])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

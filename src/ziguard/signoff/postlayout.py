@@ -48,6 +48,20 @@ def _terminals(el: nlmod.Element) -> list[str]:
     raise PostLayoutError(f"{el.name}: no terminal order for model {m!r}")
 
 
+def _match_device(el: nlmod.Element, names: list[str], free: dict) -> str:
+    """The .lvsdb device of a netlist line: same class and the same net on every
+    terminal. Parallel twins (same nets) are taken in order; each is used once."""
+    want = dict(zip(names, el.nodes))
+    cls = (el.model or "").lower()
+    for dname, d in list(free.items()):
+        t = {k: nlmod.ngspice_name(v) for k, v in d["terminals"].items()}
+        if d["class"].lower() == cls and all(nlmod.ngspice_name(want[k]) == t.get(k, nlmod.ngspice_name(want[k]))
+                                             for k in want) and set(t) <= set(want):
+            del free[dname]
+            return dname
+    raise PostLayoutError(f"{el.name} ({cls} {want}): no device of the extract report matches")
+
+
 def build_postlayout(lvs_extracted_netlist: str | Path, extract_report: str | Path | dict,
                      out_path: str | Path, subckt: str, ports: list[str],
                      kit: Kit | None = None) -> str:
@@ -83,11 +97,15 @@ def build_postlayout(lvs_extracted_netlist: str | Path, extract_report: str | Pa
              ".subckt " + " ".join([subckt, *map(nlmod.ngspice_name, ports)])]
     used: set[str] = set()
     rlines: list[str] = []
+    devtab = rep.get("devices")
+    if not isinstance(devtab, dict) or not devtab:
+        raise PostLayoutError("extract report has no 'devices' table")
+    free = dict(devtab)
     for el in flat.elements:
         names = _terminals(el)
         if len(names) != len(el.nodes):
             raise PostLayoutError(f"{el.name}: {len(el.nodes)} nodes, terminals {names}")
-        dev = el.name[1:]
+        dev = _match_device(el, names, free)
         nodes = list(el.nodes)
         for i, (node, tname) in enumerate(zip(el.nodes, names)):
             key = f"{dev}.{tname}"

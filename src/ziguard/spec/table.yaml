@@ -36,7 +36,7 @@ rows:
     sense: max
     corners: [tt, slow, fast]
     bench: ziguard.benches.hbm
-    built: false
+    built: true
     conditions: {mode: PS, hbm_v: 1000.0, hbm_r_ohm: 1500.0, hbm_c_f: 1.0e-10}
     notes: "PS mode: PAD zapped positive, VSS grounded. Figure: peak of the protected gate node over the whole pulse."
   - id: hbm_gate_peak_ns
@@ -48,7 +48,7 @@ rows:
     sense: max
     corners: [tt, slow, fast]
     bench: ziguard.benches.hbm
-    built: false
+    built: true
     conditions: {mode: NS, hbm_v: 1000.0, hbm_r_ohm: 1500.0, hbm_c_f: 1.0e-10}
     notes: "NS mode: PAD zapped negative, VSS grounded. Figure: magnitude of the most negative excursion of the protected gate, a positive number."
   - id: ramp_clamp_peak
@@ -60,7 +60,7 @@ rows:
     sense: max
     corners: [tt, slow, fast]
     bench: ziguard.benches.ramp
-    built: false
+    built: true
     conditions: {ramp_from_v: 0.0, ramp_to_v: 1.2, ramp_s: 1.0e-6}
     notes: "The ramp is 0 to 1.2 V at every corner (the specification fixes the voltage)."
   - id: cesd
@@ -72,7 +72,7 @@ rows:
     sense: max
     corners: [tt, slow, fast]
     bench: ziguard.benches.cesd
-    built: false
+    built: true
   - id: lna_s11
     section: "Use cases, 1"
     text: "S11 is at or below -10 dB over 2.4 to 2.5 GHz"
@@ -151,7 +151,7 @@ rows:
     sense: max
     corners: [tt, slow, fast]
     bench: ziguard.benches.leakage
-    built: false
+    built: true
   - id: nf_rise
     section: "Stretch rows"
     text: "NF rises by at most 0.5 dB over the unprotected LNA"
@@ -217,7 +217,7 @@ rows:
     sense: bool
     corners: [none]
     bench: null
-    built: false
+    built: true
   - id: signoff_drc
     section: "CI"
     text: "each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile)"
@@ -227,7 +227,7 @@ rows:
     sense: max
     corners: [none]
     bench: ziguard.signoff.drc
-    built: false
+    built: true
     notes: "Figure: the violation count of the kit's DRC deck on the block."
   - id: signoff_lvs
     section: "CI"
@@ -238,7 +238,7 @@ rows:
     sense: bool
     corners: [none]
     bench: ziguard.signoff.lvs
-    built: false
+    built: true
   - id: signoff_extraction
     section: "Use cases, 1"
     text: "extracted for R and C with Magic"
@@ -248,7 +248,7 @@ rows:
     sense: bool
     corners: [none]
     bench: ziguard.signoff.extract
-    built: false
+    built: true
   - id: signoff_post_layout
     section: "CI"
     text: "meets its figures after parasitic extraction"
@@ -271,7 +271,7 @@ rows:
     sense: bool
     corners: [none]
     bench: null
-    built: false
+    built: true
   - id: router_equal_resistance
     section: "Opening paragraph"
     text: "My own router gives every finger the same path resistance to the pad and the rails."
@@ -294,7 +294,7 @@ rows:
     sense: bool
     corners: [none]
     bench: null
-    built: false
+    built: true
   - id: view_spice
     section: "Opening paragraph"
     text: "SPICE"
@@ -304,7 +304,7 @@ rows:
     sense: bool
     corners: [none]
     bench: null
-    built: false
+    built: true
   - id: view_lef
     section: "Opening paragraph"
     text: "LEF"
@@ -445,8 +445,8 @@ rows:
     unit: null
     sense: bool
     corners: [none]
-    bench: ziguard.signoff.own_rules
-    built: false
+    bench: ziguard.signoff.faults
+    built: true
   - id: fault_pad_stacked
     section: "Planted faults"
     text: "the RF pad swapped to the stacked form"
@@ -508,8 +508,8 @@ rows:
     unit: null
     sense: bool
     corners: [none]
-    bench: ziguard.signoff.lvs
-    built: false
+    bench: ziguard.signoff.faults
+    built: true
     notes: "LVS alone must fail the damaged copy."
   - id: fault_ports_swapped
     section: "CI"
@@ -519,8 +519,8 @@ rows:
     unit: null
     sense: bool
     corners: [none]
-    bench: ziguard.signoff.lvs
-    built: false
+    bench: ziguard.signoff.faults
+    built: true
     notes: "LVS alone must fail the damaged copy."
   - id: ci_runtime
     section: "CI"

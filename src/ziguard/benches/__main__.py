@@ -1,0 +1,111 @@
+"""python3 -m ziguard.benches NETLIST --subckt NAME --design-yaml designs/spine.yaml --out DIR
+[--corners tt,slow,fast] [--short] [--workers N]
+
+Writes DIR/<bench>.json for cesd, hbm_ps, hbm_ns, ramp and leakage; exits
+non-zero if any bench failed (its file is then not written; the reason goes to
+DIR/<bench>.error.txt and stderr).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import cesd, hbm, leakage, ramp
+from .common import BenchError, load_design, select_corners
+
+BENCHES = ("cesd", "hbm_ps", "hbm_ns", "ramp", "leakage")
+
+
+def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, workers=2,
+            benches=BENCHES) -> tuple[dict, dict]:
+    """Run the benches; returns ({bench: doc}, {bench: error text})."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    s = load_design(design_yaml)
+    cs = select_corners(corners)
+    if not Path(netlist).is_file():
+        raise BenchError(f"netlist not found: {netlist}")
+    docs: dict = {}
+    errors: dict = {}
+    # L_ESD is a design value: from C_ESD and C_MT at tt (equations (1) to (3)),
+    # used at every corner by the benches that hold L_ESD.
+    l_esd = None
+    l_src = ""
+    try:
+        names = [c.name for c in cs]
+        docs["cesd"] = cesd.run(netlist, subckt, s, cs, out, short, workers)
+        if "tt" in names:
+            l_esd = docs["cesd"]["aux"]["l_esd"]["tt"]
+        else:
+            l_esd = cesd.run_corner(netlist, subckt, select_corners(["tt"])[0], s, out / "runs",
+                                    short)["l_esd"]
+        l_src = "cesd bench at tt (equations (1) to (3))"
+    except Exception as e:  # noqa: BLE001
+        errors["cesd"] = f"{type(e).__name__}: {e}"
+    for b in benches:
+        if b == "cesd":
+            continue
+        if l_esd is None:
+            errors[b] = "not run: L_ESD unknown because the cesd bench failed"
+            continue
+        try:
+            if b in ("hbm_ps", "hbm_ns"):
+                docs[b] = hbm.run(netlist, subckt, s, cs, l_esd, out, b[-2:], short, workers,
+                                  l_esd_source=l_src)
+            elif b == "ramp":
+                docs[b] = ramp.run(netlist, subckt, s, cs, l_esd, out, short, workers, l_esd_source=l_src)
+            elif b == "leakage":
+                docs[b] = leakage.run(netlist, subckt, s, cs, l_esd, out, workers, short, l_esd_source=l_src)
+            else:
+                errors[b] = f"unknown bench {b}"
+        except Exception as e:  # noqa: BLE001
+            errors[b] = f"{type(e).__name__}: {e}"
+    for b in benches:
+        f = out / f"{b}.json"
+        ef = out / f"{b}.error.txt"
+        for stale in (f, ef):
+            if stale.exists():
+                stale.unlink()
+        if b in docs and b not in errors:
+            f.write_text(json.dumps(docs[b], indent=1) + "\n")
+        else:
+            ef.write_text(errors.get(b, "no result") + "\n")
+    return docs, errors
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m ziguard.benches", description=__doc__.split("\n\n")[0])
+    ap.add_argument("netlist")
+    ap.add_argument("--subckt", required=True)
+    ap.add_argument("--design-yaml", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--corners", default="tt,slow,fast")
+    ap.add_argument("--short", action="store_true")
+    ap.add_argument("--workers", type=int, default=2)
+    ap.add_argument("--benches", default=",".join(BENCHES))
+    a = ap.parse_args(argv)
+    corners = [c for c in a.corners.split(",") if c]
+    benches = tuple(b for b in a.benches.split(",") if b)
+    bad = [b for b in benches if b not in BENCHES]
+    if bad or not benches:
+        print(f"unknown bench(es) {bad}; known: {BENCHES}", file=sys.stderr)
+        return 2
+    try:
+        docs, errors = run_all(a.netlist, a.subckt, a.design_yaml, a.out, corners, a.short,
+                               a.workers, benches)
+    except Exception as e:  # noqa: BLE001
+        print(f"benches: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    for b in benches:
+        if b in errors:
+            print(f"{b}: FAILED: {errors[b]}", file=sys.stderr)
+        else:
+            for row, vals in docs[b]["rows"].items():
+                print(f"{b}: {row}: " + ", ".join(f"{c} {v:.4g}" for c, v in vals.items()))
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,419 @@
+"""What every ngspice bench shares: corners, the design's bench settings, the
+device-under-test subcircuit, the kit's model libraries, one ngspice run in its
+own folder, and the parser of its tagged measurement lines.
+
+A run that crashes, times out, prints an error or lacks a measurement raises
+BenchError; no figure is ever filled in with a zero.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+import yaml
+
+from ..kit import Kit, get_kit
+
+PORTS = ("PAD", "T", "VDD", "VSS")
+TAG = "ZGMEAS"
+DEFAULT_TIMEOUT_S = 900  # one ngspice run; generous (a full HBM run takes seconds)
+CORNERS_YAML = Path(__file__).resolve().parent.parent / "spec" / "corners.yaml"
+
+
+class BenchError(RuntimeError):
+    """A bench could not produce its figure."""
+
+
+# ---- corners and design settings -------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    res: str
+    cap: str
+    temp_c: float
+    vdd_v: float
+
+
+def load_corners(path: str | Path | None = None) -> dict[str, Corner]:
+    """The corners of src/ziguard/spec/corners.yaml, in its `order`."""
+    p = Path(path) if path else CORNERS_YAML
+    try:
+        data = yaml.safe_load(p.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise BenchError(f"cannot read corners file {p}: {e}") from e
+    try:
+        order = data["order"]
+        out = {}
+        for name in order:
+            c = data["corners"][name]
+            out[name] = Corner(name, str(c["mos"]), str(c["res"]), str(c["cap"]),
+                               float(c["temp_c"]), float(c["vdd_v"]))
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"corners file {p} lacks a field: {e}") from e
+    return out
+
+
+def select_corners(names: list[str] | None, path: str | Path | None = None) -> list[Corner]:
+    allc = load_corners(path)
+    if not names:
+        return list(allc.values())
+    unknown = [n for n in names if n not in allc]
+    if unknown:
+        raise BenchError(f"unknown corner(s) {unknown}; known: {list(allc)}")
+    return [allc[n] for n in names]
+
+
+@dataclass(frozen=True)
+class GateLoad:
+    w_um: float
+    l_um: float
+    ng: int
+
+
+@dataclass(frozen=True)
+class BenchSettings:
+    """The `bench` section of a design YAML, plus the design's name."""
+    design: str
+    gate_load: GateLoad
+    pad_bias_v: float
+    f0_hz: float
+    lesd_q: float
+
+    @property
+    def w0(self) -> float:
+        return 2.0 * math.pi * self.f0_hz
+
+
+def load_design(path: str | Path) -> BenchSettings:
+    p = Path(path)
+    try:
+        data = yaml.safe_load(p.read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise BenchError(f"cannot read design file {p}: {e}") from e
+    try:
+        b = data["bench"]
+        gl = b["gate_load"]
+        s = BenchSettings(
+            design=str(data["design"]),
+            gate_load=GateLoad(float(gl["w_um"]), float(gl["l_um"]), int(gl["ng"])),
+            pad_bias_v=float(b["pad_bias_v"]),
+            f0_hz=float(b["f0_hz"]),
+            lesd_q=float(b["lesd_q"]),
+        )
+    except (KeyError, TypeError, ValueError) as e:
+        raise BenchError(f"design file {p}: bench section incomplete: {e}") from e
+    if not (s.f0_hz > 0 and s.lesd_q > 0 and s.gate_load.w_um > 0 and s.gate_load.l_um > 0
+            and s.gate_load.ng >= 1):
+        raise BenchError(f"design file {p}: bench values out of range: {s}")
+    return s
+
+
+# ---- the device under test --------------------------------------------------
+@dataclass
+class Subckt:
+    """One subcircuit of a netlist file, as logical lines (continuations joined)."""
+    name: str
+    ports: list[str]
+    body: list[str]                      # logical lines between .subckt and .ends
+    file_text: str                       # the whole file
+    span: tuple[int, int] = (0, 0)       # physical line range [start, end] of the block
+
+    def render(self, name: str | None = None, ports: list[str] | None = None,
+               body: list[str] | None = None) -> str:
+        n = name or self.name
+        return "\n".join([f".subckt {n} {' '.join(ports or self.ports)}",
+                          *(body if body is not None else self.body), f".ends {n}"])
+
+    def file_with(self, block: str) -> str:
+        """The whole file with this subcircuit's block replaced by `block`."""
+        lines = self.file_text.splitlines()
+        a, b = self.span
+        return "\n".join(lines[:a] + block.splitlines() + lines[b + 1:]) + "\n"
+
+
+def _logical_lines(lines: list[str]) -> list[tuple[int, str]]:
+    out: list[tuple[int, str]] = []
+    for i, raw in enumerate(lines):
+        s = raw.rstrip()
+        if s.startswith("+"):
+            if not out:
+                raise BenchError(f"netlist line {i + 1}: continuation with nothing before it")
+            j, prev = out[-1]
+            out[-1] = (j, prev + " " + s[1:].strip())
+        else:
+            out.append((i, s))
+    return out
+
+
+def read_subckt(netlist: str | Path, name: str) -> Subckt:
+    p = Path(netlist)
+    if not p.is_file():
+        raise BenchError(f"netlist not found: {p}")
+    text = p.read_text()
+    lines = text.splitlines()
+    logical = _logical_lines(lines)
+    start = None
+    body: list[str] = []
+    ports: list[str] = []
+    for i, s in logical:
+        toks = s.split()
+        if not toks:
+            continue
+        head = toks[0].lower()
+        if start is None:
+            if head == ".subckt" and len(toks) >= 2 and toks[1].lower() == name.lower():
+                start = i
+                ports = [t for t in toks[2:] if "=" not in t]
+        else:
+            if head == ".ends":
+                return Subckt(name, ports, body, text, (start, i))
+            if head == ".subckt":
+                raise BenchError(f"{p}: nested .subckt inside {name}")
+            body.append(s)
+    if start is None:
+        raise BenchError(f"{p}: no subcircuit named {name!r}")
+    raise BenchError(f"{p}: subcircuit {name!r} has no .ends")
+
+
+def check_ports(sub: Subckt) -> None:
+    have = [q.upper() for q in sub.ports]
+    missing = [q for q in PORTS if q not in have]
+    if missing:
+        raise BenchError(f"subcircuit {sub.name} lacks port(s) {missing} (has {sub.ports})")
+
+
+def instance_line(sub: Subckt, inst: str, conn: dict[str, str], name: str | None = None) -> str:
+    """An X-line for `sub`, connecting its ports by name (any order in the file)."""
+    nodes = []
+    for q in sub.ports:
+        key = q.upper()
+        if key not in conn:
+            raise BenchError(f"no connection given for port {q} of {sub.name}")
+        nodes.append(conn[key])
+    return f"{inst} {' '.join(nodes)} {name or sub.name}"
+
+
+# ---- kit models --------------------------------------------------------------
+def model_lines(kit: Kit, corner: Corner) -> str:
+    m = kit.models
+    for f in ("cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerDIO.lib", "sg13g2_esd.lib"):
+        if not (m / f).is_file():
+            raise BenchError(f"kit model file missing: {m / f}")
+    # cornerDIO's dio_tt includes diodes.lib (dantenna) and sg13g2_esd.lib (the ESD
+    # diodes, which have no corners); dio_ss/ff move only the Schottky diode.
+    return "\n".join([
+        f".lib {m / 'cornerMOSlv.lib'} {corner.mos}",
+        f".lib {m / 'cornerRES.lib'} {corner.res}",
+        f".lib {m / 'cornerCAP.lib'} {corner.cap}",
+        f".lib {m / 'cornerDIO.lib'} dio_tt",
+        f".temp {corner.temp_c:g}",
+    ])
+
+
+def _kit_model_block(kit: Kit, libfile: str, pattern: str) -> str:
+    text = (kit.models / libfile).read_text()
+    m = re.search(pattern, text, re.S | re.I | re.M)
+    if not m:
+        raise BenchError(f"{libfile}: cannot find {pattern!r}")
+    return m.group(0)
+
+
+TRAN_DANTENNA = "zg_dantenna_tran"
+
+
+def tran_dantenna_lines(kit: Kit) -> str:
+    """The kit's dantenna subcircuit and models, read from diodes.lib, with the area
+    diode's transit time tt set to 0. With tt, bv and rs together, ngspice 45
+    stalled at femtosecond steps a few ns into an HBM pulse (seen on this
+    machine); reverse-biased, the dropped diffusion charge tt*I is negligible."""
+    sub = _kit_model_block(kit, "diodes.lib", r"^\.subckt dantenna .*?^\.ends dantenna")
+    out = []
+    for mname in ("darea", "dperim", "dcorner"):
+        mod = _kit_model_block(kit, "diodes.lib", rf"^\.MODEL {mname} D \(.*?\)")
+        mod = re.sub(rf"^\.MODEL {mname}", f".MODEL zg_{mname}_tran", mod, flags=re.I)
+        mod = re.sub(r"\btt\s*=\s*[-+0-9.eE]+", "tt=0", mod)
+        out.append(mod)
+    sub = re.sub(r"^\.subckt dantenna", f".subckt {TRAN_DANTENNA}", sub, flags=re.I | re.M)
+    sub = re.sub(r"^\.ends dantenna", f".ends {TRAN_DANTENNA}", sub, flags=re.I | re.M)
+    for mname in ("darea", "dperim", "dcorner"):
+        sub = re.sub(rf"\b{mname}\b", f"zg_{mname}_tran", sub)
+    return "\n".join(out + [sub])
+
+
+def swap_dantenna(body: list[str]) -> tuple[list[str], int]:
+    """Point every dantenna instance of a subcircuit body at the transient copy."""
+    n = 0
+    out = []
+    for s in body:
+        toks = s.split()
+        if toks and toks[0][:1].upper() == "X":
+            idx = [k for k, t in enumerate(toks) if "=" not in t]
+            if idx and toks[idx[-1]].lower() == "dantenna":
+                toks[idx[-1]] = TRAN_DANTENNA
+                s = " ".join(toks)
+                n += 1
+        out.append(s)
+    return out, n
+
+
+# ---- one ngspice run ---------------------------------------------------------
+@dataclass
+class RunResult:
+    values: dict[str, float]
+    run_dir: Path
+    log: str
+    extra: dict = field(default_factory=dict)
+
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_ERR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|\bfailed!|doAnalyses:|"
+                  r"timestep too small|singular matrix|no such vector|can't find model|"
+                  r"unknown subckt|could not find", re.I | re.M)
+
+
+def parse_measurements(text: str, expect: list[str]) -> dict[str, float]:
+    """Read `ZGMEAS name value` lines. Every expected name must appear exactly once
+    with a finite number; a tagged line that does not parse is an error."""
+    got: dict[str, float] = {}
+    for line in text.splitlines():
+        if not line.startswith(TAG):
+            continue
+        toks = line.split()
+        if len(toks) != 3 or not re.fullmatch(_NUM, toks[2]):
+            raise BenchError(f"unparsed measurement line: {line!r}")
+        name = toks[1].lower()
+        if name in got:
+            raise BenchError(f"measurement {name} printed twice")
+        v = float(toks[2])
+        if not math.isfinite(v):
+            raise BenchError(f"measurement {name} is not finite: {toks[2]}")
+        got[name] = v
+    missing = [e for e in expect if e.lower() not in got]
+    if missing:
+        raise BenchError(f"no measurement for {missing}")
+    return got
+
+
+def check_log(text: str) -> None:
+    m = _ERR.search(text)
+    if m:
+        a = text.rfind("\n", 0, m.start()) + 1
+        b = text.find("\n", m.end())
+        raise BenchError(f"ngspice reported: {text[a:b if b > 0 else None].strip()!r}")
+
+
+def echo(name: str, expr: str | None = None) -> str:
+    """Control lines printing one tagged value: `expr` (default: the vector
+    `name`) evaluated into a scalar vector first."""
+    if expr is None:
+        return f"echo {TAG} {name} $&{name}"
+    return f"let zge_{name} = {expr}\necho {TAG} {name} $&zge_{name}"
+
+
+def run_deck(deck: str, run_dir: Path, expect: list[str], *, kit: Kit | None = None,
+             timeout_s: float = DEFAULT_TIMEOUT_S, files: dict[str, str] | None = None,
+             ngspice: str = "ngspice") -> RunResult:
+    """Write `deck` (and `files`) into the fresh folder `run_dir`, run ngspice
+    in batch there with the kit's .spiceinit, and return the tagged measurements."""
+    kit = kit or get_kit()
+    run_dir = Path(run_dir)
+    if run_dir.exists() and any(run_dir.iterdir()):
+        raise BenchError(f"run folder {run_dir} is not empty (one run per folder)")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if not kit.spiceinit.is_file():
+        raise BenchError(f"kit .spiceinit missing: {kit.spiceinit}")
+    shutil.copy(kit.spiceinit, run_dir / ".spiceinit")
+    for fname, text in (files or {}).items():
+        (run_dir / fname).write_text(text)
+    (run_dir / "deck.sp").write_text(deck)
+    exe = shutil.which(ngspice)
+    if exe is None:
+        raise BenchError(f"{ngspice} not found on PATH")
+    env = dict(os.environ, PDK=kit.name, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, env=env, text=True,
+                              capture_output=True, timeout=timeout_s, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as e:
+        (run_dir / "run.log").write_text(f"TIMEOUT after {timeout_s} s\n{e.stdout or ''}{e.stderr or ''}")
+        raise BenchError(f"ngspice timed out after {timeout_s} s in {run_dir}") from None
+    log = proc.stdout + "\n--- stderr ---\n" + proc.stderr
+    (run_dir / "run.log").write_text(log)
+    if proc.returncode != 0:
+        raise BenchError(f"ngspice exited {proc.returncode} in {run_dir}: {proc.stderr.strip()[-400:]}")
+    check_log(log)
+    return RunResult(parse_measurements(proc.stdout, expect), run_dir, log)
+
+
+def new_run_dir(root: Path, label: str) -> Path:
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{label}_", dir=root))
+
+
+def control(lines: list[str]) -> str:
+    return "\n".join([".control", "set num_threads=1", "setseed 1", *lines, ".endc", ".end"])
+
+
+# ---- several runs in parallel ------------------------------------------------
+def run_parallel(jobs: dict[str, Callable[[], object]], workers: int) -> dict[str, object]:
+    """Run independent jobs (each starts its own ngspice process) with at most
+    `workers` at once. Raises BenchError naming every job that failed."""
+    if workers < 1:
+        raise BenchError("workers must be at least 1")
+    results: dict[str, object] = {}
+    errors: dict[str, str] = {}
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {k: ex.submit(f) for k, f in jobs.items()}
+        for k, fu in futs.items():
+            try:
+                results[k] = fu.result()
+            except Exception as e:  # noqa: BLE001 (collected and re-raised)
+                errors[k] = f"{type(e).__name__}: {e}"
+    if errors:
+        raise BenchError("; ".join(f"{k}: {v}" for k, v in errors.items()))
+    return results
+
+
+def result_doc(bench: str, design: str, netlist: str | Path, rows: dict, aux: dict,
+               units: dict, **extra) -> dict:
+    doc = {"bench": bench, "design": design, "netlist": str(netlist), "rows": rows,
+           "aux": aux, "units": units}
+    doc.update(extra)
+    return doc
+
+
+def dut_file(sub: Subckt, kit: Kit, *, body: list[str] | None = None, tran: bool = False) -> tuple[str, dict]:
+    """The netlist file to include in a deck: the file with the DUT block rewritten
+    (`body`), and for transient runs the dantenna instances pointed at the copy
+    without transit time. Returns (text, notes)."""
+    b = list(body if body is not None else sub.body)
+    notes: dict = {}
+    extra = ""
+    if tran:
+        b, n = swap_dantenna(b)
+        if n:
+            extra = "\n" + tran_dantenna_lines(kit) + "\n"
+            notes["dantenna_tt_dropped"] = n
+    return sub.file_with(sub.render(body=b)) + extra, notes
+
+
+def gate_load_line(s: BenchSettings, gate: str = "pad", ref: str = "0") -> str:
+    g = s.gate_load
+    return (f"Xzggl {ref} {gate} {ref} {ref} sg13_lv_nmos w={g.w_um:g}u l={g.l_um:g}u ng={g.ng}"
+            )
+
+
+def lesd_lines(s: BenchSettings, l_esd: float, a: str = "pad", b: str = "t") -> str:
+    if not (l_esd > 0 and math.isfinite(l_esd)):
+        raise BenchError(f"L_ESD must be a positive number, got {l_esd}")
+    r = s.w0 * l_esd / s.lesd_q
+    return "\n".join([f"Lzgesd {a} zglesd {l_esd:.6g}", f"Rzgesd zglesd {b} {r:.6g}"])
