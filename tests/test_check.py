@@ -27,6 +27,28 @@ def table():
     return ck.load_table()
 
 
+UNBUILT = None
+
+
+def unbuilt_table_path(tmp_path_factory=None) -> Path:
+    """A copy of the real table with every row marked not built, so these
+    tests of the checker do not depend on what the project has built so far."""
+    global UNBUILT
+    if UNBUILT is None:
+        import tempfile
+        d = Path(tempfile.mkdtemp(prefix="zg-table-"))
+        text = (ROOT / "src" / "ziguard" / "spec" / "table.yaml").read_text()
+        assert "built: true" in text or "built: false" in text
+        UNBUILT = d / "table.yaml"
+        UNBUILT.write_text(text.replace("built: true", "built: false"))
+    return UNBUILT
+
+
+@pytest.fixture(scope="module")
+def unbuilt():
+    return ck.load_table(unbuilt_table_path())
+
+
 def row_of(v, rid):
     return next(r for r in v.rows if r.id == rid)
 
@@ -221,7 +243,8 @@ def test_unmet_list_holds_not_built_rows_and_missed_rows(small):
     assert "t_stretch [stretch] missed: worst 1e-06 A at tt" in text
 
 
-def test_real_table_every_row_listed_when_nothing_is_built(table):
+def test_real_table_every_row_listed_when_nothing_is_built(unbuilt):
+    table = unbuilt
     v = ck.check({}, table)
     assert v.exit_code == 0
     assert {r.id for r in v.not_built} == set(table.rows)
@@ -245,7 +268,8 @@ def empty_record(tmp_path):
 def run(tmp_path, *results, record=False, met=None, extra=()):
     met = met or (tmp_path / "met.json")
     argv = [str(r) for r in results] + ["--design", "spine", "--met", str(met),
-                                         "--candidate", str(tmp_path / "cand" / "met.json"), *extra]
+                                         "--candidate", str(tmp_path / "cand" / "met.json"),
+                                         "--table", str(unbuilt_table_path()), *extra]
     if record:
         argv.append("--record")
     return ck.main(argv)
@@ -396,7 +420,7 @@ def test_module_entry_point(tmp_path):
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     p = subprocess.run([sys.executable, "-m", "ziguard.check", str(tmp_path / "r"), "--design", "spine",
                         "--met", str(tmp_path / "met.json"), "--candidate", str(tmp_path / "cand.json"),
-                        "--out", str(out)], capture_output=True, text=True, env=env, timeout=120)
+                        "--out", str(out), "--table", str(unbuilt_table_path())], capture_output=True, text=True, env=env, timeout=120)
     assert p.returncode == 0, p.stdout + p.stderr
     assert "release: blocked (" in p.stdout
     doc = json.loads(out.read_text())

@@ -142,11 +142,18 @@ def test_lvs_match_and_values(kit, case, params):
 
 
 @pytest.mark.flow
-@pytest.mark.parametrize("old,new", [
-    ("w=200u", "w=200.005u"), ("w=200u", "w=199.995u"),
-    ("w=20u l=0.5u", "w=20u l=0.505u"), ("w=20u l=0.5u", "w=20u l=0.495u"),
-])
-def test_lvs_fails_one_grid_step_off(kit, case, tmp_path, old, new):
+@pytest.mark.parametrize("which,step", [("mos_w", 1), ("mos_w", -1), ("ballast_l", 1), ("ballast_l", -1)])
+def test_lvs_fails_one_grid_step_off(kit, case, params, tmp_path, which, step):
+    """One grid step (5 nm) on the NMOS W or the ballast l, read from the spine's sizes."""
+    g = 0.005
+
+    def f(x):
+        return f"{x:.6g}u"
+    if which == "mos_w":
+        old, new = f"w={f(params['w_um'])}", f"w={f(params['w_um'] + step * g)}"
+    else:
+        bw, bl = params["ballast_w_um"], params["ballast_l_um"]
+        old, new = f"w={f(bw)} l={f(bl)}", f"w={f(bw)} l={f(bl + step * g)}"
     sp = cf.with_line(case["spice"], tmp_path / "bad.spice", old, new)
     assert not cf.lvs_verdict(kit, case["gds"], sp, tmp_path / "lvs")
 

@@ -6,7 +6,8 @@ A fixed list, the same for every design (nothing is drawn at random):
 - LVS alone must fail a copy of the SPICE view with one MOS W one grid step
   past the deck's tolerance (up and down: the deck compares MOS W exactly),
   a copy with one diode's area 1.1 % off (the deck's tolerance is 1 %), and a
-  copy with the first two ports of the .SUBCKT line swapped; LVS must still
+  copy with the first two ports of the .SUBCKT line swapped, and a copy whose
+  .SUBCKT line leaves out its last pin; LVS must still
   pass the diode copies 0.9 % off (inside the tolerance).
 - Our own guard-ring rule must fail a copy of the layout with one guard-ring
   segment deleted (the first segment instance of the first guard ring, in
@@ -40,6 +41,13 @@ def _lvs_case(gds: Path, spice_text: str, name: str, run_dir: Path, top: str, po
     return {"case": name, "verdict": rep.get("verdict"), "reasons": rep.get("reasons", [])[:4]}
 
 
+def drop_last_pin(spice_text: str, top: str) -> str:
+    """Copy of the SPICE view whose top .SUBCKT line leaves out its last pin."""
+    sc = lvsmod.subckts(spice_text)[lvsmod.top_subckt(spice_text, top)]
+    a, b = sc["line"]
+    return lvsmod._replace_line(spice_text, a, b, f".SUBCKT {top} {' '.join(sc['pins'][:-1])}")
+
+
 def delete_guard_segment(gds: Path, out: Path, top: str) -> str:
     """Copy of the layout with the first guard-ring segment instance removed.
     Returns a description of what was removed."""
@@ -62,6 +70,7 @@ def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str
     run_dir.mkdir(parents=True, exist_ok=False)
     text = spice.read_text()
     damaged = lvsmod.damaged_copies(text, top)
+    damaged["pin_dropped"] = drop_last_pin(text, top)
     jobs = [(n, t, "fail") for n, t in damaged.items()]
     jobs += [(n, t, "pass") for n, t in lvsmod.tolerance_inside_copies(text).items()]
     # each LVS run is one process in its own run folder; a few at a time
@@ -85,7 +94,7 @@ def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str
     inside_ok = all(c["verdict"] == "pass" for c in cases if c["expect"] == "pass")
     rows = {
         "fault_wl_past_tolerance": {"none": caught(wl) and inside_ok},
-        "fault_ports_swapped": {"none": caught(["ports_swapped"])},
+        "fault_ports_swapped": {"none": caught(["ports_swapped", "pin_dropped"])},
         "fault_guard_segment_deleted": {"none": caught(["guard_segment_deleted"])},
     }
     return {"bench": "faults", "design": top, "rows": rows, "cases": cases}

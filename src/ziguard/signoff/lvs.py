@@ -201,6 +201,16 @@ def read_lvsdb(path, topcell: str | None = None) -> dict:
                             names.get(dpair.status(), "?")])
             c["messages"] = msgs.get(c["layout"] or "", []) if c["layout"] else []
             res["circuits"].append(c)
+            # a pin on one side only: KLayout still said Match for a top-level
+            # .SUBCKT line that left out a pin the layout has
+            if a is not None and b is not None:
+                pl = {p.upper() for p in c["pins"]["layout"]}
+                ps = {p.upper() for p in c["pins"]["schematic"]}
+                if pl != ps:
+                    reasons.append(f"circuit {c['layout']!r}: pins differ: layout only {sorted(pl - ps)}, "
+                                   f"schematic only {sorted(ps - pl)}")
+                for f, s_, stt in c["pins"]["unmatched"]:
+                    reasons.append(f"circuit {c['layout']!r}: pin {f!r} / {s_!r} {stt}")
             if cp.status() != st.Match:
                 reasons.append(f"circuit {c['layout']!r} / {c['schematic']!r}: status {c['status']}")
         for key, entries in msgs.items():

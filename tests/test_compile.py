@@ -1,0 +1,183 @@
+"""The compile step: spec file checks, the common-centroid placer, the strap
+planner and the views it writes."""
+from __future__ import annotations
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+import yaml
+
+from ziguard import compile as zc
+from ziguard.kit import KitError, get_kit
+from ziguard.place import centroid, centroid_order
+
+ROOT = Path(__file__).resolve().parents[1]
+SPINE = ROOT / "designs" / "spine.yaml"
+
+
+def spec_copy(tmp_path, **changes):
+    data = yaml.safe_load(SPINE.read_text())
+    for k, v in changes.items():
+        data[k] = v
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(data))
+    return p
+
+
+# ---- spec file -------------------------------------------------------------
+
+def test_spine_spec_loads():
+    s = zc.load_spec(SPINE)
+    assert s.design == "spine" and s.pins == ["PAD", "T", "VDD", "VSS"]
+
+
+def test_unknown_key_is_an_error(tmp_path):
+    with pytest.raises(ValueError, match="unknown parameter"):
+        zc.load_spec(spec_copy(tmp_path, finger_colour="red"))
+
+
+def test_unknown_key_in_a_block_is_an_error(tmp_path):
+    data = yaml.safe_load(SPINE.read_text())
+    data["clamp_finger"]["gate_colour"] = 1
+    p = tmp_path / "s.yaml"
+    p.write_text(yaml.safe_dump(data))
+    with pytest.raises(ValueError, match="unknown parameter"):
+        zc.load_spec(p)
+
+
+def test_wrong_type_is_an_error(tmp_path):
+    with pytest.raises(TypeError):
+        zc.load_spec(spec_copy(tmp_path, clamp_fingers="two"))
+
+
+def test_pins_in_another_order_are_an_error(tmp_path):
+    with pytest.raises(ValueError, match="pins"):
+        zc.load_spec(spec_copy(tmp_path, pins=["T", "PAD", "VDD", "VSS"]))
+
+
+def test_wrong_kit_is_an_error(tmp_path):
+    s = zc.load_spec(spec_copy(tmp_path, kit="nokit"))
+    with pytest.raises(KitError, match="nokit"):
+        zc.build(s)
+
+
+def test_garbled_spec_file_is_an_error(tmp_path):
+    p = tmp_path / "bad.yaml"
+    p.write_text("design: [unclosed\n")
+    with pytest.raises(ValueError, match="cannot read"):
+        zc.load_spec(p)
+    with pytest.raises(ValueError):
+        zc.load_spec(tmp_path / "missing.yaml")
+
+
+def test_stacked_pad_is_not_built_yet(tmp_path):
+    s = zc.load_spec(spec_copy(tmp_path, pad={"form": "stacked", "size_um": 40.0}))
+    with pytest.raises(ValueError, match="not built"):
+        zc.build(s)
+
+
+# ---- placer ----------------------------------------------------------------
+
+@pytest.mark.parametrize("nc,nd", [(2, 1), (4, 2), (2, 2), (6, 4), (5, 2), (1, 3), (3, 1), (3, 3)])
+def test_centroid_order_counts_and_centre(nc, nd):
+    o = centroid_order(nc, nd)
+    assert o.count("C") == nc and o.count("D") == nd
+    mid = (len(o) - 1) / 2
+    if nc % 2 == 0 or nd % 2 == 0 or len(o) % 2 == 1:
+        # a palindrome exists: both centroids on the centre
+        if not (nc % 2 and nd % 2):
+            assert centroid(o, "C") == pytest.approx(mid)
+            assert centroid(o, "D") == pytest.approx(mid)
+    assert abs(centroid(o, "C") - mid) <= 0.5
+    assert abs(centroid(o, "D") - mid) <= 0.5
+
+
+def test_centroid_order_interleaves():
+    # the clamp fingers are spread, not bunched at one end
+    assert centroid_order(2, 1) == ["C", "D", "C"]
+    assert centroid_order(4, 2) == ["C", "D", "C", "C", "D", "C"]
+
+
+def test_centroid_is_a_mean_not_an_end():
+    # unequal positions, in both orders: the centroid is the mean of the
+    # positions, neither the first (min) nor the last (max)
+    assert centroid(["C", "D", "D", "C", "C"], "C") == pytest.approx(7 / 3)
+    assert centroid(["C", "C", "D", "D", "C"], "C") == pytest.approx(5 / 3)
+    with pytest.raises(ValueError):
+        centroid(["C"], "D")
+    with pytest.raises(ValueError):
+        centroid_order(0, 0)
+
+
+# ---- strap planner ---------------------------------------------------------
+
+def test_straps_of_different_nets_keep_the_kit_space():
+    kit = get_kit()
+    ports = {"T": [db.Box(0, 0, 1320, 600)], "G": [db.Box(0, 700, 1320, 4900)],
+             "X": [db.Box(0, 5180, 1320, 5770)], "VDD": [db.Box(-2110, 0, -610, 2000)]}
+    got = zc.plan_straps(kit, ports, 290, 9900)
+    sp = kit.rule_dbu("Mn_b")
+    iv = sorted((a, b, n) for n, _, a, b in got)
+    for (a1, b1, n1), (a2, b2, n2) in zip(iv, iv[1:]):
+        assert a2 - b1 >= sp, (n1, n2)
+    assert {n for n, *_ in got} == set(ports)
+
+
+def test_every_separate_port_shape_gets_a_strap():
+    kit = get_kit()
+    # two VSS shapes that do not touch (two rings): each needs its own strap
+    ports = {"VSS": [db.Box(0, 0, 640, 30000), db.Box(5000, 0, 5640, 30000)],
+             "PAD": [db.Box(2000, 2000, 3260, 28000)]}
+    got = zc.plan_straps(kit, ports, 290, 9900)
+    vss = [(a, b) for n, s, a, b in got if n == "VSS"]
+    assert any(a >= 0 and b <= 640 for a, b in vss)
+    assert any(a >= 5000 and b <= 5640 for a, b in vss)
+
+
+def test_no_room_is_an_error():
+    kit = get_kit()
+    ports = {"T": [db.Box(0, 0, 300, 600)], "G": [db.Box(0, 700, 300, 4900)]}
+    with pytest.raises(ValueError, match="no room"):
+        zc.plan_straps(kit, ports, 290, 9900)
+
+
+# ---- views -----------------------------------------------------------------
+
+def test_compile_writes_gds_and_spice(tmp_path):
+    env = {"PYTHONPATH": str(ROOT / "src")}
+    import os
+    p = subprocess.run([sys.executable, "-m", "ziguard.compile", str(SPINE), "--out", str(tmp_path)],
+                       capture_output=True, text=True, env={**os.environ, **env}, timeout=300)
+    assert p.returncode == 0, p.stderr
+    sp = (tmp_path / "spine.spice").read_text()
+    assert ".SUBCKT spine PAD T VDD VSS" in sp
+    info = json.loads((tmp_path / "compile.json").read_text())
+    assert info["order"] == ["C0", "D0", "C1"]
+    s = zc.load_spec(SPINE)
+    lines = [ln for ln in sp.splitlines() if ln and ln[0] in "MRCD"]
+    # every device of every leaf: 2 per clamp finger, 2 per dual-diode finger,
+    # 1 trigger, 6 in the detector
+    assert len(lines) == 2 * s.clamp_fingers + 2 * s.diode_fingers + 1 + 6
+    ly = db.Layout()
+    ly.read(str(tmp_path / "spine.gds"))
+    top = ly.cell("spine")
+    texts = set()
+    for li in ly.layer_indexes():
+        info_l = ly.get_info(li)
+        if info_l.datatype == 25:
+            for sh in top.shapes(li).each():
+                if sh.is_text():
+                    texts.add(sh.text.string)
+    assert texts == {"PAD", "T", "VDD", "VSS"}
+
+
+def test_compile_cli_fails_on_a_bad_spec(tmp_path):
+    import os
+    p = subprocess.run([sys.executable, "-m", "ziguard.compile", str(spec_copy(tmp_path, kit="nokit")),
+                        "--out", str(tmp_path / "o")], capture_output=True, text=True,
+                       env={**os.environ, "PYTHONPATH": str(ROOT / "src")}, timeout=300)
+    assert p.returncode != 0 and "nokit" in p.stderr

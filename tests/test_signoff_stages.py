@@ -1,0 +1,108 @@
+"""The sign-off summary and the planted-fault stage fail when their inputs are
+missing or garbled, and the summary reports what the reports say."""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ziguard.signoff import faults, summary
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def reports(tmp_path, drc_total=0, drc_verdict="pass", lvs="pass", own=True, order=("C0", "D0", "C1")):
+    b = tmp_path / "b"
+    for sub in ("drc", "own_rules", "lvs", "extract"):
+        (b / sub).mkdir(parents=True, exist_ok=True)
+    (b / "compile.json").write_text(json.dumps({"order": list(order)}))
+    (b / "drc" / "report.json").write_text(json.dumps({"total": drc_total, "verdict": drc_verdict}))
+    (b / "own_rules" / "report.json").write_text(json.dumps({"pass": own}))
+    (b / "lvs" / "report.json").write_text(json.dumps({"verdict": lvs}))
+    (b / "extract" / "report.json").write_text(json.dumps({
+        "capacitance": {"ground_net": "VSS", "to_ground_F": {"PAD": 5e-14}, "coupling_F": {}},
+        "resistance": {"ohm": {"PAD": {"$1.E": 1.5}}, "tool_per_terminal": {}}}))
+    (b / "extract" / "spine.post.spice").write_text(".subckt spine PAD T VDD VSS\n.ends\n")
+    (b / "spine.gds").write_bytes(b"x")
+    (b / "spine.spice").write_text("x")
+    return b
+
+
+def test_summary_rows(tmp_path):
+    rows, lines = summary.summarise(reports(tmp_path), "spine")
+    assert rows["signoff_drc"] == {"none": 0}
+    assert rows["signoff_lvs"] == {"none": True}
+    assert rows["placer_common_centroid"] == {"none": True}
+    assert any("PAD 50.00 fF" in ln for ln in lines)
+
+
+def test_summary_counts_violations_and_lvs_fail(tmp_path):
+    rows, _ = summary.summarise(reports(tmp_path, drc_total=1, drc_verdict="fail", lvs="fail"), "spine")
+    assert rows["signoff_drc"] == {"none": 1}
+    assert rows["signoff_lvs"] == {"none": False}
+    assert rows["view_gds"] == {"none": False}
+
+
+def test_summary_off_centre_order_is_false(tmp_path):
+    rows, _ = summary.summarise(reports(tmp_path, order=("C0", "C1", "D0")), "spine")
+    assert rows["placer_common_centroid"] == {"none": False}
+
+
+@pytest.mark.parametrize("victim", ["compile.json", "drc/report.json", "own_rules/report.json",
+                                    "lvs/report.json", "extract/report.json"])
+def test_summary_fails_on_a_missing_report(tmp_path, victim):
+    b = reports(tmp_path)
+    (b / victim).unlink()
+    with pytest.raises(summary.SummaryError):
+        summary.summarise(b, "spine")
+
+
+@pytest.mark.parametrize("victim,key", [("drc/report.json", "total"), ("lvs/report.json", "verdict"),
+                                        ("extract/report.json", "capacitance")])
+def test_summary_fails_on_a_missing_section(tmp_path, victim, key):
+    b = reports(tmp_path)
+    d = json.loads((b / victim).read_text())
+    del d[key]
+    (b / victim).write_text(json.dumps(d))
+    with pytest.raises(summary.SummaryError, match=key):
+        summary.summarise(b, "spine")
+
+
+def test_summary_fails_on_garbled_json_and_unfinished_drc(tmp_path):
+    b = reports(tmp_path)
+    (b / "lvs" / "report.json").write_text('{"verdict": "pa')
+    with pytest.raises(summary.SummaryError):
+        summary.summarise(b, "spine")
+    b = reports(tmp_path / "2", drc_total=0, drc_verdict="fail")
+    with pytest.raises(summary.SummaryError, match="did not finish"):
+        summary.summarise(b, "spine")
+    assert summary.main([str(b), "--design", "spine", "--out", str(tmp_path / "o.json")]) == 1
+
+
+def test_faults_cli_fails_without_inputs(tmp_path):
+    rc = faults.main([str(tmp_path / "no.gds"), str(tmp_path / "no.spice"), "--ports", "PAD,T,VDD,VSS",
+                      "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "o.json"), "--topcell", "spine"])
+    assert rc == 1 and not (tmp_path / "o.json").exists()
+
+
+def test_faults_refuse_a_used_run_dir(tmp_path):
+    (tmp_path / "run").mkdir()
+    with pytest.raises(FileExistsError):
+        faults.run_faults(tmp_path / "x.gds", tmp_path / "x.spice", ["A"], tmp_path / "run", "spine")
+
+
+def test_guard_segment_deletion_needs_a_ring(tmp_path):
+    ly = db.Layout()
+    ly.create_cell("spine")
+    ly.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(RuntimeError, match="no guard-ring segment"):
+        faults.delete_guard_segment(tmp_path / "empty.gds", tmp_path / "cut.gds", "spine")
+
+
+def test_drop_last_pin():
+    text = "* x\n.SUBCKT spine PAD T VDD VSS\nR1 PAD T 1\n.ENDS spine\n"
+    out = faults.drop_last_pin(text, "spine")
+    assert ".SUBCKT spine PAD T VDD\n" in out and "R1 PAD T 1" in out
