@@ -10,7 +10,9 @@ SPEC     := designs/$(DESIGN).yaml
 B        := build/$(DESIGN)
 PY       ?= python3
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds the kit ihp-sg13g2)
+endif
 CORNERS  ?= tt,slow,fast
 PORTS    := $(shell $(PY) -c "import yaml;print(','.join(yaml.safe_load(open('$(SPEC)'))['pins']))" 2>/dev/null)
 SRC      := $(shell find src/ziguard -name '*.py' -o -name '*.yaml')
@@ -36,7 +38,7 @@ all: $(CHECK)
 help:
 	@echo "make [DESIGN=name]   all of the below for designs/<name>.yaml (default spine)"
 	@echo "  $(GDS), $(SPICE)   compile: layout and the SPICE view LVS compares against"
-	@echo "  $(DRC)             kit KLayout DRC, main and extra rules (make drc)"
+	@echo "  $(DRC)             kit KLayout DRC: main, extra and antenna rules (make drc)"
 	@echo "  $(OWN)             our own layout rules: ESD stripe area, closed guard rings"
 	@echo "  $(LVS)             kit LVS (deep) plus the port-order wrapper LVS (make lvs)"
 	@echo "  $(EXTRACT)         Magic C and R, second-tool R, post-layout netlist (make extract)"

@@ -17,7 +17,6 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import extract_cell as EC  # noqa: E402
 
 PORTS = ["IN", "G", "D", "VSS"]
-RUN = Path(os.environ.get("ZG_EXTRACT_TMP", "/tmp/zg-extract/pytest"))
 
 
 def _lvs(gds: Path, spice: Path, run_dir: Path) -> tuple[Path, Path]:

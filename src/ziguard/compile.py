@@ -44,6 +44,11 @@ class ClampSpec:
 
 
 @dataclass
+class DiodeSpec:
+    ring_width_um: float = 0.0     # Activ width of the diode rings; 0: two contact rows
+
+
+@dataclass
 class TriggerSpec:
     w_um: float = 10.0
     l_um: float = 0.13
@@ -73,6 +78,7 @@ class NetworkSpec:
     pins: list
     diode_fingers: int = 1
     clamp_fingers: int = 2
+    diode_finger: dict = field(default_factory=dict)
     clamp_finger: dict = field(default_factory=dict)
     trigger: dict = field(default_factory=dict)
     detector: dict = field(default_factory=dict)
@@ -97,6 +103,7 @@ def load_spec(path: str | Path) -> NetworkSpec:
         raise ValueError(f"spec file {path} is not a mapping")
     spec = validate(NetworkSpec, data)
     # each sub-block is validated by its own dataclass too
+    validate(DiodeSpec, spec.diode_finger)
     validate(ClampSpec, spec.clamp_finger)
     validate(TriggerSpec, spec.trigger)
     validate(DetectorSpec, spec.detector)
@@ -258,7 +265,9 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
                         {"VDD": "VDD", "VSS": "VSS", "G": "G"}))
             ci += 1
         else:
-            row.append((f"D{di}", "diode", dual_diode_finger(ly, kit, {}),
+            dspec = validate(DiodeSpec, spec.diode_finger)
+            dparams = {"ring_width": um(dspec.ring_width_um)} if dspec.ring_width_um else {}
+            row.append((f"D{di}", "diode", dual_diode_finger(ly, kit, dparams),
                         {"PAD": "PAD", "VDD": "VDD", "VSS": "VSS"}))
             di += 1
     row.append(("MT", "trigger", trigger_pmos(ly, kit, spec.trigger),

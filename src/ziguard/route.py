@@ -63,21 +63,24 @@ def _ins(cell: db.Cell, kit: Kit, layer: str, b: db.Box) -> None:
     cell.shapes(cell.layout().layer(li.layer, li.datatype)).insert(b)
 
 
-def via_array(cell: db.Cell, kit: Kit, via: str, area: db.Box) -> int:
-    """Fill `area` (the overlap of the two metals) with cuts of `via`, kept
-    inside by the larger enclosure. Returns the number of cuts; raises when
-    not even one fits."""
+def via_array(cell: db.Cell, kit: Kit, via: str, area: db.Box, margin: int | None = None,
+              required: bool = True) -> int:
+    """Fill `area` with cuts of `via`, `margin` from its edges (default: the
+    larger of the two metals' enclosures), centred on the kit's grid. Returns
+    the number of cuts; when none fits, raises if `required`, else returns 0."""
     r = via_rule(kit, via)
-    enc = max(r.enc_lo, r.enc_hi)
+    g = kit.rule_dbu("grid")
+    enc = max(r.enc_lo, r.enc_hi) if margin is None else margin
     inner = area.enlarged(-enc, -enc)
     if inner.width() < r.size or inner.height() < r.size:
-        raise ValueError(f"{via}: area {area} too small for one cut")
+        if required:
+            raise ValueError(f"{via}: area {area} too small for one cut")
+        return 0
     pitch = r.size + r.space
     nx = (inner.width() - r.size) // pitch + 1
     ny = (inner.height() - r.size) // pitch + 1
-    # centre the array on the grid of 5 nm
-    x0 = inner.left + ((inner.width() - (nx - 1) * pitch - r.size) // 2) // 5 * 5
-    y0 = inner.bottom + ((inner.height() - (ny - 1) * pitch - r.size) // 2) // 5 * 5
+    x0 = inner.left + ((inner.width() - (nx - 1) * pitch - r.size) // 2) // g * g
+    y0 = inner.bottom + ((inner.height() - (ny - 1) * pitch - r.size) // 2) // g * g
     for i in range(nx):
         for j in range(ny):
             x = x0 + i * pitch
@@ -90,8 +93,8 @@ def via_stack(cell: db.Cell, kit: Kit, area: db.Box, lo: str, hi: str) -> None:
     """Metal on every layer from `lo` to `hi` over `area`, with via arrays
     between each pair. `area` must hold at least one cut of every via."""
     i, j = METALS.index(lo), METALS.index(hi)
-    if i > j:
-        i, j = j, i
+    if i >= j:
+        raise ValueError(f"via_stack: {hi} must be above {lo}")
     for k in range(i, j + 1):
         _ins(cell, kit, METALS[k], area)
     for k in range(i, j):

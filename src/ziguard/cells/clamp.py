@@ -14,6 +14,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .. import route
 from ..kit import Kit, KitError, um
 from .base import Leaf, box, shapes, validate
 
@@ -86,57 +87,22 @@ def fmt_um(x_um: float) -> str:
 # ----------------------------------------------------------------------------
 # vias
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 
 def via_rules(kit: Kit, via: str) -> tuple[int, int, int, int]:
-    """(size, array space, lower-metal enclosure, upper-metal enclosure) in dbu.
-    Arrays use the large-array space (V*_b1) so any array size is clean;
-    enclosures use the endcap value on every side. The tech JSON has no
-    separate upper-metal endcap for Via1..Via4 (the deck's M2.c1 ... M5.c1);
-    Vn_c1 carries the same value there."""
-    if via == "Via1":
-        return (kit.rule_dbu("V1_a"), kit.rule_dbu("V1_b1"), kit.rule_dbu("V1_c1"), kit.rule_dbu("Vn_c1"))
-    if via in ("Via2", "Via3", "Via4"):
-        return (kit.rule_dbu("Vn_a"), kit.rule_dbu("Vn_b1"), kit.rule_dbu("Vn_c1"), kit.rule_dbu("Vn_c1"))
-    if via == "TopVia1":
-        return (kit.rule_dbu("TV1_a"), kit.rule_dbu("TV1_b"), kit.rule_dbu("TV1_c"), kit.rule_dbu("TV1_d"))
-    raise ValueError(f"unknown via {via!r}")
+    """(size, array space, lower-metal enclosure, upper-metal enclosure) in dbu,
+    as the router uses them (ziguard.route.via_rule)."""
+    r = route.via_rule(kit, via)
+    return (r.size, r.space, r.enc_lo, r.enc_hi)
 
 
 def via_array(cell: db.Cell, kit: Kit, via: str, b: db.Box, margin: int) -> int:
     """Fill box `b` with `via` cuts, keeping `margin` from its edges, centred,
     on the grid. Returns the number of cuts (0 if none fits)."""
-    size, space, _, _ = via_rules(kit, via)
-    g = kit.rule_dbu("grid")
-    pitch = size + space
-    aw, ah = b.width() - 2 * margin, b.height() - 2 * margin
-    if aw < size or ah < size:
-        return 0
-    nx, ny = (aw - size) // pitch + 1, (ah - size) // pitch + 1
-    x0 = b.left + margin + ((aw - ((nx - 1) * pitch + size)) // 2) // g * g
-    y0 = b.bottom + margin + ((ah - ((ny - 1) * pitch + size)) // 2) // g * g
-    sh = shapes(cell, kit, via)
-    for i in range(nx):
-        for j in range(ny):
-            sh.insert(db.Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size))
-    return nx * ny
+    return route.via_array(cell, kit, via, b, margin=margin, required=False)
 
 
-def via_stack(cell: db.Cell, kit: Kit, b: db.Box, lower: str, upper: str) -> None:
-    """Metal plates on every level from `lower` to `upper` over box `b`, and
-    via arrays between them (each via's enclosure taken inside `b`)."""
-    i0, i1 = METALS.index(lower), METALS.index(upper)
-    if i1 <= i0:
-        raise ValueError("via_stack: upper must be above lower")
-    for m in METALS[i0:i1 + 1]:
-        shapes(cell, kit, m).insert(b)
-    for k in range(i0, i1):
-        via = VIAS[k]
-        _, _, enc_lo, enc_hi = via_rules(kit, via)
-        if via_array(cell, kit, via, b, max(enc_lo, enc_hi)) == 0:
-            raise ValueError(f"via_stack: no {via} fits in {b}")
+via_stack = route.via_stack
 
 
 # ----------------------------------------------------------------------------

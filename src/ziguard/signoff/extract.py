@@ -634,10 +634,13 @@ def magic_star(res_spice: Path, res_ext: Path, node_map: dict[str, str], lvs: Lv
         nodes = {a for a, _, _ in edges[base]} | {b for _, b, _ in edges[base]}
         center = base if base in nodes else lst[0][0]
         lnet = node_map[base]
+        # a terminal Magic splits in several places (a multi-finger device's
+        # source strips) is one terminal: its Magic nodes are shorted together
+        by_key: dict[str, set[str]] = {}
         for node, key in lst:
-            if key in out.get(lnet, {}):
-                raise ExtractError(f"two Magic terminals map onto {key}")
-            out.setdefault(lnet, {})[key] = r_eff(edges[base], {center}, {node})
+            by_key.setdefault(key, set()).add(node)
+        for key, tnodes in by_key.items():
+            out.setdefault(lnet, {})[key] = r_eff(edges[base], {center}, tnodes)
     return out
 
 

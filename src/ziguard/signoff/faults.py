@@ -53,17 +53,20 @@ def delete_guard_segment(gds: Path, out: Path, top: str) -> str:
     Returns a description of what was removed."""
     ly = db.Layout()
     ly.read(str(gds))
+    victim = None
     for cell in ly.each_cell():
-        if not cell.name.startswith("zg_guard_ring"):
-            continue
-        for inst in cell.each_inst():
-            side = side_of(inst)
-            if side is not None:
-                what = f"{side} segment of {cell.name}"
-                inst.delete()
-                ly.write(str(out))
-                return what
-    raise RuntimeError("no guard-ring segment instance found in the layout")
+        if cell.name.startswith("zg_guard_ring"):
+            victim = next(((cell, i) for i in cell.each_inst() if side_of(i) is not None), None)
+            if victim:
+                break
+    if victim is None:
+        raise RuntimeError("no guard-ring segment instance found in the layout")
+    cell, inst = victim
+    what = f"{side_of(inst)} segment of {cell.name}"
+    inst.delete()
+    ly.update()
+    ly.write(str(out))
+    return what
 
 
 def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str) -> dict:

@@ -1,0 +1,117 @@
+"""A short committed report of one design's figures, from a finished flow run.
+
+    python3 -m ziguard.report build/spine --design spine --out reports/spine.md
+
+Reads only what the flow wrote under the build folder (check.json, the
+sign-off rows, the extraction report, the bench files) and names the run that
+made every figure: the command, the corners and the commit it ran on.
+"""
+from __future__ import annotations
+
+import argparse
+import datetime as dt
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+
+def _read(p: Path) -> dict:
+    try:
+        return json.loads(p.read_text())
+    except (OSError, ValueError) as e:
+        raise SystemExit(f"report: cannot read {p}: {e}")
+
+
+def _commit() -> str:
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                           check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return h + (" with uncommitted changes" if dirty else "")
+
+
+def _fmt(v, unit) -> str:
+    if isinstance(v, bool) or v is None:
+        return str(v).lower()
+    if unit == "F":
+        return f"{v * 1e15:.1f} fF"
+    if unit == "A":
+        return f"{v * 1e3:.3g} mA" if abs(v) >= 1e-3 else f"{v * 1e6:.3g} uA"
+    if unit == "V":
+        return f"{v:.2f} V"
+    return f"{v:g}" + (f" {unit}" if unit and unit != "count" else "")
+
+
+def render(build: Path, design: str, command: str) -> str:
+    check = _read(build / "check.json")
+    ext = _read(build / "extract" / "report.json")
+    cesd = _read(build / "bench" / "cesd.json")
+    lines = [f"# {design}: figures of one flow run", "",
+             f"Run: `{command}` on commit {_commit()}, {dt.date.today().isoformat()}; benches in their short "
+             "form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the "
+             "corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, "
+             "cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every "
+             "corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF "
+             "strays; the kit's device models, which hold no breakdown or snapback), not from silicon.", "",
+             "## The specification's rows", "",
+             "| row | kind | limit | tt | slow | fast | status |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    for r in check["rows"]:
+        figs = r.get("figures") or {}
+        if r["kind"] not in ("binding", "stretch") or not figs:
+            continue
+        lim = ("<= " if r["sense"] == "max" else ">= ") + _fmt(r["limit"], r["unit"])
+        lines.append(f"| {r['id']} | {r['kind']} | {lim} | " +
+                     " | ".join(_fmt(figs.get(c), r["unit"]) for c in ("tt", "slow", "fast")) +
+                     f" | {r['status']} |")
+    lines += ["", "Other rows measured in the run:", ""]
+    for r in check["rows"]:
+        figs = r.get("figures") or {}
+        if r["kind"] in ("binding", "stretch") or not figs:
+            continue
+        lines.append(f"- {r['id']} ({r['kind']}): {_fmt(figs.get('none'), r['unit'])}, {r['status']}")
+    nb = [r["id"] for r in check["rows"] if r["status"] == "not_built"]
+    lines += ["", f"Not built yet ({len(nb)}, on the unmet list): " + ", ".join(nb) + ".", "",
+              "## Extraction", ""]
+    cap = ext["capacitance"]
+    lines.append(f"Capacitance ({cap.get('tool', 'Magic')}), to {cap['ground_net']}: " +
+                 ", ".join(f"{n} {c * 1e15:.1f} fF" for n, c in sorted(cap["to_ground_F"].items())) +
+                 "; coupling: " + ", ".join(f"{p} {c * 1e15:.1f} fF" for p, c in sorted(cap["coupling_F"].items())) + ".")
+    res = ext["resistance"]
+    lines += ["", "Route resistance, a star per pin net (pin to each device terminal), and the tool that gave it:", ""]
+    for net in ("PAD", "VDD", "VSS", "T"):
+        for k, v in sorted(res["ohm"].get(net, {}).items()):
+            tool = res.get("tool_per_terminal", {}).get(net, {})
+            tool = tool.get(k, "?") if isinstance(tool, dict) else tool
+            lines.append(f"- {net} -> {k}: {v:.2f} ohm ({tool})")
+    lines += ["", f"Why: {res.get('why', '')}", ""]
+    for n in ext.get("notes", []):
+        lines.append(f"- {n}")
+    aux = cesd.get("aux", {})
+    lines += ["", "## L_ESD", "",
+              "Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with "
+              "5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS, Section II.A) from C_ESD and C_MT "
+              f"measured in the same run at tt: C_MT {aux.get('c_mt', {}).get('tt', float('nan')) * 1e15:.2f} fF, "
+              f"L_eq {aux.get('l_eq', {}).get('tt', float('nan')) * 1e9:.1f} nH, "
+              f"L_ESD {aux.get('l_esd', {}).get('tt', float('nan')) * 1e9:.1f} nH (an ideal bench inductor "
+              "with the stated Q, outside the laid-out cell).", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m ziguard.report", description=__doc__.splitlines()[0])
+    ap.add_argument("build")
+    ap.add_argument("--design", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--command", default="make DESIGN=spine")
+    a = ap.parse_args(argv)
+    Path(a.out).write_text(render(Path(a.build), a.design, a.command))
+    print(f"report: wrote {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -49,6 +49,13 @@ Each stage reads only the files the stage before it wrote under `build/<name>/`.
 | benches | `ziguard.benches` | `bench/<bench>.json` |
 | checker | `ziguard.check` | `check.json` and the unmet list |
 
+A short report of one run's figures, naming the command and the commit it ran
+on, is written from a finished build with
+
+    PYTHONPATH=src python3 -m ziguard.report build/spine --design spine --out reports/spine.md
+
+`reports/spine.md` is the committed copy.
+
 ## The specification's table
 
 `src/ziguard/spec/table.yaml` holds every row of the specification (binding,
