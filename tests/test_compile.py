@@ -75,9 +75,8 @@ def test_garbled_spec_file_is_an_error(tmp_path):
 
 
 def test_stacked_pad_is_not_built_yet(tmp_path):
-    s = zc.load_spec(spec_copy(tmp_path, pad={"form": "stacked", "size_um": 40.0}))
     with pytest.raises(ValueError, match="not built"):
-        zc.build(s)
+        zc.load_spec(spec_copy(tmp_path, pad={"form": "stacked", "size_um": 40.0}))
 
 
 # ---- placer ----------------------------------------------------------------

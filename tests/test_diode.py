@@ -1,18 +1,18 @@
 """The dual-diode finger: parameters, geometry, and the kit's DRC and LVS."""
 from __future__ import annotations
 
-import os
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
 from ziguard.cells.diode import (DualDiodeParams, dual_diode_finger, dual_diode_test_cell,
                                  esd_model_params, stripe_size)
 from ziguard.kit import get_kit
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import kitruns  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -27,72 +27,16 @@ def _layout():
 
 
 # ---- kit DRC and LVS, as the common rules give them --------------------------------
-def _tool(kit, script: Path, args: list[str], timeout: int):
-    py = os.environ.get("PYTHON_EXE")
-    if not py:
-        raise RuntimeError("PYTHON_EXE is not set")
-    return subprocess.run([py, str(script), *args], capture_output=True, text=True, timeout=timeout)
-
-
 def kit_drc(kit, gds: Path, run_dir: Path, timeout: int = 900) -> dict[str, int]:
-    """{rule: count} from a fresh kit DRC run (main + extra rules, no density)."""
-    if not Path(gds).is_file():
-        raise FileNotFoundError(gds)
-    if run_dir.exists():
-        raise FileExistsError(run_dir)
-    proc = _tool(kit, kit.run_drc, [f"--path={gds}", f"--run_dir={run_dir}", "--mp=1",
-                                    "--density_thr=1", "--no_density"], timeout)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    if len(dbs) != 1:
-        raise RuntimeError(f"DRC wrote {len(dbs)} report(s): {proc.stdout[-1500:]}{proc.stderr[-1500:]}")
-    rep = rdb.ReportDatabase("")
-    rep.load(str(dbs[0]))
-    cats = {c.rdb_id(): c.name() for c in rep.each_category()}
-    if not cats:
-        raise RuntimeError("DRC report has no rule categories")
-    counts: dict[str, int] = {}
-    for it in rep.each_item():
-        n = cats.get(it.category_id(), "?")
-        counts[n] = counts.get(n, 0) + 1
-    if (proc.returncode == 0) != (not counts):
-        raise RuntimeError(f"DRC exit code {proc.returncode} disagrees with the report {counts}")
-    return counts
+    """{rule: count} from a fresh kit DRC run, judged by ziguard.signoff.drc."""
+    return kitruns.drc_counts(gds, run_dir, timeout=timeout)
 
 
 def kit_lvs(kit, gds: Path, netlist: Path, run_dir: Path, timeout: int = 900) -> dict:
-    """Verdict of a fresh kit LVS run (deep), read from the .lvsdb: every circuit
-    pair Match, no error message, every pin paired on both sides, and at least
-    one extracted device."""
-    for f in (gds, netlist):
-        if not Path(f).is_file():
-            raise FileNotFoundError(f)
-    if run_dir.exists():
-        raise FileExistsError(run_dir)
-    proc = _tool(kit, kit.run_lvs, [f"--layout={gds}", f"--netlist={netlist}",
-                                    f"--run_dir={run_dir}", "--run_mode=deep"], timeout)
-    dbs = sorted(run_dir.glob("*.lvsdb"))
-    if len(dbs) != 1:
-        raise RuntimeError(f"LVS wrote {len(dbs)} database(s): {proc.stdout[-1500:]}{proc.stderr[-1500:]}")
-    text = dbs[0].read_text()
-    lvs = db.LayoutVsSchematic()
-    lvs.read(str(dbs[0]))
-    xref = lvs.xref()
-    if xref is None:
-        raise RuntimeError("LVS database has no cross-reference")
-    pairs, lone = [], []
-    for cp in xref.each_circuit_pair():
-        pairs.append((cp.first().name if cp.first() else None,
-                      cp.second().name if cp.second() else None, cp.status()))
-        # a pin on one side only still reports Match: count it as a failure
-        for pp in xref.each_pin_pair(cp):
-            if pp.first() is None or pp.second() is None:
-                pin = pp.first() or pp.second()
-                lone.append(pin.name() if pin else "?")
-    errors = re.findall(r"M\(E B\('([^']*)'\)\)", text)
-    devices = sum(1 for c in lvs.netlist().each_circuit() for _ in c.each_device()) if lvs.netlist() else 0
-    match = bool(pairs) and devices > 0 and not errors and not lone and \
-        all(s == db.NetlistCrossReference.Match for _, _, s in pairs)
-    return {"match": match, "pairs": pairs, "errors": errors, "lone_pins": lone, "devices": devices}
+    """Verdict of a fresh kit LVS run, judged by ziguard.signoff.lvs's reader;
+    "devices" is the number of devices extracted."""
+    r = kitruns.lvs_check(gds, netlist, run_dir, timeout)
+    return {"match": r["match"], "reasons": r["reasons"], "devices": len(r["devices"])}
 
 
 # ---- parameters --------------------------------------------------------------------

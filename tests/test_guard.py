@@ -1,16 +1,18 @@
 """Guard-ring segments and rings: parameters, geometry, and the kit's DRC."""
 from __future__ import annotations
 
-import os
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
 from ziguard.cells.guard import SIDES, guard_ring, guard_segment, min_width, side_of
 from ziguard.kit import get_kit
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import kitruns  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -26,34 +28,9 @@ def _layout():
 
 # ---- kit DRC, as the common rules give it -----------------------------------
 def kit_drc(kit, gds: Path, run_dir: Path, timeout: int = 900) -> dict[str, int]:
-    """Run the kit's DRC (main + extra rules, no density) in a fresh folder and
-    return {rule: count}. Anything that keeps the run from being read raises."""
-    if not Path(gds).is_file():
-        raise FileNotFoundError(gds)
-    if run_dir.exists():
-        raise FileExistsError(f"run folder {run_dir} exists: use a fresh one")
-    py = os.environ.get("PYTHON_EXE")
-    if not py:
-        raise RuntimeError("PYTHON_EXE is not set")
-    cmd = [py, str(kit.run_drc), f"--path={gds}", f"--run_dir={run_dir}", "--mp=1",
-           "--density_thr=1", "--no_density"]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    if len(dbs) != 1:
-        raise RuntimeError(f"DRC wrote {len(dbs)} report(s) (rc {proc.returncode}):\n{proc.stdout[-2000:]}"
-                           f"{proc.stderr[-2000:]}")
-    rep = rdb.ReportDatabase("")
-    rep.load(str(dbs[0]))
-    cats = {c.rdb_id(): c.name() for c in rep.each_category()}
-    if not cats:
-        raise RuntimeError("DRC report has no rule categories: the deck did not run")
-    counts: dict[str, int] = {}
-    for it in rep.each_item():
-        n = cats.get(it.category_id(), "?")
-        counts[n] = counts.get(n, 0) + 1
-    if (proc.returncode == 0) != (not counts):
-        raise RuntimeError(f"DRC exit code {proc.returncode} disagrees with the report {counts}")
-    return counts
+    """{rule: count} from a fresh kit DRC run, judged by ziguard.signoff.drc.
+    Anything that keeps the run from being read raises."""
+    return kitruns.drc_counts(gds, run_dir, timeout=timeout)
 
 
 # ---- parameters ---------------------------------------------------------------

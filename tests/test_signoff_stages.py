@@ -3,7 +3,6 @@ missing or garbled, and the summary reports what the reports say."""
 from __future__ import annotations
 
 import json
-import shutil
 from pathlib import Path
 
 import klayout.db as db

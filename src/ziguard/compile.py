@@ -21,11 +21,11 @@ import klayout.db as db
 import yaml
 
 from .cells.base import Leaf, validate
-from .cells.clamp import clamp_finger
-from .cells.detector import rc_detector
+from .cells.clamp import ClampFingerParams, clamp_finger
+from .cells.detector import DetectorParams, rc_detector
 from .cells.diode import dual_diode_finger
-from .cells.pad import rf_pad
-from .cells.trigger import trigger_pmos
+from .cells.pad import PadParams, rf_pad
+from .cells.trigger import TriggerParams, trigger_pmos
 from .kit import Kit, KitError, get_kit, um
 from .netlist_writer import rename_device, write_subckt
 from .place import centroid_order
@@ -35,40 +35,8 @@ from .route import _ins, via_array
 
 
 @dataclass
-class ClampSpec:
-    w_um: float = 200.0
-    l_um: float = 0.13
-    ng: int = 20
-    ballast_w_um: float = 20.0
-    ballast_l_um: float = 0.5
-
-
-@dataclass
 class DiodeSpec:
     ring_width_um: float = 0.0     # Activ width of the diode rings; 0: two contact rows
-
-
-@dataclass
-class TriggerSpec:
-    w_um: float = 10.0
-    l_um: float = 0.13
-    ng: int = 2
-
-
-@dataclass
-class DetectorSpec:
-    r_ohm: float = 10000.0
-    c_f: float = 10e-12
-    c_plates: int = 2
-    inv_wp_um: float = 20.0
-    inv_wn_um: float = 10.0
-    inv_l_um: float = 0.13
-
-
-@dataclass
-class PadSpec:
-    form: str = "top_metal"
-    size_um: float = 40.0
 
 
 @dataclass
@@ -103,11 +71,12 @@ def load_spec(path: str | Path) -> NetworkSpec:
         raise ValueError(f"spec file {path} is not a mapping")
     spec = validate(NetworkSpec, data)
     # each sub-block is validated by its own dataclass too
+    # each block is checked by its leaf's own parameter class
     validate(DiodeSpec, spec.diode_finger)
-    validate(ClampSpec, spec.clamp_finger)
-    validate(TriggerSpec, spec.trigger)
-    validate(DetectorSpec, spec.detector)
-    validate(PadSpec, spec.pad)
+    validate(ClampFingerParams, spec.clamp_finger)
+    validate(TriggerParams, spec.trigger)
+    validate(DetectorParams, spec.detector)
+    validate(PadParams, spec.pad)
     return spec
 
 
@@ -308,8 +277,7 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     nets = [n for n in TRACK_ORDER if any(s[0] == n for s in straps) or n in ("T", "PAD")]
     y = -um(4.0)
     tracks: dict[str, db.Box] = {}
-    pad_spec = validate(PadSpec, spec.pad)
-    pad = rf_pad(ly, kit, {"form": pad_spec.form, "size_um": pad_spec.size_um})
+    pad = rf_pad(ly, kit, spec.pad)
     pad_land = pad.port("PAD").box
     pad_clear = um(kit.rule("Pad_d1R")) + um(2.0)     # pad opening to Activ, with margin
     x_left = -(pad_land.right + pad_clear)

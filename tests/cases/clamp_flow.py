@@ -6,20 +6,19 @@ A check that cannot run raises FlowError: a missing tool or report, a
 crash, a time-out or an empty cross-reference is never a pass."""
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
 from ziguard.cells.base import Leaf, shapes  # noqa: E402
 from ziguard.kit import Kit  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).parent))
+import kitruns  # noqa: E402
 
 
 class FlowError(RuntimeError):
@@ -55,82 +54,22 @@ def write_case(kit: Kit, build, params: dict, top: str, pins: list[str], run: Pa
     return gds, sp, leaf, ly
 
 
-def _python_exe() -> str:
-    exe = os.environ.get("PYTHON_EXE")
-    if not exe:
-        raise FlowError("PYTHON_EXE is not set: cannot run the kit's DRC/LVS")
-    return exe
-
-
 def run_drc(kit: Kit, gds: Path, run_dir: Path, antenna: bool = False, timeout: int = 900) -> dict[str, int]:
-    """Kit DRC main + extra rules, no density. Returns {rule: count} of violations."""
-    if run_dir.exists():
-        raise FlowError(f"run dir {run_dir} exists: use a fresh one")
-    cmd = [_python_exe(), str(kit.run_drc), f"--path={gds}", f"--run_dir={run_dir}",
-           "--mp=1", "--density_thr=1", "--no_density"]
-    if antenna:
-        cmd.append("--antenna")
+    """Kit DRC main + extra rules, no density, judged by ziguard.signoff.drc.
+    Returns {rule: count} of violations."""
     try:
-        r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise FlowError(f"DRC timed out: {e}") from e
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        raise FlowError(f"DRC wrote no report (rc {r.returncode}): {r.stderr[-2000:]}")
-    # the main and the extra decks can both report one marker: count distinct ones
-    seen: set[tuple[str, str]] = set()
-    for f in dbs:
-        rep = rdb.ReportDatabase("r")
-        rep.load(str(f))
-        for it in rep.each_item():
-            cat = rep.category_by_id(it.category_id()).name()
-            seen.add((cat, ";".join(str(v) for v in it.each_value())))
-    counts: dict[str, int] = {}
-    for cat, _ in seen:
-        counts[cat] = counts.get(cat, 0) + 1
-    if r.returncode not in (0, 1) or (r.returncode == 1 and not counts):
-        raise FlowError(f"DRC exit {r.returncode} inconsistent with its report: {r.stderr[-2000:]}")
-    return counts
+        return kitruns.drc_counts(gds, run_dir, antenna=antenna, timeout=timeout)
+    except (OSError, kitruns.RunError) as e:
+        raise FlowError(str(e)) from e
 
 
 def run_lvs(kit: Kit, gds: Path, spice: Path, run_dir: Path, timeout: int = 900) -> dict:
-    """Kit LVS (deep). Returns {'match': bool, 'circuits': {...}, 'errors': [...],
-    'devices': [(name, class, params)] extracted}."""
-    if run_dir.exists():
-        raise FlowError(f"run dir {run_dir} exists: use a fresh one")
-    cmd = [_python_exe(), str(kit.run_lvs), f"--layout={gds}", f"--netlist={spice}",
-           f"--run_dir={run_dir}", "--run_mode=deep"]
+    """Kit LVS (deep), judged by ziguard.signoff.lvs's reader. Returns
+    {'match', 'circuits', 'reasons', 'devices': [(name, class, params, nets)]}."""
     try:
-        r = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise FlowError(f"LVS timed out: {e}") from e
-    dbs = sorted(run_dir.glob("*.lvsdb"))
-    if not dbs:
-        raise FlowError(f"LVS wrote no .lvsdb (rc {r.returncode}): {r.stderr[-2000:]}")
-    text = dbs[0].read_text()
-    errors = re.findall(r"M\(E\s+'([^']*)'", text) + re.findall(r"M\(E\s+(\S[^)]*)\)", text)
-    lvs = db.LayoutVsSchematic()
-    lvs.read(str(dbs[0]))
-    xref = lvs.xref()
-    if xref is None:
-        raise FlowError("LVS database has no cross-reference")
-    circuits = {}
-    for cp in xref.each_circuit_pair():
-        a, b = cp.first(), cp.second()
-        nm = (a or b).name
-        circuits[nm] = str(cp.status())
-    devices = []
-    nl = lvs.netlist()
-    if nl is not None:
-        for c in nl.each_circuit():
-            for d in c.each_device():
-                dc = d.device_class()
-                ps = {pd.name: d.parameter(pd.id()) for pd in dc.parameter_definitions()}
-                devices.append((d.expanded_name(), dc.name, ps,
-                                [d.net_for_terminal(t.id()).expanded_name() if d.net_for_terminal(t.id()) else None
-                                 for t in dc.terminal_definitions()]))
-    match = bool(circuits) and all(s == "Match" for s in circuits.values()) and not errors
-    return {"match": match, "circuits": circuits, "errors": errors, "devices": devices}
+        return kitruns.lvs_check(gds, spice, run_dir, timeout)
+    except (OSError, kitruns.RunError) as e:
+        raise FlowError(str(e)) from e
 
 
 # ---------------------------------------------------------------------------

@@ -159,10 +159,17 @@ def read_lyrdb(path: Path) -> dict:
     names = sorted({c.name() for c in cats.values()})
     if not names:
         raise SignoffError(f"DRC report {path} lists no rules: the run did not check anything")
+    # the kit runs some rules in both its main and its full deck, and the merged
+    # report then holds the same marker twice: count each marker once
+    seen: set[tuple[str, str]] = set()
     violations: dict[str, int] = {}
     for item in r.each_item():
         cat = cats.get(item.category_id())
         name = cat.name() if cat else f"category#{item.category_id()}"
+        key = (name, ";".join(str(v) for v in item.each_value()))
+        if key in seen:
+            continue
+        seen.add(key)
         violations[name] = violations.get(name, 0) + 1
     return {"topcell": r.top_cell_name, "rules_run": names,
             "violations": dict(sorted(violations.items())), "total": sum(violations.values())}

@@ -22,7 +22,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -370,7 +369,6 @@ class LvsDb:
             found[name] = byname[cands[0]]
         if "Metal1" not in found or "Cont" not in found:
             raise ExtractError("LVS database has no Metal1 or Cont geometry")
-        m1 = self.l2n.layer_name(found["Metal1"])
         cont = self.l2n.layer_name(found["Cont"])
         stop = {self.l2n.layer_name(li) for li in found.values()}
         front, todo = set(), [cont]
@@ -446,7 +444,6 @@ def map_capacitance(ext: ExtData, lvs: LvsDb, types: dict[str, str], ground_net:
     """Magic node C and coupling onto LVS nets. Returns (section, notes, node map)."""
     notes: list[str] = []
     pins = set(lvs.pins())
-    lvs_nets = {n.expanded_name() for n in lvs.circuit.each_net()}
     # resistor bodies: Magic node of an rsubckt record between its two terminals
     bodies: dict[str, tuple[str, str]] = {}
     for d in ext.devices:
