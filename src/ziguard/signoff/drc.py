@@ -331,10 +331,14 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     rep = run_drc(a.gds, a.run_dir, topcell=a.topcell, extra_rules=not a.no_extra_rules,
                   antenna=a.antenna, timeout_s=a.timeout)
-    out = Path(a.out)
+    return write_report(rep, Path(a.out), text_report(rep))
+
+
+def write_report(rep: dict, out: Path, txt: str) -> int:
+    """A sign-off CLI's ending: the JSON report, its text beside it and on
+    stdout; exit code 0 only for a pass."""
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(rep, indent=1))
-    txt = text_report(rep)
     out.with_suffix(".txt").write_text(txt)
     sys.stdout.write(txt)
     return 0 if rep["verdict"] == "pass" else 1

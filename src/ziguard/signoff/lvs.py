@@ -28,7 +28,6 @@ at all.
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import re
 import sys
@@ -38,7 +37,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kit import get_kit
-from .drc import SignoffError, _fresh_dir, _python_exe, run_tool, top_cell_of
+from .drc import SignoffError, _fresh_dir, _python_exe, run_tool, top_cell_of, write_report
 
 DEFAULT_TIMEOUT_S = 900
 WRAP_SUFFIX = "_zgwrap"
@@ -593,13 +592,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     ports = [p.strip() for p in a.ports.split(",") if p.strip()]
     rep = run_lvs(a.gds, a.spice, a.run_dir, topcell=a.topcell, ports=ports, timeout_s=a.timeout)
-    out = Path(a.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(rep, indent=1))
-    txt = text_report(rep)
-    out.with_suffix(".txt").write_text(txt)
-    sys.stdout.write(txt)
-    return 0 if rep["verdict"] == "pass" else 1
+    return write_report(rep, Path(a.out), text_report(rep))
 
 
 if __name__ == "__main__":
