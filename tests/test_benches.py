@@ -91,13 +91,17 @@ def test_design_and_corner_inputs(tmp_path):
 
 
 def test_gate_peak_takes_the_right_extreme_in_both_orders():
-    # PS: the most positive excursion; NS: the magnitude of the most negative one
-    assert hbm.gate_peak("ps", 6.0, -1.0) == 6.0
-    assert hbm.gate_peak("ps", 1.0, -6.0) == 1.0
-    assert hbm.gate_peak("ns", 6.0, -1.0) == 1.0
-    assert hbm.gate_peak("ns", 1.0, -6.0) == 6.0
+    # the largest magnitude of either sign, in both modes; unequal extremes in
+    # both orders, so taking the smaller one (min for max) fails
+    for mode in ("ps", "ns"):
+        assert hbm.gate_peak(mode, 6.0, -1.0) == 6.0
+        assert hbm.gate_peak(mode, 1.0, -6.0) == 6.0
+        assert hbm.gate_peak(mode, 2.0, 0.5) == 2.0
+        assert hbm.gate_peak(mode, -0.5, -2.0) == 2.0
     with pytest.raises(BenchError):
         hbm.gate_peak("pd", 1.0, -1.0)
+    with pytest.raises(BenchError):
+        hbm.gate_peak("ps", -1.0, 1.0)
 
 
 def test_spice_numbers():
@@ -231,7 +235,7 @@ def test_meas_extremes_in_both_orders(tmp_path):
         v = common.run_deck(deck, tmp_path / f"r{k}", ["vmx", "vmn"]).values
         assert v["vmx"] == pytest.approx(3.0, rel=1e-3) and v["vmn"] == pytest.approx(-1.0, rel=1e-3)
         assert hbm.gate_peak("ps", v["vmx"], v["vmn"]) == pytest.approx(3.0, rel=1e-3)
-        assert hbm.gate_peak("ns", v["vmx"], v["vmn"]) == pytest.approx(1.0, rel=1e-3)
+        assert hbm.gate_peak("ns", v["vmx"], v["vmn"]) == pytest.approx(3.0, rel=1e-3)
 
 
 @pytest.mark.flow

@@ -5,7 +5,8 @@ The protected gate is PAD, loaded by the stated gate (an sg13_lv_nmos gate,
 source/drain/bulk at VSS); L_ESD (ideal, series R for the stated Q at f0)
 joins PAD to T. The whole pulse is simulated (the kit notes: judge 1 to 2 us,
 not the first peak) and the row is the peak of PAD over all of it: the
-maximum in PS mode, the magnitude of the most negative excursion in NS mode.
+largest magnitude of either sign, in both modes (the gate oxide is stressed by
+an undershoot as much as by the stress itself).
 """
 from __future__ import annotations
 
@@ -27,13 +28,12 @@ MAX_STEP = {False: 0.5e-9, True: 1e-9}
 
 
 def gate_peak(mode: str, vmax: float, vmin: float) -> float:
-    """The row value: PS takes the most positive PAD voltage, NS the magnitude
-    of the most negative one."""
-    if mode == "ps":
-        return vmax
-    if mode == "ns":
-        return -vmin
-    raise BenchError(f"unknown HBM mode {mode!r}")
+    """The row value: the largest magnitude PAD reaches, of either sign."""
+    if mode not in MODES:
+        raise BenchError(f"unknown HBM mode {mode!r}")
+    if vmax < vmin:
+        raise BenchError(f"maximum {vmax} below minimum {vmin}: measurements swapped")
+    return max(abs(vmax), abs(vmin))
 
 
 def deck(sub, corner: Corner, s: BenchSettings, mode: str, l_esd: float, stress_v: float,

@@ -38,7 +38,7 @@ rows:
     bench: ziguard.benches.hbm
     built: true
     conditions: {mode: PS, hbm_v: 1000.0, hbm_r_ohm: 1500.0, hbm_c_f: 1.0e-10}
-    notes: "PS mode: PAD zapped positive, VSS grounded. Figure: peak of the protected gate node over the whole pulse."
+    notes: "PS mode: PAD zapped positive, VSS grounded. Figure: peak of the protected gate node over the whole pulse, the largest magnitude of either sign."
   - id: hbm_gate_peak_ns
     section: "Use cases, 1"
     text: "the protected gate stays at or below 5.0 V peak under a 1 kV HBM pulse (1.5 kOhm, 100 pF) in the PS and NS modes"
@@ -50,7 +50,7 @@ rows:
     bench: ziguard.benches.hbm
     built: true
     conditions: {mode: NS, hbm_v: 1000.0, hbm_r_ohm: 1500.0, hbm_c_f: 1.0e-10}
-    notes: "NS mode: PAD zapped negative, VSS grounded. Figure: magnitude of the most negative excursion of the protected gate, a positive number."
+    notes: "NS mode: PAD zapped negative, VSS grounded. Figure: peak of the protected gate node over the whole pulse, the largest magnitude of either sign (a positive number)."
   - id: ramp_clamp_peak
     section: "Use cases, 1"
     text: "the clamp draws at most 2 mA peak during a 0 to 1.2 V supply ramp of 1 us"
