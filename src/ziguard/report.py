@@ -82,11 +82,21 @@ def render(build: Path, design: str, command: str) -> str:
                  "; coupling: " + ", ".join(f"{p} {c * 1e15:.1f} fF" for p, c in sorted(cap["coupling_F"].items())) + ".")
     res = ext["resistance"]
     lines += ["", "Route resistance, a star per pin net (pin to each device terminal), and the tool that gave it:", ""]
+    devs = ext.get("devices", {})
+
+    def who(key: str) -> str:
+        """'$4.E' -> '$4.E (diodevss_2kv E, on PAD VDD VSS)': the LVS device's class and nets."""
+        name, _, term = key.partition(".")
+        d = devs.get(name)
+        if not d:
+            return key
+        nets = " ".join(sorted(set(d.get("terminals", {}).values())))
+        return f"{key} ({d.get('class', '?')} terminal {term}; device on {nets})"
     for net in ("PAD", "VDD", "VSS", "T"):
         for k, v in sorted(res["ohm"].get(net, {}).items()):
             tool = res.get("tool_per_terminal", {}).get(net, {})
             tool = tool.get(k, "?") if isinstance(tool, dict) else tool
-            lines.append(f"- {net} -> {k}: {v:.2f} ohm ({tool})")
+            lines.append(f"- {net} -> {who(k)}: {v:.2f} ohm ({tool})")
     lines += ["", f"Why: {res.get('why', '')}", ""]
     for n in ext.get("notes", []):
         lines.append(f"- {n}")

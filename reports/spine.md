@@ -33,21 +33,21 @@ Capacitance (magic), to VSS: PAD 58.9 fF, T 11.6 fF, VDD 288.3 fF; coupling: PAD
 
 Route resistance, a star per pin net (pin to each device terminal), and the tool that gave it:
 
-- PAD -> $4.E: 3.29 ohm (klayout.pex RNetExtractor)
-- PAD -> $5.E: 3.17 ohm (klayout.pex RNetExtractor)
-- VDD -> $10.S: 7.53 ohm (magic extresist)
-- VDD -> $2.rppd_1: 11.14 ohm (magic extresist)
-- VDD -> $4.C: 1.48 ohm (klayout.pex RNetExtractor)
-- VDD -> $5.B: 1.55 ohm (klayout.pex RNetExtractor)
-- VDD -> $6.rppd_1: 1.38 ohm (magic extresist)
-- VDD -> $7.rppd_1: 1.38 ohm (magic extresist)
-- VSS -> $1.mim_btm: 6.56 ohm (magic extresist)
-- VSS -> $12.S: 7.96 ohm (magic extresist)
-- VSS -> $4.B: 1.89 ohm (klayout.pex RNetExtractor)
-- VSS -> $5.C: 1.81 ohm (klayout.pex RNetExtractor)
-- VSS -> $8.S: 5.09 ohm (magic extresist)
-- VSS -> $9.S: 5.11 ohm (magic extresist)
-- T -> $3.S: 33.91 ohm (magic extresist)
+- PAD -> $4.E (diodevss_2kv terminal E; device on PAD VDD VSS): 3.29 ohm (klayout.pex RNetExtractor)
+- PAD -> $5.E (diodevdd_2kv terminal E; device on PAD VDD VSS): 3.17 ohm (klayout.pex RNetExtractor)
+- VDD -> $10.S (sg13_lv_pmos terminal S; device on $6 $8 VDD): 7.53 ohm (magic extresist)
+- VDD -> $2.rppd_1 (rppd terminal rppd_1; device on $8 VDD VSS): 11.14 ohm (magic extresist)
+- VDD -> $4.C (diodevss_2kv terminal C; device on PAD VDD VSS): 1.48 ohm (klayout.pex RNetExtractor)
+- VDD -> $5.B (diodevdd_2kv terminal B; device on PAD VDD VSS): 1.55 ohm (klayout.pex RNetExtractor)
+- VDD -> $6.rppd_1 (rppd terminal rppd_1; device on $I4 VDD VSS): 1.38 ohm (magic extresist)
+- VDD -> $7.rppd_1 (rppd terminal rppd_1; device on $I5 VDD VSS): 1.38 ohm (magic extresist)
+- VSS -> $1.mim_btm (cap_cmim terminal mim_btm; device on $8 VSS): 6.56 ohm (magic extresist)
+- VSS -> $12.S (sg13_lv_nmos terminal S; device on $6 $8 VSS): 7.96 ohm (magic extresist)
+- VSS -> $4.B (diodevss_2kv terminal B; device on PAD VDD VSS): 1.89 ohm (klayout.pex RNetExtractor)
+- VSS -> $5.C (diodevdd_2kv terminal C; device on PAD VDD VSS): 1.81 ohm (klayout.pex RNetExtractor)
+- VSS -> $8.S (sg13_lv_nmos terminal S; device on $6 $I4 VSS): 5.09 ohm (magic extresist)
+- VSS -> $9.S (sg13_lv_nmos terminal S; device on $6 $I5 VSS): 5.11 ohm (magic extresist)
+- T -> $3.S (sg13_lv_pmos terminal S; device on $6 $8 T VDD): 33.91 ohm (magic extresist)
 
 Why: Magic extresist where it ran and reported the terminal; klayout.pex RNetExtractor (metal and via sheet/cut resistance from the kit's ITF, ports at the pin label and at each terminal's contacts or plate) for every other terminal: Magic crashes with dantenna present and does not recognise the ESD diodes, so it has no terminal there. Substrate/well terminals (MOS bulk, resistor body tie, antenna anode) get no series R. One star per net: pin -> each device terminal, each the effective resistance with the other terminals open.
 
