@@ -43,7 +43,7 @@ help:
 	@echo "  $(LVS)             kit LVS (deep) plus the port-order wrapper LVS (make lvs)"
 	@echo "  $(EXTRACT)         Magic C and R, second-tool R, post-layout netlist (make extract)"
 	@echo "  $(SIGNOFF)   the sign-off figures as rows of the specification's table"
-	@echo "  $(FAULTS)    planted faults LVS and our own rules must catch (make faults)"
+	@echo "  $(FAULTS)    planted faults that LVS, DRC and our own rules must catch (make faults)"
 	@echo "  $(B)/bench/{$(shell echo $(BENCHES) | tr ' ' ,)}.json"
 	@echo "                     ngspice benches on the post-layout netlist at $(CORNERS) (make bench)"
 	@echo "  $(CHECK)           the specification table checker and its unmet list (make check)"
@@ -85,7 +85,7 @@ $(SIGNOFF): $(B)/compile.json $(DRC) $(OWN) $(LVS) $(EXTRACT)
 
 $(FAULTS): $(GDS) $(SPICE) $(LVS)
 	rm -rf $(B)/faults && mkdir -p $(B)/rows
-	$(PY) -m ziguard.signoff.faults $(GDS) $(SPICE) --ports $(PORTS) --topcell $(DESIGN) --run-dir $(B)/faults --out $@.tmp
+	$(PY) -m ziguard.signoff.faults $(GDS) $(SPICE) --ports $(PORTS) --topcell $(DESIGN) --spec $(SPEC) --run-dir $(B)/faults --out $@.tmp
 	mv $@.tmp $@
 
 $(BENCH) &: $(POST) $(SIGNOFF)

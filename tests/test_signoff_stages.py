@@ -83,7 +83,8 @@ def test_summary_fails_on_garbled_json_and_unfinished_drc(tmp_path):
 
 def test_faults_cli_fails_without_inputs(tmp_path):
     rc = faults.main([str(tmp_path / "no.gds"), str(tmp_path / "no.spice"), "--ports", "PAD,T,VDD,VSS",
-                      "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "o.json"), "--topcell", "spine"])
+                      "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "o.json"), "--topcell", "spine",
+                      "--spec", str(ROOT / "designs" / "spine.yaml")])
     assert rc == 1 and not (tmp_path / "o.json").exists()
 
 
@@ -105,3 +106,56 @@ def test_drop_last_pin():
     text = "* x\n.SUBCKT spine PAD T VDD VSS\nR1 PAD T 1\n.ENDS spine\n"
     out = faults.drop_last_pin(text, "spine")
     assert ".SUBCKT spine PAD T VDD\n" in out and "R1 PAD T 1" in out
+
+
+def _top_with(tmp_path, kit, metal_boxes=(), labels=()):
+    from ziguard.cells.base import shapes
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("spine")
+    for layer, b in metal_boxes:
+        shapes(top, kit, layer).insert(b)
+    for layer, text, x, y in labels:
+        shapes(top, kit, layer).insert(db.Text(text, db.Trans(db.Vector(x, y))))
+    p = tmp_path / "in.gds"
+    ly.write(str(p))
+    return p
+
+
+def test_spacing_cut_is_one_grid_step_under_the_rule(tmp_path):
+    from ziguard.kit import get_kit
+    from ziguard.cells.base import shapes
+    kit = get_kit()
+    gds = _top_with(tmp_path, kit, [("Metal3", db.Box(0, 0, 10000, 2000))])
+    what, rule = faults.spacing_cut_layout(gds, tmp_path / "cut.gds", "spine")
+    assert rule == "M3.b"
+    ly = db.Layout()
+    ly.read(str(tmp_path / "cut.gds"))
+    boxes = sorted((s.box for s in shapes(ly.cell("spine"), kit, "Metal3").each()), key=lambda b: b.bottom)
+    assert len(boxes) == 2
+    assert boxes[1].bottom - boxes[0].top == kit.rule_dbu("Mn_b") - kit.rule_dbu("grid")
+
+
+def test_short_and_open_need_their_shapes(tmp_path):
+    from ziguard.kit import get_kit
+    kit = get_kit()
+    gds = _top_with(tmp_path, kit, [("Metal3", db.Box(0, 0, 10000, 2000))])
+    with pytest.raises(RuntimeError, match="label"):
+        faults.shorted_layout(gds, tmp_path / "s.gds", "spine")
+    with pytest.raises(RuntimeError, match="TopVia2"):
+        faults.opened_layout(gds, tmp_path / "o.gds", "spine")
+    with pytest.raises(RuntimeError, match="no cell"):
+        faults.opened_layout(gds, tmp_path / "o.gds", "nocell")
+
+
+def test_short_bridges_the_two_tracks(tmp_path):
+    from ziguard.kit import get_kit
+    from ziguard.cells.base import shapes
+    kit = get_kit()
+    gds = _top_with(tmp_path, kit, [("Metal3", db.Box(0, 0, 10000, 2000)), ("Metal3", db.Box(0, 3000, 10000, 5000))],
+                    [("Metal3.text", "VSS", 500, 1000), ("Metal3.text", "VDD", 500, 4000)])
+    faults.shorted_layout(gds, tmp_path / "s.gds", "spine")
+    ly = db.Layout()
+    ly.read(str(tmp_path / "s.gds"))
+    r = db.Region(shapes(ly.cell("spine"), kit, "Metal3"))
+    assert r.merged().count() == 1          # one piece of metal: VDD and VSS shorted

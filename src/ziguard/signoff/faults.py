@@ -12,6 +12,13 @@ A fixed list, the same for every design (nothing is drawn at random):
 - Our own guard-ring rule must fail a copy of the layout with one guard-ring
   segment deleted (the first segment instance of the first guard ring, in
   the layout's cell order).
+- LVS must fail a layout with a key device mis-sized (the design compiled
+  again with each clamp finger's gate fingers one grid step wider), a layout
+  with the VDD and VSS tracks shorted by a Metal3 bridge, and a layout with the
+  pad opened from the network (its TopVia2 cuts removed).
+- The kit's DRC must fail a layout with a Metal3 spacing cut one grid step
+  under the rule (a Metal3 bar under the lowest Metal3 shape of the top cell),
+  and name that rule.
 Each result is a row of the specification's table (True: caught). Exit 1 when
 a fault is not caught or a run cannot decide.
 """
@@ -26,8 +33,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..cells.base import shapes
 from ..cells.guard import side_of
 from ..kit import get_kit
+from . import drc as drcmod
 from . import lvs as lvsmod
 from .own_rules import run_all
 
@@ -39,6 +48,93 @@ def _lvs_case(gds: Path, spice_text: str, name: str, run_dir: Path, top: str, po
     sp.write_text(spice_text)
     rep = lvsmod.run_lvs(gds, sp, run_dir / name, topcell=top, ports=ports)
     return {"case": name, "verdict": rep.get("verdict"), "reasons": rep.get("reasons", [])[:4]}
+
+
+def _read(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise RuntimeError(f"no cell {top!r} in {gds}")
+    return ly, cell
+
+
+def _label_box(cell: db.Cell, metal: str, net: str) -> db.Box:
+    """The top cell's `metal` shape under the pin label `net`."""
+    kit = get_kit()
+    at = None
+    for sh in shapes(cell, kit, f"{metal}.text").each():
+        if sh.is_text() and sh.text.string == net:
+            at = sh.text.trans.disp
+    if at is None:
+        raise RuntimeError(f"no {net} label on {metal}")
+    for sh in shapes(cell, kit, metal).each():
+        if sh.box is not None and sh.is_box() and sh.box.contains(db.Point(at.x, at.y)):
+            return sh.box
+    raise RuntimeError(f"no {metal} box under the {net} label")
+
+
+def missized_layout(spec_path: Path, out: Path) -> str:
+    """The design compiled again with the clamp fingers' gates one grid step
+    wider per gate finger (the key device of the clamp), written to `out`."""
+    from ..compile import build, load_spec
+    spec = load_spec(spec_path)
+    grid = get_kit().rule("grid")
+    cf = dict(spec.clamp_finger)
+    ng = int(cf.get("ng", 1))
+    cf["w_um"] = round(float(cf["w_um"]) + ng * grid, 6)
+    spec.clamp_finger = cf
+    d = build(spec)
+    d.layout.write(str(out))
+    return f"clamp finger W {cf['w_um']} um ({ng} gate fingers, one grid step each)"
+
+
+def shorted_layout(gds: Path, out: Path, top: str) -> str:
+    """A Metal3 bridge across the gap between the VDD and VSS tracks."""
+    ly, cell = _read(gds, top)
+    a, b = _label_box(cell, "Metal3", "VDD"), _label_box(cell, "Metal3", "VSS")
+    lo, hi = (a, b) if a.top <= b.bottom else (b, a)
+    x1 = max(lo.left, hi.left)
+    bridge = db.Box(x1, lo.top - 100, x1 + 1000, hi.bottom + 100)
+    shapes(cell, get_kit(), "Metal3").insert(bridge)
+    ly.write(str(out))
+    return f"Metal3 bridge {bridge} between VDD and VSS"
+
+
+def opened_layout(gds: Path, out: Path, top: str) -> str:
+    """The pad's TopVia2 cuts (the only ones in the top cell) removed."""
+    ly, cell = _read(gds, top)
+    sh = shapes(cell, get_kit(), "TopVia2")
+    n = sh.size()
+    if n == 0:
+        raise RuntimeError("no TopVia2 in the top cell to remove")
+    sh.clear()
+    ly.write(str(out))
+    return f"{n} TopVia2 cuts removed: the pad is opened from the network"
+
+
+def spacing_cut_layout(gds: Path, out: Path, top: str) -> tuple[str, str]:
+    """A Metal3 bar one grid step closer than rule Mn_b under the lowest Metal3
+    shape of the top cell. Returns (description, the rule DRC must name)."""
+    kit = get_kit()
+    ly, cell = _read(gds, top)
+    m3 = shapes(cell, kit, "Metal3")
+    boxes = [s.box for s in m3.each() if s.is_box()]
+    if not boxes:
+        raise RuntimeError("no Metal3 box in the top cell")
+    low = min(boxes, key=lambda b: b.bottom)
+    gap = kit.rule_dbu("Mn_b") - kit.rule_dbu("grid")
+    bar = db.Box(low.left, low.bottom - gap - 1000, low.right, low.bottom - gap)
+    m3.insert(bar)
+    ly.write(str(out))
+    return f"Metal3 bar {gap} dbu under {low}", "M3.b"
+
+
+def _drc_case(gds: Path, run_dir: Path, top: str, rule: str) -> dict:
+    rep = drcmod.run_drc(gds, run_dir, topcell=top, extra_rules=True, antenna=False)
+    got = rep.get("violations") or {}
+    caught = rep["verdict"] == "fail" and rule in got
+    return {"verdict": "fail" if caught else "pass", "reasons": [f"{k}: {v}" for k, v in got.items()][:4]}
 
 
 def drop_last_pin(spice_text: str, top: str) -> str:
@@ -69,7 +165,8 @@ def delete_guard_segment(gds: Path, out: Path, top: str) -> str:
     return what
 
 
-def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str) -> dict:
+def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str,
+               spec: Path | None = None) -> dict:
     run_dir.mkdir(parents=True, exist_ok=False)
     text = spice.read_text()
     damaged = lvsmod.damaged_copies(text, top)
@@ -82,6 +179,23 @@ def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str
         cases = [f.result() for f in futs]
     for c, (_, _, expect) in zip(cases, jobs):
         c["expect"] = expect
+    # layout faults: LVS against the design's own SPICE view, and one DRC case
+    if spec is None:
+        raise RuntimeError("no spec file: the mis-sized device case needs it")
+    lay = {"device_missized": missized_layout(spec, run_dir / "device_missized.gds"),
+           "net_shorted": shorted_layout(gds, run_dir / "net_shorted.gds", top),
+           "net_opened": opened_layout(gds, run_dir / "net_opened.gds", top)}
+    what_sp, rule = spacing_cut_layout(gds, run_dir / "spacing_cut.gds", top)
+    with ThreadPoolExecutor(max_workers=max(1, min(WORKERS, os.cpu_count() or 1))) as pool:
+        futs = {n: pool.submit(_lvs_case, run_dir / f"{n}.gds", text, n, run_dir, top, ports) for n in lay}
+        fdrc = pool.submit(_drc_case, run_dir / "spacing_cut.gds", run_dir / "spacing_cut_drc", top, rule)
+        for n, f in futs.items():
+            c = f.result()
+            c.update({"expect": "fail", "what": lay[n]})
+            cases.append(c)
+        c = fdrc.result()
+        c.update({"case": "spacing_cut", "expect": "fail", "what": f"{what_sp}; DRC must name {rule}"})
+        cases.append(c)
     cut = run_dir / "guard_segment_deleted.gds"
     what = delete_guard_segment(gds, cut, top)
     own = run_all(cut, get_kit(), top)
@@ -99,6 +213,10 @@ def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str
         "fault_wl_past_tolerance": {"none": caught(wl) and inside_ok},
         "fault_ports_swapped": {"none": caught(["ports_swapped", "pin_dropped"])},
         "fault_guard_segment_deleted": {"none": caught(["guard_segment_deleted"])},
+        "fault_device_missized": {"none": caught(["device_missized"])},
+        "fault_net_shorted": {"none": caught(["net_shorted"])},
+        "fault_net_opened": {"none": caught(["net_opened"])},
+        "fault_spacing_cut": {"none": caught(["spacing_cut"])},
     }
     return {"bench": "faults", "design": top, "rows": rows, "cases": cases}
 
@@ -111,9 +229,11 @@ def main(argv=None) -> int:
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--topcell", required=True)
+    ap.add_argument("--spec", required=True, help="the design's spec file (the mis-sized copy is compiled from it)")
     a = ap.parse_args(argv)
     try:
-        rep = run_faults(Path(a.gds), Path(a.spice), a.ports.split(","), Path(a.run_dir), a.topcell)
+        rep = run_faults(Path(a.gds), Path(a.spice), a.ports.split(","), Path(a.run_dir), a.topcell,
+                         Path(a.spec))
     except Exception as e:  # noqa: BLE001  (any failure to run is a failure)
         print(f"faults: FAIL: cannot run: {e}", file=sys.stderr)
         return 1

@@ -468,8 +468,8 @@ rows:
     unit: null
     sense: bool
     corners: [none]
-    bench: null
-    built: false
+    bench: ziguard.signoff.faults
+    built: true
   - id: fault_net_shorted
     section: "CI"
     text: "a net shorted or opened in the layout"
@@ -478,8 +478,8 @@ rows:
     unit: null
     sense: bool
     corners: [none]
-    bench: null
-    built: false
+    bench: ziguard.signoff.faults
+    built: true
   - id: fault_net_opened
     section: "CI"
     text: "a net shorted or opened in the layout"
@@ -488,8 +488,8 @@ rows:
     unit: null
     sense: bool
     corners: [none]
-    bench: null
-    built: false
+    bench: ziguard.signoff.faults
+    built: true
   - id: fault_spacing_cut
     section: "CI"
     text: "a spacing cut"
@@ -498,8 +498,8 @@ rows:
     unit: null
     sense: bool
     corners: [none]
-    bench: null
-    built: false
+    bench: ziguard.signoff.faults
+    built: true
   - id: fault_wl_past_tolerance
     section: "CI"
     text: "one device's W or L just past the setup's tolerance"

@@ -47,6 +47,8 @@ Each stage reads only the files the stage before it wrote under `build/<name>/`.
 | kit LVS and port order | `ziguard.signoff.lvs` | `lvs/report.json` |
 | extraction | `ziguard.signoff.extract` | `extract/report.json`, `extract/<name>.post.spice` |
 | benches | `ziguard.benches` | `bench/<bench>.json` |
+| sign-off rows | `ziguard.signoff.summary` | `rows/signoff.json` |
+| planted faults | `ziguard.signoff.faults` | `rows/faults.json`: LVS must fail W/L and diode-area copies just past the deck's tolerance, swapped ports, a dropped pin, a mis-sized clamp, a short and an open; the kit's DRC a spacing cut; our own rule a deleted guard-ring segment |
 | checker | `ziguard.check` | `check.json` and the unmet list |
 
 A short report of one run's figures, naming the command and the commit it ran
