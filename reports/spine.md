@@ -1,6 +1,6 @@
 # spine: figures of one flow run
 
-Run: `make DESIGN=spine` on commit 511b530, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models, which hold no breakdown or snapback), not from silicon.
+Run: `make DESIGN=spine` on commit 99e57b1, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models, which hold no breakdown or snapback), not from silicon.
 
 ## The specification's rows
 
@@ -22,10 +22,14 @@ Other rows measured in the run:
 - view_gds (view): true, met
 - view_spice (view): true, met
 - fault_guard_segment_deleted (fault): true, met
+- fault_device_missized (fault): true, met
+- fault_net_shorted (fault): true, met
+- fault_net_opened (fault): true, met
+- fault_spacing_cut (fault): true, met
 - fault_wl_past_tolerance (fault): true, met
 - fault_ports_swapped (fault): true, met
 
-Not built yet (34, on the unmet list): lna_s11, lna_nf, lna_s21, lna_supply_current, tlp_clamp_triggers, hbm_2kv_survives, nf_rise, lna_bias_settle, client_lna_laid_out, client_inductors_resonate, datasheet_hbm_model, signoff_post_layout, router_equal_resistance, view_lef, view_veriloga, view_datasheet, sweep_drc_lvs, sweep_cesd_vs_plate, sweep_finger_sharing, sweep_sharing_mc, pad_forms_written, cpad_ratio, stacked_pad_fails_cesd, fault_half_clamp_fingers, fault_detector_cap_cut, fault_pad_stacked, fault_device_missized, fault_net_shorted, fault_net_opened, fault_spacing_cut, ci_runtime, next_sg13hv_pads, next_analog_mux_pad, next_npn13g2_triggers.
+Not built yet (30, on the unmet list): lna_s11, lna_nf, lna_s21, lna_supply_current, tlp_clamp_triggers, hbm_2kv_survives, nf_rise, lna_bias_settle, client_lna_laid_out, client_inductors_resonate, datasheet_hbm_model, signoff_post_layout, router_equal_resistance, view_lef, view_veriloga, view_datasheet, sweep_drc_lvs, sweep_cesd_vs_plate, sweep_finger_sharing, sweep_sharing_mc, pad_forms_written, cpad_ratio, stacked_pad_fails_cesd, fault_half_clamp_fingers, fault_detector_cap_cut, fault_pad_stacked, ci_runtime, next_sg13hv_pads, next_analog_mux_pad, next_npn13g2_triggers.
 
 ## Extraction
 
