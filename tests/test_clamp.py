@@ -11,15 +11,9 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import clamp_flow as cf  # noqa: E402
 
 from ziguard.cells.clamp import clamp_finger, nominal_values, rppd_r  # noqa: E402
-from ziguard.kit import get_kit  # noqa: E402
 
 PINS = ["VDD", "VSS", "G"]
 TOP = "clamp_test"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit()
 
 
 @pytest.fixture(scope="module")

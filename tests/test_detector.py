@@ -14,15 +14,9 @@ import clamp_flow as cf  # noqa: E402
 from ziguard.cells.detector import DetectorParams, nominal_values, rc_detector, sizes  # noqa: E402
 from ziguard.cells.clamp import techparams, eng  # noqa: E402
 from ziguard.cells.base import validate  # noqa: E402
-from ziguard.kit import get_kit  # noqa: E402
 
 PINS = ["VDD", "VSS", "X", "G"]
 TOP = "detector_test"
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit()
 
 
 @pytest.fixture(scope="module")

@@ -9,15 +9,9 @@ import pytest
 
 from ziguard.cells.diode import (DualDiodeParams, dual_diode_finger, dual_diode_test_cell,
                                  esd_model_params, stripe_size)
-from ziguard.kit import get_kit
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import kitruns  # noqa: E402
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit()
 
 
 def _layout():

@@ -9,15 +9,9 @@ import klayout.db as db
 import pytest
 
 from ziguard.cells.guard import SIDES, guard_ring, guard_segment, min_width, side_of
-from ziguard.kit import get_kit
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import kitruns  # noqa: E402
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit()
 
 
 def _layout():

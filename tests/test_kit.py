@@ -7,14 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from ziguard.kit import Kit, KitError, get_kit, um
+from ziguard.kit import Kit, KitError, um
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit()
 
 
 def map_file_layers(kit) -> dict[tuple[str, str], tuple[int, int]]:

@@ -16,15 +16,9 @@ import pytest
 
 from ziguard.cells.diode import dual_diode_test_cell, esd_model_params, stripe_size
 from ziguard.cells.guard import guard_ring, side_of
-from ziguard.kit import get_kit
 from ziguard.signoff.own_rules import TOLERANCE, check_esd_stripes, check_guard_rings, main
 
 SRC = str(Path(__file__).resolve().parents[1] / "src")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit()
 
 
 def _li(ly, kit, name):

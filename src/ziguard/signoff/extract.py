@@ -127,43 +127,45 @@ def without_esd_stripes(flat_gds: Path, cell: str, out: Path, kit: Kit) -> tuple
     return out, stripes.count()
 
 
+def _magic_batch(flat_gds: Path, cell: str, workdir: Path, kit: Kit, steps: str, what: str,
+                 log: str, outputs: list[str], timeout: int) -> list[Path]:
+    """One Magic batch run on a copy of the flat layout: load the cell, run
+    `steps`, quit. Raises when Magic exits non-zero (a crash named as such) or
+    an expected output is missing or empty; returns the outputs' paths."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(flat_gds, workdir / "flat.gds")
+    script = f"gds read flat.gds\nload {cell}\nselect top cell\n{steps}\nquit -noprompt\n"
+    r = _magic(kit, workdir, script, timeout)
+    (workdir / log).write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        crash = " (segmentation fault)" if r.returncode in (-11, 139) else ""
+        raise ExtractError(f"{what} exited {r.returncode}{crash} (log {workdir / log})")
+    paths = [workdir / f for f in outputs]
+    for f in paths:
+        if not f.is_file() or f.stat().st_size == 0:
+            raise ExtractError(f"{what} wrote no {f.name} (log {workdir / log})")
+    return paths
+
+
 def run_magic_c(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
                 timeout: int = MAGIC_TIMEOUT_S) -> tuple[Path, Path]:
     """Magic C extraction with coupling caps; returns (.ext, ext2spice netlist)."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(flat_gds, workdir / "flat.gds")
-    script = f"""gds read flat.gds
-load {cell}
-select top cell
-extract do local
+    steps = f"""extract do local
 extract do capacitance
 extract do coupling
 extract all
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice -o {cell}.magic.spice
-quit -noprompt
-"""
-    r = _magic(kit, workdir, script, timeout)
-    (workdir / "magic_c.log").write_text(r.stdout + r.stderr)
-    ext, sp = workdir / f"{cell}.ext", workdir / f"{cell}.magic.spice"
-    if r.returncode != 0:
-        raise ExtractError(f"magic C extraction exited {r.returncode} (log {workdir}/magic_c.log)")
-    for f in (ext, sp):
-        if not f.is_file() or f.stat().st_size == 0:
-            raise ExtractError(f"magic wrote no {f.name} (log {workdir}/magic_c.log)")
+ext2spice -o {cell}.magic.spice"""
+    ext, sp = _magic_batch(flat_gds, cell, workdir, kit, steps, "magic C extraction", "magic_c.log",
+                           [f"{cell}.ext", f"{cell}.magic.spice"], timeout)
     return ext, sp
 
 
 def run_magic_r(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
                 timeout: int = MAGIC_TIMEOUT_S) -> tuple[Path, Path, int]:
     """Magic extresist; returns (.res.ext, netlist with R, exit code). Raises on a crash."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(flat_gds, workdir / "flat.gds")
-    script = f"""gds read flat.gds
-load {cell}
-select top cell
-extract do local
+    steps = f"""extract do local
 extract all
 ext2sim labels on
 ext2sim
@@ -172,19 +174,10 @@ extresist all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
-ext2spice -o {cell}.res.spice
-quit -noprompt
-"""
-    r = _magic(kit, workdir, script, timeout)
-    (workdir / "magic_r.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        raise ExtractError(f"magic extresist exited {r.returncode}"
-                           f"{' (segmentation fault)' if r.returncode in (-11, 139) else ''}")
-    rx, sp = workdir / f"{cell}.res.ext", workdir / f"{cell}.res.spice"
-    for f in (rx, sp):
-        if not f.is_file():
-            raise ExtractError(f"magic extresist wrote no {f.name}")
-    return rx, sp, r.returncode
+ext2spice -o {cell}.res.spice"""
+    rx, sp = _magic_batch(flat_gds, cell, workdir, kit, steps, "magic extresist", "magic_r.log",
+                          [f"{cell}.res.ext", f"{cell}.res.spice"], timeout)
+    return rx, sp, 0
 
 
 # ------------------------------------------------------- .ext reading -----
