@@ -1,11 +1,11 @@
 # ziguard: compile and sign off one protection network.
-#   make                 compile, sign off and measure the default network (spine)
-#   make DESIGN=spine check
+#   make                 compile, sign off and measure the default network (lna_input, the use-case-1 network)
+#   make DESIGN=spine check   the spine network, to the checker
 #   make help            lists the targets
 # Every target is a real file under build/$(DESIGN)/; each stage reads only
 # what the stage before it wrote there.
 
-DESIGN   ?= spine
+DESIGN   ?= lna_input
 SPEC     := designs/$(DESIGN).yaml
 B        := build/$(DESIGN)
 PY       ?= python3
@@ -24,19 +24,23 @@ OWN      := $(B)/own_rules/report.json
 LVS      := $(B)/lvs/report.json
 EXTRACT  := $(B)/extract/report.json
 POST     := $(B)/extract/$(DESIGN).post.spice
-BENCHES  := cesd hbm_ps hbm_ns ramp leakage
+BENCHES  := cesd hbm_ps hbm_ns ramp leakage tau
 BENCH    := $(foreach b,$(BENCHES),$(B)/bench/$(b).json)
 SIGNOFF  := $(B)/rows/signoff.json
 FAULTS   := $(B)/rows/faults.json
 CHECK    := $(B)/check.json
+PNG      := $(B)/$(DESIGN).png
+# every recipe's command runs through STAGE: it prints what the stage does and
+# its time, and exits with the command's own status
+STAGE    = $(PY) -m ziguard.stage
 
-.PHONY: all help gds drc lvs extract bench faults check clean
+.PHONY: all help gds drc lvs extract bench faults check png clean
 .DELETE_ON_ERROR:
 
-all: $(CHECK)
+all: $(CHECK) $(PNG)
 
 help:
-	@echo "make [DESIGN=name]   all of the below for designs/<name>.yaml (default spine)"
+	@echo "make [DESIGN=name]   all of the below for designs/<name>.yaml (default lna_input)"
 	@echo "  $(GDS), $(SPICE)   compile: layout and the SPICE view LVS compares against"
 	@echo "  $(DRC)             kit KLayout DRC: main, extra and antenna rules (make drc)"
 	@echo "  $(OWN)             our own layout rules: ESD stripe area, closed guard rings"
@@ -47,6 +51,8 @@ help:
 	@echo "  $(B)/bench/{$(shell echo $(BENCHES) | tr ' ' ,)}.json"
 	@echo "                     ngspice benches on the post-layout netlist at $(CORNERS) (make bench)"
 	@echo "  $(CHECK)           the specification table checker and its unmet list (make check)"
+	@echo "  $(PNG)          a picture of the layout, KLayout with the kit's layer colours (make png)"
+	@echo "Each stage prints what it runs and its time (== stage: ... done in N s)."
 
 gds: $(GDS)
 drc: $(DRC)
@@ -55,46 +61,51 @@ extract: $(EXTRACT)
 bench: $(BENCH)
 faults: $(FAULTS)
 check: $(CHECK)
+png: $(PNG)
 
 $(GDS) $(SPICE) $(B)/compile.json &: $(SPEC) $(SRC)
-	$(PY) -m ziguard.compile $(SPEC) --out $(B)
+	$(STAGE) "compile $(SPEC): GDS, SPICE view, compile.json" -- $(PY) -m ziguard.compile $(SPEC) --out $(B)
 
 $(DRC): $(GDS)
 	rm -rf $(B)/drc && mkdir -p $(B)/drc
-	$(PY) -m ziguard.signoff.drc $(GDS) --run-dir $(B)/drc/run --out $@.tmp --topcell $(DESIGN) --antenna
+	$(STAGE) "kit DRC (main, extra, antenna)" -- $(PY) -m ziguard.signoff.drc $(GDS) --run-dir $(B)/drc/run --out $@.tmp --topcell $(DESIGN) --antenna
 	mv $@.tmp $@
 
 $(OWN): $(GDS)
 	rm -rf $(B)/own_rules && mkdir -p $(B)/own_rules
-	$(PY) -m ziguard.signoff.own_rules $(GDS) --out $@.tmp
+	$(STAGE) "own layout rules" -- $(PY) -m ziguard.signoff.own_rules $(GDS) --out $@.tmp
 	mv $@.tmp $@
 
 $(LVS): $(GDS) $(SPICE)
 	rm -rf $(B)/lvs && mkdir -p $(B)/lvs
-	$(PY) -m ziguard.signoff.lvs $(GDS) $(SPICE) --run-dir $(B)/lvs/run --ports $(PORTS) --out $@.tmp
+	$(STAGE) "kit LVS and port order" -- $(PY) -m ziguard.signoff.lvs $(GDS) $(SPICE) --run-dir $(B)/lvs/run --ports $(PORTS) --out $@.tmp
 	mv $@.tmp $@
 
 $(EXTRACT) $(POST) &: $(GDS) $(LVS)
 	rm -rf $(B)/extract && mkdir -p $(B)/extract
-	$(PY) -m ziguard.signoff.extract $(GDS) --lvs-report $(LVS) --out-dir $(B)/extract --subckt $(DESIGN) --ports $(PORTS)
+	$(STAGE) "extraction (Magic C and R, second-tool R, post-layout netlist)" -- $(PY) -m ziguard.signoff.extract $(GDS) --lvs-report $(LVS) --out-dir $(B)/extract --subckt $(DESIGN) --ports $(PORTS) --spec $(SPEC)
 
 $(SIGNOFF): $(B)/compile.json $(DRC) $(OWN) $(LVS) $(EXTRACT)
 	mkdir -p $(B)/rows
-	$(PY) -m ziguard.signoff.summary $(B) --design $(DESIGN) --out $@.tmp
+	$(STAGE) "sign-off rows" -- $(PY) -m ziguard.signoff.summary $(B) --design $(DESIGN) --out $@.tmp
 	mv $@.tmp $@
 
 $(FAULTS): $(GDS) $(SPICE) $(LVS)
 	rm -rf $(B)/faults && mkdir -p $(B)/rows
-	$(PY) -m ziguard.signoff.faults $(GDS) $(SPICE) --ports $(PORTS) --topcell $(DESIGN) --spec $(SPEC) --run-dir $(B)/faults --out $@.tmp
+	$(STAGE) "planted faults (LVS, DRC, own rules)" -- $(PY) -m ziguard.signoff.faults $(GDS) $(SPICE) --ports $(PORTS) --topcell $(DESIGN) --spec $(SPEC) --run-dir $(B)/faults --out $@.tmp
 	mv $@.tmp $@
 
-$(BENCH) &: $(POST) $(SIGNOFF)
+$(BENCH) &: $(POST) $(SIGNOFF) $(SPICE)
 	rm -rf $(B)/bench && mkdir -p $(B)/bench
-	$(PY) -m ziguard.benches $(POST) --subckt $(DESIGN) --design-yaml $(SPEC) --out $(B)/bench --corners $(CORNERS) --short
+	$(STAGE) "ngspice benches at $(CORNERS)" -- $(PY) -m ziguard.benches $(POST) --subckt $(DESIGN) --design-yaml $(SPEC) --spice-view $(SPICE) --out $(B)/bench --corners $(CORNERS) --short
 
 $(CHECK): $(BENCH) $(SIGNOFF) $(FAULTS)
-	$(PY) -m ziguard.check $(B)/bench $(B)/rows --design $(DESIGN) --out $@.tmp
+	$(STAGE) "specification table checker" -- $(PY) -m ziguard.check $(B)/bench $(B)/rows --design $(DESIGN) --out $@.tmp
 	mv $@.tmp $@
 
+$(PNG): $(GDS)
+	$(STAGE) "layout picture (KLayout, kit layer colours)" -- $(PY) -m ziguard.png $(GDS) --out $@.tmp.png
+	mv $@.tmp.png $@
+
 clean:
-	rm -rf $(B)
+	$(STAGE) "clean $(B)" -- rm -rf $(B)

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from ziguard.benches import __main__ as cli
-from ziguard.benches import cesd, common, dut, hbm, leakage, ramp
+from ziguard.benches import cesd, common, dut, hbm, leakage, ramp, tau
 from ziguard.benches.common import BenchError
 from ziguard.kit import get_kit
 
@@ -284,10 +284,13 @@ def test_cli_one_failing_bench_fails_the_run(tmp_path):
 def short_run(tmp_path_factory):
     out = tmp_path_factory.mktemp("benches")
     r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(NETLIST), "--subckt", "spine",
-                        "--design-yaml", str(DESIGN), "--out", str(out), "--short", "--workers", "2"],
+                        "--design-yaml", str(DESIGN), "--out", str(out), "--short", "--workers", "2",
+                        "--spice-view", str(NETLIST)],
                        capture_output=True, text=True, env=_env(), cwd=ROOT, timeout=900)
     assert r.returncode == 0, r.stderr
-    return {b: json.loads((out / f"{b}.json").read_text()) for b in cli.BENCHES}
+    docs = {b: json.loads((out / f"{b}.json").read_text()) for b in cli.BENCHES}
+    docs["_stdout"] = r.stdout
+    return docs
 
 
 @pytest.mark.flow
@@ -301,6 +304,8 @@ def test_short_run_json_shape(short_run):
         assert set(d["rows"][row]) == {"tt", "slow", "fast"}
         assert all(math.isfinite(v) for v in d["rows"][row].values())
         assert row in d["units"]
+    assert set(short_run["tau"]["rows"]) == {"detector_tau"}
+    assert set(short_run["tau"]["rows"]["detector_tau"]) == {"none"}
     for k in ("c_mt", "l_eq", "l_esd"):
         assert set(short_run["cesd"]["aux"][k]) == {"tt", "slow", "fast"}
     # the HBM and ramp benches used the L_ESD of the cesd bench at tt
@@ -412,15 +417,16 @@ def test_ramp_against_second_measurements(short_run, tmp_path):
     for c in ("tt", "slow", "fast"):
         peak = rp["rows"]["ramp_clamp_peak"][c]
         end = rp["aux"]["clamp_at_ramp_end"][c]
-        # the peak is the maximum over the waveform: not below its value at the ramp's end
-        assert peak >= end > 0
+        # the row is the supply's peak: not below the clamp devices' own peak,
+        # which is not below their current at the ramp's end
+        assert peak >= rp["aux"]["clamp_devices_peak"][c] >= end > 0
         # at the ramp's end the clamp sits at 1.2 V with its gate low: the DC leakage
         # bench measures the same devices at the same bias
         assert end == pytest.approx(lk["aux"]["clamp_devices_current"][c], rel=0.3)
         # the supply peak is at least the detector capacitor's charging current C dV/dt
         # (10 pF * 1.2 V / 1 us = 12 uA) plus the clamp, and not twice that
         cdvdt = 10e-12 * 1.2 / 1e-6
-        assert cdvdt * 0.9 < rp["aux"]["supply_peak"][c] < 2 * cdvdt + peak
+        assert cdvdt * 0.9 < peak < 2 * cdvdt + rp["aux"]["clamp_devices_peak"][c]
 
 
 @pytest.mark.flow
@@ -432,7 +438,7 @@ def test_ramp_half_the_clamp_halves_the_current(tmp_path):
     full = ramp.run_corner(NETLIST, "spine", TT, SETTINGS, 100e-9, tmp_path / "a", True)
     half = ramp.run_corner(f, "spine", TT, SETTINGS, 100e-9, tmp_path / "b", True)
     assert half["clamp_w_total"] == pytest.approx(full["clamp_w_total"] / 2)
-    assert 0.35 < half["row"] / full["row"] < 0.65
+    assert 0.35 < half["clamp_devices_peak"] / full["clamp_devices_peak"] < 0.65
 
 
 @pytest.mark.flow
@@ -450,8 +456,8 @@ def test_ramp_ammeter_against_hand_wired_ammeter(tmp_path):
     deck, _ = ramp.deck(sub, ["vcs"], "G", TT, SETTINGS, 100e-9, True, kit)
     hand = common.run_deck(deck, tmp_path / "r", ["iclamp_pk"], kit=kit,
                            files={"dut.spice": text}).values["iclamp_pk"]
-    bench = ramp.run_corner(NETLIST, "spine", TT, SETTINGS, 100e-9, tmp_path / "b", True)["row"]
-    assert bench == pytest.approx(hand, rel=0.01)
+    bench = ramp.run_corner(NETLIST, "spine", TT, SETTINGS, 100e-9, tmp_path / "b", True)
+    assert bench["clamp_devices_peak"] == pytest.approx(hand, rel=0.01)
 
 
 @pytest.mark.flow
@@ -506,3 +512,281 @@ def test_ramp_on_a_star_wired_copy(tmp_path):
     base = ramp.run_corner(NETLIST, "spine", TT, SETTINGS, 100e-9, tmp_path / "b", True)
     assert star["clamp_devices"] == ["XMC1", "XMC2"] and star["gate_net"] == "G"
     assert star["row"] == pytest.approx(base["row"], rel=0.3)
+
+
+# =============================== the use-case-1 network: checks of each bench ===========
+def test_hbm_tester_start_within_one_percent_both_sides_and_signs():
+    for v in (1000.0, -1000.0):
+        hbm.check_start(v, v)
+        hbm.check_start(v * 1.0099, v)
+        hbm.check_start(v * 0.9901, v)
+        for bad in (v * 1.0101, v * 0.9899, 0.134 * v, -v, 0.0):
+            with pytest.raises(BenchError):
+                hbm.check_start(bad, v)
+
+
+def test_hbm_stop_time_reached():
+    hbm.check_reached(1e-6, 1e-6)
+    for bad in (0.999e-6, 6e-11):
+        with pytest.raises(BenchError):
+            hbm.check_reached(bad, 1e-6)
+
+
+@pytest.mark.parametrize("a,b,ok", [(1.0, 1.021, False), (1.021, 1.0, False),
+                                    (1.0, 1.019, True), (1.019, 1.0, True),
+                                    (4.0, 4.0, True), (-1.0, -1.021, False), (0.0, 1.0, False)])
+def test_hbm_convergence_comparison_both_orders(a, b, ok):
+    assert hbm.relative_change(a, b) == hbm.relative_change(b, a)
+    if ok:
+        assert hbm.check_convergence(a, b) <= 0.02
+    else:
+        with pytest.raises(BenchError):
+            hbm.check_convergence(a, b)
+
+
+def test_finger_peaks_on_unequal_currents_in_both_orders():
+    fingers = [{"name": "XA", "kind": "clamp", "meas": "cl0"}, {"name": "XB", "kind": "clamp", "meas": "cl1"},
+               {"name": "XD", "kind": "diode_down", "meas": "di0"}]
+    for a, b in ((0.3, 0.1), (0.1, 0.3)):
+        v = {"cl0_max": a, "cl0_min": -0.01, "cl1_max": b, "cl1_min": 0.0,
+             "di0_max": 1e-4, "di0_min": -0.6}
+        f = hbm.finger_peaks(v, fingers)
+        assert (f["XA"]["peak"], f["XB"]["peak"]) == (a, b)
+        assert f["XD"]["peak"] == 0.6 and f["XD"]["i_min"] == -0.6 and f["XD"]["i_max"] == 1e-4
+    with pytest.raises(BenchError):           # swapped extremes
+        hbm.finger_peaks({"cl0_max": -1.0, "cl0_min": 1.0}, fingers[:1])
+    with pytest.raises(KeyError):             # a missing measurement is no zero
+        hbm.finger_peaks({"cl0_max": 1.0}, fingers[:1])
+
+
+def test_esd_diode_ammeters_on_the_pad_side_pin(tmp_path):
+    sub = common.read_subckt(NETLIST, "spine")
+    body, diodes, names = dut.instrument_diodes(sub.body)
+    assert [(d.name, d.direction, d.pad_node) for d in diodes] == [("XDUP", "up", "PAD"), ("XDDN", "down", "PAD")]
+    assert "XDUP VDD zgdi0 VSS diodevdd_2kv" in body and "XDDN VDD zgdi1 VSS diodevss_2kv" in body
+    assert f"{names[0]} PAD zgdi0 0" in body and f"{names[1]} PAD zgdi1 0" in body
+    # the 4kv forms and a post-layout line with parameters; D lines are not ngspice's form
+    b2, d2, _ = dut.instrument_diodes(["X1 vdd_1 pad_3 vss diodevss_4kv m=2", "D1 VDD PAD VSS diodevdd_2kv"])
+    assert [d.name for d in d2] == ["X1"] and b2[0] == "X1 vdd_1 zgdi0 vss diodevss_4kv m=2"
+    with pytest.raises(BenchError):
+        dut.instrument_diodes(["X1 PAD VSS diodevdd_2kv"])
+
+
+def test_ramp_stimulus_check_both_sides():
+    ramp.check_stimulus(0.0, 1.2, 1.2e-6, 1.2e-6)
+    ramp.check_stimulus(0.00099, 1.20099, 1.2e-6, 1.2e-6)
+    ramp.check_stimulus(-0.00099, 1.19901, 1.2e-6, 1.2e-6)
+    for v0, ve, te in ((0.00101, 1.2, 1.2e-6), (-0.00101, 1.2, 1.2e-6), (0.0, 1.20101, 1.2e-6),
+                       (0.0, 1.19899, 1.2e-6), (0.0, 1.1, 1.2e-6), (0.0, 1.2, 1.1e-6)):
+        with pytest.raises(BenchError):
+            ramp.check_stimulus(v0, ve, te, 1.2e-6)
+
+
+@pytest.mark.parametrize("log", ["Note: Transient op started\nNote: Transient op finished successfully",
+                                 "Warning: source stepping failed", "doAnalyses: iteration limit reached",
+                                 "op simulation(s) aborted"])
+def test_leakage_failed_operating_point_logs_fail(log):
+    with pytest.raises(BenchError):
+        leakage.check_op("ok\n" + log + "\n")
+
+
+def test_leakage_bias_check_both_sides():
+    leakage.check_bias(1.2, 0.5, 0.5)
+    leakage.check_bias(1.20099, 0.49901, 0.5)
+    for vdd, pad in ((1.20101, 0.5), (1.19899, 0.5), (1.2, 0.50101), (1.2, 0.49899), (0.0, 0.5)):
+        with pytest.raises(BenchError):
+            leakage.check_bias(vdd, pad, 0.5)
+
+
+# ---- tau: finding the detector ----------------------------------------------------
+VIEW = """.SUBCKT spine PAD T VDD VSS
+MC0_1 C0_D G VSS VSS sg13_lv_nmos w=200u l=0.13u ng=20
+RC0_1 VDD C0_D VSS rppd w=40u l=0.5u
+DD0_1 VDD PAD VSS diodevdd_2kv
+RDET_1 VDD X VSS rppd w=1u l={l}u
+CDET_1 X VSS cap_cmim w=57.67u l=57.67u
+CDET_2 X VSS cap_cmim w=57.67u l=57.67u
+MDET_1 G X VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+{extra}
+.ENDS spine
+"""
+
+
+def _view(tmp_path, name, l="38.42", extra=""):
+    f = tmp_path / f"{name}.spice"
+    f.write_text(VIEW.format(l=l, extra=extra))
+    return f
+
+
+def test_tau_finds_the_detector_in_both_spellings(tmp_path):
+    d = tau.find_detector(_view(tmp_path, "v"), "spine")
+    assert d["x"] == "X" and [r[0] for r in d["resistors"]] == ["RDET_1"]
+    assert [c[0] for c in d["capacitors"]] == ["CDET_1", "CDET_2"]
+    d = tau.find_detector(NETLIST, "spine")          # X lines, the schematic's spelling
+    assert [r[0] for r in d["resistors"]] == ["XRD"] and [c[0] for c in d["capacitors"]] == ["XCD1", "XCD2"]
+
+
+def test_tau_no_detector_or_two_detectors_fail_clearly(tmp_path):
+    nor = tmp_path / "nor.spice"
+    nor.write_text(VIEW.format(l="38.42", extra="").replace("RDET_1 VDD X VSS rppd", "RDET_1 VDD X2 VSS rppd"))
+    with pytest.raises(BenchError, match="no rppd joins VDD to a cap_cmim top plate"):
+        tau.find_detector(nor, "spine")
+    two = _view(tmp_path, "two", extra="RDET_2 VDD Y VSS rppd w=1u l=20u\nCDET_3 Y VSS cap_cmim w=20u l=20u")
+    with pytest.raises(BenchError, match="2 candidate detectors"):
+        tau.find_detector(two, "spine")
+    with pytest.raises(BenchError):
+        tau.find_detector(tmp_path / "missing.spice", "spine")
+    with pytest.raises(BenchError):
+        tau.find_detector(_view(tmp_path, "v"), "nosuchdesign")
+    with pytest.raises(BenchError):
+        tau.figures(0.0, 1e-11)
+
+
+def test_tau_row_judged_within_its_band():
+    from ziguard import check as ck
+    t = ck.load_table()
+    for x, status in ((0.0899e-6, "missed"), (0.1101e-6, "missed"), (0.0901e-6, "met"), (0.1099e-6, "met")):
+        rv = next(r for r in ck.check({"detector_tau": {"none": x}}, t).rows if r.id == "detector_tau")
+        assert rv.status == status, x
+
+
+@pytest.mark.flow
+def test_tau_against_pcell_formulas(tmp_path):
+    # Independent figure: the kit PCells' technology-table formulas (cells/clamp.py
+    # rppd_r, cells/detector.py cmim_c). ngspice's R is 0.6 % below the PCell's
+    # (seen here), so 1 % for R, 0.5 % for C; a factor of 2 or a lost plate fails.
+    from ziguard.cells.clamp import rppd_r
+    from ziguard.cells.detector import cmim_c
+    kit = get_kit()
+    d = tau.run(_view(tmp_path, "v"), "spine", tmp_path / "o")
+    r_hand, c_hand = rppd_r(kit, 1.0, 38.42), 2 * cmim_c(kit, 57.67, 57.67)
+    assert d["aux"]["r_ohm"] == pytest.approx(r_hand, rel=0.01)
+    assert d["aux"]["c_f"] == pytest.approx(c_hand, rel=0.005)
+    assert d["rows"]["detector_tau"]["none"] == pytest.approx(r_hand * c_hand, rel=0.015)
+    assert d["rows"]["detector_tau"]["none"] == pytest.approx(d["aux"]["r_ohm"] * d["aux"]["c_f"], rel=1e-9)
+
+
+@pytest.mark.flow
+def test_tau_views_just_past_and_inside_the_band(tmp_path):
+    # R is affine in the drawn L: two runs fix the line, then views at 0.0899,
+    # 0.0901, 0.1099 and 0.1101 us are drawn and measured by the bench itself
+    from ziguard import check as ck
+    t = ck.load_table()
+    l1, l2 = 30.0, 45.0
+    t1 = tau.run(_view(tmp_path, "a"  , l=f"{l1}"), "spine", tmp_path / "o")["rows"]["detector_tau"]["none"]
+    t2 = tau.run(_view(tmp_path, "b", l=f"{l2}"), "spine", tmp_path / "o")["rows"]["detector_tau"]["none"]
+    for target, status in ((0.0899e-6, "missed"), (0.0901e-6, "met"), (0.1099e-6, "met"), (0.1101e-6, "missed")):
+        l = l1 + (target - t1) * (l2 - l1) / (t2 - t1)
+        d = tau.run(_view(tmp_path, f"t{target:.4g}", l=f"{l:.6f}"), "spine", tmp_path / "o")
+        got = d["rows"]["detector_tau"]["none"]
+        assert got == pytest.approx(target, rel=2e-4)
+        rv = next(r for r in ck.check(d["rows"], t).rows if r.id == "detector_tau")
+        assert rv.status == status, (target, got)
+
+
+def _hbm_deck(mode="ps"):
+    kit = get_kit()
+    sub = common.read_subckt(NETLIST, "spine")
+    body, fingers, _ = hbm.instrumented(sub)
+    text, _ = common.dut_file(sub, kit, body=body, tran=True)
+    d, expect = hbm.deck(sub, TT, SETTINGS, mode, 100e-9, 1000.0, True, kit, fingers)
+    return kit, text, d, expect, fingers
+
+
+@pytest.mark.flow
+def test_hbm_tester_at_134_v_fails_and_at_1000_v_passes(tmp_path):
+    # the failure the kit notes saw, planted in a copy of the deck text: the
+    # tester's capacitor starts at 134 V instead of 1 kV
+    kit, text, d, expect, fingers = _hbm_deck("ps")
+    assert ".ic v(zghbm_a)=1000" in d
+    for v0, fails in ((134, True), (1000, False)):
+        dd = d.replace(".ic v(zghbm_a)=1000", f".ic v(zghbm_a)={v0}")
+        r = common.run_deck(dd, tmp_path / f"r{v0}", expect, kit=kit, files={"dut.spice": text})
+        assert r.values["v0"] == pytest.approx(v0, rel=1e-6)
+        if fails:
+            with pytest.raises(BenchError, match="DC start failed"):
+                hbm.figures(r.values, "ps", 1000.0, True, fingers)
+        else:
+            assert hbm.figures(r.values, "ps", 1000.0, True, fingers)["tester_v0"] == pytest.approx(1000.0)
+
+
+@pytest.mark.flow
+def test_hbm_finger_currents_against_the_source_current(short_run):
+    # independent figure: the tester's own current i(L) at its peak. PS: it all
+    # enters the up-diodes and leaves through the clamp fingers; NS: it all
+    # leaves through the down-diodes (VDD barely moves, the kit notes)
+    for c in ("tt", "slow", "fast"):
+        ps, ns = short_run["hbm_ps"]["aux"], short_run["hbm_ns"]["aux"]
+        isrc = ps["i_src_max"][c]
+        up = sum(i for n, i in ps["diode_peak"][c].items() if ps["fingers"][c][n]["kind"] == "diode_up")
+        assert up == pytest.approx(isrc, rel=0.03)
+        assert sum(ps["clamp_finger_peak"][c].values()) == pytest.approx(isrc, rel=0.05)
+        dn = sum(i for n, i in ns["diode_peak"][c].items() if ns["fingers"][c][n]["kind"] == "diode_down")
+        assert dn == pytest.approx(-ns["i_src_min"][c], rel=0.03)
+        assert ns["fingers"][c]["XDDN"]["i_min"] < 0 < ps["fingers"][c]["XDUP"]["i_max"]
+        assert sum(ns["clamp_finger_peak"][c].values()) < 0.01 * dn
+    for b in ("hbm_ps", "hbm_ns"):
+        cv = short_run[b]["aux"]["convergence"]
+        assert cv["corner"] == "tt" and cv["row_base"] == short_run[b]["rows"][hbm.ROW[b[-2:]]]["tt"]
+        assert cv["relative_change"] <= 0.02 and cv["tight"]["max_step"] == pytest.approx(cv["base"]["max_step"] / 10)
+        assert cv["tight"]["reltol"] == pytest.approx(cv["base"]["reltol"] / 10)
+        assert cv["tight"]["vntol"] == pytest.approx(cv["base"]["vntol"] / 10)
+        assert all(v == pytest.approx(1000.0 * hbm.MODES[b[-2:]]) for v in short_run[b]["aux"]["tester_v0"].values())
+    out = short_run["_stdout"]
+    assert "hbm_ps: tt: clamp fingers peak A: XMC1" in out and "hbm_ns: tt: ESD diodes peak A: XDUP" in out
+
+
+@pytest.mark.flow
+def test_ramp_row_is_the_supply_current_against_a_hand_wired_ammeter(tmp_path):
+    # a copy of the deck with a 0 V source wired by hand between the ramp source
+    # and VDD: its peak current must equal the row (sign and scale included)
+    kit = get_kit()
+    sub = common.read_subckt(NETLIST, "spine")
+    info = dut.find_clamp(sub)
+    body, am = dut.instrument_clamp(sub, info)
+    text, _ = common.dut_file(sub, kit, body=body, tran=True)
+    d, expect = ramp.deck(sub, am, info.gate_net, TT, SETTINGS, 100e-9, True, kit)
+    assert "Vzgdd vdd 0 pwl" in d
+    d = d.replace("Vzgdd vdd 0 pwl", "Vhand zgsrc vdd 0\nVzgdd zgsrc 0 pwl")
+    d = d.replace("meas tran isup_pk max isup", "meas tran isup_pk max isup\nmeas tran ihand max i(vhand)\n"
+                  + common.echo("ihand"))
+    hand = common.run_deck(d, tmp_path / "r", expect + ["ihand"], kit=kit,
+                           files={"dut.spice": text}).values["ihand"]
+    bench = ramp.run_corner(NETLIST, "spine", TT, SETTINGS, 100e-9, tmp_path / "b", True)
+    assert bench["row"] == pytest.approx(hand, rel=0.01)
+    assert bench["row"] > 5 * bench["clamp_devices_peak"]      # the detector's C dV/dt is in it
+
+
+@pytest.mark.flow
+def test_ramp_ending_at_1v1_fails(tmp_path):
+    kit = get_kit()
+    sub = common.read_subckt(NETLIST, "spine")
+    info = dut.find_clamp(sub)
+    body, am = dut.instrument_clamp(sub, info)
+    text, _ = common.dut_file(sub, kit, body=body, tran=True)
+    d, expect = ramp.deck(sub, am, info.gate_net, TT, SETTINGS, 100e-9, True, kit)
+    old = f"pwl(0 0 {ramp.RAMP_T:g} {ramp.RAMP_V:g} "
+    assert old in d
+    d = d.replace(old, f"pwl(0 0 {ramp.RAMP_T:g} 1.1 ")
+    r = common.run_deck(d, tmp_path / "r", expect, kit=kit, files={"dut.spice": text})
+    assert r.values["vdd_end"] == pytest.approx(1.1, abs=1e-4)
+    with pytest.raises(BenchError, match="ramp's end"):
+        ramp.figures(r.values, True)
+
+
+@pytest.mark.flow
+def test_leakage_failed_operating_point_fails_and_gate_is_recorded(tmp_path, short_run):
+    # planted in a copy of the deck: the DC iteration limit cut to 2 and stepping
+    # off; ngspice falls back to its pseudo-transient op and reports success
+    kit = get_kit()
+    sub = common.read_subckt(NETLIST, "spine")
+    info = dut.find_clamp(sub)
+    body, am = dut.instrument_clamp(sub, info)
+    text, _ = common.dut_file(sub, kit, body=body)
+    d, expect = leakage.deck(sub, am, TT, SETTINGS, 100e-9, kit, info.gate_net)
+    d = d.replace(".include dut.spice", ".include dut.spice\n.options itl1=2 gminsteps=0 srcsteps=0 noopiter")
+    r = common.run_deck(d, tmp_path / "r", expect, kit=kit, files={"dut.spice": text})
+    with pytest.raises(BenchError, match="did not converge"):
+        leakage.figures(r.values, r.log, SETTINGS)
+    g = short_run["leakage"]["aux"]["gate_v"]
+    assert set(g) == {"tt", "slow", "fast"} and all(abs(v) < 0.3 for v in g.values())

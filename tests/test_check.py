@@ -64,6 +64,8 @@ def past(row, side="high"):
         return math.nextafter(lim, math.inf)
     if row.sense == "min":
         return math.nextafter(lim, -math.inf)
+    if row.sense == "within":
+        return math.nextafter(lim[1], math.inf) if side == "high" else math.nextafter(lim[0], -math.inf)
     return math.nextafter(lim, math.inf) if side == "high" else math.nextafter(1.0 / lim, 0.0)
 
 
@@ -73,6 +75,8 @@ def inside(row, side="high"):
         return math.nextafter(lim, -math.inf)
     if row.sense == "min":
         return math.nextafter(lim, math.inf)
+    if row.sense == "within":
+        return math.nextafter(lim[1], -math.inf) if side == "high" else math.nextafter(lim[0], math.inf)
     return math.nextafter(lim, 0.0) if side == "high" else math.nextafter(1.0 / lim, math.inf)
 
 
@@ -101,7 +105,7 @@ def test_every_numeric_row_of_the_table_just_past_and_inside(table):
     for row in table.rows.values():
         if row.sense == "bool" or row.limit is None:
             continue
-        sides = ["high", "low"] if row.sense == "ratio_within" else ["high"]
+        sides = ["high", "low"] if row.sense in ("ratio_within", "within") else ["high"]
         for side in sides:
             figs = {c: past(row, side) for c in row.corners}
             assert row_of(ck.check({row.id: figs}, table), row.id).status == "missed", (row.id, side)
@@ -440,3 +444,67 @@ def test_nan_in_a_bench_file_fails_the_row_and_the_verdict_json_stays_strict(tmp
     doc = json.loads(out.read_text(), parse_constant=lambda c: pytest.fail(f"non-strict JSON {c}"))
     cesd = next(r for r in doc["rows"] if r["id"] == "cesd")
     assert cesd["status"] == "missed" and cesd["figures"]["tt"] == "nan"
+
+
+# ---------------------------------------------------------------- the within sense (a band)
+
+WITHIN_TABLE = ("rows:\n  - {id: t_within, section: test, text: 'tau = 0.1 us', kind: check, "
+                "limit: [0.09, 0.11], unit: s, sense: within, corners: [tt, slow, fast], bench: null, "
+                "built: false}\n")
+
+
+@pytest.fixture(scope="module")
+def within(tmp_path_factory):
+    p = tmp_path_factory.mktemp("within") / "t.yaml"
+    p.write_text(WITHIN_TABLE)
+    return ck.load_table(p)
+
+
+@pytest.mark.parametrize("side", ["high", "low"])
+def test_within_just_past_fails_just_inside_passes(within, side):
+    row = within.rows["t_within"]
+    assert row_of(ck.check({"t_within": three(past(row, side))}, within), "t_within").status == "missed"
+    assert row_of(ck.check({"t_within": three(inside(row, side))}, within), "t_within").status == "met"
+    at = row.limit[1] if side == "high" else row.limit[0]
+    assert row_of(ck.check({"t_within": three(at)}, within), "t_within").status == "met"
+    for x, status in ((0.0899, "missed"), (0.1101, "missed"), (0.0901, "met"), (0.1099, "met")):
+        assert row_of(ck.check({"t_within": three(x)}, within), "t_within").status == status, x
+
+
+@pytest.mark.parametrize("bad_corner", CORNERS)
+@pytest.mark.parametrize("side", ["high", "low"])
+def test_within_single_corner_past_fails(within, side, bad_corner):
+    row = within.rows["t_within"]
+    figs = {c: inside(row, side) for c in CORNERS}
+    figs[bad_corner] = past(row, side)
+    rv = row_of(ck.check({"t_within": figs}, within), "t_within")
+    assert rv.status == "missed" and rv.corner == bad_corner and rv.worst == figs[bad_corner]
+
+
+@pytest.mark.parametrize("a,b,worst", [(0.095, 0.108, 0.108), (0.092, 0.104, 0.092), (0.1, 0.12, 0.12),
+                                       (0.08, 0.105, 0.08)])
+def test_within_worst_taken_the_same_in_both_orders(within, a, b, worst):
+    for x, y in ((a, b), (b, a)):
+        figs = {"tt": x, "slow": y, "fast": x}
+        rv = row_of(ck.check({"t_within": figs}, within), "t_within")
+        assert rv.worst == worst and rv.corner == ("slow" if y == worst else "tt")
+
+
+@pytest.mark.parametrize("lim", ["0.1", "[0.11, 0.09]", "[0.1, 0.1]", "[0.09]", "[0.09, .nan]", "[0.09, true]",
+                                 "[0.09, 0.1, 0.11]"])
+def test_within_limit_must_be_a_low_high_pair(tmp_path, lim):
+    p = write(tmp_path / "t.yaml", WITHIN_TABLE.replace("[0.09, 0.11]", lim))
+    with pytest.raises(ck.CheckError):
+        ck.load_table(p)
+
+
+def test_within_rendered_with_both_limits(within):
+    v = ck.check({"t_within": three(0.12)}, within)
+    text = ck.render(v, within.corners)
+    assert "limit within 0.09 s to 0.11 s" in text and "worst 0.12 s at tt" in text
+
+
+def test_detector_tau_row(table):
+    r = table.rows["detector_tau"]
+    assert (r.sense, r.corners, r.unit, r.kind) == ("within", ["none"], "s", "check")
+    assert r.limit == [pytest.approx(0.09e-6, rel=1e-12), pytest.approx(0.11e-6, rel=1e-12)]

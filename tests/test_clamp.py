@@ -72,7 +72,7 @@ def test_ng_and_grid(kit, params):
 def test_ports(kit, params):
     leaf = build(kit, params)
     cf.check_ports(leaf, kit, PINS)
-    assert len(leaf.ports["VSS"]) == 2
+    assert len(leaf.ports["VSS"]) == 1      # the source band, over the ring on both sides
 
 
 def test_no_metal3_or_above(kit, params):
@@ -132,7 +132,12 @@ def test_lvs_match_and_values(kit, case, params):
     assert devs["sg13_lv_nmos"][2]["L"] == pytest.approx(params["l_um"], abs=1e-6)
     assert devs["rppd"][2]["w"] == pytest.approx(params["ballast_w_um"], abs=1e-6)
     assert devs["rppd"][2]["l"] == pytest.approx(params["ballast_l_um"], abs=1e-6)
-    assert devs["rppd"][3] == ["VDD", devs["sg13_lv_nmos"][3][2], "VSS"]
+    # the ballast joins VDD to the nmos channel terminal that is not VSS (the
+    # extractor names source and drain in either order)
+    d, g, s_, b = devs["sg13_lv_nmos"][3]
+    assert sorted([d, s_]).count("VSS") == 1 and b == "VSS", devs["sg13_lv_nmos"]
+    drain = d if s_ == "VSS" else s_
+    assert devs["rppd"][3] == ["VDD", drain, "VSS"]
 
 
 @pytest.mark.flow
@@ -170,7 +175,7 @@ def test_drc_catches_planted_spacing(kit, case, tmp_path):
     leaf = case["leaf"]
     vss = leaf.ports["VSS"]
     gds = cf.planted_m2_spacing(kit, case["gds"], tmp_path / "sp.gds", TOP,
-                                (vss[0].box, "left"), (vss[1].box, "right"))
+                                (vss[0].box, "left"), (vss[0].box, "right"))
     counts = cf.run_drc(kit, gds, tmp_path / "drc")
     assert counts == {"M2.b": 1}, counts
 

@@ -155,7 +155,7 @@ def test_compile_writes_gds_and_spice(tmp_path):
     sp = (tmp_path / "spine.spice").read_text()
     assert ".SUBCKT spine PAD T VDD VSS" in sp
     info = json.loads((tmp_path / "compile.json").read_text())
-    assert info["order"] == ["C0", "D0", "C1"]
+    assert info["order"] == ["C0", "D0", "D1", "C1"]
     s = zc.load_spec(SPINE)
     lines = [ln for ln in sp.splitlines() if ln and ln[0] in "MRCD"]
     # every device of every leaf: 2 per clamp finger, 2 per dual-diode finger,

@@ -146,6 +146,29 @@ def test_ports_devices_and_layers(kit):
     assert four.devices == ["D1 VDD PAD VSS diodevdd_4kv", "D2 VDD PAD VSS diodevss_4kv"]
 
 
+def test_short_stripe_metal2_sits_at_the_centre(kit):
+    """stripe_m2: Metal2 and Via1 only over the middle of each stripe (Metal1
+    over all of it); the PAD ports are those short boxes; off-grid and
+    negative lengths fail."""
+    ly = _layout()
+    full = dual_diode_finger(ly, kit, {})
+    short = dual_diode_finger(ly, kit, {"stripe_m2": 4000})
+    w, l = stripe_size(kit, 1)
+    for pf, ps in zip(full.ports["PAD"], short.ports["PAD"]):
+        assert ps.box.height() == 4000 and ps.box.width() == w
+        assert pf.box.contains(ps.box.p1) and pf.box.contains(ps.box.p2)
+        # centred within one grid step
+        assert abs(ps.box.center().y - pf.box.center().y) <= kit.rule_dbu("grid")
+    li = kit.layer("Metal2")
+    m2 = db.Region(short.cell.begin_shapes_rec(ly.find_layer(li.layer, li.datatype)))
+    stripe_m2 = m2 & db.Region([p.box for p in full.ports["PAD"]])
+    assert stripe_m2.area() == 2 * 4000 * w
+    with pytest.raises(ValueError):
+        dual_diode_finger(_layout(), kit, {"stripe_m2": -5})
+    with pytest.raises(ValueError, match="grid"):
+        dual_diode_finger(_layout(), kit, {"stripe_m2": 4001})
+
+
 def test_defaults_documented(kit):
     p = DualDiodeParams()
     assert p.stripes == 1 and p.outer_ring is True
@@ -165,6 +188,7 @@ def _write(kit, tmp: Path, params: dict, tag: str):
 @pytest.mark.flow
 @pytest.mark.parametrize("params,tag", [({}, "2kv"), ({"stripes": 2}, "4kv"),
                                         ({"outer_ring": False}, "2kv_noring"),
+                                        ({"stripe_m2": 4000, "gap": 1200}, "2kv_short_m2"),
                                         ("tight", "2kv_tight"), ("tight4", "4kv_tight")])
 def test_finger_drc_and_lvs(kit, tmp_path, params, tag):
     if params == "tight":

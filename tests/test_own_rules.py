@@ -1,4 +1,5 @@
-"""ziguard's own layout rules: ZG.esd_stripe_area and ZG.guard_ring_closed.
+"""ziguard's own layout rules: ZG.esd_stripe_area and ZG.guard_ring_closed
+(ZG.pad_clear: tests/test_pad_clear.py).
 
 Each fault below is a deliberate layout fault, planted in a copy written to a
 temporary folder; the product code is not changed.
@@ -274,16 +275,21 @@ def _cli(args):
 
 
 def test_cli_exit_codes(kit, tmp_path):
+    # a diode finger alone has no PAD pin and no clamp: ZG.pad_clear cannot
+    # decide (exit 2) while the other two rules pass; exits 0 and 1 on a whole
+    # network are in tests/test_pad_clear.py
     good = _finger_gds(kit, tmp_path / "good.gds")
     p = _cli([str(good), "--out", str(tmp_path / "good.json")])
-    assert p.returncode == 0, p.stdout + p.stderr
+    assert p.returncode == 2, p.stdout + p.stderr
     rep = json.loads((tmp_path / "good.json").read_text())
-    assert rep["pass"] and [c["rule"] for c in rep["checks"]] == ["ZG.esd_stripe_area",
-                                                                   "ZG.guard_ring_closed"]
+    assert [c["rule"] for c in rep["checks"]] == ["ZG.esd_stripe_area", "ZG.guard_ring_closed", "ZG.pad_clear"]
+    assert [c["pass"] for c in rep["checks"]] == [True, True, False]
+    assert rep["undecided"] == ["ZG.pad_clear"] and rep["pass"] is False
     bad = _finger_gds(kit, tmp_path / "bad.gds", patch=_delete_side("zg_guard_ring_p", "top"))
     p = _cli([str(bad), "--out", str(tmp_path / "bad.json")])
-    assert p.returncode == 1, p.stdout + p.stderr
-    assert json.loads((tmp_path / "bad.json").read_text())["pass"] is False
+    assert p.returncode == 2, p.stdout + p.stderr
+    rep = json.loads((tmp_path / "bad.json").read_text())
+    assert rep["pass"] is False and rep["checks"][1]["pass"] is False and "error" not in rep["checks"][1]
     p = _cli([str(tmp_path / "missing.gds"), "--out", str(tmp_path / "m.json")])
     assert p.returncode == 2
     assert json.loads((tmp_path / "m.json").read_text())["undecided"]

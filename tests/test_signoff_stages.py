@@ -13,7 +13,13 @@ from ziguard.signoff import faults, summary
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def reports(tmp_path, drc_total=0, drc_verdict="pass", lvs="pass", own=True, order=("C0", "D0", "C1")):
+PAD_C = {"net": "PAD",
+         "wiring": {"total_F": 4.2e-14, "tool": "magic"},
+         "junction": {"total_F": 5.32e-14, "tool": "ngspice .ac on the kit's ESD models (sg13g2_esd.lib)",
+                      "count": {"diodevdd_2kv": 1, "diodevss_2kv": 1}, "reverse_bias_V": 0.5, "f_Hz": 2.44e9}}
+
+
+def reports(tmp_path, drc_total=0, drc_verdict="pass", lvs="pass", own=True, order=("C0", "D0", "D1", "C1")):
     b = tmp_path / "b"
     for sub in ("drc", "own_rules", "lvs", "extract"):
         (b / sub).mkdir(parents=True, exist_ok=True)
@@ -23,7 +29,8 @@ def reports(tmp_path, drc_total=0, drc_verdict="pass", lvs="pass", own=True, ord
     (b / "lvs" / "report.json").write_text(json.dumps({"verdict": lvs}))
     (b / "extract" / "report.json").write_text(json.dumps({
         "capacitance": {"ground_net": "VSS", "to_ground_F": {"PAD": 5e-14}, "coupling_F": {}},
-        "resistance": {"ohm": {"PAD": {"$1.E": 1.5}}, "tool_per_terminal": {}}}))
+        "resistance": {"ohm": {"PAD": {"$1.E": 1.5}}, "tool_per_terminal": {}},
+        "pad_c": PAD_C}))
     (b / "extract" / "spine.post.spice").write_text(".subckt spine PAD T VDD VSS\n.ends\n")
     (b / "spine.gds").write_bytes(b"x")
     (b / "spine.spice").write_text("x")
@@ -46,8 +53,100 @@ def test_summary_counts_violations_and_lvs_fail(tmp_path):
 
 
 def test_summary_off_centre_order_is_false(tmp_path):
-    rows, _ = summary.summarise(reports(tmp_path, order=("C0", "C1", "D0")), "spine")
+    rows, _ = summary.summarise(reports(tmp_path, order=("C0", "C1", "D0", "D1")), "spine")
     assert rows["placer_common_centroid"] == {"none": False}
+
+
+def _offset(order, kind):
+    """Independent: mean slot of `kind` minus the row's centre, in pitches."""
+    pos = [i for i, n in enumerate(order) if n.startswith(kind)]
+    return sum(pos) / len(pos) - (len(order) - 1) / 2
+
+
+@pytest.mark.parametrize("order", [("C0", "D0", "D1"),          # one clamp finger
+                                   ("C0", "D0", "C1"),          # one diode finger
+                                   ("C0", "C1"),                # no diode finger
+                                   ("D0", "D1"),                # no clamp finger
+                                   ("C0", "C1", "C2", "D0")])   # one diode, centroid far off
+def test_centroid_row_with_nothing_to_judge_is_false(tmp_path, order):
+    rows, lines = summary.summarise(reports(tmp_path, order=order), "spine")
+    assert rows["placer_common_centroid"] == {"none": False}
+    assert any("nothing to judge" in ln for ln in lines)
+
+
+def test_centroid_row_palindrome_is_true(tmp_path):
+    order = ("C0", "D0", "C1", "C2", "D1", "C3")        # centroid_order(4, 2)
+    assert _offset(order, "C") == 0 and _offset(order, "D") == 0
+    rows, _ = summary.summarise(reports(tmp_path, order=order), "spine")
+    assert rows["placer_common_centroid"] == {"none": True}
+
+
+def test_centroid_row_at_and_past_half_a_pitch(tmp_path):
+    # the limit itself: the diode centroid exactly half a pitch off passes
+    at = ("C0", "D0", "C1", "C2", "C3", "D1")
+    assert _offset(at, "D") == pytest.approx(0.5)
+    rows, _ = summary.summarise(reports(tmp_path / "a", order=at), "spine")
+    assert rows["placer_common_centroid"] == {"none": True}
+    at3 = ("C0", "D0", "C1", "C2", "D1", "C3", "C4", "D2")           # diodes in slots 1, 4, 7
+    assert _offset(at3, "D") == pytest.approx(0.5)
+    rows, _ = summary.summarise(reports(tmp_path / "c", order=at3), "spine")
+    assert rows["placer_common_centroid"] == {"none": True}
+    # one slot further (three diodes: a third of a pitch per slot) fails
+    past = ("C0", "C1", "D0", "C2", "D1", "C3", "C4", "D2")          # diodes in slots 2, 4, 7
+    assert _offset(past, "D") == pytest.approx(0.5 + 1 / 3)
+    rows, _ = summary.summarise(reports(tmp_path / "b", order=past), "spine")
+    assert rows["placer_common_centroid"] == {"none": False}
+
+
+def test_centroid_row_planted_in_a_copy_of_compile_json(tmp_path):
+    """A real compile.json (4 clamp, 2 diode fingers), its order edited so the
+    diode centroid is one pitch off: the row turns False."""
+    from ziguard import compile as zc
+    s = zc.load_spec(ROOT / "designs" / "spine.yaml")
+    s.clamp_fingers, s.diode_fingers = 4, 2
+    info = zc.write_views(zc.build(s), tmp_path / "real")
+    b = reports(tmp_path, order=info["order"])
+    rows, _ = summary.summarise(b, "spine")
+    assert rows["placer_common_centroid"] == {"none": True}, info["order"]
+    comp = json.loads((tmp_path / "real" / "compile.json").read_text())
+    order = list(comp["order"])
+    # the last diode finger to the row's end, the first one slot to the right
+    d = [i for i, n in enumerate(order) if n.startswith("D")]
+    order.append(order.pop(d[-1]))
+    order[d[0]], order[d[0] + 1] = order[d[0] + 1], order[d[0]]
+    assert abs(_offset(order, "D")) > 0.5
+    comp["order"] = order
+    (b / "compile.json").write_text(json.dumps(comp))
+    rows, _ = summary.summarise(b, "spine")
+    assert rows["placer_common_centroid"] == {"none": False}
+
+
+def test_centroid_row_garbled_order_fails(tmp_path):
+    for bad in (("C0", "X1"), "C0 D0", ("C0", 3)):
+        b = reports(tmp_path / str(len(str(bad))), order=("C0",))
+        comp = json.loads((b / "compile.json").read_text())
+        comp["order"] = list(bad) if isinstance(bad, tuple) else bad
+        (b / "compile.json").write_text(json.dumps(comp))
+        with pytest.raises(summary.SummaryError, match="order"):
+            summary.summarise(b, "spine")
+
+
+def test_summary_prints_pad_wiring_and_junction_c(tmp_path):
+    _, lines = summary.summarise(reports(tmp_path), "spine")
+    ln = [x for x in lines if x.startswith("PAD wiring C")]
+    assert len(ln) == 1
+    assert "42.00 fF" in ln[0] and "53.20 fF" in ln[0]
+    assert "magic" in ln[0] and "ngspice" in ln[0]
+
+
+@pytest.mark.parametrize("drop", ["wiring", "junction", "net"])
+def test_summary_fails_on_a_garbled_pad_c_section(tmp_path, drop):
+    b = reports(tmp_path)
+    d = json.loads((b / "extract" / "report.json").read_text())
+    del d["pad_c"][drop]
+    (b / "extract" / "report.json").write_text(json.dumps(d))
+    with pytest.raises(summary.SummaryError, match="pad_c"):
+        summary.summarise(b, "spine")
 
 
 @pytest.mark.parametrize("victim", ["compile.json", "drc/report.json", "own_rules/report.json",
@@ -60,7 +159,8 @@ def test_summary_fails_on_a_missing_report(tmp_path, victim):
 
 
 @pytest.mark.parametrize("victim,key", [("drc/report.json", "total"), ("lvs/report.json", "verdict"),
-                                        ("extract/report.json", "capacitance")])
+                                        ("extract/report.json", "capacitance"),
+                                        ("extract/report.json", "pad_c")])
 def test_summary_fails_on_a_missing_section(tmp_path, victim, key):
     b = reports(tmp_path)
     d = json.loads((b / victim).read_text())

@@ -49,7 +49,10 @@ def quantities(text: str) -> list[tuple[float, str]]:
 
 def expected(row) -> list[tuple[float, str]]:
     out = []
-    if row.sense != "bool" and row.limit is not None:
+    if row.sense == "within" and row.limit is not None:
+        # a band around the text's value: its centre is the quantity the text states
+        out.append(((row.limit[0] + row.limit[1]) / 2, row.unit))
+    elif row.sense != "bool" and row.limit is not None:
         out.append((float(row.limit), row.unit))
     for k, v in row.conditions.items():
         if isinstance(v, str):
@@ -186,7 +189,7 @@ def test_kinds_senses_units_and_fixed_ids(table):
     assert sum(1 for r in R.values() if r.kind == "binding") == 8
     assert sum(1 for r in R.values() if r.kind == "stretch") == 5
     assert sum(1 for r in R.values() if r.kind == "next_release") == 3
-    assert sum(1 for r in R.values() if r.kind == "fault") == 10
+    assert sum(1 for r in R.values() if r.kind == "fault") == 11
     for r in R.values():
         assert r.unit in (None, "V", "A", "F", "dB", "s", "Hz", "1", "count"), r.id
         assert (r.unit is None) == (r.sense == "bool"), r.id
@@ -246,6 +249,13 @@ def test_sense_follows_the_specification_s_words(table):
         if r.sense == "bool" or r.limit is None:
             continue
         t = r.text
+        if r.sense == "within":
+            # the text states the value ("tau = 0.1 us") and the band's centre is it
+            m = re.search(rf"= ({NUM}) (us|ns|V)\b", t)
+            assert m, r.id
+            k, _u = UNITS[m.group(2)]
+            assert math.isclose(sum(r.limit) / 2, float(m.group(1)) * k, rel_tol=1e-9), r.id
+            continue
         if "at least" in t:
             want = "min"
         elif "factor of" in t:
@@ -255,3 +265,13 @@ def test_sense_follows_the_specification_s_words(table):
         else:
             raise AssertionError(f"{r.id}: no word in the text fixes the sense")
         assert r.sense == want, r.id
+
+
+def test_detector_tau_row_is_the_specification_s_rc(table):
+    r_k, c_p, tau_us = find(r"R near (\d+(?:\.\d+)?) kOhm and C near (\d+(?:\.\d+)?) pF, so tau = (\d+(?:\.\d+)?) us")
+    assert (r_k, c_p, tau_us) == (10.0, 10.0, 0.1)
+    r = table.rows["detector_tau"]
+    assert r.sense == "within" and r.unit == "s" and r.corners == ["none"]
+    assert math.isclose(r.conditions["r_ohm"], r_k * 1e3) and math.isclose(r.conditions["c_f"], c_p * 1e-12)
+    # the band: within 10 % of the specification's tau
+    assert math.isclose(r.limit[0], 0.9 * tau_us * 1e-6) and math.isclose(r.limit[1], 1.1 * tau_us * 1e-6)

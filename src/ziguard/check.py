@@ -29,7 +29,7 @@ REPO = HERE.parents[1]
 MET_PATH = REPO / "reports" / "met.json"
 
 KINDS = ("binding", "stretch", "check", "fault", "view", "client", "next_release")
-SENSES = ("max", "min", "ratio_within", "bool")
+SENSES = ("max", "min", "ratio_within", "within", "bool")
 NON_GATING = ("stretch", "next_release")   # printed; do not count against a release
 NO_CORNER = "none"                         # a figure that does not depend on a device corner
 ROW_KEYS = {"id", "section", "text", "kind", "limit", "unit", "sense", "corners", "bench", "built"}
@@ -117,6 +117,12 @@ def load_table(path: str | Path | None = None, corners_path: str | Path | None =
         if sense == "bool":
             if lim is not True:
                 raise CheckError(f"{rid}: a bool row has limit true")
+        elif sense == "within":
+            if lim is not None and not (isinstance(lim, list) and len(lim) == 2
+                                        and all(_is_num(x) and math.isfinite(x) for x in lim)
+                                        and lim[0] < lim[1]):
+                raise CheckError(f"{rid}: a within row's limit is [low, high], two finite numbers, "
+                                 f"low below high (got {lim!r})")
         elif lim is not None:
             if not _is_num(lim) or not math.isfinite(lim):
                 raise CheckError(f"{rid}: limit {lim!r} is not a finite number")
@@ -206,6 +212,8 @@ def _corner_ok(row: Row, v: Any) -> bool:
         return v <= lim
     if row.sense == "min":
         return v >= lim
+    if row.sense == "within":
+        return lim[0] <= v <= lim[1]
     return v > 0 and 1.0 / lim <= v <= lim      # ratio_within
 
 
@@ -217,6 +225,9 @@ def _badness(row: Row, v: Any) -> float:
         return v
     if row.sense == "min":
         return -v
+    if row.sense == "within":                  # distance from the band's centre, in half-widths
+        lo, hi = row.limit if row.limit is not None else (v, v)
+        return abs(v - (lo + hi) / 2) / ((hi - lo) / 2) if hi > lo else 0.0
     return math.inf if v <= 0 else abs(math.log(v))   # ratio_within: distance from 1
 
 
@@ -400,6 +411,8 @@ def _limit(rv: RowVerdict) -> str:
         return "must be true"
     if rv.sense == "ratio_within":
         return f"within a factor of {rv.limit:g}"
+    if rv.sense == "within":
+        return f"within {_fmt(rv.limit[0], rv.unit)} to {_fmt(rv.limit[1], rv.unit)}"
     return f"{'<=' if rv.sense == 'max' else '>='} {_fmt(rv.limit, rv.unit)}"
 
 

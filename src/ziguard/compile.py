@@ -29,7 +29,7 @@ from .cells.trigger import TriggerParams, trigger_pmos
 from .kit import Kit, KitError, get_kit, um
 from .netlist_writer import rename_device, write_subckt
 from .place import centroid_order
-from .route import _ins, via_array
+from .route import _ins, via_array, via_stack
 
 # ---------------------------------------------------------------- spec file
 
@@ -37,6 +37,22 @@ from .route import _ins, via_array
 @dataclass
 class DiodeSpec:
     ring_width_um: float = 0.0     # Activ width of the diode rings; 0: two contact rows
+    stripe_m2_um: float = 0.0      # Metal2 at each stripe's centre; 0: the whole stripe
+    stripe_gap_um: float = 0.0     # stripe Activ to its base ring Activ; 0: the leaf's default
+
+
+# The compiler's own bounds on the finger counts, checked before any drawing.
+# Diode fingers load the RF pad: one dual-diode finger (diodevdd_2kv plus
+# diodevss_2kv) holds about 53 fF of junction C at 0.5 V reverse bias (the
+# kit's ESD models by ngspice at 2.44 GHz, 25.3 + 27.9 fF), so 16 fingers are
+# about 0.85 pF, over three times the specification's 250 fF C_ESD row; more
+# is no RF-pad network (16 spine diode fingers: about 0.4 mm of row). Clamp
+# fingers do not load the pad: 64 spine fingers of 200 um are 12.8 mm of clamp
+# gate, several times what one pad's 2 kV HBM clamp needs, in a row of about
+# 2.9 mm (43 um per finger plus the 3 um gap; 64 clamp and 16 diode fingers
+# compile in about 10 s); more only makes a GDS nobody would tape out.
+MAX_DIODE_FINGERS = 16
+MAX_CLAMP_FINGERS = 64
 
 
 @dataclass
@@ -52,12 +68,28 @@ class NetworkSpec:
     detector: dict = field(default_factory=dict)
     pad: dict = field(default_factory=dict)
     bench: dict = field(default_factory=dict)
+    rail_width_um: float = 8.0     # VDD and VSS tracks under the row (they carry the ESD current)
+    pad_bus_um: float = 8.0        # TopMetal2 PAD bus above the row
+    pad_stack_um: float = 6.0      # length of the PAD via stack at each stripe's centre
+    pad_stack_grow_um: float = 0.0  # the stack's widening beyond the stripe on each side (at most)
 
     def check(self) -> None:
+        if not 2.0 <= self.rail_width_um <= 60.0:
+            raise ValueError(f"rail_width_um = {self.rail_width_um} is outside 2..60 um")
+        if not 3.0 <= self.pad_bus_um <= 40.0:
+            raise ValueError(f"pad_bus_um = {self.pad_bus_um} is outside 3..40 um")
+        if not 0.0 <= self.pad_stack_grow_um <= 2.0:
+            raise ValueError(f"pad_stack_grow_um = {self.pad_stack_grow_um} is outside 0..2 um")
+        if not 2.0 <= self.pad_stack_um <= 40.0:
+            raise ValueError(f"pad_stack_um = {self.pad_stack_um} is outside 2..40 um")
         if self.pins != ["PAD", "T", "VDD", "VSS"]:
             raise ValueError(f"pins must be PAD, T, VDD, VSS in that order, got {self.pins}")
-        if self.diode_fingers < 1 or self.clamp_fingers < 1:
-            raise ValueError("need at least one diode finger and one clamp finger")
+        for name, bound in (("diode_fingers", MAX_DIODE_FINGERS), ("clamp_fingers", MAX_CLAMP_FINGERS)):
+            n = getattr(self, name)
+            if not isinstance(n, int) or isinstance(n, bool):
+                raise ValueError(f"{name} must be an integer, got {n!r}")
+            if not 1 <= n <= bound:
+                raise ValueError(f"{name} = {n} is outside 1..{bound} (the compiler's bound)")
         if not self.design.isidentifier():
             raise ValueError(f"design name {self.design!r} is not an identifier")
 
@@ -111,11 +143,16 @@ class Design:
 # Nets that carry ESD current get straps as wide as the port allows.
 POWER_NETS = ("PAD", "VDD", "VSS")
 NET_ORDER = ["PAD", "T", "X", "G", "VDD", "VSS"]        # strap priority
-TRACK_ORDER = ["G", "X", "T", "PAD", "VDD", "VSS"]      # channel tracks, top down
+TRACK_ORDER = ["G", "X", "T", "VDD", "VSS"]             # channel tracks, top down (PAD goes up)
 
 
-def _track_width(kit: Kit, net: str) -> int:
-    return um(8.0) if net in POWER_NETS else um(2.0)
+def um2_dbu(a_um2: float) -> int:
+    """An area in um2 as dbu^2 (1 nm grid), rounded up."""
+    return -(-round(a_um2 * 1e6 * 1000) // 1000)
+
+
+def _track_width(spec: NetworkSpec, net: str) -> int:
+    return um(spec.rail_width_um) if net in ("VDD", "VSS") else um(2.0)
 
 
 def _x_free(intervals: list[tuple[int, int]], lo: int, hi: int) -> list[tuple[int, int]]:
@@ -136,12 +173,15 @@ def _x_free(intervals: list[tuple[int, int]], lo: int, hi: int) -> list[tuple[in
 
 
 def plan_straps(kit: Kit, ports: dict[str, list[db.Box]], min_w: int,
-                max_w: int, power_nets=POWER_NETS, order=NET_ORDER) -> list[tuple[str, db.Box, int, int]]:
+                max_w: int, power_nets=POWER_NETS, order=NET_ORDER,
+                reserved: list[tuple[str, int, int]] = ()) -> list[tuple[str, db.Box, int, int]]:
     """Choose x intervals for straps within one leaf (leaf coordinates).
     Returns (net, port box, x1, x2) tuples. Pass one gives every net one
     minimum-width strap, leftmost free; pass two widens the power nets'
-    straps and adds more on their other port shapes where room is left."""
-    taken: list[tuple[str, int, int]] = []
+    straps and adds more on their other port shapes where room is left.
+    `reserved` (net, x1, x2) intervals are kept clear of every strap, with
+    the kit's space (the PAD stacks that rise from the diode stripes)."""
+    taken: list[tuple[str, int, int]] = list(reserved)
     sp_min = kit.rule_dbu("Mn_b")          # Metal3/Metal4 space
     sp_wide = kit.rule_dbu("Mn_e")         # space next to metal wider than Mn_e_w
     wide = kit.rule_dbu("Mn_e_w")
@@ -215,6 +255,35 @@ def _touching_groups(boxes: list[db.Box]) -> list[list[db.Box]]:
     return groups
 
 
+def _pad_stack_box(kit: Kit, stripe: db.Box, ports: dict[str, list[db.Box]], spec: NetworkSpec) -> db.Box:
+    """The PAD via stack on one stripe (leaf coordinates): the middle
+    pad_stack_um of the stripe's Metal2, widened on both sides as far as the
+    nearest Metal2 of another net allows (less the kit's wide-metal space and
+    one grid step), so that more cuts of every via fit. The stripe's own
+    Metal1/Metal2 carry the current the rest of its length; a short stack
+    keeps the PAD metal of Metal3 .. TopMetal1 off its neighbours (C_ESD)."""
+    g = kit.rule_dbu("grid")
+    half = min(um(spec.pad_stack_um), stripe.height()) // 2
+    yc = (stripe.bottom + stripe.top) // 2
+    yc -= yc % g
+    st = db.Box(stripe.left, yc - half, stripe.right, yc + half)
+    band = db.Box(st.left - um(5.0), st.bottom, st.right + um(5.0), st.top)
+    left, right = st.left - um(5.0), st.right + um(5.0)
+    for boxes in ports.values():
+        for b in boxes:
+            if b.overlaps(band) or b.touches(band):
+                if b.right <= st.left:
+                    left = max(left, b.right)
+                elif b.left >= st.right:
+                    right = min(right, b.left)
+    space = max(kit.rule_dbu("Mn_e"), kit.rule_dbu("Mn_b")) + g
+    grow_l = max(0, st.left - left - space)
+    grow_r = max(0, right - st.right - space)
+    grow = min(grow_l, grow_r, um(spec.pad_stack_grow_um))
+    grow -= grow % g
+    return db.Box(st.left - grow, st.bottom, st.right + grow, st.top)
+
+
 def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     if spec.kit != "ihp-sg13g2":
         raise KitError(f"kit {spec.kit!r} is not on this machine (this compiler draws for ihp-sg13g2)")
@@ -223,19 +292,24 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     ly.dbu = 0.001
     top = ly.create_cell(spec.design)
     d = Design(spec, kit, ly, top)
+    g = kit.rule_dbu("grid")
 
     gap = um(3.0)
     order = centroid_order(spec.clamp_fingers, spec.diode_fingers)
     row: list[tuple[str, str, Leaf, dict]] = []
     ci = di = 0
+    dspec = validate(DiodeSpec, spec.diode_finger)
+    dparams = {"ring_width": um(dspec.ring_width_um)} if dspec.ring_width_um else {}
+    if dspec.stripe_m2_um:
+        dparams["stripe_m2"] = um(dspec.stripe_m2_um)
+    if dspec.stripe_gap_um:
+        dparams["gap"] = um(dspec.stripe_gap_um)
     for k in order:
         if k == "C":
             row.append((f"C{ci}", "clamp", clamp_finger(ly, kit, spec.clamp_finger),
                         {"VDD": "VDD", "VSS": "VSS", "G": "G"}))
             ci += 1
         else:
-            dspec = validate(DiodeSpec, spec.diode_finger)
-            dparams = {"ring_width": um(dspec.ring_width_um)} if dspec.ring_width_um else {}
             row.append((f"D{di}", "diode", dual_diode_finger(ly, kit, dparams),
                         {"PAD": "PAD", "VDD": "VDD", "VSS": "VSS"}))
             di += 1
@@ -254,10 +328,15 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
         x += bb.width() + gap
     row_right = x - gap
 
-    # straps
+    def ins(layer, b):
+        _ins(top, kit, layer, b)
+
+    # straps down to the channel: every net but PAD. The PAD stripes are
+    # reserved (with the kit's space) for the stacks that take PAD up.
     min_w = um(0.29)       # one Via2/Via3 cut with end-cap enclosure on both sides
     max_w = um(9.9)        # stays under the wide-metal spacing rule (Mn.f, > 10 um)
-    straps: list[tuple[str, db.Box]] = []     # net, strap box (top coordinates) without y extent fixed
+    straps: list[tuple[str, db.Box, db.Box]] = []    # net, Metal3 patch, its Via2 area
+    stripes: list[db.Box] = []            # PAD stripes (top coordinates)
     for pl in d.placed:
         ports = {}
         for pname, plist in pl.leaf.ports.items():
@@ -265,58 +344,96 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
             if net is None:
                 raise ValueError(f"{pl.name}: port {pname} has no net")
             ports.setdefault(net, []).extend(p.box for p in plist if p.layer == "Metal2")
-        for net, shape, a, b in plan_straps(kit, ports, min_w, max_w):
+        pad_ports = [_pad_stack_box(kit, b, ports, spec) for b in ports.pop("PAD", [])]
+        reserved = [("PAD", b.left, b.right) for b in pad_ports]
+        stripes += [b.transformed(pl.trans) for b in pad_ports]
+        for net, shape, a, b in plan_straps(kit, ports, min_w, max_w, reserved=reserved):
             pb = db.Box(a, shape.bottom, b, shape.top).transformed(pl.trans)
             # the patch: a power net's whole port shape (the strap runs in
             # parallel with it); a signal net's at most 6 um, at its bottom
             if net not in POWER_NETS and pb.height() > um(6.0):
                 pb = db.Box(pb.left, pb.bottom, pb.right, pb.bottom + um(6.0))
-            straps.append((net, pb))
+            # the Metal3 patch keeps the kit's minimum area (M3.d): a short
+            # port's patch grows down along its own strap
+            min_h = -(-um2_dbu(kit.rule("Mn_d")) // pb.width())
+            min_h += (-min_h) % g
+            pv = pb                     # Via2 only where the port's Metal2 is
+            if pb.height() < min_h:
+                pb = db.Box(pb.left, pb.top - min_h, pb.right, pb.top)
+            straps.append((net, pb, pv))
+    if not stripes:
+        raise ValueError("no PAD stripe in the row: nothing for the pad to protect")
 
-    # channel tracks below the row
-    nets = [n for n in TRACK_ORDER if any(s[0] == n for s in straps) or n in ("T", "PAD")]
+    # channel tracks below the row (VDD and VSS sized by rail_width_um)
+    nets = [n for n in TRACK_ORDER if any(s[0] == n for s in straps) or n == "T"]
     y = -um(4.0)
     tracks: dict[str, db.Box] = {}
-    pad = rf_pad(ly, kit, spec.pad)
-    pad_land = pad.port("PAD").box
-    pad_clear = um(kit.rule("Pad_d1R")) + um(2.0)     # pad opening to Activ, with margin
-    x_left = -(pad_land.right + pad_clear)
     for net in nets:
-        w = _track_width(kit, net)
+        w = _track_width(spec, net)
         xs = [s[1].left for s in straps if s[0] == net] + [s[1].right for s in straps if s[0] == net]
         lo, hi = (min(xs), max(xs)) if xs else (0, um(10))
-        if net == "PAD":
-            lo = min(lo, x_left + pad_land.left)
         if net == "T":
             hi = max(hi, row_right)      # the pin T is labelled at the right end
         tracks[net] = db.Box(lo - um(1.0), y - w, hi + um(1.0), y)
         y -= w + um(1.0)
 
-    def ins(layer, b):
-        _ins(top, kit, layer, b)
-
     for net, tb in tracks.items():
         ins("Metal3", tb)
-    for net, pb in straps:
+        if net in ("VDD", "VSS"):
+            ins("Metal5", tb)      # the rails twice: Metal5 over Metal3, joined at each own strap
+    for net, pb, pv in straps:
         tb = tracks[net]
         ins("Metal3", pb)
-        via_array(top, kit, "Via2", pb)
+        via_array(top, kit, "Via2", pv)
         via_array(top, kit, "Via3", pb)
         strap = db.Box(pb.left, tb.bottom, pb.right, pb.top)
         ins("Metal4", strap)
-        via_array(top, kit, "Via3", db.Box(pb.left, tb.bottom, pb.right, tb.top))
+        landing = db.Box(pb.left, tb.bottom, pb.right, tb.top)
+        via_array(top, kit, "Via3", landing)
+        if net in ("VDD", "VSS"):
+            via_array(top, kit, "Via4", landing)
         d.routes.setdefault(net, []).append([pb.left, tb.bottom, pb.right, pb.top])
 
-    # the pad: left of the row, its tab landing over the PAD track
-    tb = tracks["PAD"]
-    py = (tb.top + tb.bottom) // 2 - (pad_land.top + pad_land.bottom) // 2
+    # PAD goes up: on each stripe a stack Metal2 .. Metal5 as wide as the
+    # stripe, TopVia1 into a TopMetal1 strap, TopVia2 into a TopMetal2 strap
+    # that runs up to the PAD bus above the row. The bus lies above the
+    # clamp fingers (never over one), the pad at its left end.
+    tm1_w = max(kit.rule_dbu("TM1_a"), kit.rule_dbu("TV2_a") + 2 * kit.rule_dbu("TV2_c"))
+    tm2_w = max(kit.rule_dbu("TM2_a"), kit.rule_dbu("TV2_a") + 2 * kit.rule_dbu("TV2_d"))
+    # one column of TopVia2 (two cost about 4 fF of C_ESD for 0.09 ohm less)
+    strap_w = max(tm1_w, tm2_w) + um(1.0)
+    clamp_top = max((p.leaf.cell.bbox().transformed(p.trans).top for p in d.placed
+                     if p.kind == "clamp"), default=0)
+    bus_y0 = max(clamp_top + um(3.0), max(s.top for s in stripes) - um(spec.pad_bus_um) // 2)
+    bus_y0 += (-bus_y0) % g
+    bus = db.Box(0, bus_y0, 0, bus_y0 + um(spec.pad_bus_um))
+    for st in stripes:
+        # st: the stack box (_pad_stack_box), Metal2 .. Metal5 with via
+        # arrays, TopVia1 into a TopMetal1 plate, TopVia2 into a TopMetal2
+        # strap from there up to the bus
+        via_stack(top, kit, st, "Metal2", "Metal5")
+        xc = (st.left + st.right) // 2
+        xc -= xc % g
+        t1 = db.Box(xc - strap_w // 2, st.bottom, xc + strap_w // 2, st.top)
+        ins("TopMetal1", t1)
+        via_array(top, kit, "TopVia1", st)
+        via_array(top, kit, "TopVia2", t1)
+        ins("TopMetal2", db.Box(t1.left, t1.bottom, t1.right, bus.top))
+    d.routes["PAD"] = [[s.left, s.bottom, s.right, bus.top] for s in stripes]
+
+    pad = rf_pad(ly, kit, spec.pad)
+    pad_land = pad.port("PAD").box
+    pad_clear = um(kit.rule("Pad_d1R")) + um(2.0)     # pad opening to Activ, with margin
+    x_left = -(pad_land.right + pad_clear)
+    py = (bus.top + bus.bottom) // 2 - (pad_land.top + pad_land.bottom) // 2
+    py -= py % g
     pt = db.Trans(db.Vector(x_left, py))
     top.insert(db.CellInstArray(pad.cell.cell_index(), pt))
     d.placed.append(Placed("PADCELL", "pad", pad, pt, {"PAD": "PAD"}))
     land = pad_land.transformed(pt)
-    land = db.Box(land.left, max(land.bottom, tb.bottom), land.right, min(land.top, tb.top))
-    from .route import via_stack
-    via_stack(top, kit, land, "Metal3", "TopMetal2")
+    bus = db.Box(land.left, bus.bottom, max(s.right for s in stripes) + strap_w, bus.top)
+    ins("TopMetal2", bus)
+    d.routes["PAD"].append([bus.left, bus.bottom, bus.right, bus.top])
 
     # pins: text where the kit's LVS reads it
     from .route import label
@@ -339,6 +456,22 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     return d
 
 
+def area_share(d: Design) -> tuple[float, int, int]:
+    """The leaf-cell instances' bounding boxes (everything in d.placed), merged
+    so overlaps count once, over the top cell's bounding box. Returns
+    (share, cells' area, top bbox area), areas in dbu^2."""
+    cells = db.Region()
+    for p in d.placed:
+        cells.insert(p.leaf.cell.bbox().transformed(p.trans))
+    top = d.top.bbox()
+    if top.empty() or top.area() == 0:
+        raise ValueError(f"{d.spec.design}: the top cell is empty, no area share")
+    if cells.is_empty():
+        raise ValueError(f"{d.spec.design}: no leaf cell placed, no area share")
+    a = cells.merged().area()
+    return a / top.area(), a, top.area()
+
+
 def write_views(d: Design, out: Path) -> dict:
     out.mkdir(parents=True, exist_ok=True)
     gds = out / f"{d.spec.design}.gds"
@@ -346,10 +479,13 @@ def write_views(d: Design, out: Path) -> dict:
     d.layout.write(str(gds))
     sp.write_text(d.spice())
     bb = d.top.bbox()
+    share, cells_a, top_a = area_share(d)
     info = {
         "design": d.spec.design,
         "gds": str(gds), "spice": str(sp),
         "bbox_um": [bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000],
+        "area_share": {"cells_um2": cells_a * 1e-6, "bbox_um2": top_a * 1e-6, "share": share,
+                       "what": "leaf-cell instances' bounding boxes, merged, over the top cell's bounding box"},
         "instances": [{"name": p.name, "kind": p.kind, "cell": p.leaf.cell.name,
                        "at_um": [p.trans.disp.x / 1000, p.trans.disp.y / 1000]} for p in d.placed],
         "order": [p.name for p in d.placed if p.kind in ("clamp", "diode")],
@@ -373,7 +509,8 @@ def main(argv=None) -> int:
         print(f"compile: {e}", file=sys.stderr)
         return 1
     print(f"compile: {info['design']}: {info['devices']} devices, order {' '.join(info['order'])}, "
-          f"bbox {info['bbox_um']} um -> {info['gds']}, {info['spice']}")
+          f"bbox {info['bbox_um']} um, cells {info['area_share']['share'] * 100:.1f} % of it "
+          f"-> {info['gds']}, {info['spice']}")
     return 0
 
 

@@ -1,9 +1,11 @@
 """python3 -m ziguard.benches NETLIST --subckt NAME --design-yaml designs/spine.yaml --out DIR
-[--corners tt,slow,fast] [--short] [--workers N]
+--spice-view build/<design>/<design>.spice [--corners tt,slow,fast] [--short] [--workers N]
 
-Writes DIR/<bench>.json for cesd, hbm_ps, hbm_ns, ramp and leakage; exits
+Writes DIR/<bench>.json for cesd, hbm_ps, hbm_ns, ramp, leakage and tau; exits
 non-zero if any bench failed (its file is then not written; the reason goes to
-DIR/<bench>.error.txt and stderr).
+DIR/<bench>.error.txt and stderr). The tau bench reads the design's SPICE view
+(--spice-view, the subcircuit named as the design), not NETLIST; without
+--spice-view it fails.
 """
 from __future__ import annotations
 
@@ -12,14 +14,14 @@ import json
 import sys
 from pathlib import Path
 
-from . import cesd, hbm, leakage, ramp
+from . import cesd, hbm, leakage, ramp, tau
 from .common import BenchError, load_design, select_corners
 
-BENCHES = ("cesd", "hbm_ps", "hbm_ns", "ramp", "leakage")
+BENCHES = ("cesd", "hbm_ps", "hbm_ns", "ramp", "leakage", "tau")
 
 
 def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, workers=2,
-            benches=BENCHES) -> tuple[dict, dict]:
+            benches=BENCHES, spice_view=None) -> tuple[dict, dict]:
     """Run the benches; returns ({bench: doc}, {bench: error text})."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -46,6 +48,14 @@ def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, worker
         errors["cesd"] = f"{type(e).__name__}: {e}"
     for b in benches:
         if b == "cesd":
+            continue
+        if b == "tau":
+            try:
+                if not spice_view:
+                    raise BenchError("no SPICE view given (--spice-view)")
+                docs[b] = tau.run(spice_view, s.design, out)
+            except Exception as e:  # noqa: BLE001
+                errors[b] = f"{type(e).__name__}: {e}"
             continue
         if l_esd is None:
             errors[b] = "not run: L_ESD unknown because the cesd bench failed"
@@ -85,6 +95,8 @@ def main(argv=None) -> int:
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--benches", default=",".join(BENCHES))
+    ap.add_argument("--spice-view", default=None,
+                    help="the design's SPICE view (build/<design>/<design>.spice) for the tau bench")
     a = ap.parse_args(argv)
     corners = [c for c in a.corners.split(",") if c]
     benches = tuple(b for b in a.benches.split(",") if b)
@@ -94,7 +106,7 @@ def main(argv=None) -> int:
         return 2
     try:
         docs, errors = run_all(a.netlist, a.subckt, a.design_yaml, a.out, corners, a.short,
-                               a.workers, benches)
+                               a.workers, benches, a.spice_view)
     except Exception as e:  # noqa: BLE001
         print(f"benches: {type(e).__name__}: {e}", file=sys.stderr)
         return 1
@@ -104,6 +116,20 @@ def main(argv=None) -> int:
         else:
             for row, vals in docs[b]["rows"].items():
                 print(f"{b}: {row}: " + ", ".join(f"{c} {v:.4g}" for c, v in vals.items()))
+            if b in ("hbm_ps", "hbm_ns"):
+                for line in hbm.summary_lines(docs[b]):
+                    print(line)
+            elif b == "tau":
+                ax = docs[b]["aux"]
+                print(f"tau: R {ax['r_ohm']:.5g} Ohm ({', '.join(ax['resistors'])}), C {ax['c_f']:.5g} F "
+                      f"({', '.join(ax['capacitors'])}), node {ax['x_net']}")
+            elif b == "ramp":
+                ax = docs[b]["aux"]
+                print("ramp: clamp devices peak A: " + ", ".join(f"{c} {v:.4g}" for c, v in ax["clamp_devices_peak"].items())
+                      + "; at the ramp's end: " + ", ".join(f"{c} {v:.3g}" for c, v in ax["clamp_at_ramp_end"].items()))
+            elif b == "leakage":
+                ax = docs[b]["aux"]
+                print("leakage: clamp gate V: " + ", ".join(f"{c} {v:.3g}" for c, v in ax["gate_v"].items()))
     return 1 if errors else 0
 
 

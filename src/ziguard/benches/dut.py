@@ -179,3 +179,45 @@ def instrument_clamp(sub: Subckt, info: ClampInfo, prefix: str = "vzgcl") -> tup
         body.append(f"{am} {new} {orig} 0")
         names.append(am)
     return body, names
+
+
+# ---- the ESD diodes -----------------------------------------------------------
+ESD_UP = ("diodevdd_2kv", "diodevdd_4kv")      # PAD -> VDD (carry PS)
+ESD_DOWN = ("diodevss_2kv", "diodevss_4kv")    # VSS -> PAD (carry NS)
+
+
+@dataclass
+class DiodeInfo:
+    name: str
+    model: str
+    direction: str       # "up" (diodevdd) or "down" (diodevss)
+    pad_node: str        # the net on the instance's PAD-side pin
+
+
+def instrument_diodes(body: list[str], prefix: str = "vzgdi") -> tuple[list[str], list[DiodeInfo], list[str]]:
+    """A copy of `body` with a 0 V source in series with the PAD-side pin (the
+    second node; the models' pin order is VDD PAD VSS) of every ESD diode
+    instance (an X line calling diodevdd_2kv/4kv or diodevss_2kv/4kv).
+    Returns (body, diodes, ammeter names); each ammeter's current is the current
+    flowing from the PAD net into the diode's PAD pin (positive in PS for an
+    up-diode, negative in NS for a down-diode)."""
+    out = list(body)
+    diodes: list[DiodeInfo] = []
+    names: list[str] = []
+    for d in parse_devices(body):
+        if d.name[0].upper() != "X" or d.model.lower() not in ESD_UP + ESD_DOWN:
+            continue
+        if len(d.nodes) != 3:
+            raise BenchError(f"ESD diode {d.name}: {len(d.nodes)} nodes, the model has 3 (VDD PAD VSS)")
+        toks = re.sub(r"\s*=\s*", "=", out[d.line_no]).split()
+        pos = [j for j, t in enumerate(toks) if j > 0 and "=" not in t]
+        j = pos[1]
+        orig = toks[j]
+        k = len(diodes)
+        toks[j] = f"zgdi{k}"
+        out[d.line_no] = " ".join(toks)
+        am = f"{prefix}{k}"
+        out.append(f"{am} {orig} zgdi{k} 0")
+        names.append(am)
+        diodes.append(DiodeInfo(d.name, d.model, "up" if d.model.lower() in ESD_UP else "down", orig))
+    return out, diodes, names

@@ -2,14 +2,21 @@
 corner's temperature, PAD at the pad bias with the gate load and L_ESD to T
 as in operation. The row is the current into VDD; the clamp devices' own
 current (ammeters as in the ramp bench) and the current into VDD at the
-corner's VDD go to aux.
+corner's VDD go to aux, with the clamp gate voltage at 1.2 V (`gate_v`, a
+figure: a gate above about 0.3 V at DC means the network latched on).
+
+Each run is checked (a failed check raises BenchError): ngspice's log must show
+no failed operating point (a fallback to the pseudo-transient operating point,
+source stepping failed, iteration limit, no convergence), and the solved V(vdd) and V(pad) must be the applied 1.2 V and
+pad bias within 1 mV.
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from ..kit import get_kit
-from .common import (BenchSettings, Corner, check_ports, control, dut_file, echo, gate_load_line,
+from .common import (BenchError, BenchSettings, Corner, check_ports, control, dut_file, echo, gate_load_line,
                      instance_line, lesd_lines, model_lines, new_run_dir, read_subckt, result_doc,
                      run_deck, run_parallel)
 from .dut import find_clamp, instrument_clamp
@@ -17,10 +24,35 @@ from .dut import find_clamp, instrument_clamp
 BENCH = "leakage"
 ROW = "clamp_leakage"
 VDD_V = 1.2
-UNITS = {ROW: "A", "clamp_devices_current": "A", "ivdd_at_corner_vdd": "A", "vdd_v": "V"}
+UNITS = {ROW: "A", "clamp_devices_current": "A", "ivdd_at_corner_vdd": "A", "vdd_v": "V", "gate_v": "V"}
+V_TOL = 1e-3
+_OP_FAIL = re.compile(r"transient op started|source stepping failed|iteration limit|no convergence|"
+                      r"op simulation\(s\) aborted|operating point failed|could not converge", re.I)
 
 
-def deck(sub, ammeters, corner: Corner, s: BenchSettings, l_esd: float, kit) -> tuple[str, list[str]]:
+def check_op(log: str) -> None:
+    """Fail when ngspice's log shows the operating point did not converge by Newton
+    iteration (with gmin or source stepping). "Transient op started" means ngspice
+    fell back to its pseudo-transient operating point: with the DC iteration
+    limit cut to 2 and stepping off (a planted copy of this deck, run here) it
+    reported "finished successfully" and a supply current of 21 uA where the
+    converged figure is 26 nA, so that fallback is counted as a failure."""
+    m = _OP_FAIL.search(log)
+    if m:
+        a = log.rfind("\n", 0, m.start()) + 1
+        b = log.find("\n", m.end())
+        raise BenchError(f"DC operating point did not converge: {log[a:b if b > 0 else None].strip()!r}")
+
+
+def check_bias(vdd: float, pad: float, pad_bias: float) -> None:
+    if not abs(vdd - VDD_V) <= V_TOL:
+        raise BenchError(f"V(vdd) at the operating point is {vdd:.6g} V, not {VDD_V:g} V within 1 mV")
+    if not abs(pad - pad_bias) <= V_TOL:
+        raise BenchError(f"V(pad) at the operating point is {pad:.6g} V, not {pad_bias:g} V within 1 mV")
+
+
+def deck(sub, ammeters, corner: Corner, s: BenchSettings, l_esd: float, kit,
+         gate_net: str = "g") -> tuple[str, list[str]]:
     isum = " + ".join(f"i(v.xdut.{a})" for a in ammeters)
     text = "\n".join([
         f"* clamp leakage at {VDD_V:g} V, corner {corner.name}",
@@ -35,12 +67,22 @@ def deck(sub, ammeters, corner: Corner, s: BenchSettings, l_esd: float, kit) -> 
             "op",
             echo("ivdd", "-i(vzgdd)"),
             echo("iclamp", isum),
+            echo("gate_v", f"v(xdut.{gate_net.lower()})"),
+            echo("vdd_op", "v(vdd)"),
+            echo("pad_op", "v(pad)"),
             f"alter vzgdd dc = {corner.vdd_v:g}",
             "op",
             echo("ivdd_corner", "-i(vzgdd)"),
         ]),
     ])
-    return text, ["ivdd", "iclamp", "ivdd_corner"]
+    return text, ["ivdd", "iclamp", "gate_v", "vdd_op", "pad_op", "ivdd_corner"]
+
+
+def figures(v: dict, log: str, s: BenchSettings) -> dict:
+    check_op(log)
+    check_bias(v["vdd_op"], v["pad_op"], s.pad_bias_v)
+    return {"row": v["ivdd"], "clamp_devices_current": v["iclamp"], "gate_v": v["gate_v"],
+            "ivdd_at_corner_vdd": v["ivdd_corner"]}
 
 
 def run_corner(netlist, subckt: str, corner: Corner, s: BenchSettings, l_esd: float, run_root) -> dict:
@@ -50,12 +92,10 @@ def run_corner(netlist, subckt: str, corner: Corner, s: BenchSettings, l_esd: fl
     info = find_clamp(sub)
     body, ammeters = instrument_clamp(sub, info)
     text, notes = dut_file(sub, kit, body=body)
-    d, expect = deck(sub, ammeters, corner, s, l_esd, kit)
+    d, expect = deck(sub, ammeters, corner, s, l_esd, kit, info.gate_net)
     r = run_deck(d, new_run_dir(run_root, f"{BENCH}_{corner.name}"), expect, kit=kit,
                  files={"dut.spice": text})
-    v = r.values
-    return {"row": v["ivdd"], "clamp_devices_current": v["iclamp"],
-            "ivdd_at_corner_vdd": v["ivdd_corner"], "run_dir": str(r.run_dir)}
+    return {**figures(r.values, r.log, s), "gate_net": info.gate_net, "run_dir": str(r.run_dir)}
 
 
 def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: float, out_root,
@@ -64,7 +104,7 @@ def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: fl
             for c in corners}
     res = run_parallel(jobs, workers)
     rows = {ROW: {c: res[c]["row"] for c in res}}
-    aux = {k: {c: res[c][k] for c in res} for k in ("clamp_devices_current", "ivdd_at_corner_vdd")}
+    aux = {k: {c: res[c][k] for c in res} for k in ("clamp_devices_current", "ivdd_at_corner_vdd", "gate_v")}
     aux.update({"vdd_v": VDD_V, "pad_bias_v": s.pad_bias_v, "l_esd": l_esd,
                 "l_esd_source": l_esd_source, "run_dirs": {c: res[c]["run_dir"] for c in res},
                 "note": "row = all current into VDD (diodes, detector, inverter and clamp); "

@@ -1,15 +1,22 @@
 """Supply ramp: VDD from 0 to 1.2 V in 1 us (the specification's figures, the
 same at every corner), PAD held at 0 V DC with the gate load on it and L_ESD
-to T as in operation. The row is the peak of the summed clamp current: a 0 V
-ammeter in series with the VSS-side terminal of each clamp device (see dut.py).
-The total supply current peak goes to aux.
+to T as in operation. The row is the peak of the current the whole clamp
+circuit draws from the supply: the VDD source's current (detector, inverter,
+clamp devices and everything else on VDD), the stricter reading of "the clamp
+draws". The clamp devices' own summed current (a 0 V ammeter in series with the
+VSS-side terminal of each clamp device, see dut.py), its peak and its value at
+the ramp's end (a figure: the clamp should be off there) go to aux.
+
+Each run is checked (a failed check raises BenchError): V(vdd) is 0 at t = 0
+and 1.2 V at the ramp's end (1 us), each within 1 mV, and the transient reached
+its stop time.
 """
 from __future__ import annotations
 
 from pathlib import Path
 
 from ..kit import get_kit
-from .common import (BenchSettings, Corner, check_ports, control, dut_file, echo, gate_load_line,
+from .common import (BenchError, BenchSettings, Corner, check_ports, control, dut_file, echo, gate_load_line,
                      instance_line, lesd_lines, model_lines, new_run_dir, read_subckt, result_doc,
                      run_deck, run_parallel)
 from .dut import find_clamp, instrument_clamp
@@ -20,8 +27,23 @@ RAMP_V = 1.2        # the specification's supply ramp: 0 to 1.2 V ...
 RAMP_T = 1e-6       # ... in 1 us
 T_STOP = {False: 2e-6, True: 1.2e-6}
 MAX_STEP = {False: 2e-9, True: 5e-9}
-UNITS = {ROW: "A", "supply_peak": "A", "clamp_at_ramp_end": "A", "vg_at_ramp_end": "V",
-         "vg_max": "V", "clamp_w_total": "m", "t_stop": "s"}
+UNITS = {ROW: "A", "clamp_devices_peak": "A", "clamp_at_ramp_end": "A", "supply_at_ramp_end": "A",
+         "vg_at_ramp_end": "V", "vg_max": "V", "vdd_at_0": "V", "vdd_at_ramp_end": "V",
+         "clamp_w_total": "m", "t_stop": "s", "t_end": "s"}
+V_TOL = 1e-3        # the stimulus: V(vdd) 0 at t = 0 and RAMP_V at RAMP_T, each within 1 mV
+T_STOP_TOL = 1e-9   # relative: the last time point is t_stop within this
+
+
+def check_stimulus(v0: float, v_end: float, t_end: float, t_stop: float) -> None:
+    """Fail unless the ramp starts at 0 and ends at 1.2 V (1 mV each) and the
+    transient reached its stop time."""
+    if not abs(v0) <= V_TOL:
+        raise BenchError(f"V(vdd) at t = 0 is {v0:.6g} V, not 0 within {V_TOL * 1e3:g} mV")
+    if not abs(v_end - RAMP_V) <= V_TOL:
+        raise BenchError(f"V(vdd) at the ramp's end ({RAMP_T:g} s) is {v_end:.6g} V, not {RAMP_V:g} V "
+                         f"within {V_TOL * 1e3:g} mV")
+    if not t_end >= t_stop * (1 - T_STOP_TOL):
+        raise BenchError(f"transient ended at {t_end:.6g} s, before its stop time {t_stop:g} s")
 
 
 def deck(sub, ammeters: list[str], gate_net: str, corner: Corner, s: BenchSettings, l_esd: float,
@@ -46,10 +68,23 @@ def deck(sub, ammeters: list[str], gate_net: str, corner: Corner, s: BenchSettin
             f"meas tran iclamp_end find iclamp at={RAMP_T:g}",
             f"meas tran vg_end find {g} at={RAMP_T:g}",
             f"meas tran vg_max max {g}",
+            f"meas tran isup_end find isup at={RAMP_T:g}",
+            f"meas tran vdd_end find v(vdd) at={RAMP_T:g}",
             echo("iclamp_pk"), echo("isup_pk"), echo("iclamp_end"), echo("vg_end"), echo("vg_max"),
+            echo("isup_end"), echo("vdd_end"), echo("vdd_0", "v(vdd)[0]"),
+            echo("t_end", "time[length(time)-1]"),
         ]),
     ])
-    return text, ["iclamp_pk", "isup_pk", "iclamp_end", "vg_end", "vg_max"]
+    return text, ["iclamp_pk", "isup_pk", "iclamp_end", "vg_end", "vg_max", "isup_end", "vdd_end",
+                  "vdd_0", "t_end"]
+
+
+def figures(v: dict, short: bool) -> dict:
+    """Check the run's stimulus and stop time, then its figures."""
+    check_stimulus(v["vdd_0"], v["vdd_end"], v["t_end"], T_STOP[short])
+    return {"row": v["isup_pk"], "clamp_devices_peak": v["iclamp_pk"], "clamp_at_ramp_end": v["iclamp_end"],
+            "supply_at_ramp_end": v["isup_end"], "vg_at_ramp_end": v["vg_end"], "vg_max": v["vg_max"],
+            "vdd_at_0": v["vdd_0"], "vdd_at_ramp_end": v["vdd_end"], "t_end": v["t_end"]}
 
 
 def run_corner(netlist, subckt: str, corner: Corner, s: BenchSettings, l_esd: float, run_root,
@@ -63,9 +98,7 @@ def run_corner(netlist, subckt: str, corner: Corner, s: BenchSettings, l_esd: fl
     d, expect = deck(sub, ammeters, info.gate_net, corner, s, l_esd, short, kit)
     r = run_deck(d, new_run_dir(run_root, f"{BENCH}_{corner.name}"), expect, kit=kit,
                  files={"dut.spice": text})
-    v = r.values
-    return {"row": v["iclamp_pk"], "supply_peak": v["isup_pk"], "clamp_at_ramp_end": v["iclamp_end"],
-            "vg_at_ramp_end": v["vg_end"], "vg_max": v["vg_max"], "clamp_w_total": info.w_total,
+    return {**figures(r.values, short), "clamp_w_total": info.w_total,
             "clamp_devices": [d.name for d in info.devices], "gate_net": info.gate_net,
             "run_dir": str(r.run_dir), **notes}
 
@@ -77,11 +110,14 @@ def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: fl
     res = run_parallel(jobs, workers)
     rows = {ROW: {c: res[c]["row"] for c in res}}
     aux = {k: {c: res[c][k] for c in res}
-           for k in ("supply_peak", "clamp_at_ramp_end", "vg_at_ramp_end", "vg_max")}
+           for k in ("clamp_devices_peak", "clamp_at_ramp_end", "supply_at_ramp_end", "vg_at_ramp_end",
+                     "vg_max", "vdd_at_0", "vdd_at_ramp_end", "t_end")}
     first = next(iter(res.values()))
     aux.update({"clamp_devices": first["clamp_devices"], "clamp_w_total": first["clamp_w_total"],
                 "clamp_gate_net": first["gate_net"], "ramp_v": RAMP_V, "ramp_t": RAMP_T,
                 "t_stop": T_STOP[short], "l_esd": l_esd, "l_esd_source": l_esd_source,
+                "note": "row = peak current out of the VDD source (the whole clamp circuit); "
+                        "clamp_devices_peak = the clamp devices' own summed channel current",
                 "run_dirs": {c: res[c]["run_dir"] for c in res}})
     dropped = {c: res[c].get("dantenna_tt_dropped", 0) for c in res}
     if any(dropped.values()):

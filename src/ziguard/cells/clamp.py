@@ -182,7 +182,9 @@ def place_mos(cell: db.Cell, kit: Kit, kind: str, w_um: float, l_um: float, ng: 
     cx = gbar.left + cnt_d + ((gbar.width() - 2 * cnt_d - used) // 2) // g * g
     for i in range(n):
         cont.insert(db.Box(cx + i * (cnt_a + cnt_b), cy0, cx + i * (cnt_a + cnt_b) + cnt_a, cy1))
-    via_array(cell, kit, "Via1", gm1, max(v1_c1, mn_c1))
+    if via_array(cell, kit, "Via1", gm1, max(v1_c1, mn_c1)) == 0:
+        raise ValueError(f"place_mos: no Via1 fits on the gate bar of a {kind} with ng={ng}"
+                         f" (bar {gm1.width()} dbu wide): use more gate fingers")
     gm2 = box(min(gm1.left, x0), gm1.bottom - 100, max(gm1.right, act.right), gm1.top + 100)
     m2.insert(gm2)
 
@@ -260,7 +262,7 @@ class ClampFingerParams:
     ng: int = 20
     ballast_w_um: float = 20.0   # rppd ballast in the drain, from VDD
     ballast_l_um: float = 0.5
-    vss_bus_um: float = 1.0      # width of the Metal1 source bus
+    drain_bus_um: float = 2.0    # width of the Metal1 drain bus (drains to the ballast)
 
     def check(self) -> None:
         if self.ng < 1:
@@ -271,8 +273,8 @@ class ClampFingerParams:
             raise ValueError("clamp_finger: l_um below 0.13 um")
         if self.ballast_w_um < 0.5 or self.ballast_l_um < 0.5:
             raise ValueError("clamp_finger: rppd w and l must be >= 0.5 um")
-        if self.vss_bus_um < 0.3:
-            raise ValueError("clamp_finger: vss_bus_um below 0.3 um")
+        if self.drain_bus_um < 0.3:
+            raise ValueError("clamp_finger: drain_bus_um below 0.3 um")
 
 
 def _fix(p: ClampFingerParams, kit: Kit) -> ClampFingerParams:
@@ -280,7 +282,7 @@ def _fix(p: ClampFingerParams, kit: Kit) -> ClampFingerParams:
     wf = snap_um(p.w_um / p.ng, kit)
     if abs(wf * p.ng - p.w_um) > 1e-6:
         raise ValueError(f"clamp_finger: w_um/ng = {p.w_um / p.ng} um is not on the kit grid")
-    for v in (p.l_um, p.ballast_w_um, p.ballast_l_um):
+    for v in (p.l_um, p.ballast_w_um, p.ballast_l_um, p.drain_bus_um):
         if abs(snap_um(v, kit) - v) > 1e-9:
             raise ValueError(f"clamp_finger: {v} um is not on the kit grid")
     return p
@@ -296,16 +298,22 @@ def nominal_values(params: dict, kit: Kit | None = None) -> dict:
 
 
 def clamp_finger(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
-    """One ballasted clamp finger. Ports (Metal2): VDD, VSS, G. Internal net D."""
+    """One ballasted clamp finger. Ports (Metal2): VDD, VSS, G. Internal net D.
+
+    Floor plan (y up): the gate bar on top; the device, whose source strips
+    carry Via1 columns into a Metal2 band over the whole device (VSS, the
+    port the ESD current leaves by; it reaches over the p+ guard ring on both
+    sides and ties the ring there); under the device a Metal1 drain bus that
+    abuts the top terminal of the rppd ballast along the ballast's width;
+    the ballast's bottom terminal under Metal2 is the VDD port."""
     p = _fix(validate(ClampFingerParams, params), kit)
     name = (f"zg_clamp_W{um(p.w_um)}_L{um(p.l_um)}_NG{p.ng}"
-            f"_RW{um(p.ballast_w_um)}_RL{um(p.ballast_l_um)}_B{um(p.vss_bus_um)}")
+            f"_RW{um(p.ballast_w_um)}_RL{um(p.ballast_l_um)}_D{um(p.drain_bus_um)}")
     cell = layout.cell(name)
     if cell is not None:
         return _clamp_leaf(cell, kit, p)
     cell = layout.create_cell(name)
-    m1_b, m2_b = kit.rule_dbu("M1_b"), kit.rule_dbu("Mn_b")
-    pad_w = 1500
+    m1_b = kit.rule_dbu("M1_b")
     margin = 1000                                # content to guard-ring opening
 
     # the rppd ballast first, to know its width
@@ -319,42 +327,47 @@ def clamp_finger(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
     rbb = rc.bbox()
     half_r = rbb.width() // 2
 
-    # the MOS at the origin; its source bus is widened to the guard ring below
-    mos = place_mos(cell, kit, "nmos", p.w_um, p.l_um, p.ng, (0, 0), um(p.vss_bus_um))
+    # the MOS at the origin; the 'A' strips (drains) run down to the bus
+    mos = place_mos(cell, kit, "nmos", p.w_um, p.l_um, p.ng, (0, 0), um(p.drain_bus_um))
     wa = mos.activ.width()
     xc = wa // 2
-    # content x-range: the rppd, and the device with a VSS pad on each side
-    xl = min(xc - half_r, -(m2_b + pad_w))
-    xr = max(xc + half_r, wa + m2_b + pad_w)
-    # rppd under the bus, top terminal M1_b+ below it
     bus = mos.a_m1
+    # the bus spans the ballast too, so the ballast's top terminal abuts it
+    xl = min(xc - half_r, bus.left)
+    xr = max(xc + half_r, bus.right)
+    # rppd under the bus, its top terminal M1_b+ below it and joined by Metal1
     ty = bus.bottom - max(m1_b, 600) - rterms[1].top
     tx = xc - (rbb.left + rbb.right) // 2
     rt = db.Trans(db.Vector(tx, ty))
     cell.insert(db.CellInstArray(rc.cell_index(), rt))
     r_top, r_bot = rterms[1].transformed(rt), rterms[0].transformed(rt)
     r_bb = rbb.transformed(rt)
+    m1 = shapes(cell, kit, "Metal1")
+    m1.insert(box(xl, bus.bottom, xr, bus.top))
+    m1.insert(box(r_top.left, r_top.bottom, r_top.right, bus.bottom))
     _, _, e1, e2 = via_rules(kit, "Via1")
-    for tb in (r_top, r_bot):
-        if via_array(cell, kit, "Via1", tb, max(e1, e2)) == 0:
-            raise ValueError("clamp_finger: no Via1 fits on the rppd terminal")
+    if via_array(cell, kit, "Via1", r_bot, max(e1, e2)) == 0:
+        raise ValueError("clamp_finger: no Via1 fits on the rppd terminal")
     m2 = shapes(cell, kit, "Metal2")
-    # drain: band down over the bus to the rppd's top terminal
-    m2.insert(box(mos.b_m2.left, r_top.bottom, mos.b_m2.right, mos.b_m2.top))
-    m2.insert(r_top)
-    # VDD: the rppd's bottom terminal, widened downward
-    vdd = box(r_bot.left, r_bot.bottom - 500, r_bot.right, r_bot.top)
+    # VDD: the rppd's bottom terminal, with Metal2 widened downward (the
+    # ballast current runs along it to the straps)
+    vdd = box(r_bot.left, r_bot.bottom - 2000, r_bot.right, r_bot.top)
     m2.insert(vdd)
 
     content = db.Box(mos.bbox) + r_bb + vdd + box(xl, bus.bottom, xr, bus.top)
     op, ring_m1 = ring_around(layout, kit, cell, content, "p", margin)
-    # the source bus runs into the ring's Metal1 on both sides
-    rw = ring_m1[0].height()
-    shapes(cell, kit, "Metal1").insert(box(op.left - rw, bus.bottom, op.right + rw, bus.top))
-    vss = [m2_pad(cell, kit, box(xl, bus.bottom, xl + pad_w, bus.top)),
-           m2_pad(cell, kit, box(xr - pad_w, bus.bottom, xr, bus.top))]
+    # VSS: the source band, carried over the ring's Metal1 on both sides with
+    # Via1 arrays there (the ring is the finger's bulk tie)
+    rw = min(min(b.width(), b.height()) for b in ring_m1)
+    band = mos.b_m2
+    vss = box(op.left - rw, band.bottom, op.right + rw, band.top)
+    m2.insert(vss)
+    for side in (box(op.left - rw, band.bottom, op.left, band.top),
+                 box(op.right, band.bottom, op.right + rw, band.top)):
+        if via_array(cell, kit, "Via1", side, max(e1, e2)) == 0:
+            raise ValueError("clamp_finger: no Via1 fits where the VSS band meets the guard ring")
     cell.set_property("zg_ports", json.dumps({
-        "VDD": [list(_bt(vdd))], "VSS": [list(_bt(b)) for b in vss], "G": [list(_bt(mos.gate_m2))]}))
+        "VDD": [list(_bt(vdd))], "VSS": [list(_bt(vss))], "G": [list(_bt(mos.gate_m2))]}))
     return _clamp_leaf(cell, kit, p)
 
 

@@ -96,11 +96,12 @@ class DualDiodeParams:
     ring_gap: int = 0         # dbu, base ring Activ to collector ring Activ; 0: the rule minimum
     pair_gap: int = 1000      # dbu, between the two devices' Recog.esd boxes
     outer_ring: bool = True   # an extra p+ guard ring (VSS) around both, outside Recog.esd
+    stripe_m2: int = 0        # dbu, length of the Metal2 (and Via1) at each stripe's centre; 0: all of it
 
     def check(self) -> None:
         if self.stripes not in (1, 2):
             raise ValueError(f"dual_diode_finger: stripes must be 1 or 2, got {self.stripes}")
-        for n in ("gap", "ring_width", "ring_gap", "pair_gap"):
+        for n in ("gap", "ring_width", "ring_gap", "pair_gap", "stripe_m2"):
             if getattr(self, n) < 0:
                 raise ValueError(f"dual_diode_finger: {n} must be >= 0")
 
@@ -140,8 +141,22 @@ def _row(kit: Kit, start: int, stop: int, m0: int, m1: int, size: int, space: in
     return [(first + i * pitch, first + i * pitch + size) for i in range(n)]
 
 
-def _stripe(kit: Kit, cell: db.Cell, r: db.Box, ptype: bool, in_nwell: bool) -> None:
-    """One PAD stripe: Activ (+ pSD for p+), a contact array, Metal1, Via1, Metal2."""
+def _m2_part(kit: Kit, r: db.Box, m2_len: int) -> db.Box:
+    """The part of stripe `r` that carries Metal2: its middle `m2_len` (all of
+    it when 0 or longer than the stripe), on the kit grid."""
+    if not m2_len or m2_len >= r.height():
+        return db.Box(r)
+    g = kit.rule_dbu("grid")
+    yc = (r.bottom + r.top) // 2
+    y0 = yc - m2_len // 2
+    y0 -= y0 % g
+    return db.Box(r.left, y0, r.right, y0 + m2_len)
+
+
+def _stripe(kit: Kit, cell: db.Cell, r: db.Box, ptype: bool, in_nwell: bool, m2_len: int = 0) -> None:
+    """One PAD stripe: Activ (+ pSD for p+), a contact array, Metal1 over all
+    of it, Via1 and Metal2 over its middle `m2_len` (all of it when 0): the
+    PAD metal above Metal1 stays short, away from the rings beside it."""
     cnt_enc = kit.rule_dbu("Cnt_c")
     shapes(cell, kit, "Activ").insert(r)
     if ptype:
@@ -152,9 +167,10 @@ def _stripe(kit: Kit, cell: db.Cell, r: db.Box, ptype: bool, in_nwell: bool) -> 
         for y0, y1 in cont_row(kit, r.bottom, r.top, cnt_enc, cnt_enc):
             cs.insert(box(x0, y0, x1, y1))
     shapes(cell, kit, "Metal1").insert(r)
-    if _via1_array(kit, cell, r) == 0:
+    m2 = _m2_part(kit, r, m2_len)
+    if _via1_array(kit, cell, m2) == 0:
         raise ValueError("no Via1 fits on the stripe")
-    shapes(cell, kit, "Metal2").insert(r)
+    shapes(cell, kit, "Metal2").insert(m2)
 
 
 def _ring_metal2(kit: Kit, cell: db.Cell, ring: Leaf, at: db.Vector) -> list[db.Box]:
@@ -212,12 +228,12 @@ def _device(layout: db.Layout, kit: Kit, p: DualDiodeParams, up: bool) -> tuple[
     ring_gap += (-ring_gap) % g
     if ring_gap < ring_min:
         raise ValueError(f"dual_diode_finger: ring_gap {ring_gap} dbu below {ring_min}")
-    for v in (gap, rw, ring_gap, p.pair_gap):
+    for v in (gap, rw, ring_gap, p.pair_gap, p.stripe_m2):
         if v % g:
             raise ValueError(f"dual_diode_finger: dimensions must be on the kit grid ({g} dbu)")
 
     model = ("diodevdd" if up else "diodevss") + ("_2kv" if p.stripes == 1 else "_4kv")
-    name = f"zg_{model}_g{gap}_w{rw}_r{ring_gap}"
+    name = f"zg_{model}_g{gap}_w{rw}_r{ring_gap}" + (f"_m{p.stripe_m2}" if p.stripe_m2 else "")
     base_kind, coll_kind = ("n", "p") if up else ("p", "n")
 
     # stripes at x = 0 and, for two stripes, beyond a middle base bar
@@ -262,10 +278,10 @@ def _device(layout: db.Layout, kit: Kit, p: DualDiodeParams, up: bool) -> tuple[
     stripe_boxes = [db.Box(x, 0, x + sw, sl) for x in xs]
     if fresh:
         for r in stripe_boxes:
-            _stripe(kit, cell, r, ptype=up, in_nwell=up)
+            _stripe(kit, cell, r, ptype=up, in_nwell=up, m2_len=p.stripe_m2)
         outer = coll.cell.bbox().moved(coll_at)
         shapes(cell, kit, "Recog.esd").insert(outer)
-    nets["PAD"] = stripe_boxes
+    nets["PAD"] = [_m2_part(kit, r, p.stripe_m2) for r in stripe_boxes]
     if up:
         nets["VDD"] = base_m2 + mid_m2
         nets["VSS"] = coll_m2
@@ -305,7 +321,8 @@ def dual_diode_finger(layout: db.Layout, kit: Kit, params: dict | None = None) -
     up_cell, up_nets = _device(layout, kit, p, up=True)
     dn_cell, dn_nets = _device(layout, kit, p, up=False)
     kv = "2kv" if p.stripes == 1 else "4kv"
-    name = f"zg_dual_diode_{kv}_g{p.gap}_w{_ring_width(kit, p)}_r{p.ring_gap}_p{p.pair_gap}"
+    name = (f"zg_dual_diode_{kv}_g{p.gap}_w{_ring_width(kit, p)}_r{p.ring_gap}_p{p.pair_gap}"
+            + (f"_m{p.stripe_m2}" if p.stripe_m2 else ""))
     ub = up_cell.bbox()
     db_ = dn_cell.bbox()
     gmin = pair_gap_min(kit, up_cell, p.outer_ring)

@@ -31,6 +31,8 @@ from pathlib import Path
 
 import klayout.db as db
 import numpy as np
+from scipy import sparse
+from scipy.sparse.linalg import spsolve
 
 from .. import netlist as nlmod
 from ..kit import Kit, get_kit
@@ -420,14 +422,28 @@ class LvsDb:
         return [p.name() for p in self.circuit.each_pin()]
 
     def terminals(self):
-        """(device name, class, terminal name, net name, {layer index: Region})."""
+        """(device name, class, terminal name, net name, {layer index: Region}).
+
+        A device that the kit's LVS combined from several drawn ones (parallel
+        ESD stripes written with m=N, the gate fingers of one MOS) gets the
+        terminal layers' shapes of every one of them: shapes_of_terminal gives
+        the first drawn part's only; the others are each combined abstract's
+        cell, placed by the device's and the abstract's transformations. Where
+        one part's shapes on a layer hold several terminals (a MOS's source and
+        drain diffusion), the port finder keeps only the net's own contacts."""
+        ly = self.l2n.internal_layout()
         out = []
         for net in self.circuit.each_net():
             for tr in net.each_terminal():
                 d = tr.device()
-                shapes = self.l2n.shapes_of_terminal(tr)
+                shapes = {li: r.dup() for li, r in self.l2n.shapes_of_terminal(tr).items()}
+                for ca in d.each_combined_abstract():
+                    cell = ly.cell(ca.device_abstract.cell_index())
+                    t = db.ICplxTrans(d.trans * ca.trans, ly.dbu)
+                    for li in list(shapes):
+                        shapes[li].insert(db.Region(cell.begin_shapes_rec(li)).transformed(t))
                 out.append((d.expanded_name(), d.device_class().name, tr.terminal_def().name,
-                            net.expanded_name(), dict(shapes)))
+                            net.expanded_name(), shapes))
         return out
 
 
@@ -560,21 +576,26 @@ def r_eff(edges: list[tuple[object, object, float]], src: set, dst: set) -> floa
         raise ExtractError("R network: the terminal is not connected to the pin")
     order = sorted(comp)
     pos = {n: i for i, n in enumerate(order)}
-    G = np.zeros((len(order), len(order)))
+    # sparse nodal analysis: the node t grounded, 1 A into s; R = v(s)
+    rows, cols, vals = [], [], []
     for a, b, r in e:
         if a in pos and b in pos and a != b:
             g = 1.0 / max(r, 1e-9)
             ia, ib = pos[a], pos[b]
-            G[ia, ia] += g
-            G[ib, ib] += g
-            G[ia, ib] -= g
-            G[ib, ia] -= g
-    keep = [i for i in range(len(order)) if order[i] != t]
-    Gr = G[np.ix_(keep, keep)]
+            rows += [ia, ib, ia, ib]
+            cols += [ia, ib, ib, ia]
+            vals += [g, g, -g, -g]
+    n = len(order)
+    G = sparse.csc_matrix((vals, (rows, cols)), shape=(n, n))
+    keep = np.array([i for i in range(n) if order[i] != t])
+    Gr = G[keep][:, keep].tocsc()
     I = np.zeros(len(keep))
-    I[keep.index(pos[s])] = 1.0
-    v = np.linalg.solve(Gr, I)
-    return float(v[keep.index(pos[s])])
+    k = int(np.searchsorted(keep, pos[s]))
+    I[k] = 1.0
+    v = spsolve(Gr, I)
+    if not np.all(np.isfinite(v)):
+        raise ExtractError("R network: singular conductance matrix")
+    return float(v[k])
 
 
 # ------------------------------------------------------ R: Magic ----------
@@ -877,11 +898,127 @@ def check_ratio(name: str, got: float, expect: float, factor: float) -> float:
     return r
 
 
+# ------------------------------------------------------ PAD: wiring C vs junction C
+ESD_STRIPES = {"diodevdd_2kv": 1, "diodevss_2kv": 1, "diodevdd_4kv": 2, "diodevss_4kv": 2}
+
+
+def pad_wiring_c(cap: dict, net: str = "PAD") -> dict:
+    """The `net`'s total C from Magic's mapped C section: its C to the ground net
+    plus every coupling C that involves it. Magic's run omits the ESD stripes'
+    diffusion, so this is the wiring and pad metal. A section without `net`
+    (no figure to ground) or with a figure that is no finite number fails."""
+    try:
+        ground = cap["to_ground_F"]
+        coupling = cap["coupling_F"]
+        gnet = cap["ground_net"]
+    except (KeyError, TypeError) as e:
+        raise ExtractError(f"capacitance section lacks {e}") from None
+    if net not in ground:
+        raise ExtractError(f"Magic's C section has no figure for net {net}")
+    terms: dict[str, float] = {f"{net}|{gnet}": ground[net]}
+    for pair, c in coupling.items():
+        ends = pair.split("|")
+        if len(ends) != 2:
+            raise ExtractError(f"coupling key {pair!r} is not two nets")
+        if net in ends:
+            terms[pair] = c
+    for k, c in terms.items():
+        if not isinstance(c, (int, float)) or isinstance(c, bool) or not math.isfinite(c) or c < 0:
+            raise ExtractError(f"C {k} = {c!r} is not a finite, non-negative number")
+    return {"net": net, "total_F": sum(terms.values()), "parts_F": terms, "tool": "magic",
+            "what": f"{net} to {gnet} plus every coupling involving {net}, Magic's run without "
+                    "the ESD stripes' diffusion: wiring and pad metal"}
+
+
+def esd_on_net(sc, net: str = "PAD") -> dict[str, int]:
+    """ESD diodes (diodevdd/diodevss) of the LVS netlist's subcircuit whose PAD
+    terminal is `net`, counted by model (the m multiplier included). The kit's
+    LVS writes them in C B E order; PAD is E (the third node) for both kinds."""
+    out: dict[str, int] = {}
+    for el in sc.elements:
+        model = (el.model or "").lower()
+        if not model.startswith(("diodevdd", "diodevss")):
+            continue
+        if model not in ESD_STRIPES:
+            raise ExtractError(f"{el.name}: ESD model {model} has no stripe count here")
+        if len(el.nodes) != 3:
+            raise ExtractError(f"{el.name}: {model} with {len(el.nodes)} nodes, expected 3")
+        if el.nodes[2] != net:
+            continue
+        m = el.params.get("m", "1")
+        try:
+            mv = nlmod.value(m)
+        except nlmod.NetlistError as e:
+            raise ExtractError(f"{el.name}: multiplier {m!r}: {e}") from None
+        if mv != int(mv) or mv < 1:
+            raise ExtractError(f"{el.name}: multiplier {m!r} is not a positive integer")
+        out[model] = out.get(model, 0) + int(mv)
+    return out
+
+
+def esd_junction_c(kit: Kit, models: list[str], reverse_v: float, f_hz: float, run_dir: Path) -> dict[str, float]:
+    """Each ESD model's C seen at its PAD terminal, by one ngspice .ac run of one
+    device of each model from the kit's sg13g2_esd.lib with its PAD junction at
+    `reverse_v` reverse bias: C = Im(I_PAD) / (2 pi f)."""
+    from ..benches.common import BenchError, control, echo, run_deck
+    lib = kit.models / "sg13g2_esd.lib"
+    if not lib.is_file():
+        raise ExtractError(f"kit model file missing: {lib}")
+    if not models:
+        raise ExtractError("no ESD model to simulate")
+    lines = [f"* ESD diodes' junction C at {reverse_v:g} V reverse bias, {f_hz:g} Hz", f".include {lib}"]
+    ctl = [f"ac lin 1 {f_hz:g} {f_hz:g}"]
+    keys = []
+    for i, model in enumerate(sorted(models)):
+        up = model.startswith("diodevdd")
+        # pins VDD PAD VSS; diodevdd: PAD anode, VDD cathode; diodevss: VSS anode, PAD cathode.
+        # VDD sits at the reverse bias in both, so the VSS-VDD substrate diode is reverse too.
+        pad_dc = 0.0 if up else reverse_v
+        lines += [f"Vzgp{i} p{i} 0 dc {pad_dc:g} ac 1", f"Vzgd{i} d{i} 0 {reverse_v:g}",
+                  f"Xzg{i} d{i} p{i} 0 {model}"]
+        ctl.append(echo(f"c{i}", f"imag(-i(vzgp{i})) / (2 * pi * frequency)"))
+        keys.append((model, f"c{i}"))
+    deck = "\n".join(lines) + "\n" + control(["op"] + ctl) + "\n"
+    try:
+        res = run_deck(deck, run_dir, [k for _, k in keys], kit=kit, timeout_s=120)
+    except BenchError as e:
+        raise ExtractError(f"ngspice run of the ESD diodes failed: {e}") from None
+    out = {}
+    for model, k in keys:
+        c = res.values[k]
+        if not (math.isfinite(c) and c > 0):
+            raise ExtractError(f"ngspice gave {model} a junction C of {c!r}")
+        out[model] = c
+    return out
+
+
+def pad_c_section(cap: dict, sc, kit: Kit, net: str, reverse_v: float, f_hz: float, run_dir: Path) -> dict:
+    """The PAD net's wiring C (Magic) apart from the ESD diodes' junction C (kit model, ngspice)."""
+    wiring = pad_wiring_c(cap, net)
+    counts = esd_on_net(sc, net)
+    if not counts:
+        raise ExtractError(f"no ESD diode (diodevdd/diodevss) has its PAD terminal on net {net}")
+    per = esd_junction_c(kit, list(counts), reverse_v, f_hz, run_dir)
+    total = sum(per[m] * n for m, n in counts.items())
+    return {
+        "net": net,
+        "wiring": wiring,
+        "junction": {"total_F": total, "per_device_F": per, "count": counts,
+                     "stripes": sum(ESD_STRIPES[m] * n for m, n in counts.items()),
+                     "reverse_bias_V": reverse_v, "f_Hz": f_hz,
+                     "tool": "ngspice .ac on the kit's ESD models (sg13g2_esd.lib)",
+                     "what": "count of ESD diodes on the net x each model's C at its PAD terminal"},
+    }
+
+
 # ------------------------------------------------------ top level ---------
 def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir: str | Path,
             subckt: str, ports: list[str], kit: Kit | None = None, ground_net: str | None = None,
-            magic_r: bool = True, trivial_f: float = TRIVIAL_C_F) -> dict:
-    """Run the whole extraction and write out_dir/report.json; returns the report."""
+            magic_r: bool = True, trivial_f: float = TRIVIAL_C_F, pad_net: str | None = None,
+            pad_bias_v: float | None = None, f0_hz: float | None = None) -> dict:
+    """Run the whole extraction and write out_dir/report.json; returns the report.
+    With `pad_net` (and the pad bias and frequency) the report gains a section
+    `pad_c`: that net's wiring C from Magic apart from the ESD diodes' junction C."""
     kit = kit or get_kit()
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
@@ -896,6 +1033,11 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     missing = [p for p in ports if p not in sc.ports]
     if missing:
         raise ExtractError(f"ports {missing} not in the LVS netlist's {subckt} ({sc.ports})")
+    if pad_net is not None:
+        if pad_net not in ports:
+            raise ExtractError(f"pad net {pad_net} is not one of the ports {ports}")
+        if pad_bias_v is None or f0_hz is None:
+            raise ExtractError("the PAD C section needs the pad bias and the frequency")
     ground = ground_net or ("VSS" if "VSS" in ports else None)
     if ground is None:
         raise ExtractError("no ground net: pass ground_net (VSS is not a port)")
@@ -921,6 +1063,9 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     if esd and n_stripes == 0:
         raise ExtractError("the LVS netlist has ESD diodes but no ESD stripe was found to keep "
                            "out of Magic's C run")
+    pad_c = None
+    if pad_net is not None:
+        pad_c = pad_c_section(cap, sc, kit, pad_net, pad_bias_v, f0_hz, work / "esd_junction")
 
     stack = kit_stack(kit)
     kfig, whynot = klayout_star(lvs, flat, stack, kit)
@@ -976,6 +1121,7 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
         "cell": cell,
         "ports": ports,
         "capacitance": cap,
+        **({"pad_c": pad_c} if pad_c is not None else {}),
         "resistance": {"ohm": resistance, "tool_per_terminal": source,
                        "klayout_ohm": kfig, "magic_ohm": mfig,
                        "magic_extresist": magic_status, "why": why_r},
@@ -1015,8 +1161,19 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--ports", required=True, help="comma-separated, in subcircuit order")
     ap.add_argument("--ground", default=None, help="net for C to substrate (default VSS)")
     ap.add_argument("--no-magic-r", action="store_true", help="skip Magic extresist (said in the report)")
+    ap.add_argument("--spec", help="the design file: adds the PAD net's wiring C apart from the ESD "
+                                   "diodes' junction C at its bench.pad_bias_v and bench.f0_hz")
     a = ap.parse_args(argv)
     ports = [p for p in a.ports.split(",") if p]
+    pad = {}
+    if a.spec:
+        try:
+            import yaml
+            bench = (yaml.safe_load(Path(a.spec).read_text()) or {}).get("bench") or {}
+            pad = {"pad_net": "PAD", "pad_bias_v": float(bench["pad_bias_v"]), "f0_hz": float(bench["f0_hz"])}
+        except (OSError, ValueError, KeyError, TypeError, AttributeError) as e:
+            print(f"extract: FAIL: cannot read the pad bias and f0 from {a.spec}: {e!r}", file=sys.stderr)
+            return 1
     if a.lvs_report:
         try:
             lr = json.loads(Path(a.lvs_report).read_text())
@@ -1033,13 +1190,17 @@ def main(argv: list[str] | None = None) -> int:
     try:
         from .postlayout import build_postlayout
         rep = extract(a.gds, a.lvs_netlist, a.lvsdb, a.out_dir, a.subckt, ports,
-                      ground_net=a.ground, magic_r=not a.no_magic_r)
+                      ground_net=a.ground, magic_r=not a.no_magic_r, **pad)
         post = Path(a.out_dir) / f"{a.subckt}.post.spice"
         build_postlayout(a.lvs_netlist, Path(a.out_dir) / "report.json", post, a.subckt, ports)
     except (ExtractError, nlmod.NetlistError, OSError) as e:
         print(f"extract: FAIL: {e}", file=sys.stderr)
         return 1
     print(f"extract: wrote {Path(a.out_dir) / 'report.json'} and {post}")
+    if "pad_c" in rep:
+        w, j = rep["pad_c"]["wiring"], rep["pad_c"]["junction"]
+        print(f"  {rep['pad_c']['net']}: wiring C {w['total_F'] * 1e15:.2f} fF (Magic); ESD junction C "
+              f"{j['total_F'] * 1e15:.2f} fF ({j['tool']}, {j['count']})")
     for n in rep["notes"]:
         print(f"  note: {n}")
     return 0

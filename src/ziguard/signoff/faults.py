@@ -12,6 +12,11 @@ A fixed list, the same for every design (nothing is drawn at random):
 - Our own guard-ring rule must fail a copy of the layout with one guard-ring
   segment deleted (the first segment instance of the first guard ring, in
   the layout's cell order).
+- Our own rule ZG.pad_clear must fail a copy with a TopMetal2 PAD strap drawn
+  across the clamp finger nearest the PAD pin, joined to the PAD bus, and
+  name that finger.
+  Each own-rule case counts as caught only when its own rule fails (with a
+  violation, not undecided), whatever the other rules say.
 - LVS must fail a layout with a key device mis-sized (the design compiled
   again with each clamp finger's gate fingers one grid step wider), a layout
   with the VDD and VSS tracks shorted by a Metal3 bridge, and a layout with the
@@ -38,7 +43,7 @@ from ..cells.guard import side_of
 from ..kit import get_kit
 from . import drc as drcmod
 from . import lvs as lvsmod
-from .own_rules import run_all
+from .own_rules import RULE_PAD, RULE_RING, run_all
 
 WORKERS = 3
 
@@ -165,6 +170,61 @@ def delete_guard_segment(gds: Path, out: Path, top: str) -> str:
     return what
 
 
+def pad_over_clamp_layout(gds: Path, out: Path, top: str) -> tuple[str, str]:
+    """Copy of the layout with a TopMetal2 strap from the PAD bus (the top
+    cell's TopMetal2 box nearest the PAD pin text, the widest of equals) down
+    across the whole height of the clamp finger nearest that text. Returns
+    (description, the clamp's name as ZG.pad_clear gives it: C<k>, the k-th
+    clamp finger from the left)."""
+    kit = get_kit()
+    ly, cell = _read(gds, top)
+    at = next((sh.text.trans.disp for sh in shapes(cell, kit, "TopMetal2.text").each()
+               if sh.is_text() and sh.text.string == "PAD"), None)
+    if at is None:
+        raise RuntimeError("no PAD label on TopMetal2")
+
+    def gap(b: db.Box) -> int:
+        return max(b.left - at.x, at.x - b.right, 0) + max(b.bottom - at.y, at.y - b.top, 0)
+    boxes = [sh.box for sh in shapes(cell, kit, "TopMetal2").each() if sh.is_box()]
+    if not boxes:
+        raise RuntimeError("no TopMetal2 box (the PAD bus) in the top cell")
+    bus = min(boxes, key=lambda b: (gap(b), -b.width()))
+    clamps = sorted((i.bbox() for i in cell.each_inst()
+                     if ly.cell(i.cell_index).name.startswith("zg_clamp_")),
+                    key=lambda b: (b.left, b.bottom))
+    if not clamps:
+        raise RuntimeError("no clamp finger instance (zg_clamp_*) in the top cell")
+    k, near = min(enumerate(clamps), key=lambda kb: (max(kb[1].left - at.x, at.x - kb[1].right, 0),
+                                                      abs(kb[1].center().x - at.x)))
+    g = kit.rule_dbu("grid")
+    w = max(2 * kit.rule_dbu("TM2_a"), 2000)
+    xc = near.center().x - near.center().x % g
+    y1, y2 = min(near.bottom, bus.bottom), max(near.top, bus.top)
+    strap = db.Box(xc - w // 2, y1, xc + w // 2, y2)
+    shapes(cell, kit, "TopMetal2").insert(strap)
+    ly.write(str(out))
+    return f"TopMetal2 PAD strap {strap} from the PAD bus {bus} across clamp finger C{k} {near}", f"C{k}"
+
+
+def _own_case(name: str, what: str, gds: Path, top: str, rule: str, instance: str | None = None) -> dict:
+    """Our own rules on a damaged copy: caught ("fail") only when `rule` fails
+    with a violation (naming `instance`, if given); another rule failing, or
+    `rule` undecided, is not this fault caught."""
+    own = run_all(gds, get_kit(), top)
+    mine = next((c for c in own.get("checks", []) if c.get("rule") == rule), {})
+    viol = mine.get("violations", [])
+    hit = [v for v in viol if instance is None or v.get("instance") == instance]
+    caught = mine.get("pass") is False and "error" not in mine and bool(hit)
+    return {"case": name, "what": what, "expect": "fail", "rule": rule,
+            "verdict": "fail" if caught else "pass",
+            "cause": (f"{rule}: " + hit[0].get("reason", "")) if caught else
+                     (f"{rule} undecided: {mine['error']}" if "error" in mine else f"{rule} did not fail"),
+            "reasons": [f"{c.get('rule')}: {v.get('reason', '')}" for c in own.get("checks", [])
+                        for v in c.get("violations", [])][:4]
+                       + [f"{c.get('rule')}: undecided: {c['error']}" for c in own.get("checks", [])
+                          if "error" in c][:2]}
+
+
 def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str,
                spec: Path | None = None) -> dict:
     run_dir.mkdir(parents=True, exist_ok=False)
@@ -198,10 +258,10 @@ def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str
         cases.append(c)
     cut = run_dir / "guard_segment_deleted.gds"
     what = delete_guard_segment(gds, cut, top)
-    own = run_all(cut, get_kit(), top)
-    cases.append({"case": "guard_segment_deleted", "what": what, "expect": "fail",
-                  "verdict": "pass" if own.get("pass") else "fail",
-                  "reasons": [v.get("reason", "") for c in own.get("checks", []) for v in c.get("violations", [])][:4]})
+    cases.append(_own_case("guard_segment_deleted", what, cut, top, RULE_RING))
+    over = run_dir / "pad_over_clamp.gds"
+    what, victim = pad_over_clamp_layout(gds, over, top)
+    cases.append(_own_case("pad_over_clamp", what, over, top, RULE_PAD, victim))
 
     def caught(names):
         sel = [c for c in cases if c["case"] in names]
@@ -213,6 +273,7 @@ def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str
         "fault_wl_past_tolerance": {"none": caught(wl) and inside_ok},
         "fault_ports_swapped": {"none": caught(["ports_swapped", "pin_dropped"])},
         "fault_guard_segment_deleted": {"none": caught(["guard_segment_deleted"])},
+        "fault_pad_over_clamp": {"none": caught(["pad_over_clamp"])},
         "fault_device_missized": {"none": caught(["device_missized"])},
         "fault_net_shorted": {"none": caught(["net_shorted"])},
         "fault_net_opened": {"none": caught(["net_opened"])},

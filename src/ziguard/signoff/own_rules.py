@@ -11,8 +11,15 @@ ZG.guard_ring_closed: every device region (each Recog.esd area, each ESD
   n+ without pSD inside NWell; its Metal1 also closed around the device; no
   point of it further than the kit's LU_d from a contact), and every tap
   Activ polygon that touches a Recog.esd area is itself closed.
+ZG.pad_clear: the PAD net on the upper metals and never over or under a clamp
+  finger or the detector (issue "The use-case-1 network", item 3). The PAD
+  net is traced by connectivity from its pin text (TopMetal2.text) through
+  TopMetal2 .. Metal1 and their vias; none of its shapes, on any metal, may
+  overlap the bounding box of a zg_clamp_*, zg_trigger_* or zg_detector_*
+  instance, and it must reach an ESD stripe (a Cont on its Metal1 over one).
+  No PAD text, no clamp or detector instance, or no stripe reached: undecided.
 
-Both read the flattened layout. A check that cannot decide (missing or
+All three read the flattened layout. A check that cannot decide (missing or
 unreadable GDS, no top cell, nothing to check) returns pass False with an
 'error' entry; the CLI exits 2 then, 1 on a violation, 0 on a pass.
 """
@@ -32,6 +39,12 @@ from ..kit import Kit, KitError, get_kit
 TOLERANCE = 0.005          # relative, on stripe area and perimeter
 RULE_STRIPE = "ZG.esd_stripe_area"
 RULE_RING = "ZG.guard_ring_closed"
+RULE_PAD = "ZG.pad_clear"
+PAD_NET = "PAD"
+PIN_METAL = "TopMetal2"                 # the PAD pin text: TopMetal2.text
+PAD_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+PAD_VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]   # PAD_VIAS[i]: PAD_METALS[i], [i+1]
+CLEAR_OF = {"zg_clamp_": "clamp", "zg_trigger_": "trigger", "zg_detector_": "detector"}
 
 
 class Undecided(RuntimeError):
@@ -196,21 +209,42 @@ def _tap_rings(f: _Flat) -> tuple[list[tuple[str, db.Polygon]], list[tuple[str, 
     return closed, opened
 
 
+def _far_from_contacts(ring: db.Region, cont: db.Region, reach: int) -> bool:
+    """Whether some point of `ring` lies further than `reach` from every contact.
+    The ring's own contacts decide almost every ring; only where they leave a
+    gap are the other contacts near that gap (within twice the reach) added.
+    Same verdict as ring - cont.sized(reach), without sizing (and merging)
+    every contact of the layout."""
+    left = ring - cont.interacting(ring).sized(reach)
+    if left.is_empty():
+        return False
+    near = cont & left.sized(2 * reach)
+    return not (left - near.sized(reach)).is_empty()
+
+
 def _enclosing_ring(f: _Flat, dev: db.Region, rings, m1: db.Region, cont: db.Region,
-                    reach: int) -> tuple[bool, str]:
-    """Whether a closed tap ring around `dev` qualifies; the reason if not."""
+                    reach: int, cache: dict | None = None) -> tuple[bool, str]:
+    """Whether a closed tap ring around `dev` qualifies; the reason if not.
+    `cache` keeps per-ring results (Metal1 on the ring, contact reach) across devices."""
+    cache = {} if cache is None else cache
     reason = "no closed guard ring around it"
-    for kind, poly in rings:
-        for hole in _holes(poly):
+    for i, (kind, poly) in enumerate(rings):
+        if ("holes", i) not in cache:
+            cache[("holes", i)] = _holes(poly)
+        for hole in cache[("holes", i)]:
             if not (dev - hole).is_empty():
                 continue
             ring = db.Region(poly)
-            m1_ring = (m1 & ring).merged()
-            m1_ok = any((dev - h).is_empty() for p in _polys(m1_ring) for h in _holes(p))
+            if ("m1", i) not in cache:
+                m1_ring = (m1 & ring).merged()
+                cache[("m1", i)] = [h for p in _polys(m1_ring) for h in _holes(p)]
+            m1_ok = any((dev - h).is_empty() for h in cache[("m1", i)])
             if not m1_ok:
                 reason = f"{kind} ring around it has no closed Metal1"
                 continue
-            if not (ring - cont.sized(reach)).is_empty():
+            if ("far", i) not in cache:
+                cache[("far", i)] = _far_from_contacts(ring, cont, reach)
+            if cache[("far", i)]:
                 reason = f"{kind} ring around it has Activ further than {f.um(reach)} um from a contact"
                 continue
             return True, ""
@@ -243,8 +277,9 @@ def check_guard_rings(gds_path: str | Path, kit: Kit | None = None,
         closed, opened = _tap_rings(f)
         rep["rings"] = len(closed)
         viol = rep["violations"]
+        cache: dict = {}
         for name, dev in devices:
-            ok, why = _enclosing_ring(f, dev, closed, m1, cont, reach)
+            ok, why = _enclosing_ring(f, dev, closed, m1, cont, reach, cache)
             if not ok:
                 viol.append({"where": f.where(dev.bbox()), "device": name, "reason": why})
         for kind, poly in opened:
@@ -258,9 +293,124 @@ def check_guard_rings(gds_path: str | Path, kit: Kit | None = None,
     return rep
 
 
+# ---- ZG.pad_clear ---------------------------------------------------------------
+def _pad_net(f: _Flat, net: str = PAD_NET) -> tuple[dict[str, db.Region], int]:
+    """Every shape of net `net` on each metal (merged polygons, top coordinates),
+    traced by connectivity from its pin text on TopMetal2.text through the
+    metals and vias down to Metal1. Returns ({metal: region}, pin texts)."""
+    li = f.kit.pin_text_layer(PIN_METAL)
+    idx = f.layout.find_layer(li.layer, li.datatype)
+    texts = db.Texts() if idx is None else db.Texts(f.top.begin_shapes_rec(idx))
+    pins = texts.with_text(net, False)
+    if pins.is_empty():
+        raise Undecided(f"no {net} pin text on {li.name}")
+    metals = {m: f.region(m) for m in PAD_METALS}
+    vias = {v: f.region(v) for v in PAD_VIAS}
+    found = {m: db.Region() for m in PAD_METALS}
+    found[PIN_METAL] = metals[PIN_METAL].interacting(pins)
+    if found[PIN_METAL].is_empty():
+        raise Undecided(f"the {net} pin text lies on no {PIN_METAL} shape")
+    # flood fill, alternately down and up the stack, until no metal polygon joins
+    counts = None
+    while counts != [found[m].count() for m in PAD_METALS]:
+        counts = [found[m].count() for m in PAD_METALS]
+        for i in list(reversed(range(len(PAD_VIAS)))) + list(range(len(PAD_VIAS))):
+            lo, hi = PAD_METALS[i], PAD_METALS[i + 1]
+            cuts = vias[PAD_VIAS[i]]
+            cuts = cuts.interacting(found[lo]) + cuts.interacting(found[hi])
+            if cuts.is_empty():
+                continue
+            for m in (lo, hi):
+                more = metals[m].interacting(cuts)
+                if more.count() != found[m].count():
+                    found[m] = (found[m] + more).merged()
+    return found, pins.count()
+
+
+def _clear_of(f: _Flat) -> list[dict[str, Any]]:
+    """Instances of the clamp circuit's cells (any depth), each as {"instance":
+    its name in the compiler's row order (C<k>: k-th clamp finger from the
+    left; MT; DET), "cell", "kind", "box" (top coordinates, dbu)}."""
+    found: list[tuple[str, str, db.Box]] = []
+    it = f.top.begin_instances_rec()
+    while not it.at_end():
+        cell = it.inst_cell()
+        kind = next((k for p, k in CLEAR_OF.items() if cell.name.startswith(p)), None)
+        inside = any(f.layout.cell(e.cell_inst().cell_index).name.startswith(tuple(CLEAR_OF))
+                     for e in it.path())
+        if kind and not inside:
+            found.append((kind, cell.name, cell.bbox().transformed(it.trans() * it.inst_trans())))
+        it.next()
+    out = []
+    for kind, tag in (("clamp", "C"), ("trigger", "MT"), ("detector", "DET")):
+        mine = sorted((x for x in found if x[0] == kind), key=lambda x: (x[2].left, x[2].bottom))
+        for k, (_, name, box) in enumerate(mine):
+            label = f"{tag}{k}" if kind == "clamp" or len(mine) > 1 else tag
+            out.append({"instance": label, "cell": name, "kind": kind, "box": box})
+    return out
+
+
+def check_pad_clear(gds_path: str | Path, kit: Kit | None = None,
+                    topcell: str | None = None, net: str = PAD_NET) -> dict[str, Any]:
+    """The PAD net never over or under a clamp finger, the trigger or the detector.
+
+    The PAD net is traced from its pin text (TopMetal2.text) through TopMetal2
+    .. Metal1 and their vias; any of its shapes on any metal that overlaps the
+    bounding box of a zg_clamp_*, zg_trigger_* or zg_detector_* instance is a
+    violation. The net must reach an ESD stripe (a contact on its Metal1 on
+    the PAD-side diffusion under Recog.esd). Returns {"rule", "gds",
+    "topcell", "net", "pin_texts", "shapes": {metal: n}, "instances": n,
+    "stripes": n, "stripes_reached": n, "violations": [{"layer", "instance",
+    "cell", "instance_box": [x1,y1,x2,y2] um, "where": [...] um (the
+    overlap's extent), "overlap_um2", "reason"}], "pass": bool} and "error"
+    when it cannot decide (no pin text, no clamp or detector instance, no
+    stripe reached)."""
+    rep: dict[str, Any] = {"rule": RULE_PAD, "gds": str(gds_path), "topcell": topcell, "net": net,
+                           "pin_texts": 0, "shapes": {}, "instances": 0, "stripes": 0,
+                           "stripes_reached": 0, "violations": [], "pass": False}
+    try:
+        kit = kit or get_kit()
+        f = _Flat(gds_path, kit, topcell)
+        rep["topcell"] = f.top.name
+        insts = _clear_of(f)
+        rep["instances"] = len(insts)
+        if not any(i["kind"] in ("clamp", "detector") for i in insts):
+            raise Undecided("no clamp finger or detector instance (cells "
+                            + ", ".join(f"{p}*" for p in CLEAR_OF) + ")")
+        found, rep["pin_texts"] = _pad_net(f, net)
+        rep["shapes"] = {m: r.count() for m, r in found.items()}
+        stripes = db.Region([s for _, s, _ in _stripes(f)])
+        rep["stripes"] = stripes.count()
+        cuts = f.region("Cont").interacting(found["Metal1"])
+        rep["stripes_reached"] = stripes.interacting(cuts).count()
+        if rep["stripes_reached"] == 0:
+            raise Undecided(f"the {net} net reaches no ESD stripe ({rep['stripes']} in the layout)")
+        viol = rep["violations"]
+        for m in PAD_METALS:
+            if found[m].is_empty():
+                continue
+            for inst in insts:
+                over = found[m] & db.Region(inst["box"])
+                area = over.area()
+                if area <= 0:
+                    continue
+                a_um2 = round(area * f.dbu * f.dbu, 6)
+                viol.append({"layer": m, "instance": inst["instance"], "cell": inst["cell"],
+                             "instance_box": f.where(inst["box"]), "where": f.where(over.bbox()),
+                             "overlap_um2": a_um2,
+                             "reason": f"{net} net on {m} over {inst['kind']} {inst['instance']} "
+                                       f"({inst['cell']}): {a_um2} um2"})
+        rep["pass"] = not viol
+    except (Undecided, KitError, OSError) as e:
+        rep["error"] = str(e)
+        rep["pass"] = False
+    return rep
+
+
 # ---- CLI --------------------------------------------------------------------------
 def run_all(gds: str | Path, kit: Kit | None = None, topcell: str | None = None) -> dict[str, Any]:
-    checks = [check_esd_stripes(gds, kit, topcell), check_guard_rings(gds, kit, topcell)]
+    checks = [check_esd_stripes(gds, kit, topcell), check_guard_rings(gds, kit, topcell),
+              check_pad_clear(gds, kit, topcell)]
     return {"gds": str(gds), "checks": checks,
             "undecided": [c["rule"] for c in checks if "error" in c],
             "pass": all(c["pass"] for c in checks)}

@@ -31,6 +31,39 @@ def _read(path: Path) -> dict:
     return data
 
 
+def common_centroid(names) -> tuple[bool, str]:
+    """The placer row: both kinds' centroids within half a pitch of the row's
+    centre. Fewer than two fingers of a kind leave nothing to judge: False.
+    Names are the compile report's instance names (C0, D1, ...); any other
+    entry is an error, not a row."""
+    if not isinstance(names, list) or not all(isinstance(n, str) and n[:1] in ("C", "D") for n in names):
+        raise SummaryError(f"compile report: finger order {names!r} is not a list of C<n>/D<n> names")
+    order = [n[0] for n in names]
+    few = [k for k in ("C", "D") if order.count(k) < 2]
+    if few:
+        return False, "fewer than two fingers of kind " + ", ".join(few) + ": nothing to judge"
+    mid = (len(order) - 1) / 2
+    off = {k: centroid(order, k) - mid for k in ("C", "D")}
+    ok = all(abs(v) <= 0.5 for v in off.values())
+    return ok, ", ".join(f"{k} centroid {v:+.2f} pitch from the centre" for k, v in off.items()) + \
+        " (limit 0.5)"
+
+
+def pad_c_lines(sec) -> list[str]:
+    """The extraction report's PAD section in words: wiring C (Magic) apart from
+    the ESD junction C (kit model). A section without its figures fails."""
+    try:
+        w, j = sec["wiring"], sec["junction"]
+        net = sec["net"]
+        line = (f"{net} wiring C (tool {w['tool']}; {net} to ground plus couplings, no ESD diffusion): "
+                f"{w['total_F'] * 1e15:.2f} fF; ESD junction C (tool {j['tool']}; "
+                f"{j['reverse_bias_V']:g} V reverse, {j['f_Hz']:g} Hz, {j['count']}): "
+                f"{j['total_F'] * 1e15:.2f} fF")
+    except (KeyError, TypeError, ValueError) as e:
+        raise SummaryError(f"extract report: pad_c section lacks {e}") from None
+    return [line]
+
+
 def summarise(build: Path, design: str) -> tuple[dict, list[str]]:
     comp = _read(build / "compile.json")
     drc = _read(build / "drc" / "report.json")
@@ -40,7 +73,7 @@ def summarise(build: Path, design: str) -> tuple[dict, list[str]]:
     post = build / "extract" / f"{design}.post.spice"
     for k, d, where in (("total", drc, "drc"), ("verdict", drc, "drc"), ("verdict", lvs, "lvs"),
                         ("pass", own, "own_rules"), ("capacitance", ext, "extract"),
-                        ("resistance", ext, "extract"), ("order", comp, "compile")):
+                        ("resistance", ext, "extract"), ("pad_c", ext, "extract"), ("order", comp, "compile")):
         if k not in d:
             raise SummaryError(f"{where} report has no {k!r} section")
     if not isinstance(drc["total"], int):
@@ -48,11 +81,7 @@ def summarise(build: Path, design: str) -> tuple[dict, list[str]]:
     if drc["verdict"] != "pass" and drc["total"] == 0:
         raise SummaryError("drc report: verdict fail with no violation counted (the run did not finish)")
     lvs_ok = lvs["verdict"] == "pass"
-    order = [n[0] for n in comp["order"]]
-    centred = True
-    if "C" in order and "D" in order:
-        mid = (len(order) - 1) / 2
-        centred = abs(centroid(order, "C") - mid) <= 0.5 and abs(centroid(order, "D") - mid) <= 0.5
+    centred, why = common_centroid(comp["order"])
     rows = {
         "signoff_drc": {"none": drc["total"]},
         "signoff_lvs": {"none": lvs_ok},
@@ -66,8 +95,9 @@ def summarise(build: Path, design: str) -> tuple[dict, list[str]]:
         f"DRC (kit deck, main + extra + antenna rules): {drc['verdict'].upper()}, {drc['total']} violation(s)",
         f"own rules (ZG.esd_stripe_area, ZG.guard_ring_closed): {'PASS' if own['pass'] else 'FAIL'}",
         f"LVS (kit deck, deep, plus port-order wrapper): {lvs['verdict'].upper()}",
-        f"finger order: {' '.join(comp['order'])} (common centroid: {centred})",
+        f"finger order: {' '.join(comp['order'])} (common centroid: {centred}: {why})",
     ]
+    lines += pad_c_lines(ext["pad_c"])
     cap = ext["capacitance"]
     lines.append("extracted C (Magic), to " + cap.get("ground_net", "?") + ": " +
                  ", ".join(f"{n} {c * 1e15:.2f} fF" for n, c in sorted(cap.get("to_ground_F", {}).items())))

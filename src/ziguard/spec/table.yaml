@@ -11,7 +11,8 @@
 #             and fails if a figure arrives before one is stated)
 #   unit      V, A, F, dB, s, Hz; "1" for a ratio or fraction; count; null for bool
 #   sense     max: figure <= limit; min: figure >= limit;
-#             ratio_within: 1/limit <= figure <= limit; bool: figure is true
+#             ratio_within: 1/limit <= figure <= limit; within: limit is
+#             [low, high], low <= figure <= high; bool: figure is true
 #   corners   corners of corners.yaml the figure must come at; [none] for a
 #             figure that does not depend on a device corner
 #   bench     module that writes the figure, or null
@@ -206,6 +207,18 @@ rows:
     corners: [none]
     bench: null
     built: false
+  - id: detector_tau
+    section: "Use cases, 1"
+    text: "R near 10 kOhm and C near 10 pF, so tau = 0.1 us"
+    kind: check
+    limit: [9.0e-8, 1.1e-7]
+    unit: s
+    sense: within
+    corners: [none]
+    bench: ziguard.benches.tau
+    built: true
+    conditions: {r_ohm: 1.0e+4, c_f: 1.0e-11}
+    notes: "Figure: tau = R C as drawn, from the design's SPICE view: R of the rppd from VDD to the detector node, C of the cap_cmim plates on it, both computed by ngspice with res_typ and cap_typ at 27 C. The specification gives tau = 0.1 us with R and C 'near' their values and no tolerance; the band of 10 % around 0.1 us is the issue \"The use-case-1 network\"'s. conditions r_ohm and c_f are the R and C the text names; they are not judged, tau is."
 
   # ---- Sign-off (use case 1 and the CI paragraph)
   - id: signoff_laid_out_whole
@@ -447,6 +460,17 @@ rows:
     corners: [none]
     bench: ziguard.signoff.faults
     built: true
+  - id: fault_pad_over_clamp
+    section: "Planted faults"
+    text: "a layout rule of my own must catch"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.faults
+    built: true
+    notes: "Issue \"The use-case-1 network\", item 3: the PAD net on the upper metals and never over or under a clamp finger or the detector. Caught when ZG.pad_clear (and no other rule) fails a copy with a TopMetal2 PAD strap drawn from the PAD bus across the clamp finger nearest the PAD pin, and names that finger."
   - id: fault_pad_stacked
     section: "Planted faults"
     text: "the RF pad swapped to the stacked form"
