@@ -192,6 +192,7 @@ class DiodeInfo:
     model: str
     direction: str       # "up" (diodevdd) or "down" (diodevss)
     pad_node: str        # the net on the instance's PAD-side pin
+    m: int = 1           # stripes in the instance (the kit's LVS writes parallel stripes as m=N)
 
 
 def instrument_diodes(body: list[str], prefix: str = "vzgdi") -> tuple[list[str], list[DiodeInfo], list[str]]:
@@ -219,5 +220,8 @@ def instrument_diodes(body: list[str], prefix: str = "vzgdi") -> tuple[list[str]
         am = f"{prefix}{k}"
         out.append(f"{am} {orig} zgdi{k} 0")
         names.append(am)
-        diodes.append(DiodeInfo(d.name, d.model, "up" if d.model.lower() in ESD_UP else "down", orig))
+        m = spice_number(d.params.get("m", "1"))
+        if m < 1 or m != int(m):
+            raise BenchError(f"ESD diode {d.name}: m={d.params.get('m')} is no stripe count")
+        diodes.append(DiodeInfo(d.name, d.model, "up" if d.model.lower() in ESD_UP else "down", orig, int(m)))
     return out, diodes, names

@@ -96,7 +96,8 @@ def finger_peaks(values: dict, fingers: list[dict]) -> dict:
         hi, lo = values[f"{f['meas']}_max"], values[f"{f['meas']}_min"]
         if hi < lo:
             raise BenchError(f"{f['name']}: maximum {hi} below minimum {lo}: measurements swapped")
-        out[f["name"]] = {"kind": f["kind"], "i_max": hi, "i_min": lo, "peak": max(abs(hi), abs(lo))}
+        out[f["name"]] = {"kind": f["kind"], "i_max": hi, "i_min": lo, "peak": max(abs(hi), abs(lo)),
+                          "m": f.get("m", 1)}
     return out
 
 
@@ -144,8 +145,8 @@ def instrumented(sub) -> tuple[list[str], list[dict], dict]:
     body, diodes, di = instrument_diodes(body)
     fingers = [{"name": d.name, "kind": "clamp", "meas": f"cl{k}", "ammeter": am}
                for k, (d, am) in enumerate(zip(info.devices, cl))]
-    fingers += [{"name": d.name, "kind": f"diode_{d.direction}", "meas": f"di{k}", "ammeter": am}
-                for k, (d, am) in enumerate(zip(diodes, di))]
+    fingers += [{"name": d.name, "kind": f"diode_{d.direction}", "meas": f"di{k}", "ammeter": am,
+                 "m": d.m} for k, (d, am) in enumerate(zip(diodes, di))]
     return body, fingers, {"clamp_gate_net": info.gate_net, "clamp_w_total": info.w_total}
 
 
@@ -241,7 +242,10 @@ def summary_lines(d: dict) -> list[str]:
     out = []
     for c in a["fingers"]:
         cl = ", ".join(f"{n} {i:.3g}" for n, i in a["clamp_finger_peak"][c].items()) or "none"
-        di = ", ".join(f"{n} {i:.3g}" for n, i in a["diode_peak"][c].items()) or "none"
+        ms = {n: f.get("m", 1) for n, f in a["fingers"][c].items()}
+        di = ", ".join(f"{n} {i:.3g}" + (f" (m={ms[n]} stripes in one instance: {i / ms[n]:.3g} each "
+                                         "if they share equally)" if ms.get(n, 1) > 1 else "")
+                       for n, i in a["diode_peak"][c].items()) or "none"
         out.append(f"{d['bench']}: {c}: clamp fingers peak A: {cl}")
         out.append(f"{d['bench']}: {c}: ESD diodes peak A: {di}")
         out.append(f"{d['bench']}: {c}: VDD max {a['vdd_vmax'][c]:.4g} V, min {a['vdd_vmin'][c]:.4g} V; "

@@ -4,8 +4,9 @@ ziguard is a Python compiler, built on klayout.db, for RF-input ESD protection
 networks on the IHP SG13G2 kit (sg13_lv devices, 1.2 V). It tiles its own leaf
 cells — a dual-diode finger, a ballasted sg13_lv_nmos clamp finger, the trigger
 PMOS, an RC detector (rppd and cap_cmim), guard-ring segments and a
-top-metal-only RF pad — into a protection network, writes its GDS and the SPICE
-view that LVS compares against, signs it off with the kit's KLayout DRC and LVS,
+top-metal-only RF pad — into a protection network, writes its GDS, a PNG of it
+and the SPICE view that LVS compares against, signs it off with the kit's
+KLayout DRC and LVS and rules of its own,
 extracts its R and C with Magic (and a second tool where Magic gives no
 figure), simulates the post-layout netlist in ngspice at three corners, and
 holds every figure to the specification's table.
@@ -20,17 +21,39 @@ The machine needs the kit under `$PDK_ROOT` (`ihp-sg13g2`), `$PYTHON_EXE` (the
 Python that runs the kit's `run_drc.py` and `run_lvs.py`), KLayout, Magic and
 ngspice 45 on the PATH.
 
-Main job — compile, sign off and measure the default network (`designs/spine.yaml`):
+Main job — compile, sign off and measure the default network, the use-case-1
+network `designs/lna_input.yaml` (its sizes come from the analysis in
+`reports/lna_input-design.md`):
 
-    python3 -m pip install -r requirements.txt && make DESIGN=spine
+    python3 -m pip install -r requirements.txt && make DESIGN=lna_input
+
+`make DESIGN=spine` runs the same flow on the spine, the small network the
+flow was first built on.
 
 Tests:
 
     python3 -m pip install -r requirements.txt && PYTHONPATH=src python3 -m pytest -q tests
 
-`.ci/run` runs both with an empty HOME and fails on any DRC violation, LVS
-mismatch, missing report, crash or unparsed output. `make help` lists the
-targets; every target is a file under `build/<design>/`.
+`.ci/run` runs both with an empty HOME (the flows of lna_input and of the
+spine side by side, then the tests) and fails on any DRC violation, LVS
+mismatch, missing report, crash or unparsed output. Every make stage prints
+what it runs and its time (`ziguard.stage`). `make help` lists the targets;
+every target is a file under `build/<design>/`.
+
+## Floor plan
+
+One row of fingers in the placer's common-centroid order (clamp and dual-diode
+fingers interleaved), the trigger PMOS and the RC detector at its right end.
+Below the row, Metal3 channel tracks for G, X and T and the VDD and VSS rails
+(Metal3 with Metal5 over it), sized by `rail_width_um`; every leaf port reaches
+its track by a Metal4 strap. The PAD net goes up: a short via stack at the
+centre of each ESD stripe (`pad_stack_um`), TopMetal1 and TopMetal2 straps,
+and a TopMetal2 bus above the row (`pad_bus_um`) to the pad at its left end.
+The bus lies above the clamp fingers, never over one; rule ZG.pad_clear holds
+the whole PAD net off every clamp finger, the trigger and the detector. The
+compile step prints the bounding box and the share of it the leaf cells cover;
+the extraction report gives the PAD net's wiring C (Magic) apart from the ESD
+diodes' junction C (ngspice on the kit's ESD models).
 
 ## Flow
 
@@ -41,22 +64,23 @@ Each stage reads only the files the stage before it wrote under `build/<name>/`.
 
 | stage | module | output |
 | --- | --- | --- |
-| compile | `ziguard.compile` | `<name>.gds`, `<name>.spice` |
+| compile | `ziguard.compile` | `<name>.gds`, `<name>.spice`, `compile.json` (bounding box, area share of the cells) |
+| picture | `ziguard.png` | `<name>.png` (KLayout in batch, the kit's layer colours) |
 | kit DRC | `ziguard.signoff.drc` | `drc/report.json` |
-| own layout rules | `ziguard.signoff.own_rules` | `own_rules/report.json` |
+| own layout rules | `ziguard.signoff.own_rules` | `own_rules/report.json`: ZG.esd_stripe_area, ZG.guard_ring_closed, ZG.pad_clear |
 | kit LVS and port order | `ziguard.signoff.lvs` | `lvs/report.json` |
 | extraction | `ziguard.signoff.extract` | `extract/report.json`, `extract/<name>.post.spice` |
-| benches | `ziguard.benches` | `bench/<bench>.json` |
+| benches | `ziguard.benches` | `bench/<bench>.json`: C_ESD, HBM PS and NS (tester charge at t = 0 checked, one corner per mode repeated ten times tighter, per-finger peak currents), supply ramp (whole clamp circuit), leakage, and the detector's tau from the SPICE view |
 | sign-off rows | `ziguard.signoff.summary` | `rows/signoff.json` |
-| planted faults | `ziguard.signoff.faults` | `rows/faults.json`: LVS must fail W/L and diode-area copies just past the deck's tolerance, swapped ports, a dropped pin, a mis-sized clamp, a short and an open; the kit's DRC a spacing cut; our own rule a deleted guard-ring segment |
+| planted faults | `ziguard.signoff.faults` | `rows/faults.json`: LVS must fail W/L and diode-area copies just past the deck's tolerance, swapped ports, a dropped pin, a mis-sized clamp, a short and an open; the kit's DRC a spacing cut; ZG.guard_ring_closed a deleted guard-ring segment; ZG.pad_clear a PAD strap drawn over a clamp finger (each caught only by its own rule) |
 | checker | `ziguard.check` | `check.json` and the unmet list |
 
 A short report of one run's figures, naming the command and the commit it ran
 on, is written from a finished build with
 
-    PYTHONPATH=src python3 -m ziguard.report build/spine --design spine --out reports/spine.md
+    PYTHONPATH=src python3 -m ziguard.report build/lna_input --design lna_input --out reports/lna_input.md
 
-`reports/spine.md` is the committed copy.
+`reports/lna_input.md` and `reports/spine.md` are the committed copies.
 
 ## The specification's table
 
