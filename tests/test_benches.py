@@ -736,16 +736,23 @@ def test_hbm_finger_currents_against_the_source_current(short_run):
     assert "hbm_ps: tt: clamp fingers peak A: XMC1" in out and "hbm_ns: tt: ESD diodes peak A: XDUP" in out
 
 
-@pytest.mark.flow
-def test_ramp_row_is_the_supply_current_against_a_hand_wired_ammeter(tmp_path):
-    # a copy of the deck with a 0 V source wired by hand between the ramp source
-    # and VDD: its peak current must equal the row (sign and scale included)
+def _spine_ramp_deck():
+    """The ramp deck of the spine schematic at tt, with the clamp ammeters:
+    (kit, DUT file text, deck, expected measurements)."""
     kit = get_kit()
     sub = common.read_subckt(NETLIST, "spine")
     info = dut.find_clamp(sub)
     body, am = dut.instrument_clamp(sub, info)
     text, _ = common.dut_file(sub, kit, body=body, tran=True)
     d, expect = ramp.deck(sub, am, info.gate_net, TT, SETTINGS, 100e-9, True, kit)
+    return kit, text, d, expect
+
+
+@pytest.mark.flow
+def test_ramp_row_is_the_supply_current_against_a_hand_wired_ammeter(tmp_path):
+    # a copy of the deck with a 0 V source wired by hand between the ramp source
+    # and VDD: its peak current must equal the row (sign and scale included)
+    kit, text, d, expect = _spine_ramp_deck()
     assert "Vzgdd vdd 0 pwl" in d
     d = d.replace("Vzgdd vdd 0 pwl", "Vhand zgsrc vdd 0\nVzgdd zgsrc 0 pwl")
     d = d.replace("meas tran isup_pk max isup", "meas tran isup_pk max isup\nmeas tran ihand max i(vhand)\n"
@@ -759,12 +766,7 @@ def test_ramp_row_is_the_supply_current_against_a_hand_wired_ammeter(tmp_path):
 
 @pytest.mark.flow
 def test_ramp_ending_at_1v1_fails(tmp_path):
-    kit = get_kit()
-    sub = common.read_subckt(NETLIST, "spine")
-    info = dut.find_clamp(sub)
-    body, am = dut.instrument_clamp(sub, info)
-    text, _ = common.dut_file(sub, kit, body=body, tran=True)
-    d, expect = ramp.deck(sub, am, info.gate_net, TT, SETTINGS, 100e-9, True, kit)
+    kit, text, d, expect = _spine_ramp_deck()
     old = f"pwl(0 0 {ramp.RAMP_T:g} {ramp.RAMP_V:g} "
     assert old in d
     d = d.replace(old, f"pwl(0 0 {ramp.RAMP_T:g} 1.1 ")

@@ -187,3 +187,38 @@ def test_drc_missing_input_cannot_pass(kit, tmp_path):
 
 def test_lvs_missing_input_cannot_pass(kit, tmp_path):
     assert not cf.lvs_verdict(kit, tmp_path / "nothing.gds", tmp_path / "nothing.spice", tmp_path / "lvs")
+
+
+# ---- the folded ballast (two rppd in parallel, one under the other) -----------
+
+def test_ballast_segments_one_or_two(kit, params):
+    for bad in (0, 3):
+        with pytest.raises(ValueError, match="ballast_segments"):
+            build(kit, {**params, "ballast_segments": bad})
+    one = build(kit, {**params, "ballast_w_um": 60.0})
+    two = build(kit, {**params, "ballast_w_um": 30.0, "ballast_segments": 2})
+    assert [d.split()[0] for d in two.devices] == ["M1", "R1", "R2"]
+    assert all(d.split()[1:5] == ["VDD", "D", "VSS", "rppd"] for d in two.devices[1:])
+    # half the row length of one rppd twice as wide, and the same ballast R
+    # within the contact term (independent: the PCell formula per segment)
+    assert two.cell.bbox().width() < 0.7 * one.cell.bbox().width()
+    r1 = nominal_values({**params, "ballast_w_um": 60.0}, kit)["ballast_r_ohm"]
+    r2 = nominal_values({**params, "ballast_w_um": 30.0, "ballast_segments": 2}, kit)["ballast_r_ohm"]
+    assert r2 == pytest.approx(rppd_r(kit, 30.0, 0.5) / 2)
+    assert r2 == pytest.approx(r1, rel=0.02)
+
+
+@pytest.mark.flow
+def test_folded_ballast_drc_and_lvs(kit, params, tmp_path):
+    p = {**params, "ballast_w_um": 30.0, "ballast_segments": 2}
+    gds, sp, leaf, _ = cf.write_case(kit, clamp_finger, p, TOP, PINS, tmp_path)
+    assert cf.run_drc(kit, gds, tmp_path / "drc") == {}
+    r = cf.run_lvs(kit, gds, sp, tmp_path / "lvs")
+    assert r["match"], r
+    rp = [d for d in r["devices"] if d[1] == "rppd"]
+    # the kit's LVS writes the two parallel segments as one device with m=2
+    assert len(rp) == 1 and rp[0][2]["m"] == 2 and rp[0][2]["w"] == pytest.approx(30.0)
+    # one segment dropped from the schematic: LVS must fail
+    bad = tmp_path / "one_segment.spice"
+    bad.write_text("\n".join(ln for ln in sp.read_text().splitlines() if not ln.startswith("R2 ")) + "\n")
+    assert not cf.lvs_verdict(kit, gds, bad, tmp_path / "lvs_bad")

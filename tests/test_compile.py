@@ -180,3 +180,70 @@ def test_compile_cli_fails_on_a_bad_spec(tmp_path):
                         "--out", str(tmp_path / "o")], capture_output=True, text=True,
                        env={**os.environ, "PYTHONPATH": str(ROOT / "src")}, timeout=300)
     assert p.returncode != 0 and "nokit" in p.stderr
+
+
+# ---- the floor plan's own sizes ----------------------------------------------
+
+@pytest.mark.parametrize("field,lo,hi", [("rail_width_um", 2.0, 60.0), ("pad_bus_um", 3.0, 40.0),
+                                         ("pad_stack_um", 2.0, 40.0)])
+def test_floor_plan_sizes_at_and_past_their_bounds(tmp_path, field, lo, hi):
+    for ok in (lo, hi):
+        assert getattr(zc.load_spec(spec_copy(tmp_path, **{field: ok})), field) == ok
+    for bad in (lo - 0.001, hi + 0.001):
+        with pytest.raises(ValueError, match=field):
+            zc.load_spec(spec_copy(tmp_path, **{field: bad}))
+
+
+def test_um2_dbu_rounds_up():
+    assert zc.um2_dbu(0.144) == 144000
+    assert zc.um2_dbu(0.1440001) == 144001
+    assert zc.um2_dbu(1.0) == 1_000_000
+
+
+def test_pad_stack_at_the_stripe_centre(kit):
+    spec = zc.load_spec(ROOT / "designs" / "lna_input.yaml")
+    stripe = db.Box(1000, 2000, 2260, 29780)          # 1.26 x 27.78 um
+    st = zc._pad_stack_box(kit, stripe, spec)
+    assert st.width() == stripe.width() and st.height() == round(spec.pad_stack_um * 1000)
+    assert abs(st.center().y - stripe.center().y) <= kit.rule_dbu("grid")
+    # a stack asked longer than the stripe is the stripe
+    long = zc._pad_stack_box(kit, db.Box(0, 0, 1260, 3000), spec)
+    assert long.height() <= 3000
+
+
+def test_lna_input_floor_plan(tmp_path):
+    """The use-case-1 network: the pad left of the row, the PAD bus on
+    TopMetal2 above every clamp finger, a PAD stack on every stripe, rails of
+    the asked width on Metal3 and Metal5, and the diode fingers' PAD ports
+    only as long as asked."""
+    import os
+    spec_path = ROOT / "designs" / "lna_input.yaml"
+    p = subprocess.run([sys.executable, "-m", "ziguard.compile", str(spec_path), "--out", str(tmp_path)],
+                       capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT / "src")},
+                       timeout=300)
+    assert p.returncode == 0, p.stderr
+    spec = zc.load_spec(spec_path)
+    kit = get_kit()
+    ly = db.Layout()
+    ly.read(str(tmp_path / "lna_input.gds"))
+    top = ly.cell("lna_input")
+
+    def region(name):
+        L = kit.layer(name)
+        li = ly.find_layer(L.layer, L.datatype)
+        return db.Region(top.begin_shapes_rec(li)) if li is not None else db.Region()
+
+    info = json.loads((tmp_path / "compile.json").read_text())
+    inst = {i["name"]: i for i in info["instances"]}
+    clamps = [c for c in top.each_inst() if c.cell.name.startswith("zg_clamp_")]
+    assert len(clamps) == spec.clamp_fingers
+    tm2 = region("TopMetal2")
+    for c in clamps:
+        assert (tm2 & db.Region(c.bbox())).is_empty(), c.cell.name
+    # one TopVia2 group per stripe (two stripes per dual-diode finger)
+    assert len(list(region("TopVia2").sized(600).merged().each())) == 2 * spec.diode_fingers
+    # the rails: Metal5 only where the VDD and VSS tracks are, each rail_width_um tall
+    m5_rails = [b.bbox() for b in region("Metal5").merged().each() if b.bbox().top <= 0]
+    assert len(m5_rails) == 2
+    assert all(b.height() == round(spec.rail_width_um * 1000) for b in m5_rails)
+    assert "PADCELL" in inst and inst["PADCELL"]["at_um"][0] < 0

@@ -71,15 +71,12 @@ class NetworkSpec:
     rail_width_um: float = 8.0     # VDD and VSS tracks under the row (they carry the ESD current)
     pad_bus_um: float = 8.0        # TopMetal2 PAD bus above the row
     pad_stack_um: float = 6.0      # length of the PAD via stack at each stripe's centre
-    pad_stack_grow_um: float = 0.0  # the stack's widening beyond the stripe on each side (at most)
 
     def check(self) -> None:
         if not 2.0 <= self.rail_width_um <= 60.0:
             raise ValueError(f"rail_width_um = {self.rail_width_um} is outside 2..60 um")
         if not 3.0 <= self.pad_bus_um <= 40.0:
             raise ValueError(f"pad_bus_um = {self.pad_bus_um} is outside 3..40 um")
-        if not 0.0 <= self.pad_stack_grow_um <= 2.0:
-            raise ValueError(f"pad_stack_grow_um = {self.pad_stack_grow_um} is outside 0..2 um")
         if not 2.0 <= self.pad_stack_um <= 40.0:
             raise ValueError(f"pad_stack_um = {self.pad_stack_um} is outside 2..40 um")
         if self.pins != ["PAD", "T", "VDD", "VSS"]:
@@ -255,33 +252,17 @@ def _touching_groups(boxes: list[db.Box]) -> list[list[db.Box]]:
     return groups
 
 
-def _pad_stack_box(kit: Kit, stripe: db.Box, ports: dict[str, list[db.Box]], spec: NetworkSpec) -> db.Box:
+def _pad_stack_box(kit: Kit, stripe: db.Box, spec: NetworkSpec) -> db.Box:
     """The PAD via stack on one stripe (leaf coordinates): the middle
-    pad_stack_um of the stripe's Metal2, widened on both sides as far as the
-    nearest Metal2 of another net allows (less the kit's wide-metal space and
-    one grid step), so that more cuts of every via fit. The stripe's own
-    Metal1/Metal2 carry the current the rest of its length; a short stack
-    keeps the PAD metal of Metal3 .. TopMetal1 off its neighbours (C_ESD)."""
+    pad_stack_um of the stripe's Metal2, on the kit grid. The stripe's own
+    Metal1 carries the current the rest of its length; a short stack keeps the
+    PAD metal of Metal3 .. TopMetal1 off the rings beside it (C_ESD). A stack
+    wider than the stripe (more cuts) was tried: about 30 fF more PAD C."""
     g = kit.rule_dbu("grid")
     half = min(um(spec.pad_stack_um), stripe.height()) // 2
     yc = (stripe.bottom + stripe.top) // 2
     yc -= yc % g
-    st = db.Box(stripe.left, yc - half, stripe.right, yc + half)
-    band = db.Box(st.left - um(5.0), st.bottom, st.right + um(5.0), st.top)
-    left, right = st.left - um(5.0), st.right + um(5.0)
-    for boxes in ports.values():
-        for b in boxes:
-            if b.overlaps(band) or b.touches(band):
-                if b.right <= st.left:
-                    left = max(left, b.right)
-                elif b.left >= st.right:
-                    right = min(right, b.left)
-    space = max(kit.rule_dbu("Mn_e"), kit.rule_dbu("Mn_b")) + g
-    grow_l = max(0, st.left - left - space)
-    grow_r = max(0, right - st.right - space)
-    grow = min(grow_l, grow_r, um(spec.pad_stack_grow_um))
-    grow -= grow % g
-    return db.Box(st.left - grow, st.bottom, st.right + grow, st.top)
+    return db.Box(stripe.left, yc - half, stripe.right, yc + half)
 
 
 def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
@@ -344,7 +325,7 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
             if net is None:
                 raise ValueError(f"{pl.name}: port {pname} has no net")
             ports.setdefault(net, []).extend(p.box for p in plist if p.layer == "Metal2")
-        pad_ports = [_pad_stack_box(kit, b, ports, spec) for b in ports.pop("PAD", [])]
+        pad_ports = [_pad_stack_box(kit, b, spec) for b in ports.pop("PAD", [])]
         reserved = [("PAD", b.left, b.right) for b in pad_ports]
         stripes += [b.transformed(pl.trans) for b in pad_ports]
         for net, shape, a, b in plan_straps(kit, ports, min_w, max_w, reserved=reserved):

@@ -56,7 +56,9 @@ def render(build: Path, design: str, command: str) -> str:
              "corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, "
              "cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every "
              "corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF "
-             "strays; the kit's device models, which hold no breakdown or snapback), not from silicon.", "",
+             "strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V "
+             "for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no "
+             "breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.", "",
              "## The specification's rows", "",
              "| row | kind | limit | tt | slow | fast | status |", "| --- | --- | --- | --- | --- | --- | --- |"]
     for r in check["rows"]:

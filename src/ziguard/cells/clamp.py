@@ -263,8 +263,11 @@ class ClampFingerParams:
     ballast_w_um: float = 20.0   # rppd ballast in the drain, from VDD
     ballast_l_um: float = 0.5
     drain_bus_um: float = 2.0    # width of the Metal1 drain bus (drains to the ballast)
+    ballast_segments: int = 1    # 1, or 2: two rppd of ballast_w_um in parallel, folded under each other
 
     def check(self) -> None:
+        if self.ballast_segments not in (1, 2):
+            raise ValueError("clamp_finger: ballast_segments must be 1 or 2")
         if self.ng < 1:
             raise ValueError("clamp_finger: ng must be >= 1")
         if self.w_um / self.ng < 0.15:
@@ -293,8 +296,8 @@ def nominal_values(params: dict, kit: Kit | None = None) -> dict:
     from ..kit import get_kit
     kit = kit or get_kit()
     p = validate(ClampFingerParams, params)
-    return {"ballast_r_ohm": rppd_r(kit, p.ballast_w_um, p.ballast_l_um),
-            "w_um": p.w_um, "l_um": p.l_um, "ng": p.ng}
+    return {"ballast_r_ohm": rppd_r(kit, p.ballast_w_um, p.ballast_l_um) / p.ballast_segments,
+            "ballast_segments": p.ballast_segments, "w_um": p.w_um, "l_um": p.l_um, "ng": p.ng}
 
 
 def clamp_finger(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
@@ -305,10 +308,15 @@ def clamp_finger(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
     port the ESD current leaves by; it reaches over the p+ guard ring on both
     sides and ties the ring there); under the device a Metal1 drain bus that
     abuts the top terminal of the rppd ballast along the ballast's width;
-    the ballast's bottom terminal under Metal2 is the VDD port."""
+    the ballast's bottom terminal under Metal2 is the VDD port. With
+    ballast_segments 2 a second rppd, mirrored, sits under the first: the
+    two VDD terminals face each other and form the VDD port, and the second
+    one's D terminal reaches the drain bus by Metal1 bars on both sides (half
+    the row length of one rppd twice as wide)."""
     p = _fix(validate(ClampFingerParams, params), kit)
     name = (f"zg_clamp_W{um(p.w_um)}_L{um(p.l_um)}_NG{p.ng}"
-            f"_RW{um(p.ballast_w_um)}_RL{um(p.ballast_l_um)}_D{um(p.drain_bus_um)}")
+            f"_RW{um(p.ballast_w_um)}_RL{um(p.ballast_l_um)}_D{um(p.drain_bus_um)}"
+            + (f"_S{p.ballast_segments}" if p.ballast_segments > 1 else ""))
     cell = layout.cell(name)
     if cell is not None:
         return _clamp_leaf(cell, kit, p)
@@ -343,16 +351,45 @@ def clamp_finger(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
     r_top, r_bot = rterms[1].transformed(rt), rterms[0].transformed(rt)
     r_bb = rbb.transformed(rt)
     m1 = shapes(cell, kit, "Metal1")
+    m2 = shapes(cell, kit, "Metal2")
+    _, _, e1, e2 = via_rules(kit, "Via1")
+    if p.ballast_segments == 2:
+        # a second rppd mirrored under the first: their VDD terminals face
+        # each other across `seg_gap`, its D terminal at the bottom reaches
+        # the drain bus by Metal1 bars outside both rppd on the left and right
+        seg_gap = 1000
+        bar_w = max(um(p.drain_bus_um), kit.rule_dbu("M1_a"))
+        # mirrored (y -> -y), its top edge seg_gap under the first rppd
+        rt2 = db.Trans(db.Vector(tx, r_bb.bottom - seg_gap + rbb.bottom)) * db.Trans(db.Trans.M0)
+        cell.insert(db.CellInstArray(rc.cell_index(), rt2))
+        t2 = sorted((t.transformed(rt2) for t in rterms), key=lambda b: b.bottom)
+        r2_d, r2_v = t2[0], t2[1]                    # bottom (D), top (VDD)
+        r2_bb = rbb.transformed(rt2)
+        if r2_v.top >= r_bot.bottom:
+            raise KitError("clamp_finger: the folded ballast's terminals overlap")
+        bl = box(r_bb.left - m1_b - bar_w, r2_d.bottom, r_bb.left - m1_b, bus.bottom)
+        br = box(r_bb.right + m1_b, r2_d.bottom, r_bb.right + m1_b + bar_w, bus.bottom)
+        for b in (bl, br):
+            m1.insert(b)
+        m1.insert(box(bl.left, r2_d.bottom, br.right, r2_d.top))
+        xl, xr = min(xl, bl.left), max(xr, br.right)
+        # VDD: both VDD terminals and the gap between them, Metal1 and Metal2
+        vdd = box(r2_v.left, r2_v.bottom, r2_v.right, r_bot.top)
+        m1.insert(vdd)
+        for t in (r_bot, r2_v):
+            if via_array(cell, kit, "Via1", t, max(e1, e2)) == 0:
+                raise ValueError("clamp_finger: no Via1 fits on the rppd terminal")
+        m2.insert(vdd)
+        r_bb = r_bb + r2_bb + bl + br
+    else:
+        if via_array(cell, kit, "Via1", r_bot, max(e1, e2)) == 0:
+            raise ValueError("clamp_finger: no Via1 fits on the rppd terminal")
+        # VDD: the rppd's bottom terminal, with Metal2 widened downward (the
+        # ballast current runs along it to the straps)
+        vdd = box(r_bot.left, r_bot.bottom - 2000, r_bot.right, r_bot.top)
+        m2.insert(vdd)
     m1.insert(box(xl, bus.bottom, xr, bus.top))
     m1.insert(box(r_top.left, r_top.bottom, r_top.right, bus.bottom))
-    _, _, e1, e2 = via_rules(kit, "Via1")
-    if via_array(cell, kit, "Via1", r_bot, max(e1, e2)) == 0:
-        raise ValueError("clamp_finger: no Via1 fits on the rppd terminal")
-    m2 = shapes(cell, kit, "Metal2")
-    # VDD: the rppd's bottom terminal, with Metal2 widened downward (the
-    # ballast current runs along it to the straps)
-    vdd = box(r_bot.left, r_bot.bottom - 2000, r_bot.right, r_bot.top)
-    m2.insert(vdd)
 
     content = db.Box(mos.bbox) + r_bb + vdd + box(xl, bus.bottom, xr, bus.top)
     op, ring_m1 = ring_around(layout, kit, cell, content, "p", margin)
@@ -386,8 +423,7 @@ def leaf_from_props(cell: db.Cell, devices: list[str], internal: list[str]) -> L
 
 
 def _clamp_leaf(cell: db.Cell, kit: Kit, p: ClampFingerParams) -> Leaf:
-    devices = [
-        f"M1 D G VSS VSS sg13_lv_nmos w={fmt_um(p.w_um)} l={fmt_um(p.l_um)} ng={p.ng}",
-        f"R1 VDD D VSS rppd w={fmt_um(p.ballast_w_um)} l={fmt_um(p.ballast_l_um)}",
-    ]
+    devices = [f"M1 D G VSS VSS sg13_lv_nmos w={fmt_um(p.w_um)} l={fmt_um(p.l_um)} ng={p.ng}"]
+    devices += [f"R{k + 1} VDD D VSS rppd w={fmt_um(p.ballast_w_um)} l={fmt_um(p.ballast_l_um)}"
+                for k in range(p.ballast_segments)]
     return leaf_from_props(cell, devices, ["D"])
