@@ -293,3 +293,55 @@ def test_postlayout_rejects_bad_report(cell, extracted, tmp_path):
 def test_run_ngspice_error_raises(tmp_path):
     with pytest.raises(P.PostLayoutError):
         P.run_ngspice("* bad\nX1 a b nosuchsubckt\n.op\n.end\n", tmp_path)
+
+
+# ------------------------------------------- devices the LVS combined -------
+@pytest.mark.flow
+def test_combined_esd_devices_keep_every_stripe_as_a_port(tmp_path):
+    """Three dual-diode fingers side by side on shared Metal3 straps: the kit's
+    LVS writes each diode kind as one device with m=3. LvsDb.terminals() must
+    give that device's PAD terminal on all three stripes (the first drawn one
+    only would make the route R one stripe's); the stripes' places come
+    independently from the leaf's ports and the instances' offsets."""
+    from ziguard.cells.diode import dual_diode_finger, dual_diode_test_cell
+    kit = get_kit()
+    ly = db.Layout()
+    ly.dbu = 0.001
+    one, spice1 = dual_diode_test_cell(ly, kit, {}, name="zg_x1")
+    pitch = one.bbox().width()
+    top = ly.create_cell("zg_x3")
+    for k in range(3):
+        top.insert(db.CellInstArray(one.cell_index(), db.Trans(db.Vector(k * pitch, 0))))
+    top.flatten(True)
+    gds = tmp_path / "zg_x3.gds"
+    out = db.Layout()
+    out.dbu = 0.001
+    t = out.create_cell("zg_x3")
+    t.copy_tree(top)
+    out.write(str(gds))
+    leaf = dual_diode_finger(db.Layout(), kit, {})
+    devs = [ln for ln in spice1.splitlines() if ln.startswith("D")]
+    sp = tmp_path / "zg_x3.spice"
+    sp.write_text(".SUBCKT zg_x3 PAD VDD VSS\n" + "\n".join(
+        f"{d.split()[0]}_{k} {' '.join(d.split()[1:])}" for k in range(3) for d in devs) + "\n.ENDS\n")
+    cir, lvsdb = _lvs(gds, sp, tmp_path / "lvs")
+    # terminals() alone, on the LVS database (the layer identification that
+    # LvsDb's constructor also does is tested on the extraction test cell)
+    lvs = X.LvsDb.__new__(X.LvsDb)
+    lvs.l2n = db.LayoutVsSchematic()
+    lvs.l2n.read(str(lvsdb))
+    lvs.circuit = lvs.l2n.netlist().circuit_by_name("zg_x3")
+    assert lvs.circuit is not None
+    esd = [t_ for t_ in lvs.terminals() if t_[1].startswith("diodev") and t_[2] == "E"]
+    assert {t_[1] for t_ in esd} == {"diodevdd_2kv", "diodevss_2kv"}
+    want = sorted((p.box.center().x + k * pitch) for k in range(3) for p in leaf.ports["PAD"])
+    got = []
+    for _, cls, _, net, shapes in esd:
+        assert net == "PAD"
+        polys = [p for r in shapes.values() for p in r.each()]
+        assert len(polys) == 3, (cls, len(polys))
+        got += [p.bbox().center().x for p in polys]
+    # each port sits on its own stripe (within the stripe's half width)
+    half = min(p.box.width() for p in leaf.ports["PAD"]) // 2
+    got.sort()
+    assert len(got) == len(want) and all(abs(g - w) <= half for g, w in zip(got, want)), (got, want)

@@ -35,7 +35,8 @@ Tests:
     python3 -m pip install -r requirements.txt && PYTHONPATH=src python3 -m pytest -q tests
 
 `.ci/run` runs both with an empty HOME (the flows of lna_input and of the
-spine side by side, then the tests) and fails on any DRC violation, LVS
+spine and the tests side by side, each with its own log) and fails on any
+DRC violation, LVS
 mismatch, missing report, crash or unparsed output. Every make stage prints
 what it runs and its time (`ziguard.stage`). `make help` lists the targets;
 every target is a file under `build/<design>/`.
