@@ -78,6 +78,18 @@ def render(build: Path, design: str, command: str) -> str:
     nb = [r["id"] for r in check["rows"] if r["status"] == "not_built"]
     lines += ["", f"Not built yet ({len(nb)}, on the unmet list): " + ", ".join(nb) + ".", "",
               "## Extraction", ""]
+    comp = _read(build / "compile.json")
+    bb, share = comp["bbox_um"], comp["area_share"]
+    lines.append(f"Floor plan: bounding box {bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um; the leaf cells cover "
+                 f"{share['share'] * 100:.1f} % of it ({share['cells_um2']:.0f} of {share['bbox_um2']:.0f} um2).")
+    lines.append("")
+    pc = ext.get("pad_c")
+    if pc:
+        w, j = pc["wiring"], pc["junction"]
+        lines.append(f"PAD net: wiring and pad metal {w['total_F'] * 1e15:.1f} fF ({w['tool']}); ESD diodes' "
+                     f"junction C {j['total_F'] * 1e15:.1f} fF at {j['reverse_bias_V']:g} V reverse and "
+                     f"{j['f_Hz'] / 1e9:g} GHz ({j['tool']}; {j['count']}).")
+        lines.append("")
     cap = ext["capacitance"]
     lines.append(f"Capacitance ({cap.get('tool', 'Magic')}), to {cap['ground_net']}: " +
                  ", ".join(f"{n} {c * 1e15:.1f} fF" for n, c in sorted(cap["to_ground_F"].items())) +
@@ -118,9 +130,9 @@ def main(argv=None) -> int:
     ap.add_argument("build")
     ap.add_argument("--design", required=True)
     ap.add_argument("--out", required=True)
-    ap.add_argument("--command", default="make DESIGN=spine")
+    ap.add_argument("--command", default=None, help="the command that made the build (default: make DESIGN=<design>)")
     a = ap.parse_args(argv)
-    Path(a.out).write_text(render(Path(a.build), a.design, a.command))
+    Path(a.out).write_text(render(Path(a.build), a.design, a.command or f"make DESIGN={a.design}"))
     print(f"report: wrote {a.out}")
     return 0
 
