@@ -338,3 +338,28 @@ def test_pad_over_clamp_needs_a_clamp_and_a_pad_label(kit, tmp_path):
     ly.write(str(tmp_path / "noclamp.gds"))
     with pytest.raises(RuntimeError, match="no clamp finger"):
         faults.pad_over_clamp_layout(tmp_path / "noclamp.gds", tmp_path / "o.gds", "spine")
+
+
+@pytest.mark.parametrize("into", [0, 5])
+def test_pad_strap_just_touching_passes_one_grid_step_into_fails(kit, lna, tmp_path, into):
+    """A TopMetal2 PAD strap from the bus down to the first clamp finger's top
+    edge: touching it (no overlap) passes; one grid step (5 nm) into it fails
+    with exactly that overlap."""
+    planted = {}
+
+    def patch(ly, top):
+        bus = _bus(kit, top)
+        c = [b for b in _inst_boxes(ly, top, "zg_clamp_") if bus.left <= b.left][0]
+        b = db.Box(c.left + 10000, c.top - into, c.left + 14000, bus.bottom + 1000)
+        planted["over"] = (b & c).area() if into else 0
+        shapes(top, kit, "TopMetal2").insert(b)
+
+    gds = _copy(lna, tmp_path / f"edge{into}.gds", patch)
+    r = check_pad_clear(gds, kit)
+    assert "error" not in r, r
+    if into == 0:
+        assert r["pass"] is True and r["violations"] == [], r["violations"]
+    else:
+        assert r["pass"] is False and len(r["violations"]) == 1, r["violations"]
+        assert r["violations"][0]["overlap_um2"] == pytest.approx(planted["over"] * 1e-6)
+        assert planted["over"] == 4000 * 5

@@ -2,12 +2,15 @@
 
     python3 -m ziguard.compile designs/spine.yaml --out build/spine
 
-Floor plan: the pad on the left; one row of fingers in common-centroid order
-(clamp C and dual-diode D fingers), then the trigger PMOS and the RC
-detector; below the row a channel of horizontal Metal3 tracks, one per net.
-Every leaf port (Metal2) is reached from above: a Via2/Metal3/Via3 patch on
-the port and a vertical Metal4 strap down to its net's track. Straps of
-different nets in one leaf get disjoint x intervals.
+Floor plan: one row of fingers in common-centroid order (clamp C and
+dual-diode D fingers), then the trigger PMOS and the RC detector; below the
+row a channel of horizontal Metal3 tracks for G, X and T and the VDD and VSS
+rails (Metal3 with Metal5 over it). Every leaf port (Metal2) but PAD is
+reached from above: a Via2/Metal3/Via3 patch on the port and a vertical
+Metal4 strap down to its net's track; straps of different nets in one leaf
+get disjoint x intervals. PAD goes up instead: a short via stack at the
+centre of each ESD stripe, TopMetal1 and TopMetal2 straps, and a TopMetal2
+bus above the clamp fingers (never over one) to the pad left of the row.
 """
 from __future__ import annotations
 
@@ -307,7 +310,6 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
         top.insert(db.CellInstArray(leaf.cell.cell_index(), t))
         d.placed.append(Placed(name, kind, leaf, t, netmap))
         x += bb.width() + gap
-    row_right = x - gap
 
     def ins(layer, b):
         _ins(top, kit, layer, b)
@@ -353,8 +355,6 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
         w = _track_width(spec, net)
         xs = [s[1].left for s in straps if s[0] == net] + [s[1].right for s in straps if s[0] == net]
         lo, hi = (min(xs), max(xs)) if xs else (0, um(10))
-        if net == "T":
-            hi = max(hi, row_right)      # the pin T is labelled at the right end
         tracks[net] = db.Box(lo - um(1.0), y - w, hi + um(1.0), y)
         y -= w + um(1.0)
 
@@ -375,8 +375,8 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
             via_array(top, kit, "Via4", landing)
         d.routes.setdefault(net, []).append([pb.left, tb.bottom, pb.right, pb.top])
 
-    # PAD goes up: on each stripe a stack Metal2 .. Metal5 as wide as the
-    # stripe, TopVia1 into a TopMetal1 strap, TopVia2 into a TopMetal2 strap
+    # PAD goes up: on each stripe a short stack Metal2 .. Metal5 as wide as
+    # the stripe, TopVia1 into a TopMetal1 strap, TopVia2 into a TopMetal2 strap
     # that runs up to the PAD bus above the row. The bus lies above the
     # clamp fingers (never over one), the pad at its left end.
     tm1_w = max(kit.rule_dbu("TM1_a"), kit.rule_dbu("TV2_a") + 2 * kit.rule_dbu("TV2_c"))
@@ -385,9 +385,11 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     strap_w = max(tm1_w, tm2_w) + um(1.0)
     clamp_top = max((p.leaf.cell.bbox().transformed(p.trans).top for p in d.placed
                      if p.kind == "clamp"), default=0)
+    # the bus's height: above every clamp finger, and not below the stacks
+    # (its x extent is set once the pad is placed)
     bus_y0 = max(clamp_top + um(3.0), max(s.top for s in stripes) - um(spec.pad_bus_um) // 2)
     bus_y0 += (-bus_y0) % g
-    bus = db.Box(0, bus_y0, 0, bus_y0 + um(spec.pad_bus_um))
+    bus_y1 = bus_y0 + um(spec.pad_bus_um)
     for st in stripes:
         # st: the stack box (_pad_stack_box), Metal2 .. Metal5 with via
         # arrays, TopVia1 into a TopMetal1 plate, TopVia2 into a TopMetal2
@@ -399,20 +401,20 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
         ins("TopMetal1", t1)
         via_array(top, kit, "TopVia1", st)
         via_array(top, kit, "TopVia2", t1)
-        ins("TopMetal2", db.Box(t1.left, t1.bottom, t1.right, bus.top))
-    d.routes["PAD"] = [[s.left, s.bottom, s.right, bus.top] for s in stripes]
+        ins("TopMetal2", db.Box(t1.left, t1.bottom, t1.right, bus_y1))
+    d.routes["PAD"] = [[s.left, s.bottom, s.right, bus_y1] for s in stripes]
 
     pad = rf_pad(ly, kit, spec.pad)
     pad_land = pad.port("PAD").box
     pad_clear = um(kit.rule("Pad_d1R")) + um(2.0)     # pad opening to Activ, with margin
     x_left = -(pad_land.right + pad_clear)
-    py = (bus.top + bus.bottom) // 2 - (pad_land.top + pad_land.bottom) // 2
+    py = (bus_y0 + bus_y1) // 2 - (pad_land.top + pad_land.bottom) // 2
     py -= py % g
     pt = db.Trans(db.Vector(x_left, py))
     top.insert(db.CellInstArray(pad.cell.cell_index(), pt))
     d.placed.append(Placed("PADCELL", "pad", pad, pt, {"PAD": "PAD"}))
     land = pad_land.transformed(pt)
-    bus = db.Box(land.left, bus.bottom, max(s.right for s in stripes) + strap_w, bus.top)
+    bus = db.Box(land.left, bus_y0, max(s.right for s in stripes) + strap_w, bus_y1)
     ins("TopMetal2", bus)
     d.routes["PAD"].append([bus.left, bus.bottom, bus.right, bus.top])
 
@@ -420,7 +422,8 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     from .route import label
     label(top, kit, "TopMetal2", "PAD", pad.cell.bbox().transformed(pt).center())
     # VDD and VSS at the centre of the finger row (where the chip's rails meet
-    # the array: each finger then sees the same share of rail); T at its end
+    # the array: each finger then sees the same share of rail); T at the right end
+    # of its own track, no longer than the trigger's straps need
     fingers = [p for p in d.placed if p.kind in ("clamp", "diode")]
     fx = [p.leaf.cell.bbox().transformed(p.trans) for p in fingers]
     mid = (min(b.left for b in fx) + max(b.right for b in fx)) // 2

@@ -11,6 +11,7 @@ from __future__ import annotations
 import argparse
 import datetime as dt
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -113,7 +114,8 @@ def render(build: Path, design: str, command: str) -> str:
             lines.append(f"- {net} -> {who(k)}: {v:.2f} ohm ({tool})")
     lines += ["", f"Why: {res.get('why', '')}", ""]
     for n in ext.get("notes", []):
-        lines.append(f"- {n}")
+        # the run's own log files are not committed: their paths stay out of the report
+        lines.append("- " + re.sub(r"\s*\(log [^)]*\)", "", n))
     aux = cesd.get("aux", {})
     lines += ["", "## L_ESD", "",
               "Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with "
