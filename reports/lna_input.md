@@ -1,14 +1,14 @@
 # lna_input: figures of one flow run
 
-Run: `make DESIGN=lna_input` on commit f99a72c, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
+Run: `make DESIGN=lna_input` on commit ed6ce44, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
 
 ## The specification's rows
 
 | row | kind | limit | tt | slow | fast | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| hbm_gate_peak_ps | binding | <= 5.00 V | 4.36 V | 4.38 V | 4.36 V | met |
+| hbm_gate_peak_ps | binding | <= 5.00 V | 4.37 V | 4.39 V | 4.37 V | met |
 | hbm_gate_peak_ns | binding | <= 5.00 V | 3.11 V | 3.04 V | 3.15 V | met |
-| ramp_clamp_peak | binding | <= 2 mA | 104 uA | 237 uA | 57.1 uA | met |
+| ramp_clamp_peak | binding | <= 2 mA | 104 uA | 237 uA | 57.2 uA | met |
 | cesd | binding | <= 250.0 fF | 230.3 fF | 240.0 fF | 221.3 fF | met |
 | clamp_leakage | stretch | <= 0.1 uA | 0.381 uA | 2.54 uA | 0.0886 uA | missed |
 
@@ -35,11 +35,11 @@ Not built yet (30, on the unmet list): lna_s11, lna_nf, lna_s21, lna_supply_curr
 
 ## Extraction
 
-Floor plan: bounding box 453.6 x 107.1 um; the leaf cells cover 39.3 % of it (19111 of 48574 um2).
+Floor plan: bounding box 452.6 x 107.1 um; the leaf cells cover 39.4 % of it (19111 of 48467 um2).
 
 PAD net: wiring and pad metal 74.5 fF (magic); ESD diodes' junction C 159.6 fF at 0.5 V reverse and 2.44 GHz (ngspice .ac on the kit's ESD models (sg13g2_esd.lib); {'diodevss_2kv': 3, 'diodevdd_2kv': 3}).
 
-Capacitance (magic), to VSS: PAD 55.3 fF, T 15.3 fF, VDD 759.7 fF; coupling: PAD|VDD 19.2 fF, T|VDD 10.4 fF.
+Capacitance (magic), to VSS: PAD 55.3 fF, T 6.3 fF, VDD 761.7 fF; coupling: PAD|VDD 19.2 fF, T|VDD 5.8 fF.
 
 Route resistance, a star per pin net (pin to each device terminal), and the tool that gave it:
 
@@ -61,14 +61,14 @@ Route resistance, a star per pin net (pin to each device terminal), and the tool
 - VSS -> $16.S (sg13_lv_nmos terminal S; device on $4 $6 VSS): 7.87 ohm (magic extresist)
 - VSS -> $4.B (diodevss_2kv terminal B; device on PAD VDD VSS): 0.40 ohm (klayout.pex RNetExtractor)
 - VSS -> $5.C (diodevdd_2kv terminal C; device on PAD VDD VSS): 0.56 ohm (klayout.pex RNetExtractor)
-- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 31.42 ohm (magic extresist)
+- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 25.76 ohm (magic extresist)
 
 Why: Magic extresist where it ran and reported the terminal; klayout.pex RNetExtractor (metal and via sheet/cut resistance from the kit's ITF, ports at the pin label and at each terminal's contacts or plate) for every other terminal: Magic crashes with dantenna present and does not recognise the ESD diodes, so it has no terminal there. Substrate/well terminals (MOS bulk, resistor body tie, antenna anode) get no series R. One star per net: pin -> each device terminal, each the effective resistance with the other terminals open.
 
 - Magic resistor-body nodes (the rppd body) have their C split half to each resistor terminal: ['a_15034_388#', 'a_15034_932#', 'a_29326_388#', 'a_29326_932#', 'a_43618_388#', 'a_43618_932#', 'a_57710_695#', 'a_742_388#', 'a_742_932#']
 - Magic's C run reads a copy without the diffusion and contacts of the 6 ESD PAD stripe(s): the kit's ESD diode models hold that junction C (DEV_A, cj0), so it is not counted again as a parasitic
-- Magic extresist on the layout as drawn failed: magic extresist exited -11 (segmentation fault) (log build/lna_input/extract/work/magic_r/magic_r.log)
+- Magic extresist on the layout as drawn failed: magic extresist exited -11 (segmentation fault)
 
 ## L_ESD
 
-Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS, Section II.A) from C_ESD and C_MT measured in the same run at tt: C_MT 49.55 fF, L_eq 18.5 nH, L_ESD 104.3 nH (an ideal bench inductor with the stated Q, outside the laid-out cell).
+Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS, Section II.A) from C_ESD and C_MT measured in the same run at tt: C_MT 35.98 fF, L_eq 18.5 nH, L_ESD 136.7 nH (an ideal bench inductor with the stated Q, outside the laid-out cell).

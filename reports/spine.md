@@ -1,12 +1,12 @@
 # spine: figures of one flow run
 
-Run: `make DESIGN=spine` on commit f99a72c, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
+Run: `make DESIGN=spine` on commit ed6ce44, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
 
 ## The specification's rows
 
 | row | kind | limit | tt | slow | fast | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| hbm_gate_peak_ps | binding | <= 5.00 V | 8.59 V | 8.16 V | 8.91 V | missed |
+| hbm_gate_peak_ps | binding | <= 5.00 V | 8.98 V | 8.49 V | 9.36 V | missed |
 | hbm_gate_peak_ns | binding | <= 5.00 V | 3.85 V | 3.79 V | 3.88 V | met |
 | ramp_clamp_peak | binding | <= 2 mA | 17.4 uA | 25 uA | 14.1 uA | met |
 | cesd | binding | <= 250.0 fF | 181.2 fF | 187.7 fF | 175.2 fF | met |
@@ -35,11 +35,11 @@ Not built yet (30, on the unmet list): lna_s11, lna_nf, lna_s21, lna_supply_curr
 
 ## Extraction
 
-Floor plan: bounding box 338.8 x 105.2 um; the leaf cells cover 41.1 % of it (14645 of 35636 um2).
+Floor plan: bounding box 337.8 x 105.2 um; the leaf cells cover 41.2 % of it (14645 of 35531 um2).
 
 PAD net: wiring and pad metal 77.3 fF (magic); ESD diodes' junction C 106.4 fF at 0.5 V reverse and 2.44 GHz (ngspice .ac on the kit's ESD models (sg13g2_esd.lib); {'diodevss_2kv': 2, 'diodevdd_2kv': 2}).
 
-Capacitance (magic), to VSS: PAD 49.6 fF, T 10.9 fF, VDD 442.6 fF; coupling: PAD|VDD 27.7 fF, T|VDD 9.5 fF.
+Capacitance (magic), to VSS: PAD 49.6 fF, T 2.0 fF, VDD 444.5 fF; coupling: PAD|VDD 27.7 fF, T|VDD 5.1 fF.
 
 Route resistance, a star per pin net (pin to each device terminal), and the tool that gave it:
 
@@ -57,14 +57,14 @@ Route resistance, a star per pin net (pin to each device terminal), and the tool
 - VSS -> $5.C (diodevdd_2kv terminal C; device on PAD VDD VSS): 0.74 ohm (klayout.pex RNetExtractor)
 - VSS -> $8.D (sg13_lv_nmos terminal D; device on $4 $I9 VSS): 0.70 ohm (magic extresist)
 - VSS -> $9.D (sg13_lv_nmos terminal D; device on $4 $I10 VSS): 0.78 ohm (magic extresist)
-- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 33.91 ohm (magic extresist)
+- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 28.38 ohm (magic extresist)
 
 Why: Magic extresist where it ran and reported the terminal; klayout.pex RNetExtractor (metal and via sheet/cut resistance from the kit's ITF, ports at the pin label and at each terminal's contacts or plate) for every other terminal: Magic crashes with dantenna present and does not recognise the ESD diodes, so it has no terminal there. Substrate/well terminals (MOS bulk, resistor body tie, antenna anode) get no series R. One star per net: pin -> each device terminal, each the effective resistance with the other terminals open.
 
 - Magic resistor-body nodes (the rppd body) have their C split half to each resistor terminal: ['a_19694_752#', 'a_306_752#', 'a_34942_895#']
 - Magic's C run reads a copy without the diffusion and contacts of the 4 ESD PAD stripe(s): the kit's ESD diode models hold that junction C (DEV_A, cj0), so it is not counted again as a parasitic
-- Magic extresist on the layout as drawn failed: magic extresist exited -11 (segmentation fault) (log build/spine/extract/work/magic_r/magic_r.log)
+- Magic extresist on the layout as drawn failed: magic extresist exited -11 (segmentation fault)
 
 ## L_ESD
 
-Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS, Section II.A) from C_ESD and C_MT measured in the same run at tt: C_MT 26.86 fF, L_eq 23.5 nH, L_ESD 181.9 nH (an ideal bench inductor with the stated Q, outside the laid-out cell).
+Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS, Section II.A) from C_ESD and C_MT measured in the same run at tt: C_MT 13.63 fF, L_eq 23.5 nH, L_ESD 335.6 nH (an ideal bench inductor with the stated Q, outside the laid-out cell).
