@@ -259,3 +259,26 @@ def test_short_bridges_the_two_tracks(tmp_path):
     ly.read(str(tmp_path / "s.gds"))
     r = db.Region(shapes(ly.cell("spine"), kit, "Metal3"))
     assert r.merged().count() == 1          # one piece of metal: VDD and VSS shorted
+
+
+def test_missized_copy_is_compiled_one_grid_step_wider(tmp_path):
+    """The mis-sized device fault: the design compiled again (in its own
+    process) with each clamp gate finger one grid step wider."""
+    from ziguard.signoff.faults import missized_layout
+    spine = Path(__file__).resolve().parents[1] / "designs" / "spine.yaml"
+    what = missized_layout(spine, tmp_path / "m.gds")
+    ly = db.Layout()
+    ly.read(str(tmp_path / "m.gds"))
+    names = [c.name for c in ly.each_cell() if c.name.startswith("zg_clamp_")]
+    assert ly.top_cell().name == "spine"
+    assert names and all(n.startswith("zg_clamp_W200100_") for n in names), names   # 200 um + 20 x 5 nm (the grid)
+    assert "200.1 um" in what
+
+
+def test_missized_copy_that_cannot_compile_raises(tmp_path):
+    from ziguard.signoff.faults import missized_layout
+    bad = tmp_path / "bad.yaml"
+    text = (Path(__file__).resolve().parents[1] / "designs" / "spine.yaml").read_text()
+    bad.write_text(text.replace("  l_um: 0.13\n  ng: 20", "  l_um: 0.125\n  ng: 20", 1))
+    with pytest.raises(Exception):
+        missized_layout(bad, tmp_path / "m.gds")

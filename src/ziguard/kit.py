@@ -7,6 +7,7 @@ rule values from the tech JSON that the kit's DRC deck reads
 from __future__ import annotations
 
 import functools
+import gc
 import json
 import os
 import sys
@@ -144,7 +145,19 @@ class Kit:
         unknown = set(params) - known
         if unknown:
             raise ValueError(f"PCell {name}: unknown parameters {sorted(unknown)}")
-        cell = layout.create_cell(name, "SG13_dev", params)
+        # Python's cyclic garbage collector stays off while the kit's PCell code
+        # produces the cell: in the faults stage's process a collection during
+        # a cap_cmim's production once left the kit's PyCellContext holding a
+        # destroyed cell ("Object has been destroyed already in Cell.layout",
+        # then a segmentation fault). Old layouts are collected first.
+        was_enabled = gc.isenabled()
+        gc.collect()
+        gc.disable()
+        try:
+            cell = layout.create_cell(name, "SG13_dev", params)
+        finally:
+            if was_enabled:
+                gc.enable()
         if cell is None:
             raise KitError(f"PCell {name} could not be built with {params}")
         return cell

@@ -81,16 +81,38 @@ def _label_box(cell: db.Cell, metal: str, net: str) -> db.Box:
 
 def missized_layout(spec_path: Path, out: Path) -> str:
     """The design compiled again with the clamp fingers' gates one grid step
-    wider per gate finger (the key device of the clamp), written to `out`."""
-    from ..compile import build, load_spec
+    wider per gate finger (the key device of the clamp), written to `out`.
+    The compile runs as its own process (python3 -m ziguard.compile on a copy
+    of the spec file beside `out`): in the faults stage's process the kit's
+    PCell library once crashed producing a cap_cmim ("Object has been destroyed
+    already in Cell.layout", then a segmentation fault), after the stage's
+    other klayout work; a fresh process holds no such state."""
+    import subprocess
+
+    import yaml
+
+    from ..compile import load_spec
     spec = load_spec(spec_path)
     grid = get_kit().rule("grid")
-    cf = dict(spec.clamp_finger)
+    data = yaml.safe_load(Path(spec_path).read_text())
+    cf = dict(data.get("clamp_finger") or {})
     ng = int(cf.get("ng", 1))
     cf["w_um"] = round(float(cf["w_um"]) + ng * grid, 6)
-    spec.clamp_finger = cf
-    d = build(spec)
-    d.layout.write(str(out))
+    data["clamp_finger"] = cf
+    work = out.parent / f"{out.stem}_compile"
+    work.mkdir(parents=True, exist_ok=False)
+    spec_copy = work / "spec.yaml"
+    spec_copy.write_text(yaml.safe_dump(data, sort_keys=False))
+    src = str(Path(__file__).resolve().parents[2])
+    env = dict(os.environ, PYTHONPATH=src + (os.pathsep + os.environ["PYTHONPATH"]
+                                             if os.environ.get("PYTHONPATH") else ""))
+    r = subprocess.run([sys.executable, "-m", "ziguard.compile", str(spec_copy), "--out", str(work)],
+                       capture_output=True, text=True, env=env, timeout=900, stdin=subprocess.DEVNULL)
+    built = work / f"{spec.design}.gds"
+    if r.returncode != 0 or not built.is_file():
+        raise RuntimeError(f"the mis-sized copy did not compile (exit {r.returncode}): "
+                           f"{(r.stderr or r.stdout).strip()[-400:]}")
+    built.replace(out)
     return f"clamp finger W {cf['w_um']} um ({ng} gate fingers, one grid step each)"
 
 
