@@ -24,7 +24,7 @@ OWN      := $(B)/own_rules/report.json
 LVS      := $(B)/lvs/report.json
 EXTRACT  := $(B)/extract/report.json
 POST     := $(B)/extract/$(DESIGN).post.spice
-BENCHES  := cesd hbm_ps hbm_ns ramp leakage tau
+BENCHES  := cesd hbm_ps hbm_ns ramp leakage tau sharing
 BENCH    := $(foreach b,$(BENCHES),$(B)/bench/$(b).json)
 SIGNOFF  := $(B)/rows/signoff.json
 FAULTS   := $(B)/rows/faults.json
@@ -81,9 +81,9 @@ $(LVS): $(GDS) $(SPICE)
 	$(STAGE) "kit LVS and port order" -- $(PY) -m ziguard.signoff.lvs $(GDS) $(SPICE) --run-dir $(B)/lvs/run --ports $(PORTS) --out $@.tmp
 	mv $@.tmp $@
 
-$(EXTRACT) $(POST) &: $(GDS) $(LVS)
+$(EXTRACT) $(POST) &: $(GDS) $(LVS) $(B)/compile.json
 	rm -rf $(B)/extract && mkdir -p $(B)/extract
-	$(STAGE) "extraction (Magic C and R, second-tool R, post-layout netlist)" -- $(PY) -m ziguard.signoff.extract $(GDS) --lvs-report $(LVS) --out-dir $(B)/extract --subckt $(DESIGN) --ports $(PORTS) --spec $(SPEC)
+	$(STAGE) "extraction (Magic C and R, second-tool R, post-layout netlist)" -- $(PY) -m ziguard.signoff.extract $(GDS) --lvs-report $(LVS) --out-dir $(B)/extract --subckt $(DESIGN) --ports $(PORTS) --spec $(SPEC) --compile-json $(B)/compile.json
 
 $(SIGNOFF): $(B)/compile.json $(DRC) $(OWN) $(LVS) $(EXTRACT)
 	mkdir -p $(B)/rows

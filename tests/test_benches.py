@@ -767,13 +767,45 @@ def test_ramp_row_is_the_supply_current_against_a_hand_wired_ammeter(tmp_path):
 @pytest.mark.flow
 def test_ramp_ending_at_1v1_fails(tmp_path):
     kit, text, d, expect = _spine_ramp_deck()
-    old = f"pwl(0 0 {ramp.RAMP_T:g} {ramp.RAMP_V:g} "
+    st = ramp.stimulus()
+    old = f"pwl(0 {st['ramp_from_v']:g} {st['ramp_s']:g} {st['ramp_to_v']:g} "
     assert old in d
-    d = d.replace(old, f"pwl(0 0 {ramp.RAMP_T:g} 1.1 ")
+    d = d.replace(old, f"pwl(0 {st['ramp_from_v']:g} {st['ramp_s']:g} 1.1 ")
     r = common.run_deck(d, tmp_path / "r", expect, kit=kit, files={"dut.spice": text})
     assert r.values["vdd_end"] == pytest.approx(1.1, abs=1e-4)
     with pytest.raises(BenchError, match="ramp's end"):
         ramp.figures(r.values, True)
+
+
+@pytest.mark.flow
+def test_short_run_records_the_table_s_stimulus(short_run):
+    # each bench document names the table's row and conditions it ran with (read
+    # here by the checker's loader), and the stimulus as measured in each run
+    from ziguard import check as ck
+    R = ck.load_table().rows
+    want = {"hbm_ps": ("hbm_gate_peak_ps", {"hbm_gate_peak_ps": ("mode", "hbm_v", "hbm_r_ohm", "hbm_c_f")}),
+            "hbm_ns": ("hbm_gate_peak_ns", {"hbm_gate_peak_ns": ("mode", "hbm_v", "hbm_r_ohm", "hbm_c_f")}),
+            "ramp": ("ramp_clamp_peak", {"ramp_clamp_peak": ("ramp_from_v", "ramp_to_v", "ramp_s")}),
+            "cesd": ("cesd", {"cesd": ("f0_hz",)}),        # the short form: no band sweep
+            "leakage": ("clamp_leakage", {"clamp_leakage": ("vdd_v",)}),
+            "tau": ("detector_tau", {})}
+    for b, (row, conds) in want.items():
+        st = short_run[b]["stimulus"]
+        assert st["row"] == row and set(short_run[b]["rows"]) == {row}, b
+        assert st["conditions"] == {r: {k: R[r].conditions[k] for k in ks} for r, ks in conds.items()}, b
+    corners = {"tt", "slow", "fast"}
+    for b in ("hbm_ps", "hbm_ns"):
+        v = R[hbm.ROW[b[-2:]]].conditions["hbm_v"] * hbm.MODES[b[-2:]]
+        ch = short_run[b]["stimulus"]["checked"]["tester_v0"]
+        assert set(ch) == corners and all(x == pytest.approx(v, rel=0.01) for x in ch.values())
+    ch = short_run["ramp"]["stimulus"]["checked"]
+    c = R["ramp_clamp_peak"].conditions
+    assert all(abs(x - c["ramp_from_v"]) <= 1e-3 for x in ch["vdd_at_0"].values()) and set(ch["vdd_at_0"]) == corners
+    assert all(abs(x - c["ramp_to_v"]) <= 1e-3 for x in ch["vdd_at_ramp_end"].values())
+    ch = short_run["leakage"]["stimulus"]["checked"]
+    assert set(ch["vdd_op"]) == corners
+    assert all(abs(x - R["clamp_leakage"].conditions["vdd_v"]) <= 1e-3 for x in ch["vdd_op"].values())
+    assert short_run["cesd"]["stimulus"]["bench"]["pad_bias_v"] == SETTINGS.pad_bias_v
 
 
 @pytest.mark.flow

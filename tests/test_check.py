@@ -100,6 +100,16 @@ def test_bool_sense(small):
     assert row_of(ck.check({"t_bool": three(False)}, small), "t_bool").status == "missed"
 
 
+def with_tie(table, rid, figs):
+    """Results of row `rid` with, for a row judged with another, that row met
+    (just inside its limit) at every corner."""
+    out = {rid: figs}
+    tie = table.rows[rid].judged_with
+    if tie is not None:
+        out[tie] = {c: inside(table.rows[tie]) for c in table.rows[tie].corners}
+    return out
+
+
 def test_every_numeric_row_of_the_table_just_past_and_inside(table):
     judged = 0
     for row in table.rows.values():
@@ -108,9 +118,9 @@ def test_every_numeric_row_of_the_table_just_past_and_inside(table):
         sides = ["high", "low"] if row.sense in ("ratio_within", "within") else ["high"]
         for side in sides:
             figs = {c: past(row, side) for c in row.corners}
-            assert row_of(ck.check({row.id: figs}, table), row.id).status == "missed", (row.id, side)
+            assert row_of(ck.check(with_tie(table, row.id, figs), table), row.id).status == "missed", (row.id, side)
             figs = {c: inside(row, side) for c in row.corners}
-            assert row_of(ck.check({row.id: figs}, table), row.id).status == "met", (row.id, side)
+            assert row_of(ck.check(with_tie(table, row.id, figs), table), row.id).status == "met", (row.id, side)
         judged += 1
     assert judged >= 15
 
@@ -123,8 +133,8 @@ def test_named_rows_at_their_limits(table):
              "lna_s21": (11.999, 12.001), "lna_supply_current": (4.0001e-3, 3.9999e-3),
              "clamp_leakage": (100.01e-9, 99.99e-9)}
     for rid, (bad, good) in cases.items():
-        assert row_of(ck.check({rid: three(bad)}, table), rid).status == "missed", rid
-        assert row_of(ck.check({rid: three(good)}, table), rid).status == "met", rid
+        assert row_of(ck.check(with_tie(table, rid, three(bad)), table), rid).status == "missed", rid
+        assert row_of(ck.check(with_tie(table, rid, three(good)), table), rid).status == "met", rid
 
 
 # ---------------------------------------------------------------- one corner of three fails
@@ -508,3 +518,105 @@ def test_detector_tau_row(table):
     r = table.rows["detector_tau"]
     assert (r.sense, r.corners, r.unit, r.kind) == ("within", ["none"], "s", "check")
     assert r.limit == [pytest.approx(0.09e-6, rel=1e-12), pytest.approx(0.11e-6, rel=1e-12)]
+
+
+# ---------------------------------------------------------------- rows judged with another (S21 and the supply current)
+S21_OK, S21_PAST = 12.001, math.nextafter(12.0, -math.inf)
+I_OK, I_PAST = 3.999e-3, math.nextafter(4.0e-3, math.inf)
+
+
+def test_s21_is_judged_with_the_supply_current(table):
+    assert table.rows["lna_s21"].judged_with == "lna_supply_current"
+    both = {"lna_s21": three(S21_OK), "lna_supply_current": three(I_OK)}
+    v = ck.check(both, table)
+    assert row_of(v, "lna_s21").status == "met" and row_of(v, "lna_supply_current").status == "met"
+    assert row_of(v, "lna_s21").judged_with == "lna_supply_current"
+
+
+@pytest.mark.parametrize("bad_corner", CORNERS)
+def test_s21_met_with_the_current_missed_at_one_corner_is_not_met_there(table, bad_corner):
+    cur = dict(three(I_OK), **{bad_corner: I_PAST})
+    v = ck.check({"lna_s21": three(S21_OK), "lna_supply_current": cur}, table)
+    s21 = row_of(v, "lna_s21")
+    assert s21.status == "missed" and row_of(v, "lna_supply_current").status == "missed"
+    assert s21.reasons == [f"corner {bad_corner}: lna_supply_current not met at the same corner "
+                           f"({ck._fmt(I_PAST, 'A')} past the limit)"]
+    # the other case: the current met everywhere and S21 just past at that corner
+    s = dict(three(S21_OK), **{bad_corner: S21_PAST})
+    v = ck.check({"lna_s21": s, "lna_supply_current": three(I_OK)}, table)
+    assert row_of(v, "lna_s21").status == "missed" and row_of(v, "lna_supply_current").status == "met"
+    assert row_of(v, "lna_s21").corner == bad_corner
+
+
+@pytest.mark.parametrize("bad_corner", CORNERS)
+def test_s21_without_the_current_at_a_corner_is_not_met(table, bad_corner):
+    cur = {c: I_OK for c in CORNERS if c != bad_corner}
+    v = ck.check({"lna_s21": three(S21_OK), "lna_supply_current": cur}, table)
+    assert row_of(v, "lna_s21").status == "missed"
+    assert any(bad_corner in r and "no figure" in r for r in row_of(v, "lna_s21").reasons)
+    for bad in (None, float("nan")):
+        v = ck.check({"lna_s21": three(S21_OK), "lna_supply_current": dict(three(I_OK), **{bad_corner: bad})},
+                     table)
+        assert row_of(v, "lna_s21").status == "missed", bad
+    # the tied row's input removed: no supply-current figure at all
+    v = ck.check({"lna_s21": three(S21_OK)}, table)
+    s21 = row_of(v, "lna_s21")
+    assert s21.status == "missed" and len(s21.reasons) == 3
+    assert row_of(v, "lna_supply_current").status == "not_built"
+    assert "lna_supply_current not met at the same corner (no figure)" in ck.render(v, table.corners)
+
+
+def test_without_the_tie_the_same_figures_pass(tmp_path):
+    # a copy of the table with lna_s21's judged_with line removed: the figures that
+    # fail above pass, so the tie, and nothing else, fails them
+    text = (ROOT / "src" / "ziguard" / "spec" / "table.yaml").read_text()
+    assert text.count("    judged_with: lna_supply_current\n") == 1
+    p = tmp_path / "table.yaml"
+    p.write_text(text.replace("    judged_with: lna_supply_current\n", ""))
+    untied = ck.load_table(p)
+    cur = dict(three(I_OK), slow=I_PAST)
+    assert row_of(ck.check({"lna_s21": three(S21_OK), "lna_supply_current": cur}, untied),
+                  "lna_s21").status == "met"
+
+
+TIED = """rows:
+  - {id: a, section: s, text: t, kind: binding, limit: 1.0, unit: V, sense: max, corners: [tt, slow, fast], bench: null, built: false, judged_with: b}
+  - {id: b, section: s, text: t, kind: binding, limit: 2.0, unit: A, sense: min, corners: [tt, slow, fast], bench: null, built: false}
+"""
+
+
+@pytest.mark.parametrize("order", ["tying row first", "tied row first"])
+@pytest.mark.parametrize("bad_corner", CORNERS)
+def test_tie_generic_in_both_listing_orders(tmp_path, order, bad_corner):
+    lines = TIED.splitlines()
+    if order == "tied row first":
+        lines = [lines[0], lines[2], lines[1]]
+    t = ck.load_table(write(tmp_path / "t.yaml", "\n".join(lines) + "\n"))
+    assert t.rows["a"].judged_with == "b"
+    assert row_of(ck.check({"a": three(0.5), "b": three(2.5)}, t), "a").status == "met"
+    # b (a min row) just below its limit at one corner: a fails there only
+    v = ck.check({"a": three(0.5), "b": dict(three(2.5), **{bad_corner: math.nextafter(2.0, 0.0)})}, t)
+    assert row_of(v, "a").status == "missed"
+    assert [r.split(":")[0] for r in row_of(v, "a").reasons] == [f"corner {bad_corner}"]
+    # b at its limit is met, so a is met
+    assert row_of(ck.check({"a": three(0.5), "b": dict(three(2.5), **{bad_corner: 2.0})}, t), "a").status == "met"
+    # the tie runs one way: b is judged on its own figures
+    assert row_of(ck.check({"a": three(1.5), "b": three(2.5)}, t), "b").status == "met"
+
+
+@pytest.mark.parametrize("tie", ["c", "a", "''", "null", "3"])
+def test_tie_naming_no_other_row_is_garbled(tmp_path, tie):
+    p = write(tmp_path / "t.yaml", TIED.replace("judged_with: b", f"judged_with: {tie}"))
+    with pytest.raises(ck.CheckError, match="judged_with"):
+        ck.load_table(p)
+
+
+def test_tie_chain_or_missing_corner_is_garbled(tmp_path):
+    chain = TIED.replace("sense: min, corners: [tt, slow, fast], bench: null, built: false}",
+                         "sense: min, corners: [tt, slow, fast], bench: null, built: false, judged_with: a}")
+    assert chain.count("judged_with") == 2
+    with pytest.raises(ck.CheckError, match="no chains"):
+        ck.load_table(write(tmp_path / "chain.yaml", chain))
+    fewer = TIED.replace("sense: min, corners: [tt, slow, fast]", "sense: min, corners: [tt, slow]")
+    with pytest.raises(ck.CheckError, match="no corner"):
+        ck.load_table(write(tmp_path / "fewer.yaml", fewer))

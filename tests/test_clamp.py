@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import kitruns  # noqa: E402
 import clamp_flow as cf  # noqa: E402
 
 from ziguard.cells.clamp import clamp_finger, nominal_values, rppd_r  # noqa: E402
@@ -154,20 +155,26 @@ def test_lvs_fails_one_grid_step_off(kit, case, params, tmp_path, which, step):
         bw, bl = params["ballast_w_um"], params["ballast_l_um"]
         old, new = f"w={f(bw)} l={f(bl)}", f"w={f(bw)} l={f(bl + step * g)}"
     sp = cf.with_line(case["spice"], tmp_path / "bad.spice", old, new)
-    assert not cf.lvs_verdict(kit, case["gds"], sp, tmp_path / "lvs")
+    kinds = kitruns.lvs_fail_kinds(case["gds"], sp, tmp_path / "lvs")
+    # failed for the sized parameter, not for anything undecided
+    assert "device parameter mismatch" in kinds and "undecided" not in kinds, kinds
 
 
 @pytest.mark.flow
 def test_lvs_fails_without_the_nmos(kit, case, tmp_path):
     gds = cf.without_instances(case["gds"], tmp_path / "cut.gds", "nmos")
-    assert not cf.lvs_verdict(kit, gds, case["spice"], tmp_path / "lvs")
+    kinds = kitruns.lvs_fail_kinds(gds, case["spice"], tmp_path / "lvs")
+    # the ballast is still extracted: the NMOS is missing from the layout
+    assert "device mismatch" in kinds and "undecided" not in kinds, kinds
 
 
 @pytest.mark.flow
 def test_lvs_fails_on_garbled_schematic(kit, case, tmp_path):
     sp = tmp_path / "garbled.spice"
     sp.write_text(case["spice"].read_text().replace(".ENDS", "").replace("sg13_lv_nmos", "sg13_lv_nmoz"))
-    assert not cf.lvs_verdict(kit, case["gds"], sp, tmp_path / "lvs")
+    kinds = kitruns.lvs_fail_kinds(case["gds"], sp, tmp_path / "lvs")
+    # the misspelled model is a device of a class the layout does not have
+    assert "device mismatch" in kinds and "undecided" not in kinds, kinds
 
 
 @pytest.mark.flow
@@ -221,4 +228,6 @@ def test_folded_ballast_drc_and_lvs(kit, params, tmp_path):
     # one segment dropped from the schematic: LVS must fail
     bad = tmp_path / "one_segment.spice"
     bad.write_text("\n".join(ln for ln in sp.read_text().splitlines() if not ln.startswith("R2 ")) + "\n")
-    assert not cf.lvs_verdict(kit, gds, bad, tmp_path / "lvs_bad")
+    kinds = kitruns.lvs_fail_kinds(gds, bad, tmp_path / "lvs_bad")
+    # the layout's two segments are one rppd with m=2, the schematic's one m=1
+    assert "device parameter mismatch" in kinds and "undecided" not in kinds, kinds

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import kitruns  # noqa: E402
 import clamp_flow as cf  # noqa: E402
 
 from ziguard.cells.detector import DetectorParams, nominal_values, rc_detector, sizes  # noqa: E402
@@ -174,13 +175,16 @@ def test_lvs_fails_one_grid_step_off(kit, case, params, tmp_path, which, delta):
     assert text != case["spice"].read_text()
     sp = tmp_path / "bad.spice"
     sp.write_text(text)
-    assert not cf.lvs_verdict(kit, case["gds"], sp, tmp_path / "lvs")
+    kinds = kitruns.lvs_fail_kinds(case["gds"], sp, tmp_path / "lvs")
+    # the rppd's l, or one plate's A and P (cap_cmim compares A, P and m)
+    assert "device parameter mismatch" in kinds and "undecided" not in kinds, kinds
 
 
 @pytest.mark.flow
 def test_lvs_fails_with_a_plate_cut(kit, case, tmp_path):
     gds = cf.without_instances(case["gds"], tmp_path / "cut.gds", "cmim")
-    assert not cf.lvs_verdict(kit, gds, case["spice"], tmp_path / "lvs")
+    kinds = kitruns.lvs_fail_kinds(gds, case["spice"], tmp_path / "lvs")
+    assert "device mismatch" in kinds and "undecided" not in kinds, kinds
 
 
 @pytest.mark.flow

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import kitruns  # noqa: E402
 
 
+
 def _layout():
     ly = db.Layout()
     ly.dbu = 0.001
@@ -207,10 +208,13 @@ def test_lvs_reader_fails_on_a_wrong_schematic(kit, tmp_path):
     gds, net, spice = _write(kit, tmp_path, {}, "2kv")
     # the down-diode written as an up-diode
     net.write_text(spice.replace("diodevss_2kv", "diodevdd_2kv"))
-    assert not kit_lvs(kit, gds, net, tmp_path / "lvs1")["match"]
+    kinds = kitruns.lvs_fail_kinds(gds, net, tmp_path / "lvs1")
+    # two diodevdd in the schematic, one of each class in the layout
+    assert "device mismatch" in kinds and "undecided" not in kinds, kinds
     # PAD left out of the subcircuit line
     net.write_text(spice.replace(" PAD VDD VSS\n", " VDD VSS\n", 1))
-    assert not kit_lvs(kit, gds, net, tmp_path / "lvs2")["match"]
+    kinds = kitruns.lvs_fail_kinds(gds, net, tmp_path / "lvs2")
+    assert kinds == ["pin mismatch"], kinds
 
 
 @pytest.mark.flow
@@ -221,7 +225,9 @@ def test_lvs_reader_fails_on_empty_layout(kit, tmp_path):
     ly.write(str(gds))
     net = tmp_path / "diode_empty.spice"
     net.write_text(".SUBCKT zg_diode_empty PAD VDD VSS\n.ENDS zg_diode_empty\n")
-    assert not kit_lvs(kit, gds, net, tmp_path / "lvs")["match"]
+    kinds = kitruns.lvs_fail_kinds(gds, net, tmp_path / "lvs")
+    # nothing extracted, nothing compared: undecided, never a match nor a catch
+    assert kinds == ["undecided"], kinds
 
 
 def test_lvs_reader_fails_on_missing_input(kit, tmp_path):

@@ -72,6 +72,7 @@ def test_clean_cell_passes(clean_run):
     assert "Seal.a_Activ" in chip and "MIM.gR" in chip
     txt = clean_run["out"].with_suffix(".txt").read_text()
     assert "verdict: PASS" in txt and "Not run:" in txt
+    assert rep["undecided"] == [] and rep["cause"] == {"kind": "clean", "rules": [], "text": "clean: no violation"}
 
 
 @pytest.mark.flow
@@ -88,6 +89,10 @@ def test_spacing_just_past_limit_fails(cell, tmp_path):
     assert rep["verdict"] == "fail"
     assert rep["violations"] == {"M1.b": 1}
     assert rep["exit_code"] == 1
+    # the cause names the rule; the violation count is no undecided reason
+    assert rep["undecided"] == []
+    assert rep["cause"]["kind"] == "violations" and rep["cause"]["rules"] == ["M1.b"]
+    assert "M1.b 1" in rep["cause"]["text"]
 
 
 @pytest.mark.flow
@@ -118,6 +123,8 @@ def test_timeout_fails(cell, tmp_path):
     rep = drc.run_drc(cell["gds"], tmp_path / "run", timeout_s=0.5)
     assert rep["verdict"] == "fail"
     assert any("timed out" in r for r in rep["reasons"])
+    assert rep["cause"]["kind"] == "undecided" and rep["cause"]["rules"] == []
+    assert "timed out" in rep["cause"]["text"]
 
 
 # ---------------------------------------------------------------------------
@@ -135,6 +142,7 @@ def test_missing_lyrdb_fails(clean_run, tmp_path):
     _lyrdb(run).unlink()
     got = _judge(run, clean_run)
     assert got["reasons"] and got["total"] is None
+    assert got["undecided"] == got["reasons"]
 
 
 @pytest.mark.flow
@@ -159,10 +167,15 @@ def test_lyrdb_with_one_violation_fails(clean_run, tmp_path):
     r.save(str(f))
     got = _judge(run, clean_run, exit_code=1)
     assert got["total"] == 1 and got["violations"] == {"M1.b": 1}
-    assert got["reasons"]
-    # the same report with the kit's exit code 0 is inconsistent: also a failure
+    assert got["reasons"] and got["undecided"] == []
+    assert drc.drc_cause({**got, "verdict": "fail"})["rules"] == ["M1.b"]
+    # the same report with the kit's exit code 0 is inconsistent: also a failure,
+    # and undecided: the rule it names is not a cause to count
     got0 = _judge(run, clean_run, exit_code=0)
     assert any("exit code 0 with violations" in r for r in got0["reasons"])
+    assert any("exit code 0 with violations" in r for r in got0["undecided"])
+    c0 = drc.drc_cause({**got0, "verdict": "fail"})
+    assert c0["kind"] == "undecided" and c0["rules"] == []
 
 
 @pytest.mark.flow
@@ -199,21 +212,22 @@ def test_runner_log_error_line_fails(clean_run, tmp_path):
     log.write_text(log.read_text() + "17-Dec-2026 07:13:08 | ERROR   | Error parsing 'x.lyrdb': junk. Skipping.\n")
     got = _judge(run, clean_run)
     assert any("runner log error" in r for r in got["reasons"])
+    assert drc.drc_cause({**got, "verdict": "fail"})["kind"] == "undecided"
 
 
 @pytest.mark.flow
 def test_exit_code_sides(clean_run, tmp_path):
     run = _copy_run(clean_run, tmp_path)
     assert _judge(run, clean_run, exit_code=0)["reasons"] == []
-    assert _judge(run, clean_run, exit_code=1)["reasons"]        # crash with a clean report
-    assert _judge(run, clean_run, exit_code=None)["reasons"]     # never finished
+    assert _judge(run, clean_run, exit_code=1)["undecided"]      # crash with a clean report
+    assert _judge(run, clean_run, exit_code=None)["undecided"]   # never finished
 
 
 @pytest.mark.flow
 def test_report_for_another_cell_fails(clean_run, tmp_path):
     run = _copy_run(clean_run, tmp_path)
     got = _judge(run, clean_run, topcell="othercell")
-    assert got["reasons"]
+    assert got["reasons"] and got["undecided"]
 
 
 # ---------------------------------------------------------------------------
@@ -233,6 +247,7 @@ def test_no_gds_fails(tmp_path):
     rep = drc.run_drc(tmp_path / "missing.gds", tmp_path / "run")
     assert rep["verdict"] == "fail"
     assert any("does not exist" in r for r in rep["reasons"])
+    assert rep["cause"]["kind"] == "undecided" and "does not exist" in rep["cause"]["text"]
 
 
 def test_cli_no_gds_exits_nonzero(tmp_path):
@@ -247,6 +262,25 @@ def test_missing_tool_fails(cell, tmp_path, monkeypatch):
     rep = drc.run_drc(cell["gds"], tmp_path / "run")
     assert rep["verdict"] == "fail"
     assert any("PYTHON_EXE" in r for r in rep["reasons"])
+
+
+@pytest.mark.parametrize("rep,kind", [
+    ({"undecided": [], "total": 0, "violations": {}, "verdict": "pass"}, "clean"),
+    ({"undecided": [], "total": 2, "violations": {"M3.b": 1, "M1.b": 1}, "verdict": "fail"}, "violations"),
+    # a report that cannot be judged is never clean nor a named rule
+    ({"undecided": ["kit DRC timed out after 1 s"], "total": None, "violations": {}, "verdict": "fail"},
+     "undecided"),
+    ({"undecided": ["runner log error"], "total": 1, "violations": {"M3.b": 1}, "verdict": "fail"}, "undecided"),
+    ({"total": 1, "violations": {"M3.b": 1}, "verdict": "fail"}, "undecided"),         # no undecided list
+    ({"undecided": [], "total": None, "violations": {}, "verdict": "fail"}, "undecided"),
+    ({"undecided": [], "total": "1", "violations": {"M3.b": 1}, "verdict": "fail"}, "undecided"),
+    ({"undecided": [], "total": 2, "violations": {"M3.b": 1}, "verdict": "fail"}, "undecided"),
+    ({"undecided": [], "total": 0, "violations": {}, "verdict": "fail"}, "undecided"),
+])
+def test_drc_cause(rep, kind):
+    got = drc.drc_cause(rep)
+    assert got["kind"] == kind
+    assert got["rules"] == (["M1.b", "M3.b"] if kind == "violations" else [])
 
 
 def _synthetic_rdb(path: Path, cats: list[str], items: dict[str, int], top="x"):

@@ -59,6 +59,7 @@ def test_clean_cell_passes(clean_run):
     assert ".SUBCKT" in Path(rep["extracted_netlist"]).read_text()
     assert "exactly" in rep["compared_by_kit_deck"] and "1 %" in rep["compared_by_kit_deck"]
     assert [v["port"] for v in rep["wrapper"]["labels"].values()] == PORTS
+    assert rep["causes"] == [] and rep["cause_kinds"] == [] and rep["cause"] == "match"
 
 
 # ---------------------------------------------------------------------------
@@ -113,6 +114,12 @@ def test_size_just_past_tolerance_fails(cell, damaged, name, tmp_path):
     assert not rep["block"]["match"]
     (c,) = rep["block"]["circuits"]
     assert c["status"] == "NoMatch" and c["devices_unmatched"]
+    # the cause, read from the cross-reference: the sized device's parameter,
+    # both values named; nothing undecided
+    assert "device parameter mismatch" in rep["cause_kinds"] and "undecided" not in rep["cause_kinds"]
+    par = "W" if name.startswith("mos") else "A"
+    hit = [x for x in rep["causes"] if x["part"] == "block" and x["kind"] == "device parameter mismatch"]
+    assert hit and f" {par} " in hit[0]["text"] and "(layout) vs" in hit[0]["text"], hit
 
 
 @pytest.mark.flow
@@ -121,6 +128,7 @@ def test_size_just_inside_tolerance_passes(cell, name, tmp_path):
     text = lvs.tolerance_inside_copies(Path(cell["spice"]).read_text())[name]
     rep = lvs.run_lvs(cell["gds"], _write(tmp_path, name, text), tmp_path / "run", ports=PORTS)
     assert rep["verdict"] == "pass", rep["reasons"]
+    assert rep["causes"] == [] and rep["cause"] == "match"
 
 
 @pytest.mark.flow
@@ -138,6 +146,9 @@ def test_ports_swapped_fails_by_wrapper(cell, damaged, tmp_path):
     assert not rep["wrapper"]["match"]
     msgs = [m["text"] for c in rep["wrapper"]["circuits"] for m in c["messages"]]
     assert any("Port mismatch" in m and "P1" in m for m in msgs)
+    # the cause: a port order mismatch of the wrapper, and nothing else
+    assert rep["cause_kinds"] == ["port order mismatch"], rep["causes"]
+    assert all(x["part"] == "wrapper" for x in rep["causes"])
 
 
 # ---------------------------------------------------------------------------
@@ -152,6 +163,8 @@ def test_empty_layout_fails(cell, tmp_path):
     rep = lvs.run_lvs(gds, cell["spice"], tmp_path / "run", ports=PORTS)
     assert rep["verdict"] == "fail"
     assert any("empty cross-reference" in r for r in rep["block"]["reasons"])
+    # nothing compared: undecided, not a mismatch
+    assert [x["kind"] for x in rep["block"]["causes"]] == ["undecided"]
 
 
 @pytest.mark.flow
@@ -175,6 +188,10 @@ def test_missing_pin_label_fails(cell, tmp_path):
     assert any("Port mismatch" in m["text"] for m in c["messages"])
     assert not rep["block"]["match"]
     assert "no pin label" in rep["wrapper"]["reasons"][0]
+    # the cause: a pin mismatch in the block (the log's port entry) and in the
+    # wrapper's set-up (a port without a label), nothing undecided
+    assert rep["cause_kinds"] == ["pin mismatch"], rep["causes"]
+    assert {x["part"] for x in rep["causes"]} == {"block", "wrapper"}
 
 
 @pytest.mark.flow
@@ -190,6 +207,11 @@ def test_one_circuit_of_several_mismatches(tmp_path):
     assert st["signoff_cell"] == "Match" and st["signoff_res"] == "NoMatch"
     assert not bad["match"]
     assert any("signoff_res" in r for r in bad["reasons"])
+    # the cause: the rppd's l in signoff_res, the one circuit that differs
+    par = [x for x in bad["causes"] if x["kind"] == "device parameter mismatch"]
+    assert par and all(x["circuit"] == "signoff_res" for x in par), bad["causes"]
+    assert " l 1 (layout) vs 1.005 (schematic)" in par[0]["text"], par
+    assert "undecided" not in lvs.cause_kinds(bad["causes"])
 
 
 @pytest.mark.flow
@@ -197,6 +219,7 @@ def test_timeout_fails(cell, tmp_path):
     rep = lvs.run_lvs(cell["gds"], cell["spice"], tmp_path / "run", ports=PORTS, timeout_s=0.5)
     assert rep["verdict"] == "fail"
     assert any("timed out" in r for r in rep["reasons"])
+    assert "undecided" in rep["cause_kinds"] and "timed out" in rep["cause"]
 
 
 # garbled copies of the clean run, judged without running the kit again
@@ -212,6 +235,7 @@ def test_judge_clean_copy_passes(clean_run, tmp_path):
     run = _copy_block(clean_run, tmp_path)
     got = lvs.judge_lvs_run(run, clean_run["cell"]["gds"], clean_run["cell"]["topcell"], 0)
     assert got["match"], got["reasons"]
+    assert got["causes"] == []
 
 
 @pytest.mark.flow
@@ -222,8 +246,10 @@ def test_truncated_lvsdb_fails(clean_run, tmp_path):
     f.write_text(text[: len(text) * 2 // 3])
     got = lvs.read_lvsdb(f, clean_run["cell"]["topcell"])
     assert not got["match"] and got["reasons"]
+    assert lvs.cause_kinds(got["causes"]) == ["undecided"]
     got = lvs.judge_lvs_run(run, clean_run["cell"]["gds"], clean_run["cell"]["topcell"], 0)
     assert not got["match"]
+    assert lvs.cause_kinds(got["causes"]) == ["undecided"]
 
 
 @pytest.mark.flow
@@ -233,6 +259,7 @@ def test_missing_lvsdb_fails(clean_run, tmp_path):
         f.unlink()
     got = lvs.judge_lvs_run(run, clean_run["cell"]["gds"], clean_run["cell"]["topcell"], 0)
     assert not got["match"] and any("missing" in r for r in got["reasons"])
+    assert lvs.cause_kinds(got["causes"]) == ["undecided"]
 
 
 @pytest.mark.flow
@@ -248,10 +275,13 @@ def test_lvsdb_with_one_error_entry_fails(clean_run, tmp_path):
     got = lvs.read_lvsdb(f, clean_run["cell"]["topcell"])
     assert [c["status"] for c in got["circuits"]] == ["Match"]
     assert not got["match"] and any("Port mismatch" in r for r in got["reasons"])
+    # in the block's own circuit a port entry is a pin mismatch (the wrapper's
+    # circuit would make it a port order mismatch)
+    assert [x["kind"] for x in got["causes"]] == ["pin mismatch"]
     # a warning entry instead is reported, not failed
     f.write_text(new.replace("M(E B(", "M(W B("))
     got = lvs.read_lvsdb(f, clean_run["cell"]["topcell"])
-    assert got["match"] and got["messages"]
+    assert got["match"] and got["messages"] and got["causes"] == []
 
 
 @pytest.mark.flow
@@ -260,18 +290,21 @@ def test_deck_log_sides(clean_run, tmp_path):
     cell = clean_run["cell"]
     (log,) = [p for p in run.glob("*.log") if not p.name.startswith("lvs_run_")]
     orig = log.read_text()
+    def undecided(code):
+        got = lvs.judge_lvs_run(run, cell["gds"], cell["topcell"], code)
+        return not got["match"] and lvs.cause_kinds(got["causes"]) == ["undecided"]
     log.write_text(orig.replace("LVS Total Run time", "LVS run"))
-    assert not lvs.judge_lvs_run(run, cell["gds"], cell["topcell"], 0)["match"]
+    assert undecided(0)
     log.write_text(orig.replace("Congratulations! Netlists match.", "ERROR : Netlists don't match"))
-    assert not lvs.judge_lvs_run(run, cell["gds"], cell["topcell"], 0)["match"]
+    assert undecided(0)           # the log and the database disagree
     log.write_text(orig)
     assert lvs.judge_lvs_run(run, cell["gds"], cell["topcell"], 0)["match"]
-    assert not lvs.judge_lvs_run(run, cell["gds"], cell["topcell"], 1)["match"]
-    assert not lvs.judge_lvs_run(run, cell["gds"], cell["topcell"], None)["match"]
+    assert undecided(1)
+    assert undecided(None)
     # the extracted netlist is part of the report: without it, a failure
     for p in run.glob("*_extracted.cir"):
         p.unlink()
-    assert not lvs.judge_lvs_run(run, cell["gds"], cell["topcell"], 0)["match"]
+    assert undecided(0)
 
 
 # ---------------------------------------------------------------------------
@@ -284,12 +317,14 @@ def test_reused_run_dir_refused(cell, tmp_path):
     rep = lvs.run_lvs(cell["gds"], cell["spice"], run, ports=PORTS)
     assert rep["verdict"] == "fail"
     assert any("not empty" in r for r in rep["reasons"])
+    assert rep["cause_kinds"] == ["undecided"]
     assert sorted(p.name for p in run.iterdir()) == ["old.log"]
 
 
 def test_no_gds_fails(cell, tmp_path):
     rep = lvs.run_lvs(tmp_path / "none.gds", cell["spice"], tmp_path / "run", ports=PORTS)
     assert rep["verdict"] == "fail" and any("does not exist" in r for r in rep["reasons"])
+    assert rep["cause_kinds"] == ["undecided"]
     rc = lvs.main([str(tmp_path / "none.gds"), cell["spice"], "--run-dir", str(tmp_path / "run2"),
                    "--ports", ",".join(PORTS), "--out", str(tmp_path / "r.json")])
     assert rc != 0
@@ -303,12 +338,14 @@ def test_no_spice_fails(cell, tmp_path):
 def test_no_port_order_fails(cell, tmp_path):
     rep = lvs.run_lvs(cell["gds"], cell["spice"], tmp_path / "run", ports=None)
     assert rep["verdict"] == "fail" and any("pin order" in r for r in rep["reasons"])
+    assert rep["cause_kinds"] == ["undecided"]
 
 
 def test_missing_tool_fails(cell, tmp_path, monkeypatch):
     monkeypatch.delenv("PYTHON_EXE", raising=False)
     rep = lvs.run_lvs(cell["gds"], cell["spice"], tmp_path / "run", ports=PORTS)
     assert rep["verdict"] == "fail" and any("PYTHON_EXE" in r for r in rep["reasons"])
+    assert rep["cause_kinds"] == ["undecided"] and "PYTHON_EXE" in rep["cause"]
 
 
 def test_wrapper_refuses_bad_inputs(cell, tmp_path):
@@ -317,13 +354,15 @@ def test_wrapper_refuses_bad_inputs(cell, tmp_path):
     wsp = Path(w["spice"]).read_text()
     assert f"X1 P1 P2 P3 P4 {cell['topcell']}" in wsp
     assert list(w["labels"]) == ["P1", "P2", "P3", "P4"]
-    with pytest.raises(lvs.SignoffError, match="no pin label"):
+    with pytest.raises(lvs.PinOrderError, match="no pin label"):
         lvs.make_wrapper(Path(cell["gds"]), text, cell["topcell"], PORTS + ["NOPE"], tmp_path / "w2")
-    with pytest.raises(lvs.SignoffError, match="pins"):
+    with pytest.raises(lvs.PinOrderError, match="pins"):
         lvs.make_wrapper(Path(cell["gds"]), text, cell["topcell"], PORTS[:3], tmp_path / "w3")
-    with pytest.raises(lvs.SignoffError, match="no .SUBCKT"):
+    # a wrapper that cannot be built for another reason is no pin mismatch
+    with pytest.raises(lvs.SignoffError, match="no .SUBCKT") as e:
         lvs.make_wrapper(Path(cell["gds"]), text.replace("signoff_cell", "other"), cell["topcell"],
                          PORTS, tmp_path / "w4")
+    assert not isinstance(e.value, lvs.PinOrderError)
 
 
 def test_xref_log_reader():
@@ -340,11 +379,43 @@ def test_xref_log_reader():
 
 def test_read_lvsdb_missing_and_garbage(tmp_path):
     got = lvs.read_lvsdb(tmp_path / "none.lvsdb")
-    assert not got["match"]
+    assert not got["match"] and lvs.cause_kinds(got["causes"]) == ["undecided"]
     f = tmp_path / "g.lvsdb"
     f.write_text("#%lvsdb-klayout\nZ(\n)\n")
     got = lvs.read_lvsdb(f)
-    assert not got["match"]
+    assert not got["match"] and lvs.cause_kinds(got["causes"]) == ["undecided"]
+
+
+@pytest.mark.parametrize("text,wrapper,kind", [
+    ("Port mismatch 'P1' vs. 'P2'", True, "port order mismatch"),
+    ("Port mismatch 'G' vs. 'X'", False, "pin mismatch"),
+    ("Net $4 is not matching any net from reference netlist", False, "net mismatch"),
+    ("Net $4 is not matching any net from reference netlist", True, "net mismatch"),
+    ("Device count differs", False, "device mismatch"),
+    ("something else went wrong", False, "mismatch of unknown cause"),
+])
+def test_log_entry_causes(text, wrapper, kind):
+    assert lvs._log_cause(text, "c", wrapper)["kind"] == kind
+
+
+def test_parent_not_compared_entry_is_no_cause_of_its_own():
+    t = ("Circuits top_zgwrap and TOP_ZGWRAP could not be compared because the following "
+         "subcircuits failed to compare:\n  A: top\n  B: TOP")
+    assert lvs._log_cause(t, "top_zgwrap", True) is None
+
+
+def test_cause_text_and_kinds():
+    causes = [{"part": "wrapper", "kind": "net mismatch", "circuit": "a", "text": "net X / Y: Mismatch"},
+              {"part": "block", "kind": "device parameter mismatch", "circuit": "a", "text": "W 1 vs 2"}]
+    assert lvs.cause_kinds(causes) == ["device parameter mismatch", "net mismatch"]   # CAUSE_KINDS order
+    t = lvs.cause_text({"causes": causes, "verdict": "fail"})
+    assert t.startswith("device parameter mismatch: block: W 1 vs 2 | net mismatch: wrapper: ")
+    assert lvs.cause_text({"causes": [], "verdict": "pass"}) == "match"
+    # a failed report without a cause, or without the section, is undecided, never a match
+    assert lvs.cause_text({"causes": [], "verdict": "fail"}).startswith("undecided")
+    assert lvs.cause_text({"verdict": "fail"}).startswith("undecided")
+    with pytest.raises(ValueError):
+        lvs._cause("no such kind", None, "x")
 
 
 def test_spice_values():

@@ -204,8 +204,9 @@ def test_vdd_metal4_over_a_clamp_passes(kit, lna, tmp_path):
     planted = {}
 
     def patch(ly, top):
-        # the VDD track (Metal3 under the VDD text) and a VDD Metal4 strap on C0
-        at = next(s.text.trans.disp for s in shapes(top, kit, "Metal3.text").each()
+        # the VDD track (Metal3 under the VDD text, which is on the Metal5 rail over
+        # it) and a VDD Metal4 strap on C0
+        at = next(s.text.trans.disp for s in shapes(top, kit, "Metal5.text").each()
                   if s.is_text() and s.text.string == "VDD")
         track = next(s.box for s in shapes(top, kit, "Metal3").each()
                      if s.is_box() and s.box.contains(db.Point(at.x, at.y)))

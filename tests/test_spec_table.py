@@ -1,6 +1,7 @@
 """The table against the specification's own text (the fixture copy of the
 ziguard specification), and the corners against those the issue "The spine"
-fixes."""
+fixes. Every condition (the benches' stimuli) is a quantity of its row's text,
+or of the specification's words that the row's notes quote for it."""
 import math
 import re
 from pathlib import Path
@@ -22,7 +23,13 @@ UNITS = {  # unit in the specification's text -> (factor to SI, SI unit)
     "kOhm": (1e3, "Ohm"), "dB": (1.0, "dB"), "%": (0.01, "1"),
 }
 WORDS = {"zero": (0.0, "count"), "twentyfold": (20.0, "1"), "half": (0.5, "1")}
-SUFFIX = {"_v": "V", "_s": "s", "_f": "F", "_ohm": "Ohm", "_hz": "Hz"}
+SUFFIX = {"_v": "V", "_s": "s", "_f": "F", "_ohm": "Ohm", "_hz": "Hz", "_a": "A"}
+QUOTE = re.compile(r'condition (\w+): "([^"]+)"')
+# a condition that the specification leaves open and an issue sets, quoted from
+# that issue (its text is a fixture): 'condition K, set by the issue "TITLE": "WORDS"'
+ISSUE_QUOTE = re.compile(r'condition (\w+), set by the issue "([^"]+)": "([^"]+)"')
+ISSUES = {" ".join(t.split("\n", 1)[0].lstrip("# ").split()): " ".join(t.split())
+          for t in (f.read_text() for f in (ROOT / "tests" / "fixtures").glob("issue-*.md"))}
 NUM = r"-?\d+(?:\.\d+)?"
 QTY = re.compile(rf"(?<![\w.\-])({NUM})(?:\s+to\s+({NUM}))?\s*(kV|V|mA|nA|us|ns|minutes|fF|pF|GHz|kOhm|dB|%)(?!\w)")
 FACTOR = re.compile(rf"factor of ({NUM})")
@@ -47,19 +54,75 @@ def quantities(text: str) -> list[tuple[float, str]]:
     return out
 
 
+def quoted(row) -> dict[str, str]:
+    """{condition key: the specification's words} that the row's notes quote for
+    conditions its own text does not state."""
+    out = {}
+    for k, words in QUOTE.findall(row.notes):
+        assert k not in out, (row.id, k)
+        out[k] = words
+    for k, _, _ in ISSUE_QUOTE.findall(row.notes):
+        assert k not in out, (row.id, k)
+        out[k] = None
+    return out
+
+
+def issue_quoted(row) -> dict[str, tuple[str, str]]:
+    """{condition key: (issue title, the issue's words)} for conditions the
+    specification leaves open and an issue sets."""
+    return {k: (title, words) for k, title, words in ISSUE_QUOTE.findall(row.notes)}
+
+
+def unit_of(key: str) -> str:
+    return next((u for s, u in SUFFIX.items() if key.endswith(s)), "1")
+
+
+def condition_quantities(key, value) -> list[tuple[float, str]]:
+    return [(float(x), unit_of(key)) for x in (value if isinstance(value, list) else [value])]
+
+
 def expected(row) -> list[tuple[float, str]]:
+    """The quantities the row's own text must state: its limit and every
+    condition that its notes do not quote from elsewhere in the specification."""
     out = []
+    q = quoted(row)
     if row.sense == "within" and row.limit is not None:
         # a band around the text's value: its centre is the quantity the text states
         out.append(((row.limit[0] + row.limit[1]) / 2, row.unit))
     elif row.sense != "bool" and row.limit is not None:
         out.append((float(row.limit), row.unit))
     for k, v in row.conditions.items():
-        if isinstance(v, str):
+        if isinstance(v, str) or k in q:
             continue
-        unit = next((u for s, u in SUFFIX.items() if k.endswith(s)), "1")
-        for x in (v if isinstance(v, list) else [v]):
-            out.append((float(x), unit))
+        out += condition_quantities(k, v)
+    return out
+
+
+def quoted_failures(row) -> list[str]:
+    """Each quoted condition against the words it quotes: the words are the
+    specification's and state exactly the condition's value(s) in its unit."""
+    out = []
+    for k, (title, words) in issue_quoted(row).items():
+        text = ISSUES.get(" ".join(title.split()))
+        if text is None:
+            out.append(f"{row.id}: {k}: no issue {title!r} among the fixtures")
+        elif k not in row.conditions:
+            out.append(f"{row.id}: notes quote condition {k}, which the row does not have")
+        elif " ".join(words.split()) not in text:
+            out.append(f"{row.id}: {k}: {words!r} is not the words of the issue {title!r}")
+        elif not same(quantities(words), condition_quantities(k, row.conditions[k])):
+            out.append(f"{row.id}: {k} = {row.conditions[k]!r} is not what {words!r} states")
+    for k, words in quoted(row).items():
+        if words is None:
+            continue
+        if k not in row.conditions:
+            out.append(f"{row.id}: notes quote condition {k}, which the row does not have")
+            continue
+        if " ".join(words.split()) not in SPEC_FLAT:
+            out.append(f"{row.id}: {k}: {words!r} is not the specification's words")
+            continue
+        if not same(quantities(words), condition_quantities(k, row.conditions[k])):
+            out.append(f"{row.id}: {k} = {row.conditions[k]!r} is not what {words!r} states")
     return out
 
 
@@ -96,6 +159,45 @@ def test_limits_and_conditions_are_the_quantities_of_the_text(table):
         for k, v in row.conditions.items():
             if isinstance(v, str):
                 assert re.search(rf"\b{re.escape(v)}\b", row.text), (row.id, k, v)
+        assert quoted_failures(row) == [], row.id
+
+
+def test_quoted_conditions_and_their_checks():
+    # the rows whose conditions come from words outside their own text
+    t = ck.load_table()
+    assert quoted(t.rows["cesd"]) == {"f0_hz": "a single-stage cascode LNA at 2.44 GHz"}
+    assert quoted(t.rows["clamp_leakage"]) == {"vdd_v": "with sg13_lv devices at 1.2 V"}
+    # a quoted value changed, quoted words that are not the specification's, a quote
+    # of a condition the row lacks, and a condition neither stated nor quoted: each fails
+    import dataclasses
+    row = t.rows["cesd"]
+    bad = [dataclasses.replace(row, conditions={"f0_hz": 2.45e9}),
+           dataclasses.replace(row, notes=row.notes.replace("2.44 GHz", "2.45 GHz")),
+           dataclasses.replace(row, conditions={})]
+    for b in bad:
+        assert quoted_failures(b), b
+    unquoted = dataclasses.replace(row, notes="")
+    assert not same(quantities(unquoted.text), expected(unquoted))
+
+
+def test_conditions_an_issue_sets_are_quoted_from_it():
+    """router_equal_resistance: the specification states no tolerance; both
+    limits are quoted from the issue that sets them (a fixture). A value
+    changed, the words changed, an unknown issue or a quoted key the row
+    lacks: each fails."""
+    import dataclasses
+    row = ck.load_table().rows["router_equal_resistance"]
+    q = issue_quoted(row)
+    assert set(q) == {"spread_max", "estimate_within"}
+    assert row.conditions == {"spread_max": 0.05, "estimate_within": 0.10}
+    assert quoted_failures(row) == []
+    bad = [dataclasses.replace(row, conditions={**row.conditions, "spread_max": 0.06}),
+           dataclasses.replace(row, conditions={**row.conditions, "estimate_within": 0.2}),
+           dataclasses.replace(row, notes=row.notes.replace("at most 5 %", "at most 6 %")),
+           dataclasses.replace(row, notes=row.notes.replace("Equal path resistance", "Equal path R")),
+           dataclasses.replace(row, conditions={"estimate_within": 0.10})]
+    for b in bad:
+        assert quoted_failures(b), b.conditions
 
 
 def find(pattern):
@@ -153,6 +255,25 @@ def test_the_specification_s_figures(table):
         assert math.isclose(R[rid].limit, pct / 100) and R[rid].sense == "max"
     (mins,) = find(r"ends within (\d+(?:\.\d+)?) minutes")
     assert R["ci_runtime"].limit == mins * 60
+
+
+def test_the_specification_s_stimuli_outside_the_rows_own_words(table):
+    # the conditions the benches read that the row's own text does not state, and
+    # the tie of S21 to the supply current
+    R = table.rows
+    (ghz,) = find(r"single-stage cascode LNA at (\d+(?:\.\d+)?) GHz")
+    assert ghz == 2.44
+    for rid in ("cesd", "client_lna_laid_out"):
+        assert math.isclose(R[rid].conditions["f0_hz"], ghz * 1e9, rel_tol=1e-12), rid
+    (vdd,) = find(r"with sg13_lv devices at (\d+(?:\.\d+)?) V")
+    assert vdd == 1.2 and R["clamp_leakage"].conditions["vdd_v"] == vdd
+    s21, ima = find(r"S21 is at least (\d+(?:\.\d+)?) dB, at no more than (\d+(?:\.\d+)?) mA from the supply")
+    assert math.isclose(R["lna_s21"].conditions["supply_current_max_a"], ima * 1e-3, rel_tol=1e-12)
+    assert R["lna_s21"].conditions["supply_current_max_a"] == R["lna_supply_current"].limit
+    assert R["lna_s21"].judged_with == "lna_supply_current" and R["lna_supply_current"].judged_with is None
+    assert not R["lna_s21"].built and not R["lna_supply_current"].built
+    # no other row is tied (the specification ties only S21)
+    assert [r.id for r in R.values() if r.judged_with] == ["lna_s21"]
 
 
 def test_every_listed_item_of_the_specification_has_a_row(table):

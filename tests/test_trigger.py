@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import kitruns  # noqa: E402
 import clamp_flow as cf  # noqa: E402
 
 from ziguard.cells.trigger import trigger_pmos  # noqa: E402
@@ -101,19 +102,26 @@ def test_lvs_match_and_values(kit, case, params):
 @pytest.mark.parametrize("new", ["w=10.005u", "w=9.995u"])
 def test_lvs_fails_one_grid_step_off(kit, case, tmp_path, new):
     sp = cf.with_line(case["spice"], tmp_path / "bad.spice", "w=10u", new)
-    assert not cf.lvs_verdict(kit, case["gds"], sp, tmp_path / "lvs")
+    kinds = kitruns.lvs_fail_kinds(case["gds"], sp, tmp_path / "lvs")
+    assert "device parameter mismatch" in kinds and "undecided" not in kinds, kinds
 
 
 @pytest.mark.flow
 def test_lvs_fails_on_swapped_gate(kit, case, tmp_path):
     sp = cf.with_line(case["spice"], tmp_path / "bad.spice", "M1 T X G VDD", "M1 T G X VDD")
-    assert not cf.lvs_verdict(kit, case["gds"], sp, tmp_path / "lvs")
+    kinds = kitruns.lvs_fail_kinds(case["gds"], sp, tmp_path / "lvs")
+    # one device, so its nets pair by topology and the pins G and X land on
+    # each other's net (seen: a pin mismatch); never a device or undecided cause
+    assert kinds and set(kinds) <= {"pin mismatch", "net mismatch"}, kinds
 
 
 @pytest.mark.flow
 def test_lvs_fails_without_the_pmos(kit, case, tmp_path):
     gds = cf.without_instances(case["gds"], tmp_path / "cut.gds", "pmos")
-    assert not cf.lvs_verdict(kit, gds, case["spice"], tmp_path / "lvs")
+    kinds = kitruns.lvs_fail_kinds(gds, case["spice"], tmp_path / "lvs")
+    # the PMOS is the leaf's only device: nothing is extracted, nothing
+    # compared, and the reader calls that undecided (never a catch), not a match
+    assert kinds == ["undecided"], kinds
 
 
 @pytest.mark.flow

@@ -3,7 +3,10 @@
 Results come from bench JSON files ({"rows": {row_id: {corner: value}}}).
 Each row of the table is judged over every corner it lists: a missing
 corner, a null or a non-finite value fails the row; the worst value is
-taken by the row's sense; the row is met only if every corner passes.
+taken by the row's sense; the row is met only if every corner passes. A row
+with `judged_with` (the id of another row) passes a corner only when that
+row is also met at the same corner (the specification ties S21 to the supply
+current); a tied row with no figure there fails the corner.
 
 CI fails (exit non-zero) when a row recorded met is missed or has no figure,
 a bench file is unreadable or garbled, a result names an unknown row or
@@ -33,7 +36,7 @@ SENSES = ("max", "min", "ratio_within", "within", "bool")
 NON_GATING = ("stretch", "next_release")   # printed; do not count against a release
 NO_CORNER = "none"                         # a figure that does not depend on a device corner
 ROW_KEYS = {"id", "section", "text", "kind", "limit", "unit", "sense", "corners", "bench", "built"}
-ROW_OPTIONAL = {"conditions", "notes"}
+ROW_OPTIONAL = {"conditions", "notes", "judged_with"}
 CHECK_SCHEMA = "ziguard-check/1"
 MET_SCHEMA = "ziguard-met/1"
 
@@ -56,6 +59,7 @@ class Row:
     built: bool
     conditions: dict = field(default_factory=dict)
     notes: str = ""
+    judged_with: str | None = None      # the row this row is tied to, corner by corner
 
     @property
     def gating(self) -> bool:
@@ -128,8 +132,22 @@ def load_table(path: str | Path | None = None, corners_path: str | Path | None =
                 raise CheckError(f"{rid}: limit {lim!r} is not a finite number")
             if sense == "ratio_within" and lim <= 1:
                 raise CheckError(f"{rid}: a ratio_within limit is a factor above 1")
+        if "judged_with" in r and not (isinstance(r["judged_with"], str) and r["judged_with"]):
+            raise CheckError(f"{rid}: judged_with must name a row (got {r['judged_with']!r})")
         rows[rid] = Row(**{k: r[k] for k in ROW_KEYS}, conditions=r.get("conditions") or {},
-                        notes=r.get("notes") or "")
+                        notes=r.get("notes") or "", judged_with=r.get("judged_with"))
+    for rid, row in rows.items():
+        tie = row.judged_with
+        if tie is None:
+            continue
+        if tie not in rows or tie == rid:
+            raise CheckError(f"{rid}: judged_with {tie!r} names no other row of the table")
+        if rows[tie].judged_with is not None:
+            raise CheckError(f"{rid}: judged_with {tie!r}, which is itself judged with "
+                             f"{rows[tie].judged_with!r} (no chains)")
+        lost = [c for c in row.corners if c not in rows[tie].corners]
+        if lost:
+            raise CheckError(f"{rid}: judged_with {tie!r}, which has no corner {lost}")
     return Table(rows=rows, corners=known, path=str(path))
 
 
@@ -150,6 +168,7 @@ class RowVerdict:
     reasons: list[str] = field(default_factory=list)
     recorded: bool = False      # recorded met in the committed record
     gating: bool = True
+    judged_with: str | None = None   # the row this one is tied to, corner by corner
 
 
 @dataclass
@@ -267,6 +286,35 @@ def _value_ok_type(row: Row, v: Any) -> bool:
     return isinstance(v, bool) if row.sense == "bool" else _is_num(v)
 
 
+def _tied_corner(row: Row, figs: Any, c: str) -> str | None:
+    """Why `row` (the row another is judged with) is not met at corner `c`, or
+    None when it is met there."""
+    if not isinstance(figs, dict) or figs.get(c) is None:
+        return "no figure"
+    v = figs[c]
+    if not _value_ok_type(row, v):
+        return f"figure {v!r} of the wrong type"
+    if row.sense != "bool" and not math.isfinite(v):
+        return f"non-finite figure {v}"
+    if row.limit is None:
+        return "no limit stated"
+    if not _corner_ok(row, v):
+        return f"{_fmt(v, row.unit)} past the limit"
+    return None
+
+
+def _apply_tie(rv: RowVerdict, row: Row, table: Table, results: dict) -> None:
+    """A row judged with another fails each corner where the other is not met."""
+    tie = table.rows[row.judged_with]
+    rv.judged_with = tie.id
+    for c in row.corners:
+        why = _tied_corner(tie, results.get(tie.id), c)
+        if why is not None:
+            rv.reasons.append(f"corner {c}: {tie.id} not met at the same corner ({why})")
+    if rv.reasons:
+        rv.status = "missed"
+
+
 def check(results: dict, table: Table, met: dict | None = None, design: str = "spine") -> Verdict:
     """Judge `results` ({row_id: {corner: value}}) against `table`.
 
@@ -305,6 +353,8 @@ def check(results: dict, table: Table, met: dict | None = None, design: str = "s
         else:
             clean = {c: v for c, v in figs.items() if c in row.corners and _value_ok_type(row, v)}
             rv = _judge(row, clean)
+            if row.judged_with is not None:
+                _apply_tie(rv, row, table, results)
         if rid in met:
             rv.recorded = True
             if rv.status == "not_built":

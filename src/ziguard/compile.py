@@ -9,8 +9,18 @@ rails (Metal3 with Metal5 over it). Every leaf port (Metal2) but PAD is
 reached from above: a Via2/Metal3/Via3 patch on the port and a vertical
 Metal4 strap down to its net's track; straps of different nets in one leaf
 get disjoint x intervals. PAD goes up instead: a short via stack at the
-centre of each ESD stripe, TopMetal1 and TopMetal2 straps, and a TopMetal2
-bus above the clamp fingers (never over one) to the pad left of the row.
+centre of each ESD stripe, a TopMetal1 plate with TopVia2, and TopMetal2
+above: a drop per stripe, a bar across the finger's two drops, a stub up to
+the finger's own lane, and the lane from the pad's edge (the pad left of the
+row; the lanes above the clamp fingers, never over one).
+
+The router gives every finger the same path R (route.PATH_CLASSES): the PAD
+lanes are sized so that each stripe's path from the pad is the same
+(route.plan_lanes), and each finger of a kind gets the same straps to the
+VDD and VSS rails, which are pins along their whole length (Metal5.pin), so
+its path to its rail is its own straps. The router's estimate of each path
+(kit sheet and via R) goes to compile.json under `paths`, with the port
+shapes of each class; the extraction stage proves it (signoff.paths).
 """
 from __future__ import annotations
 
@@ -32,7 +42,8 @@ from .cells.trigger import TriggerParams, trigger_pmos
 from .kit import Kit, KitError, get_kit, um
 from .netlist_writer import rename_device, write_subckt
 from .place import centroid_order
-from .route import _ins, via_array, via_stack
+from .route import (PATH_CLASSES, Lane, _ins, draw_lanes, pad_bottom, plan_lanes, sheet_and_via_r,
+                    strap_r, via_array)
 
 # ---------------------------------------------------------------- spec file
 
@@ -55,6 +66,13 @@ class DiodeSpec:
 # 2.9 mm (43 um per finger plus the 3 um gap; 64 clamp and 16 diode fingers
 # compile in about 10 s); more only makes a GDS nobody would tape out.
 MAX_DIODE_FINGERS = 16
+# The PAD feed above each stripe: TopVia2 cuts across its TopMetal1 plate (two:
+# 2 x 2 cuts, 0.28 ohm; one column costs 0.28 ohm more a stripe), and the
+# TopMetal2 drop, bar and stub at the kit's TopMetal2 minimum width or this
+# (wider ones gave the default network more PAD C for a few mohm; the lanes
+# over the row, not these, set most of the feed's C)
+LANDING_CUTS = 2
+FEED_W_UM = 2.0
 MAX_CLAMP_FINGERS = 64
 
 
@@ -72,7 +90,7 @@ class NetworkSpec:
     pad: dict = field(default_factory=dict)
     bench: dict = field(default_factory=dict)
     rail_width_um: float = 8.0     # VDD and VSS tracks under the row (they carry the ESD current)
-    pad_bus_um: float = 8.0        # TopMetal2 PAD bus above the row
+    pad_bus_um: float = 8.0        # the widest PAD lane (the farthest diode finger's), TopMetal2
     pad_stack_um: float = 6.0      # length of the PAD via stack at each stripe's centre
 
     def check(self) -> None:
@@ -133,6 +151,8 @@ class Design:
     placed: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     routes: dict = field(default_factory=dict)   # net -> list of straps (for reports)
+    lanes: list = field(default_factory=list)    # the PAD lanes (route.Lane), with their R estimates
+    paths: dict = field(default_factory=dict)    # class -> finger -> router's R estimate and port shapes
 
     def spice(self) -> str:
         header = (f"ziguard {self.spec.design}: the SPICE view LVS compares against\n"
@@ -318,18 +338,30 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     # reserved (with the kit's space) for the stacks that take PAD up.
     min_w = um(0.29)       # one Via2/Via3 cut with end-cap enclosure on both sides
     max_w = um(9.9)        # stays under the wide-metal spacing rule (Mn.f, > 10 um)
-    straps: list[tuple[str, db.Box, db.Box]] = []    # net, Metal3 patch, its Via2 area
+    straps: list[tuple] = []              # net, Metal3 patch, its Via2 area, instance, port tag, port
     stripes: list[db.Box] = []            # PAD stripes (top coordinates)
+    finger_stacks: dict[str, list[tuple[db.Box, str]]] = {}   # diode finger -> its stacks, tags
+    class_ports: dict[tuple[str, str], list[db.Box]] = {}    # (class, finger) -> port shapes
     for pl in d.placed:
         ports = {}
+        tag_of = {}
         for pname, plist in pl.leaf.ports.items():
             net = pl.netmap.get(pname)
             if net is None:
                 raise ValueError(f"{pl.name}: port {pname} has no net")
-            ports.setdefault(net, []).extend(p.box for p in plist if p.layer == "Metal2")
-        pad_ports = [_pad_stack_box(kit, b, spec) for b in ports.pop("PAD", [])]
-        reserved = [("PAD", b.left, b.right) for b in pad_ports]
-        stripes += [b.transformed(pl.trans) for b in pad_ports]
+            for p in plist:
+                if p.layer != "Metal2":
+                    continue
+                ports.setdefault(net, []).append(p.box)
+                tag_of[(net, tuple(_box(p.box)))] = p.tag
+                klass = PATH_CLASSES.get((pl.kind, net, p.tag))
+                if klass and net != "PAD":
+                    class_ports.setdefault((klass, pl.name), []).append(p.box.transformed(pl.trans))
+        pad_ports = [(_pad_stack_box(kit, b, spec), tag_of[("PAD", tuple(_box(b)))]) for b in ports.pop("PAD", [])]
+        reserved = [("PAD", b.left, b.right) for b, _ in pad_ports]
+        stripes += [b.transformed(pl.trans) for b, _ in pad_ports]
+        if pad_ports:
+            finger_stacks[pl.name] = [(b.transformed(pl.trans), t) for b, t in pad_ports]
         for net, shape, a, b in plan_straps(kit, ports, min_w, max_w, reserved=reserved):
             pb = db.Box(a, shape.bottom, b, shape.top).transformed(pl.trans)
             # the patch: a power net's whole port shape (the strap runs in
@@ -343,7 +375,7 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
             pv = pb                     # Via2 only where the port's Metal2 is
             if pb.height() < min_h:
                 pb = db.Box(pb.left, pb.top - min_h, pb.right, pb.top)
-            straps.append((net, pb, pv))
+            straps.append((net, pb, pv, pl, tag_of[(net, tuple(_box(shape)))], shape.transformed(pl.trans)))
     if not stripes:
         raise ValueError("no PAD stripe in the row: nothing for the pad to protect")
 
@@ -362,7 +394,9 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
         ins("Metal3", tb)
         if net in ("VDD", "VSS"):
             ins("Metal5", tb)      # the rails twice: Metal5 over Metal3, joined at each own strap
-    for net, pb, pv in straps:
+    rsq, via_r = sheet_and_via_r(kit)
+    strap_g: dict[tuple[str, str], float] = {}        # (class, finger) -> the straps' conductance
+    for net, pb, pv, pl, tag, port in straps:
         tb = tracks[net]
         ins("Metal3", pb)
         via_array(top, kit, "Via2", pv)
@@ -374,70 +408,111 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
         if net in ("VDD", "VSS"):
             via_array(top, kit, "Via4", landing)
         d.routes.setdefault(net, []).append([pb.left, tb.bottom, pb.right, pb.top])
+        klass = PATH_CLASSES.get((pl.kind, net, tag))
+        if klass:
+            r = strap_r(kit, port, pb, strap, landing, rsq, via_r)
+            strap_g[(klass, pl.name)] = strap_g.get((klass, pl.name), 0.0) + 1.0 / r
+    for key in class_ports:
+        if key not in strap_g:
+            raise ValueError(f"{key[1]}: no strap on its {key[0]} port")
+        d.paths.setdefault(key[0], {})[key[1]] = {
+            "r_est_ohm": 1.0 / strap_g[key], "ports": [_box(b) for b in class_ports[key]]}
 
-    # PAD goes up: on each stripe a short stack Metal2 .. Metal5 as wide as
-    # the stripe, TopVia1 into a TopMetal1 strap, TopVia2 into a TopMetal2 strap
-    # that runs up to the PAD bus above the row. The bus lies above the
-    # clamp fingers (never over one), the pad at its left end.
-    tm1_w = max(kit.rule_dbu("TM1_a"), kit.rule_dbu("TV2_a") + 2 * kit.rule_dbu("TV2_c"))
-    tm2_w = max(kit.rule_dbu("TM2_a"), kit.rule_dbu("TV2_a") + 2 * kit.rule_dbu("TV2_d"))
-    # one column of TopVia2 (two cost about 4 fF of C_ESD for 0.09 ohm less)
-    strap_w = max(tm1_w, tm2_w) + um(1.0)
+    # PAD goes up and over: on each stripe a short stack Metal2 .. TopMetal1
+    # and a TopMetal1 plate with TopVia2; above it all TopMetal2: a drop
+    # from each plate up to its finger's bar, the bar across the finger's
+    # two drops, a stub from the bar's centre up to the finger's own lane,
+    # and the lane from the pad's edge (route.plan_lanes: each lane as wide
+    # as makes every stripe's path from the pad the same). The lanes lie
+    # above the clamp fingers (never over one), the pad left of the row,
+    # its edge the lanes' common start.
+    n = LANDING_CUTS
+    plate_w = 2 * kit.rule_dbu("TV2_d") + n * kit.rule_dbu("TV2_a") + (n - 1) * kit.rule_dbu("TV2_b")
+    plate_w = max(plate_w, kit.rule_dbu("TM2_a"))
+    plate_w += (-plate_w) % (2 * g)
+    feed_w = max(kit.rule_dbu("TM2_a"), um(FEED_W_UM))
+    feed_w += (-feed_w) % (2 * g)
     clamp_top = max((p.leaf.cell.bbox().transformed(p.trans).top for p in d.placed
                      if p.kind == "clamp"), default=0)
-    # the bus's height: above every clamp finger, and not below the stacks
-    # (its x extent is set once the pad is placed)
-    bus_y0 = max(clamp_top + um(3.0), max(s.top for s in stripes) - um(spec.pad_bus_um) // 2)
-    bus_y0 += (-bus_y0) % g
-    bus_y1 = bus_y0 + um(spec.pad_bus_um)
-    for st in stripes:
-        # st: the stack box (_pad_stack_box), Metal2 .. Metal5 with via
-        # arrays, TopVia1 into a TopMetal1 plate, TopVia2 into a TopMetal2
-        # strap from there up to the bus
-        via_stack(top, kit, st, "Metal2", "Metal5")
-        xc = (st.left + st.right) // 2
-        xc -= xc % g
-        t1 = db.Box(xc - strap_w // 2, st.bottom, xc + strap_w // 2, st.top)
-        ins("TopMetal1", t1)
-        via_array(top, kit, "TopVia1", st)
-        via_array(top, kit, "TopVia2", t1)
-        ins("TopMetal2", db.Box(t1.left, t1.bottom, t1.right, bus_y1))
-    d.routes["PAD"] = [[s.left, s.bottom, s.right, bus_y1] for s in stripes]
-
-    pad = rf_pad(ly, kit, spec.pad)
-    pad_land = pad.port("PAD").box
+    tm2_sp = kit.rule_dbu("TM2_b")
+    lane_y0 = max(clamp_top + um(3.0), max(s.top for s in stripes) + 2 * tm2_sp + max(feed_w, plate_w))
+    lane_y0 += (-lane_y0) % g
+    tab = sorted(k for k in spec.pad if k.startswith("tab_"))
+    if tab:
+        raise ValueError(f"pad: {', '.join(tab)}: the network's pad has no tab (the PAD lanes "
+                         "start at its edge)")
+    pad = rf_pad(ly, kit, {**spec.pad, "tab_l_um": 0.0})
+    pad_metal = pad.cell.bbox()
     pad_clear = um(kit.rule("Pad_d1R")) + um(2.0)     # pad opening to Activ, with margin
-    x_left = -(pad_land.right + pad_clear)
-    py = (bus_y0 + bus_y1) // 2 - (pad_land.top + pad_land.bottom) // 2
-    py -= py % g
-    pt = db.Trans(db.Vector(x_left, py))
+    x_pe = -pad_clear                                 # the pad's right edge
+    lanes = []
+    for pl in d.placed:
+        if pl.name in finger_stacks:
+            sts = [b for b, _ in finger_stacks[pl.name]]
+            xc = (min(st.left for st in sts) + max(st.right for st in sts)) // 2
+            lanes.append(Lane(pl.name, sts, xc - xc % g))
+    # the header (lanes beyond the pad's edge start from it) at least the
+    # kit's TopMetal2 exit length from the pad (Pad.fR) wide
+    header_w = max(um(spec.pad_bus_um), um(kit.rule("Pad_fR")) + um(1.0))
+    # a long row's far drops (up through the stacked lanes) can take more R
+    # than the nearest finger can be given: the feed then widens, step by step
+    for k in range(4):
+        try:
+            planned = plan_lanes(kit, lanes, x_pe, lane_y0, um(spec.pad_bus_um), feed_w,
+                                 pad_metal.height(), header_w, plate_w)
+            break
+        except ValueError as e:
+            if k == 3 or "too near the pad" not in str(e):
+                raise
+            feed_w *= 2
+            for ln in lanes:
+                ln.cut = 0
+    lanes = planned
+    d.routes["PAD"] = draw_lanes(top, kit, lanes, x_pe, feed_w, um(1.0), header_w, pad_metal.height(),
+                                 plate_w)
+    d.lanes = lanes
+    for ln in lanes:
+        for (st, tag), r in zip(finger_stacks[ln.finger], ln.r_est):
+            klass = PATH_CLASSES[("diode", "PAD", tag)]
+            d.paths.setdefault(klass, {})[ln.finger] = {"r_est_ohm": r, "ports": [_box(st)]}
+    py = pad_bottom(kit, lanes, pad_metal.height()) - pad_metal.bottom
+    pt = db.Trans(db.Vector(x_pe - pad_metal.right, py))
     top.insert(db.CellInstArray(pad.cell.cell_index(), pt))
     d.placed.append(Placed("PADCELL", "pad", pad, pt, {"PAD": "PAD"}))
-    land = pad_land.transformed(pt)
-    bus = db.Box(land.left, bus_y0, max(s.right for s in stripes) + strap_w, bus_y1)
-    ins("TopMetal2", bus)
-    d.routes["PAD"].append([bus.left, bus.bottom, bus.right, bus.top])
 
-    # pins: text where the kit's LVS reads it
-    from .route import label
-    label(top, kit, "TopMetal2", "PAD", pad.cell.bbox().transformed(pt).center())
-    # VDD and VSS at the centre of the finger row (where the chip's rails meet
-    # the array: each finger then sees the same share of rail); T at the right end
-    # of its own track, no longer than the trigger's straps need
+    # pins: text where the kit's LVS reads it, and a pin shape (<metal>.pin)
+    # for what the chip connects to. PAD: the pad's TopMetal2. VDD and VSS:
+    # the Metal5 rails along their whole length (the chip's supply rails run
+    # over them and join them along it: each finger's path to its rail is
+    # then its own strap); T: the right end of its own track, no longer than
+    # the trigger's straps need.
+    pin(top, kit, "TopMetal2", "PAD", pad_metal.transformed(pt))
     fingers = [p for p in d.placed if p.kind in ("clamp", "diode")]
     fx = [p.leaf.cell.bbox().transformed(p.trans) for p in fingers]
     mid = (min(b.left for b in fx) + max(b.right for b in fx)) // 2
     for net in ("VDD", "VSS"):
-        b = tracks[net]
-        label(top, kit, "Metal3", net, db.Point(mid, (b.top + b.bottom) // 2))
+        pin(top, kit, "Metal5", net, tracks[net], db.Point(mid, tracks[net].center().y))
     b = tracks["T"]
-    label(top, kit, "Metal3", "T", db.Point(b.right - um(1.0), (b.top + b.bottom) // 2))
+    pin(top, kit, "Metal3", "T", db.Box(b.right - um(2.0), b.bottom, b.right, b.top))
 
     # devices
     for pl in d.placed:
         for line in pl.leaf.devices:
             d.devices.append(rename_device(line, pl.name, pl.netmap))
     return d
+
+
+def _box(b: db.Box) -> list[int]:
+    return [b.left, b.bottom, b.right, b.top]
+
+
+def pin(cell: db.Cell, kit: Kit, metal: str, net: str, box: db.Box, at: db.Point | None = None) -> None:
+    """A pin: its shape on <metal>.pin and its text (where the kit's LVS reads
+    it) at `at`, default the shape's centre."""
+    from .route import label
+    li = kit.layer(f"{metal}.pin")
+    cell.shapes(cell.layout().layer(li.layer, li.datatype)).insert(box)
+    label(cell, kit, metal, net, at or box.center())
 
 
 def area_share(d: Design) -> tuple[float, int, int]:
@@ -471,10 +546,14 @@ def write_views(d: Design, out: Path) -> dict:
         "area_share": {"cells_um2": cells_a * 1e-6, "bbox_um2": top_a * 1e-6, "share": share,
                        "what": "leaf-cell instances' bounding boxes, merged, over the top cell's bounding box"},
         "instances": [{"name": p.name, "kind": p.kind, "cell": p.leaf.cell.name,
-                       "at_um": [p.trans.disp.x / 1000, p.trans.disp.y / 1000]} for p in d.placed],
+                       "at_um": [p.trans.disp.x / 1000, p.trans.disp.y / 1000],
+                       "bbox_um": [v / 1000 for v in _box(p.leaf.cell.bbox().transformed(p.trans))]}
+                      for p in d.placed],
         "order": [p.name for p in d.placed if p.kind in ("clamp", "diode")],
         "devices": len(d.devices),
         "straps": d.routes,
+        "paths": {k: {f: {"r_est_ohm": v["r_est_ohm"], "ports_um": [[c / 1000 for c in b] for b in v["ports"]]}
+                      for f, v in fs.items()} for k, fs in d.paths.items()},
     }
     (out / "compile.json").write_text(json.dumps(info, indent=1))
     return info

@@ -124,11 +124,24 @@ class Kit:
         for p in paths:
             if str(p) not in sys.path:
                 sys.path.append(str(p))
+        # The kit's library writes each PCell module, preprocessed, to
+        # <tempdir>/<module>_pre.py, imports it and deletes it: two processes
+        # loading it at once under one tempdir take each other's files (a
+        # FileNotFoundError for ntap1_code.py was seen with three compiles in
+        # parallel). Each process loads it from a tempdir of its own.
+        import shutil
+        import tempfile
+        own = tempfile.mkdtemp(prefix="ziguard-pcell-")
+        before = tempfile.tempdir
+        tempfile.tempdir = own
         try:
             import pya  # noqa: F401  (the kit's PCell code imports it)
             import sg13g2_pycell_lib  # noqa: F401
-        except Exception as e:  # noqa: BLE001
-            raise KitError(f"cannot load the kit's PCell library: {e}") from e
+        except BaseException as e:  # noqa: BLE001  (the kit's loader calls sys.exit on an error)
+            raise KitError(f"cannot load the kit's PCell library: {e!r}") from e
+        finally:
+            tempfile.tempdir = before
+            shutil.rmtree(own, ignore_errors=True)
         lib = db.Library.library_by_name("SG13_dev")
         if lib is None:
             raise KitError("PCell library SG13_dev not registered")

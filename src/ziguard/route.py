@@ -1,9 +1,13 @@
-"""Wires and via stacks for the router, in integer database units.
+"""Wires and via stacks for the router, in integer database units, and the
+router's own estimate of every finger's path R.
 
 Rule values are the kit's (its DRC deck's tech JSON), bound to named locals.
 Via arrays use the kit's larger array spacing (V1.b1 / Vn.b1) in both
 directions and the end-cap enclosure on every side, so any array size is
-legal without a case split.
+legal without a case split. Sheet and via resistance are the kit's (its ITF
+file). The PAD lanes (plan_lanes, draw_lanes) give every ESD stripe the same
+R from the pad; strap_r estimates one power strap from its leaf port to the
+Metal5 rail.
 """
 from __future__ import annotations
 
@@ -15,6 +19,22 @@ from .kit import Kit
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]  # VIAS[i] joins METALS[i], METALS[i+1]
+
+
+# The router's path classes: (leaf kind, net, port tag) -> class. Each class
+# is a kind of finger terminal that carries ESD current: the up- and
+# down-diodes' stripes from the pad, their base rings from their rail, the
+# clamp fingers' ballast heads (VDD) and sources (VSS). The dual-diode
+# finger's collector rings and outer ring carry none and are no class.
+PATH_CLASSES = {
+    ("diode", "PAD", "up"): "PAD@up",
+    ("diode", "PAD", "down"): "PAD@down",
+    ("diode", "VDD", "up"): "VDD@up",
+    ("diode", "VSS", "down"): "VSS@down",
+    ("clamp", "VDD", ""): "VDD@clamp",
+    ("clamp", "VSS", ""): "VSS@clamp",
+}
+CLASS_ORDER = ["PAD@up", "PAD@down", "VDD@up", "VSS@down", "VDD@clamp", "VSS@clamp"]
 
 
 @dataclass(frozen=True)
@@ -63,30 +83,35 @@ def _ins(cell: db.Cell, kit: Kit, layer: str, b: db.Box) -> None:
     cell.shapes(cell.layout().layer(li.layer, li.datatype)).insert(b)
 
 
-def via_array(cell: db.Cell, kit: Kit, via: str, area: db.Box, margin: int | None = None,
-              required: bool = True) -> int:
-    """Fill `area` with cuts of `via`, `margin` from its edges (default: the
-    larger of the two metals' enclosures), centred on the kit's grid. Returns
-    the number of cuts; when none fits, raises if `required`, else returns 0."""
+def via_cuts(kit: Kit, via: str, area: db.Box, margin: int | None = None) -> list[db.Box]:
+    """The cuts via_array draws in `area`: `margin` from its edges (default:
+    the larger of the two metals' enclosures), centred on the kit's grid;
+    none when no cut fits."""
     r = via_rule(kit, via)
     g = kit.rule_dbu("grid")
     enc = max(r.enc_lo, r.enc_hi) if margin is None else margin
+    if area.empty() or min(area.width(), area.height()) - 2 * enc < r.size:
+        return []
     inner = area.enlarged(-enc, -enc)
-    if inner.width() < r.size or inner.height() < r.size:
-        if required:
-            raise ValueError(f"{via}: area {area} too small for one cut")
-        return 0
     pitch = r.size + r.space
     nx = (inner.width() - r.size) // pitch + 1
     ny = (inner.height() - r.size) // pitch + 1
     x0 = inner.left + ((inner.width() - (nx - 1) * pitch - r.size) // 2) // g * g
     y0 = inner.bottom + ((inner.height() - (ny - 1) * pitch - r.size) // 2) // g * g
-    for i in range(nx):
-        for j in range(ny):
-            x = x0 + i * pitch
-            y = y0 + j * pitch
-            _ins(cell, kit, via, db.Box(x, y, x + r.size, y + r.size))
-    return nx * ny
+    return [db.Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + r.size, y0 + j * pitch + r.size)
+            for i in range(nx) for j in range(ny)]
+
+
+def via_array(cell: db.Cell, kit: Kit, via: str, area: db.Box, margin: int | None = None,
+              required: bool = True) -> int:
+    """Fill `area` with cuts of `via` (via_cuts). Returns the number of cuts;
+    when none fits, raises if `required`, else returns 0."""
+    cuts = via_cuts(kit, via, area, margin)
+    if not cuts and required:
+        raise ValueError(f"{via}: area {area} too small for one cut")
+    for b in cuts:
+        _ins(cell, kit, via, b)
+    return len(cuts)
 
 
 def via_stack(cell: db.Cell, kit: Kit, area: db.Box, lo: str, hi: str) -> None:
@@ -111,3 +136,283 @@ def label(cell: db.Cell, kit: Kit, metal: str, text: str, at: db.Point) -> None:
     """A pin label where the kit's LVS reads it (<metal>.text)."""
     li = kit.pin_text_layer(metal)
     cell.shapes(cell.layout().layer(li.layer, li.datatype)).insert(db.Text(text, db.Trans(at)))
+
+
+# ------------------------------------------------ PAD: equal-R lanes ------
+@dataclass
+class Lane:
+    """The PAD feed of one diode finger, all TopMetal2 but the stacks: on
+    each stripe stack a TopMetal1 plate with TopVia2, a drop up to the
+    finger's bar, the bar across the finger's drops, a stub from the bar's
+    centre up to the lane, and the lane from the pad's edge to the stub.
+    All dbu; `r_est` ohm per stripe stack (the router's estimate, pad edge
+    to the stack's Metal2)."""
+    finger: str
+    stacks: list            # the finger's stripe stack boxes (top coordinates)
+    xc: int                 # the stub's centre line (between the finger's stacks)
+    length: int = 0         # pad edge to the stub's centre
+    width: int = 0          # lane width
+    y: int = 0              # lane centre line
+    y_bar: int = 0          # bar centre line
+    header: int = 0         # run along the header beyond the pad's edge (0: within it)
+    cut: int = 0            # TopVia2 on each plate: 0 all, 1 one row, 2 one cut (tv2_area)
+    r_fixed: list = None    # per stack: everything but the lane
+    r_est: list = None      # per stack: the whole path
+
+
+def sheet_and_via_r(kit: Kit) -> tuple[dict, dict]:
+    """The kit's metal sheet resistance (ohm/sq) and via resistance (ohm per
+    cut), from its ITF file (read by the extraction's stack reader)."""
+    from .signoff.extract import kit_stack
+    st = kit_stack(kit)
+    return dict(st.rsq), dict(st.via_r)
+
+
+def stack_r(kit: Kit, st: db.Box, lo: str, hi: str, via_r: dict) -> float:
+    """Series R of the via arrays of via_stack(st, lo, hi) plus TopVia1 in st
+    when hi is TopMetal1 (the metal between the cut layers is neglected:
+    every level is as large as the stack)."""
+    i, j = METALS.index(lo), METALS.index(hi)
+    r = 0.0
+    for k in range(i, j):
+        n = len(via_cuts(kit, VIAS[k], st))
+        if n == 0:
+            raise ValueError(f"{VIAS[k]}: no cut fits the stack {st}")
+        r += via_r[VIAS[k]] / n
+    return r
+
+
+def plate_box(st: db.Box, w: int, g: int) -> db.Box:
+    """The TopMetal1 plate (and the drop's foot) on a stripe stack: w wide,
+    centred on the stack, as tall as it."""
+    sx = (st.left + st.right) // 2
+    sx -= sx % g
+    return db.Box(sx - w // 2, st.bottom, sx + w // 2, st.top)
+
+
+def tv2_area(kit: Kit, plate: db.Box, cut: int) -> db.Box:
+    """Where the TopVia2 cuts of a plate go: the whole plate (cut 0), its
+    bottom row (1) or one cut at its bottom left (2). Fewer cuts are the
+    router's coarse knob for a finger near the pad (1.1 ohm a cut)."""
+    if cut == 0:
+        return plate
+    c = kit.rule_dbu("TV2_a") + 2 * max(kit.rule_dbu("TV2_c"), kit.rule_dbu("TV2_d"))
+    return db.Box(plate.left, plate.bottom, plate.right if cut == 1 else plate.left + c, plate.bottom + c)
+
+
+MAX_LANE_W = 60000      # dbu: the widest lane the router draws (after it has taken TopVia2 cuts away)
+
+
+def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: int,
+               pad_h: int, header_w: int, plate_w: int | None = None) -> list[Lane]:
+    """Size the lanes so that every stripe's path from the pad edge x_pe has
+    the same estimated R. Lanes are stacked from y0 up, the nearest finger's
+    lowest: a lane then ends before every farther finger, so no drop crosses
+    a lane and the whole feed above the stacks is one metal, TopMetal2 (the
+    least C to the rings below). `w` is the plate, drop, bar and stub width.
+    Each lane's width is solved from
+        Rs(TM2) * length / width + r_fixed = R_target
+    with R_target set by the farthest lane at w_max; a lane that would come
+    out narrower than the kit's TopMetal2 minimum raises w_max, a lane whose
+    fixed part alone passes the target lowers it. The bars' heights follow
+    the lanes' widths, so the solution is repeated until the widths stop
+    changing. The pad is centred on the lanes; a lane beyond the pad's edge
+    starts from a TopMetal2 header of width header_w along that edge, whose
+    R up to the lane is part of the lane's fixed R."""
+    rsq, via_r = sheet_and_via_r(kit)
+    g = kit.rule_dbu("grid")
+    tm2_min = kit.rule_dbu("TM2_a")
+    sp = kit.rule_dbu("TM2_b")
+    r2 = rsq["TopMetal2"]
+    lanes = sorted(lanes, key=lambda ln: ln.xc - x_pe)
+    for ln in lanes:
+        ln.length = ln.xc - x_pe
+        if ln.length <= 0:
+            raise ValueError(f"{ln.finger}: finger left of the pad edge")
+        ln.width = w_max
+    w_start = w_max
+    plate_w = plate_w or w
+
+    def stack_part(ln):
+        part = []
+        for st in ln.stacks:
+            n_tv2 = len(via_cuts(kit, "TopVia2", tv2_area(kit, plate_box(st, plate_w, g), ln.cut)))
+            if n_tv2 == 0:
+                raise ValueError(f"{ln.finger}: no TopVia2 fits the plate on {st}")
+            part.append(stack_r(kit, st, "Metal2", "TopMetal1", via_r) + via_r["TopVia2"] / n_tv2)
+        return part
+
+    for _ in range(2000):
+        y = y0
+        for ln in lanes:
+            ln.y = y + ln.width // 2
+            ln.y -= ln.y % g
+            ln.y_bar = ln.y - ln.width // 2 - sp - w // 2
+            ln.y_bar -= ln.y_bar % g
+            y = ln.y + ln.width // 2 + sp
+        yc = (lanes[0].y - lanes[0].width // 2 + lanes[-1].y + lanes[-1].width // 2) // 2
+        for ln in lanes:
+            part = stack_part(ln)
+            ln.header = max(0, abs(ln.y - yc) - pad_h // 2)
+            ln.r_fixed = []
+            for st, r_st in zip(ln.stacks, part):
+                sx = (st.left + st.right) // 2
+                sy = (st.bottom + st.top) // 2
+                r = r_st
+                r += r2 * (ln.y_bar - sy) / w                          # drop
+                r += r2 * abs(sx - ln.xc) / w                          # bar
+                r += r2 * (ln.y - ln.width // 2 - ln.y_bar) / w        # stub
+                r += r2 * ln.header / header_w                         # header
+                ln.r_fixed.append(r)
+        fixed = [sum(ln.r_fixed) / len(ln.r_fixed) for ln in lanes]
+        target = max(r2 * ln.length / w_max + f for ln, f in zip(lanes, fixed))
+        if any(target - f <= 0 for f in fixed):
+            w_max = max(tm2_min, int(w_max * 0.8) // (2 * g) * 2 * g)
+            continue
+        new = [r2 * ln.length / (target - f) for ln, f in zip(lanes, fixed)]
+        if min(new) < tm2_min:
+            # a lane would be narrower than the kit allows: take TopVia2 cuts
+            # from that lane's plates (more fixed R) and start again; when it
+            # is down to one cut, widen the farthest lane (a lower target) up
+            # to MAX_LANE_W
+            thin = lanes[new.index(min(new))]
+            if thin.cut < 2:
+                thin.cut += 1
+                w_max = w_start
+                for ln in lanes:
+                    ln.width = w_max
+                continue
+            if w_max >= MAX_LANE_W:
+                raise ValueError(f"PAD lanes: {thin.finger} is too near the pad for the same R as "
+                                 f"the farthest finger (one TopVia2, the narrowest lane, the farthest "
+                                 f"lane {MAX_LANE_W / 1000} um wide)")
+            w_max = min(MAX_LANE_W, int(w_max * tm2_min / min(new)) + 2 * g)
+            continue
+        # half a step towards the solution (the bars' heights follow the widths)
+        new = [max(tm2_min, round((x + ln.width) / 2 / (2 * g)) * 2 * g) for x, ln in zip(new, lanes)]
+        # settled: no width moves by more than one step of the rounding or 0.1 %
+        if all(abs(n - ln.width) <= max(2 * g, ln.width // 1000) for n, ln in zip(new, lanes)):
+            break
+        for n, ln in zip(new, lanes):
+            ln.width = n
+    else:
+        raise ValueError("PAD lanes: the widths did not settle in 2000 rounds")
+    for ln in lanes:
+        lane_r = r2 * ln.length / ln.width
+        ln.r_est = [lane_r + f for f in ln.r_fixed]
+    return lanes
+
+
+def pad_bottom(kit: Kit, lanes: list[Lane], pad_h: int) -> int:
+    """The pad's bottom edge: the pad centred on the lanes, on the grid."""
+    g = kit.rule_dbu("grid")
+    y_lo = min(ln.y - ln.width // 2 for ln in lanes)
+    y_hi = max(ln.y + ln.width // 2 for ln in lanes)
+    y = (y_lo + y_hi) // 2 - pad_h // 2
+    return y - y % g
+
+
+def draw_lanes(cell: db.Cell, kit: Kit, lanes: list[Lane], x_pe: int, w: int,
+               overlap: int, header_w: int, pad_h: int, plate_w: int | None = None) -> list[list[int]]:
+    """Draw what plan_lanes sized: per stripe the stack (Metal2 .. TopMetal1,
+    TopVia1), the TopMetal1 plate with TopVia2 and the TopMetal2 drop; per
+    finger the bar, the stub and the lane, `overlap` into the pad's metal
+    where it meets it. Returns the shapes' boxes for the report."""
+    g = kit.rule_dbu("grid")
+    out = []
+    pad_lo = pad_bottom(kit, lanes, pad_h)
+    pad_hi = pad_lo + pad_h
+    for ln in lanes:
+        xs = []
+        for st in ln.stacks:
+            via_stack(cell, kit, st, "Metal2", "Metal5")
+            via_array(cell, kit, "TopVia1", st)
+            plate = plate_box(st, plate_w or w, g)
+            _ins(cell, kit, "TopMetal1", plate)
+            via_array(cell, kit, "TopVia2", tv2_area(kit, plate, ln.cut))
+            _ins(cell, kit, "TopMetal2", plate)          # TopVia2's landing, the drop's foot
+            foot = plate_box(st, w, g)
+            drop = db.Box(foot.left, foot.bottom, foot.right, ln.y_bar + w // 2)
+            _ins(cell, kit, "TopMetal2", drop)
+            xs.append(foot.center().x)
+            out.append([drop.left, drop.bottom, drop.right, drop.top])
+        bar = db.Box(min(xs) - w // 2, ln.y_bar - w // 2, max(xs) + w // 2, ln.y_bar + w // 2)
+        stub = db.Box(ln.xc - w // 2, ln.y_bar, ln.xc + w // 2, ln.y)
+        lane = db.Box(x_pe, ln.y - ln.width // 2, ln.xc + w // 2, ln.y + ln.width // 2)
+        for b in (bar, stub, lane):
+            _ins(cell, kit, "TopMetal2", b)
+            out.append([b.left, b.bottom, b.right, b.top])
+        lo, hi = max(lane.bottom, pad_lo), min(lane.top, pad_hi)
+        if hi > lo:
+            _ins(cell, kit, "TopMetal2", db.Box(x_pe - overlap, lo, x_pe, hi))
+    if any(ln.header for ln in lanes):
+        lo = min(ln.y - ln.width // 2 for ln in lanes)
+        hi = max(ln.y + ln.width // 2 for ln in lanes)
+        head = db.Box(x_pe, lo, x_pe + header_w, hi)
+        _ins(cell, kit, "TopMetal2", head)
+        join = db.Box(x_pe - overlap, max(lo, pad_lo), x_pe, min(hi, pad_hi))
+        _ins(cell, kit, "TopMetal2", join)
+        out += [[head.left, head.bottom, head.right, head.top], [join.left, join.bottom, join.right, join.top]]
+    return out
+
+
+def strap_r(kit: Kit, port: db.Box, pb: db.Box, strap: db.Box, landing: db.Box,
+            rsq: dict, via_r: dict, step: int = 100) -> float:
+    """The router's estimate of one power strap, from its leaf port (Metal2,
+    taken as one potential) to the Metal5 rail over its landing (the pin,
+    one potential): Via2 cuts where the port meets the Metal3 patch, the
+    patch and the Metal4 strap as two ladders along the strap (segments of
+    `step` dbu), Via3 cuts between them over the patch, Via4 cuts into the
+    Metal5 rail over the landing. Every cut is placed as via_cuts draws it.
+    The Metal3 rail under the landing is left out (it leads only to other
+    straps' landings)."""
+    import numpy as np
+    y0, y1 = strap.bottom, strap.top
+    n = max(1, -(-(y1 - y0) // step))
+
+    def seg(y):
+        return min(n - 1, max(0, (y - y0) // step))
+
+    # unknowns: Metal3 patch nodes [0, n), Metal4 strap nodes [n, 2n); port V=1, rail V=0
+    from scipy import sparse
+    from scipy.sparse.linalg import spsolve
+    rows: list[int] = []
+    cols: list[int] = []
+    vals: list[float] = []
+    diag = np.zeros(2 * n)
+    I = np.zeros(2 * n)
+
+    def link(a, b, g):
+        diag[a] += g
+        diag[b] += g
+        rows.extend((a, b))
+        cols.extend((b, a))
+        vals.extend((-g, -g))
+
+    def to_fixed(a, g, v):
+        diag[a] += g
+        I[a] += g * v
+
+    in_patch = [pb.bottom <= y0 + k * step < pb.top for k in range(n)]
+    for k in range(n - 1):
+        if in_patch[k] and in_patch[k + 1]:
+            link(k, k + 1, pb.width() / (rsq["Metal3"] * step))
+        link(n + k, n + k + 1, strap.width() / (rsq["Metal4"] * step))
+    pv = port & pb
+    for c in via_cuts(kit, "Via2", pv):
+        to_fixed(seg(c.center().y), 1.0 / via_r["Via2"], 1.0)
+    for c in via_cuts(kit, "Via3", pb):
+        k = seg(c.center().y)
+        link(k, n + k, 1.0 / via_r["Via3"])
+    for c in via_cuts(kit, "Via4", landing):
+        to_fixed(n + seg(c.center().y), 1.0 / via_r["Via4"], 0.0)
+    diag[diag == 0] = 1.0          # Metal3 nodes outside the patch: no metal, no current
+    rows.extend(range(2 * n))
+    cols.extend(range(2 * n))
+    vals.extend(diag)
+    G = sparse.csc_matrix((vals, (rows, cols)), shape=(2 * n, 2 * n))
+    v = spsolve(G, I)
+    i_in = sum((1.0 - v[seg(c.center().y)]) / via_r["Via2"] for c in via_cuts(kit, "Via2", pv))
+    if i_in <= 0:
+        raise ValueError(f"strap at {strap}: no current path from its port to the rail")
+    return 1.0 / i_in

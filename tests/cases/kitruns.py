@@ -56,3 +56,15 @@ def lvs_check(gds: Path, spice: Path, run_dir: Path, timeout: int = 900) -> dict
     return {"match": bool(res.get("match")), "reasons": res.get("reasons", []),
             "circuits": {c["layout"] or c["schematic"]: c["status"] for c in res.get("circuits", [])},
             "devices": devices}
+
+
+def lvs_fail_kinds(gds, spice, run_dir) -> list[str]:
+    """The kinds of cause (ziguard.signoff.lvs.CAUSE_KINDS) of a fresh kit LVS
+    run that must fail, read from its .lvsdb by the product's reader. A match,
+    or a run with no cause, fails the test."""
+    top = lvsmod.top_subckt(Path(spice).read_text())
+    r = lvsmod.kit_lvs(Path(gds), Path(spice), Path(run_dir), top, 900)
+    kinds = lvsmod.cause_kinds(r["causes"])
+    print("LVS causes:", kinds)
+    assert not r["match"] and kinds, r
+    return kinds

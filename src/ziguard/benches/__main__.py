@@ -1,11 +1,14 @@
 """python3 -m ziguard.benches NETLIST --subckt NAME --design-yaml designs/spine.yaml --out DIR
 --spice-view build/<design>/<design>.spice [--corners tt,slow,fast] [--short] [--workers N]
 
-Writes DIR/<bench>.json for cesd, hbm_ps, hbm_ns, ramp, leakage and tau; exits
-non-zero if any bench failed (its file is then not written; the reason goes to
-DIR/<bench>.error.txt and stderr). The tau bench reads the design's SPICE view
-(--spice-view, the subcircuit named as the design), not NETLIST; without
---spice-view it fails.
+Writes DIR/<bench>.json for cesd, hbm_ps, hbm_ns, ramp, leakage, tau and
+sharing; exits non-zero if any bench failed (its file is then not written; the
+reason goes to DIR/<bench>.error.txt and stderr). The tau bench reads the
+design's SPICE view (--spice-view, the subcircuit named as the design), not
+NETLIST; without --spice-view it fails. The sharing bench runs last: it reads
+the HBM PS and NS results of this run (or, when hbm_ps/hbm_ns are not among
+the benches run, DIR/hbm_ps.json and DIR/hbm_ns.json) and runs its Monte
+Carlo on NETLIST.
 """
 from __future__ import annotations
 
@@ -14,10 +17,10 @@ import json
 import sys
 from pathlib import Path
 
-from . import cesd, hbm, leakage, ramp, tau
+from . import cesd, hbm, leakage, ramp, sharing, tau
 from .common import BenchError, load_design, select_corners
 
-BENCHES = ("cesd", "hbm_ps", "hbm_ns", "ramp", "leakage", "tau")
+BENCHES = ("cesd", "hbm_ps", "hbm_ns", "ramp", "leakage", "tau", "sharing")
 
 
 def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, workers=2,
@@ -47,7 +50,7 @@ def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, worker
     except Exception as e:  # noqa: BLE001
         errors["cesd"] = f"{type(e).__name__}: {e}"
     for b in benches:
-        if b == "cesd":
+        if b in ("cesd", "sharing"):
             continue
         if b == "tau":
             try:
@@ -72,6 +75,22 @@ def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, worker
                 errors[b] = f"unknown bench {b}"
         except Exception as e:  # noqa: BLE001
             errors[b] = f"{type(e).__name__}: {e}"
+    if "sharing" in benches:
+        # after hbm_ps and hbm_ns, whatever the order asked: their results of this
+        # run when they ran in it, else their files in `out`
+        try:
+            src = {}
+            for h in ("hbm_ps", "hbm_ns"):
+                if h in benches:
+                    if h not in docs or h in errors:
+                        raise sharing.BenchError(f"not run: the {h} bench failed")
+                    src[h] = docs[h]
+                else:
+                    src[h] = out / f"{h}.json"
+            docs["sharing"] = sharing.run(netlist, subckt, s, cs, out, short, workers,
+                                          hbm_ps=src["hbm_ps"], hbm_ns=src["hbm_ns"])
+        except Exception as e:  # noqa: BLE001
+            errors["sharing"] = f"{type(e).__name__}: {e}"
     for b in benches:
         f = out / f"{b}.json"
         ef = out / f"{b}.error.txt"
@@ -115,7 +134,8 @@ def main(argv=None) -> int:
             print(f"{b}: FAILED: {errors[b]}", file=sys.stderr)
         else:
             for row, vals in docs[b]["rows"].items():
-                print(f"{b}: {row}: " + ", ".join(f"{c} {v:.4g}" for c, v in vals.items()))
+                print(f"{b}: {row}: " + ", ".join(f"{c} {'none' if v is None else f'{v:.4g}'}"
+                                                  for c, v in vals.items()))
             if b in ("hbm_ps", "hbm_ns"):
                 for line in hbm.summary_lines(docs[b]):
                     print(line)
@@ -130,6 +150,9 @@ def main(argv=None) -> int:
             elif b == "leakage":
                 ax = docs[b]["aux"]
                 print("leakage: clamp gate V: " + ", ".join(f"{c} {v:.3g}" for c, v in ax["gate_v"].items()))
+            elif b == "sharing":
+                for line in sharing.summary_lines(docs[b]):
+                    print(line)
     return 1 if errors else 0
 
 

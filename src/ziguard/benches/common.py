@@ -26,6 +26,7 @@ PORTS = ("PAD", "T", "VDD", "VSS")
 TAG = "ZGMEAS"
 DEFAULT_TIMEOUT_S = 900  # one ngspice run; generous (a full HBM run takes seconds)
 CORNERS_YAML = Path(__file__).resolve().parent.parent / "spec" / "corners.yaml"
+TABLE_YAML = Path(__file__).resolve().parent.parent / "spec" / "table.yaml"
 
 
 class BenchError(RuntimeError):
@@ -115,6 +116,69 @@ def load_design(path: str | Path) -> BenchSettings:
             and s.gate_load.ng >= 1):
         raise BenchError(f"design file {p}: bench values out of range: {s}")
     return s
+
+
+# ---- the stimuli: the specification's table -----------------------------------
+_TABLES: dict = {}      # (table text, corners text) -> the loaded table
+
+
+def _read_table(p: Path):
+    """The table at `p` by the checker's loader; parsed once per content of the
+    table and corners files (a changed file is read again)."""
+    from ..check import CORNERS_PATH, CheckError, load_table
+    try:
+        key = (p.read_text(), Path(CORNERS_PATH).read_text())
+    except OSError as e:
+        raise BenchError(f"cannot read the specification's table {p}: {e}") from None
+    if key not in _TABLES:
+        try:
+            _TABLES[key] = load_table(p)
+        except CheckError as e:
+            raise BenchError(f"cannot read the specification's table {p}: {e}") from None
+    return _TABLES[key]
+
+
+def row_conditions(row_id: str, keys: tuple[str, ...] | list[str],
+                   table: str | Path | None = None) -> dict:
+    """The stimulus the specification's table fixes for row `row_id`: the values
+    of `keys` in the row's `conditions` (src/ziguard/spec/table.yaml, read and
+    validated by the checker's own loader, ziguard.check.load_table; `table`
+    names another copy). Every bench reads its stimuli here. A missing table,
+    row or key, or a value that is not a finite number (a non-empty list of
+    them for a band, a string for `mode`), raises BenchError: no stimulus is
+    ever filled in with a default."""
+    p = Path(table) if table else TABLE_YAML
+    t = _read_table(p)
+    row = t.rows.get(row_id)
+    if row is None:
+        raise BenchError(f"{p}: no row {row_id!r}")
+    out: dict = {}
+    for k in keys:
+        if k not in row.conditions:
+            raise BenchError(f"{p}: row {row_id} has no condition {k!r} "
+                             f"(its conditions: {sorted(row.conditions) or 'none'})")
+        v = row.conditions[k]
+        if k == "mode":
+            if not isinstance(v, str) or not v:
+                raise BenchError(f"{p}: row {row_id}: condition mode is {v!r}, not a name")
+            out[k] = v
+            continue
+        vals = v if isinstance(v, list) else [v]
+        if not vals or not all(isinstance(x, (int, float)) and not isinstance(x, bool)
+                               and math.isfinite(x) for x in vals):
+            raise BenchError(f"{p}: row {row_id}: condition {k} is {v!r}, not a finite number")
+        out[k] = [float(x) for x in v] if isinstance(v, list) else float(v)
+    return out
+
+
+def stimulus_record(row_id: str, conditions: dict, table: str | Path | None = None,
+                    bench: dict | None = None, checked: dict | None = None) -> dict:
+    """The `stimulus` section of a bench document for its row `row_id`: the
+    table's conditions the bench used (`conditions`, {table row: {key: value}}),
+    the bench's own settings that the specification does not fix (`bench`), and
+    the stimulus as measured in each run (`checked`)."""
+    return {"table": str(Path(table) if table else TABLE_YAML), "row": row_id,
+            "conditions": dict(conditions), "bench": dict(bench or {}), "checked": dict(checked or {})}
 
 
 # ---- the device under test --------------------------------------------------

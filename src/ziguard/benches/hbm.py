@@ -1,6 +1,12 @@
 """HBM 1 kV on PAD, PS mode (positive, VSS grounded, VDD floating) and NS mode
 (negative, VSS grounded, VDD floating).
 
+The stimulus is the specification's, read from the conditions of the mode's
+row in the specification's table (stimulus()): the stress voltage hbm_v and
+the tester's hbm_r_ohm and hbm_c_f; the row's `mode` must name the mode run.
+The document records it under `stimulus`, with the tester's charge at t = 0
+of every run.
+
 The protected gate is PAD, loaded by the stated gate (an sg13_lv_nmos gate,
 source/drain/bulk at VSS); L_ESD (ideal, series R for the stated Q at f0)
 joins PAD to T. The whole pulse is simulated (the kit notes: judge 1 to 2 us,
@@ -32,11 +38,12 @@ from pathlib import Path
 from ..kit import get_kit
 from .common import (BenchError, BenchSettings, Corner, check_ports, control, dut_file, echo,
                      gate_load_line, instance_line, lesd_lines, model_lines, new_run_dir,
-                     read_subckt, result_doc, run_deck, run_parallel)
+                     read_subckt, result_doc, row_conditions, run_deck, run_parallel,
+                     stimulus_record)
 from .dut import find_clamp, instrument_clamp, instrument_diodes
-from .hbm_source import source_lines
+from .hbm_source import HBMSource, source_lines, table_source
 
-MODES = {"ps": +1.0, "ns": -1.0}
+MODES = {"ps": +1.0, "ns": -1.0}      # PS: PAD zapped positive; NS: negative (VSS grounded)
 ROW = {"ps": "hbm_gate_peak_ps", "ns": "hbm_gate_peak_ns"}
 UNITS = {"hbm_gate_peak_ps": "V", "hbm_gate_peak_ns": "V", "pad_vmax": "V", "pad_vmin": "V",
          "vdd_vmax": "V", "vdd_vmin": "V", "t_vmax": "V", "t_vmin": "V", "i_src_max": "A",
@@ -55,6 +62,23 @@ TRAN = {"base": {"max_step": 0.1e-9, "reltol": 1e-4, "abstol": 1e-12, "vntol": 1
 V0_TOL = 0.01            # the tester's charge at t = 0: within 1 % of the stress voltage
 CONV_TOL = 0.02          # the row may move by at most 2 % under the tight settings
 T_STOP_TOL = 1e-9        # relative: the last time point is t_stop within this
+
+
+def stimulus(mode: str, table=None) -> dict:
+    """The stimulus of `mode`'s row in the specification's table: {"row", "mode",
+    "hbm_v" (magnitude), "stress_v" (signed), "source" (HBMSource with the row's
+    hbm_c_f and hbm_r_ohm)}. A row whose `mode` is not this mode fails."""
+    if mode not in MODES:
+        raise BenchError(f"unknown HBM mode {mode!r}")
+    row = ROW[mode]
+    c = row_conditions(row, ("mode", "hbm_v"), table)
+    if c["mode"].lower() != mode:
+        raise BenchError(f"table row {row} is for mode {c['mode']!r}, not {mode.upper()}")
+    hbm_v = c["hbm_v"]
+    if not hbm_v > 0:
+        raise BenchError(f"table row {row}: stress voltage {hbm_v} V must be positive")
+    return {"row": row, "mode": c["mode"], "hbm_v": hbm_v, "stress_v": MODES[mode] * hbm_v,
+            "source": table_source(row, table)}
 
 
 def check_start(v0: float, stress_v: float) -> None:
@@ -111,10 +135,13 @@ def gate_peak(mode: str, vmax: float, vmin: float) -> float:
 
 
 def deck(sub, corner: Corner, s: BenchSettings, mode: str, l_esd: float, stress_v: float,
-         short: bool, kit, fingers: list[dict] = (), tight: bool = False) -> tuple[str, list[str]]:
+         short: bool, kit, fingers: list[dict] = (), tight: bool = False,
+         src: HBMSource | None = None) -> tuple[str, list[str]]:
     """The deck of one run; `fingers` are ammeters inside the DUT copy
-    ({"name", "kind", "meas", "ammeter"}), `tight` the convergence check's settings."""
+    ({"name", "kind", "meas", "ammeter"}), `tight` the convergence check's settings,
+    `src` the source (None: the mode's row's, stimulus())."""
     v = MODES[mode] * abs(stress_v)
+    src = src if src is not None else stimulus(mode)["source"]
     tr = TRAN["tight" if tight else "base"]
     meas = []
     probes = [("pad", "v(pad)"), ("vdd", "v(vdd)"), ("t", "v(t)"), ("isrc", "i(lzghbm)")]
@@ -128,7 +155,7 @@ def deck(sub, corner: Corner, s: BenchSettings, mode: str, l_esd: float, stress_
         model_lines(kit, corner),
         f".options method=gear reltol={tr['reltol']:g} abstol={tr['abstol']:g} vntol={tr['vntol']:g}",
         ".include dut.spice",
-        source_lines(v, "pad", "0"),
+        source_lines(v, "pad", "0", src),
         instance_line(sub, "Xdut", {"PAD": "pad", "T": "t", "VDD": "vdd", "VSS": "0"}),
         gate_load_line(s, "pad", "0"),
         lesd_lines(s, l_esd, "pad", "t"),
@@ -162,18 +189,32 @@ def figures(values: dict, mode: str, stress_v: float, short: bool, fingers: list
             "fingers": finger_peaks(v, fingers)}
 
 
-def run_corner(netlist, subckt: str, corner: Corner, s: BenchSettings, mode: str, l_esd: float,
-               run_root, short: bool, stress_v: float = 1000.0, tight: bool = False) -> dict:
+def prepare(netlist, subckt: str, corner: Corner, s: BenchSettings, mode: str, l_esd: float,
+            short: bool, stress_v: float | None = None, tight: bool = False, table=None) -> dict:
+    """Everything of one run but ngspice: {"deck", "expect", "dut", "fingers", "cinfo",
+    "notes", "stress_v", "stim", "kit"}. `stress_v` None is the table's (stimulus())."""
     kit = get_kit()
+    stim = stimulus(mode, table)
+    v = stim["stress_v"] if stress_v is None else MODES[mode] * abs(stress_v)
     sub = read_subckt(netlist, subckt)
     check_ports(sub)
     body, fingers, cinfo = instrumented(sub)
     text, notes = dut_file(sub, kit, body=body, tran=True)
-    d, expect = deck(sub, corner, s, mode, l_esd, stress_v, short, kit, fingers, tight)
+    d, expect = deck(sub, corner, s, mode, l_esd, v, short, kit, fingers, tight, stim["source"])
+    return {"deck": d, "expect": expect, "dut": text, "fingers": fingers, "cinfo": cinfo,
+            "notes": notes, "stress_v": v, "stim": stim, "kit": kit}
+
+
+def run_corner(netlist, subckt: str, corner: Corner, s: BenchSettings, mode: str, l_esd: float,
+               run_root, short: bool, stress_v: float | None = None, tight: bool = False,
+               table=None) -> dict:
+    """One run; `stress_v` None is the table's stress voltage for the mode."""
+    p = prepare(netlist, subckt, corner, s, mode, l_esd, short, stress_v, tight, table)
     label = f"hbm_{mode}_{corner.name}{'_tight' if tight else ''}"
-    r = run_deck(d, new_run_dir(run_root, label), expect, kit=kit, files={"dut.spice": text})
-    out = figures(r.values, mode, stress_v, short, fingers)
-    out.update({"run_dir": str(r.run_dir), **cinfo, **notes})
+    r = run_deck(p["deck"], new_run_dir(run_root, label), p["expect"], kit=p["kit"],
+                 files={"dut.spice": p["dut"]})
+    out = figures(r.values, mode, p["stress_v"], short, p["fingers"])
+    out.update({"run_dir": str(r.run_dir), **p["cinfo"], **p["notes"]})
     return out
 
 
@@ -183,18 +224,26 @@ def check_corner(corners: list[Corner]) -> Corner:
 
 
 def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: float, out_root,
-        mode: str, short: bool = False, workers: int = 2, stress_v: float = 1000.0,
-        l_esd_source: str = "") -> dict:
+        mode: str, short: bool = False, workers: int = 2, stress_v: float | None = None,
+        l_esd_source: str = "", table=None) -> dict:
+    """The mode's row at every corner, at the table's stimulus. `stress_v`, if
+    given, must be the table's (this writes the row's figure)."""
     if mode not in MODES:
         raise BenchError(f"unknown HBM mode {mode!r}")
     if not corners:
         raise BenchError("no corner to run")
+    stim = stimulus(mode, table)
+    if stress_v is not None and abs(stress_v) != stim["hbm_v"]:
+        raise BenchError(f"row {stim['row']} is judged at the table's {stim['hbm_v']:g} V; "
+                         f"asked for {stress_v:g} V")
+    stress_v = stim["hbm_v"]
     root = Path(out_root) / "runs"
     cc = check_corner(corners)
-    jobs = {c.name: (lambda c=c: run_corner(netlist, subckt, c, s, mode, l_esd, root, short, stress_v))
+    jobs = {c.name: (lambda c=c: run_corner(netlist, subckt, c, s, mode, l_esd, root, short, stress_v,
+                                            table=table))
             for c in corners}
     jobs["tight"] = lambda: run_corner(netlist, subckt, cc, s, mode, l_esd, root, short, stress_v,
-                                       tight=True)
+                                       tight=True, table=table)
     res = run_parallel(jobs, workers)
     tight = res.pop("tight")
     base = res[cc.name]["row"]
@@ -202,10 +251,13 @@ def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: fl
     conv = {"corner": cc.name, "row_base": base, "row_tight": tight["row"], "relative_change": change,
             "limit": CONV_TOL, "base": TRAN["base"], "tight": TRAN["tight"],
             "run_dir_tight": tight["run_dir"]}
-    return doc(mode, s, netlist, res, l_esd, short, stress_v, l_esd_source, conv)
+    return doc(mode, s, netlist, res, l_esd, short, stress_v, l_esd_source, conv, stim, table)
 
 
-def doc(mode, s, netlist, res, l_esd, short, stress_v, l_esd_source="", conv=None):
+def doc(mode, s, netlist, res, l_esd, short, stress_v, l_esd_source="", conv=None, stim=None,
+        table=None):
+    stim = stim if stim is not None else stimulus(mode, table)
+    src = stim["source"]
     rows = {ROW[mode]: {c: res[c]["row"] for c in res}}
     keys = ("pad_vmax", "pad_vmin", "vdd_vmax", "vdd_vmin", "t_vmax", "t_vmin", "i_src_max", "i_src_min",
             "tester_v0", "t_end")
@@ -225,14 +277,22 @@ def doc(mode, s, netlist, res, l_esd, short, stress_v, l_esd_source="", conv=Non
     aux.update({"l_esd": l_esd, "l_esd_source": l_esd_source, "lesd_q": s.lesd_q,
                 "stress_v": MODES[mode] * abs(stress_v), "t_stop": T_STOP[short],
                 "gate_load": vars(s.gate_load),
-                "source": "100 pF, 1.5 kOhm, 7.5 uH, strays 1 pF and 10 pF (kit notes, ESD behaviour)",
+                "source": src.as_dict(),
                 "run_dirs": {c: res[c]["run_dir"] for c in res}})
     dropped = {c: res[c].get("dantenna_tt_dropped", 0) for c in res}
     if any(dropped.values()):
         aux["substitutions"] = ("dantenna instances simulated with the kit's model less its area "
                                 "diode's transit time tt (ngspice stalls with it); count per corner: "
                                 f"{dropped}")
-    return result_doc(f"hbm_{mode}", s.design, netlist, rows, aux, UNITS, short=short)
+    st = stimulus_record(stim["row"], {stim["row"]: {"mode": stim["mode"], "hbm_v": stim["hbm_v"],
+                                                      "hbm_r_ohm": src.r_ohm, "hbm_c_f": src.c_f}},
+                         table, bench={"stress_v": stim["stress_v"], "source": src.as_dict(),
+                                       "source_model": "C charged to stress_v, ideal switch closing at "
+                                                       "t = 0, stray cs_f at the switch node, R and series "
+                                                       "l_h, stray ct_f across the pin (kit notes, ESD "
+                                                       "behaviour); the specification states only R and C"},
+                         checked={"tester_v0": aux["tester_v0"], "tester_v0_tol": V0_TOL})
+    return result_doc(f"hbm_{mode}", s.design, netlist, rows, aux, UNITS, short=short, stimulus=st)
 
 
 def summary_lines(d: dict) -> list[str]:

@@ -5,36 +5,71 @@ an ideal switch closing at t = 0, 1 pF stray from the switch node to ground,
 1.5 kOhm and 7.5 uH in series to the zapped pin, 10 pF stray across the pin
 and the return. The charge is set by `.ic` with the switch open, so the
 device under test starts from its own unpowered operating point.
+
+The tester's capacitor and resistor (100 pF, 1.5 kOhm) and the stress voltage
+(1 kV) are the specification's: they are read from the conditions of the HBM
+rows of the specification's table (hbm_c_f, hbm_r_ohm, hbm_v), never typed
+here. The series inductor, the strays and the switch are the kit notes' source
+model; the specification states none of them.
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
 
 from ..kit import get_kit
-from .common import BenchError, control, echo, new_run_dir, run_deck
+from .common import BenchError, control, echo, new_run_dir, row_conditions, run_deck
+
+HBM_ROW = "hbm_gate_peak_ps"   # the row whose conditions give the source alone (the NS row states the same)
 
 
 @dataclass(frozen=True)
 class HBMSource:
-    c_f: float = 100e-12
-    r_ohm: float = 1500.0
-    l_h: float = 7.5e-6
+    c_f: float              # the tester's capacitor: the table's hbm_c_f
+    r_ohm: float            # its series resistor: the table's hbm_r_ohm
+    l_h: float = 7.5e-6     # series inductor (kit notes' source model)
     cs_f: float = 1e-12     # stray at the switch node
     ct_f: float = 10e-12    # stray across the zapped pin and its return
     r_on: float = 0.1       # closed switch
     r_off: float = 1e12     # open switch
 
+    def as_dict(self) -> dict:
+        return asdict(self)
 
-SOURCE = HBMSource()
+
+def table_source(row: str = HBM_ROW, table=None) -> HBMSource:
+    """The source with the tester's C and R of `row` in the specification's table."""
+    c = row_conditions(row, ("hbm_c_f", "hbm_r_ohm"), table)
+    c_f = c["hbm_c_f"]
+    r_ohm = c["hbm_r_ohm"]
+    if not (c_f > 0 and r_ohm > 0):
+        raise BenchError(f"row {row}: tester C {c_f} F and R {r_ohm} Ohm must be positive")
+    return HBMSource(c_f=c_f, r_ohm=r_ohm)
 
 
-def source_lines(v: float, pin: str, ret: str = "0", src: HBMSource = SOURCE,
+def table_stress_v(row: str = HBM_ROW, table=None) -> float:
+    """The stress voltage (magnitude) of `row` in the specification's table."""
+    v = row_conditions(row, ("hbm_v",), table)["hbm_v"]
+    if not v > 0:
+        raise BenchError(f"row {row}: stress voltage {v} V must be positive")
+    return v
+
+
+def __getattr__(name: str):
+    # SOURCE: the table's source, read from the table each time it is asked for
+    if name == "SOURCE":
+        return table_source()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
+def source_lines(v: float, pin: str, ret: str = "0", src: HBMSource | None = None,
                  prefix: str = "zghbm") -> str:
-    """Netlist lines of the charged source discharging into `pin` (return `ret`)."""
+    """Netlist lines of the charged source discharging into `pin` (return `ret`);
+    `src` None: the table's source (table_source())."""
+    src = src if src is not None else table_source()
     p = prefix
     return "\n".join([
         f"* HBM source: {src.c_f:g} F charged to {v:g} V, {src.r_ohm:g} Ohm, {src.l_h:g} H",
@@ -155,12 +190,12 @@ def rlc_peak(v: float, r: float, l: float, c: float) -> float:
 
 
 # ---- the bench: the source alone into a load ---------------------------------
-def characterise(load_ohm: float, v: float = 1000.0, run_root: str | Path = "build/hbm_source",
-                 t_stop: float = 1e-6, src: HBMSource = SOURCE, timeout_s: float = 300) -> dict:
-    """Simulate the source into a resistor (a short is 1 mOhm) and return the
-    peak current, rise time and decay time measured on its waveform."""
-    kit = get_kit()
-    run_dir = new_run_dir(Path(run_root), f"load{load_ohm:g}")
+def characterise_deck(load_ohm: float, v: float | None = None, t_stop: float = 1e-6,
+                      src: HBMSource | None = None, table=None) -> tuple[str, float, HBMSource]:
+    """(deck, stress voltage, source) of `characterise`: `v` None is the table's
+    stress voltage, `src` None the table's source."""
+    v = v if v is not None else table_stress_v(HBM_ROW, table)
+    src = src if src is not None else table_source(HBM_ROW, table)
     deck = "\n".join([
         f"* HBM source into {load_ohm:g} Ohm",
         source_lines(v, "zgpin", src=src),
@@ -173,6 +208,18 @@ def characterise(load_ohm: float, v: float = 1000.0, run_root: str | Path = "bui
             "wrdata current.txt i(vmeas)",
         ]),
     ])
+    return deck, v, src
+
+
+def characterise(load_ohm: float, v: float | None = None, run_root: str | Path = "build/hbm_source",
+                 t_stop: float = 1e-6, src: HBMSource | None = None, timeout_s: float = 300,
+                 table=None) -> dict:
+    """Simulate the source into a resistor (a short is 1 mOhm) and return the
+    peak current, rise time and decay time measured on its waveform. `v` None
+    is the table's stress voltage, `src` None the table's source."""
+    kit = get_kit()
+    run_dir = new_run_dir(Path(run_root), f"load{load_ohm:g}")
+    deck, v, src = characterise_deck(load_ohm, v, t_stop, src, table)
     res = run_deck(deck, run_dir, ["ipk"], kit=kit, timeout_s=timeout_s)
     f = run_dir / "current.txt"
     if not f.is_file():
@@ -184,4 +231,4 @@ def characterise(load_ohm: float, v: float = 1000.0, run_root: str | Path = "bui
     ipk, tpk = peak(t, i)
     return {"load_ohm": load_ohm, "v": v, "ipk_a": ipk, "ipk_meas_a": res.values["ipk"],
             "t_peak_s": tpk, "t_rise_s": rise_time(t, i), "t_decay_s": decay_time(t, i),
-            "i_min_a": float(i.min()), "run_dir": str(run_dir)}
+            "i_min_a": float(i.min()), "run_dir": str(run_dir), "source": src.as_dict()}

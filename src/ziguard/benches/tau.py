@@ -21,7 +21,7 @@ import re
 from pathlib import Path
 
 from ..kit import get_kit
-from .common import BenchError, control, echo, new_run_dir, read_subckt, result_doc, run_deck
+from .common import BenchError, control, echo, new_run_dir, read_subckt, result_doc, run_deck, stimulus_record
 
 BENCH = "tau"
 ROW = "detector_tau"
@@ -117,4 +117,8 @@ def run(view: str | Path, design: str, out_root) -> dict:
            "run_dir": str(res.run_dir),
            "method": "ngspice on the detector's devices alone: R = V/I at the operating point, "
                      "C = Im(I)/(2 pi f V) from an .ac point; tau = R C"}
-    return result_doc(BENCH, design, view, {ROW: {CORNER: f["tau"]}}, aux, UNITS)
+    st = stimulus_record(ROW, {}, bench={"v_r": V_R, "f_c": F_C, "temp_c": TEMP_C,
+                                         "libraries": f"{RES_LIB}, {CAP_LIB}",
+                                         "note": "the specification fixes no stimulus for tau; these are "
+                                                 "the bench's own measurement settings"})
+    return result_doc(BENCH, design, view, {ROW: {CORNER: f["tau"]}}, aux, UNITS, stimulus=st)

@@ -16,6 +16,8 @@ class Port:
     name: str
     layer: str          # kit layer name, e.g. "Metal2"
     box: db.Box
+    tag: str = ""       # which part of the leaf the shape belongs to (the dual-diode
+                        # finger: "up", "down", "outer"); the router's path classes use it
 
 
 @dataclass
@@ -31,8 +33,8 @@ class Leaf:
     devices: list[str] = field(default_factory=list)
     internal_nets: list[str] = field(default_factory=list)
 
-    def add_port(self, name: str, layer: str, box: db.Box) -> None:
-        self.ports.setdefault(name, []).append(Port(name, layer, box))
+    def add_port(self, name: str, layer: str, box: db.Box, tag: str = "") -> None:
+        self.ports.setdefault(name, []).append(Port(name, layer, box, tag))
 
     def port(self, name: str) -> Port:
         """The first shape of port `name`."""

@@ -352,11 +352,11 @@ def dual_diode_finger(layout: db.Layout, kit: Kit, params: dict | None = None) -
         else:
             boxes = [pt.box.moved(at) for pt in ring.ports["TAP"]]
         for b in boxes:
-            leaf.add_port("VSS", "Metal2", b)
-    for nets, at in ((up_nets, up_at), (dn_nets, dn_at)):
+            leaf.add_port("VSS", "Metal2", b, "outer")
+    for nets, at, tag in ((up_nets, up_at, "up"), (dn_nets, dn_at, "down")):
         for net, boxes in nets.items():
             for b in boxes:
-                leaf.add_port(net, "Metal2", b.moved(at))
+                leaf.add_port(net, "Metal2", b.moved(at), tag)
     leaf.devices = [f"D1 VDD PAD VSS diodevdd_{kv}", f"D2 VDD PAD VSS diodevss_{kv}"]
     return leaf
 

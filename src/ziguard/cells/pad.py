@@ -19,18 +19,19 @@ class PadParams:
     form: str = "top_metal"
     size_um: float = 40.0        # TopMetal2 edge
     tab_w_um: float = 10.0       # width of the connection tab
-    tab_l_um: float = 12.0       # length of the tab beyond the pad edge
+    tab_l_um: float = 12.0       # length of the tab beyond the pad edge; 0: no tab (the
+                                 # network's router feeds the pad along its edge)
 
     def check(self) -> None:
         if self.form not in FORMS:
             raise ValueError(f"pad form {self.form!r} is not built (built: {FORMS})")
-        if self.size_um <= 0 or self.tab_w_um <= 0 or self.tab_l_um <= 0:
-            raise ValueError("pad sizes must be positive")
+        if self.size_um <= 0 or self.tab_w_um <= 0 or self.tab_l_um < 0:
+            raise ValueError("pad sizes must be positive (the tab's length may be 0: no tab)")
 
 
 def rf_pad(layout: db.Layout, kit: Kit, params: dict | None = None) -> Leaf:
     """Pad centred at the origin; tab to the right (+x). Port PAD on TopMetal2
-    is the tab's far end."""
+    is the tab's far end; without a tab, the pad's right edge strip."""
     p = validate(PadParams, params)
     pas_enc = kit.rule_dbu("Pas_c")         # TopMetal2 enclosure of the Passiv opening
     pad_min = kit.rule_dbu("Pad_aR")        # recommended smallest pad opening
@@ -43,7 +44,7 @@ def rf_pad(layout: db.Layout, kit: Kit, params: dict | None = None) -> Leaf:
         raise ValueError(f"pad of {p.size_um} um leaves an opening under the kit's Pad.aR")
     if tab_w < max(tm2_min, tv2_size + 2 * tv2_enc):
         raise ValueError("tab too narrow for one TopVia2")
-    name = f"zg_pad_{p.form}_{s}"
+    name = f"zg_pad_{p.form}_{s}" + (f"_t{tab_w}x{tab_l}" if tab_l else "")
     cell = layout.cell(name) or layout.create_cell(name)
     cell.clear()
     h = s // 2
@@ -51,9 +52,12 @@ def rf_pad(layout: db.Layout, kit: Kit, params: dict | None = None) -> Leaf:
     shapes(cell, kit, "TopMetal2").insert(metal)
     shapes(cell, kit, "dfpad").insert(metal)
     shapes(cell, kit, "Passiv").insert(metal.enlarged(-pas_enc, -pas_enc))
-    tab = db.Box(h, -tab_w // 2, h + tab_l, tab_w // 2)
-    shapes(cell, kit, "TopMetal2").insert(tab)
     leaf = Leaf(cell)
-    land = db.Box(h + tab_l - tab_w, -tab_w // 2, h + tab_l, tab_w // 2)
+    if tab_l:
+        tab = db.Box(h, -tab_w // 2, h + tab_l, tab_w // 2)
+        shapes(cell, kit, "TopMetal2").insert(tab)
+        land = db.Box(h + tab_l - tab_w, -tab_w // 2, h + tab_l, tab_w // 2)
+    else:
+        land = db.Box(h - tab_w, -h, h, h)       # the pad's right edge strip
     leaf.add_port("PAD", "TopMetal2", land)
     return leaf

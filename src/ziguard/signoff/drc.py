@@ -9,6 +9,14 @@ runner's log says it finished, the report parses, and it holds no item.
 Rules the block run does not judge are written into the report's "not_run"
 section, read from the kit's density deck (skipped by --no_density), plus the
 antenna and extra-rule decks when they are switched off.
+
+The report's "cause" says why a run failed: {"kind", "rules", "text"} with
+kind "violations" (the report parsed, the run finished, and `rules` lists
+every rule name with a violation), "clean" (a pass) or "undecided" (the run
+timed out, crashed or did not finish, a log or the report is missing or does
+not parse, the exit code disagrees with the report, the report is for
+another cell; `rules` then empty, whatever the report held). The
+"undecided" list holds those reasons alone, apart from the violation count.
 """
 from __future__ import annotations
 
@@ -212,11 +220,13 @@ def judge_drc_run(run_dir, gds, topcell: str, exit_code: int | None, tool_out: s
                   extra_rules: bool = True, antenna: bool = False) -> dict:
     """Read a finished kit DRC run folder and decide. Returns the report fields
     violations, total, rules_run, lyrdb, chip_level_rules_run_on_block, reasons
-    (empty reasons and total 0: pass)."""
+    (empty reasons and total 0: pass) and undecided (the reasons that mean
+    the run cannot be judged: every reason but the violation count)."""
     run_dir, gds = Path(run_dir), Path(gds)
     res: dict = {"violations": {}, "total": None, "rules_run": [], "lyrdb": None,
-                 "chip_level_rules_run_on_block": [], "reasons": []}
+                 "chip_level_rules_run_on_block": [], "reasons": [], "undecided": []}
     reasons = res["reasons"]
+    counted = None
     try:
         if exit_code is None:
             raise SignoffError("kit DRC did not finish (timed out or was not run)")
@@ -237,8 +247,9 @@ def judge_drc_run(run_dir, gds, topcell: str, exit_code: int | None, tool_out: s
             reasons.append(f"report is for cell {got['topcell']!r}, not {topcell!r}")
         res["chip_level_rules_run_on_block"] = chip_level_rules_run(res["rules_run"])
         if got["total"]:
-            reasons.append(f"{got['total']} violation(s) of {len(got['violations'])} rule(s): "
-                           + ", ".join(f"{k} {v}" for k, v in got["violations"].items()))
+            counted = (f"{got['total']} violation(s) of {len(got['violations'])} rule(s): "
+                       + ", ".join(f"{k} {v}" for k, v in got["violations"].items()))
+            reasons.append(counted)
             if exit_code != 1:
                 reasons.append(f"kit DRC exit code {exit_code} with violations (expected 1)")
         elif exit_code != 0:
@@ -247,7 +258,33 @@ def judge_drc_run(run_dir, gds, topcell: str, exit_code: int | None, tool_out: s
         reasons.append(str(e))
     except Exception as e:  # noqa: BLE001  a crash of the reader is a failure too
         reasons.append(f"DRC reader crashed: {type(e).__name__}: {e}")
+    res["undecided"] = [r for r in reasons if r is not counted]
     return res
+
+
+def drc_cause(rep: dict) -> dict:
+    """Why a DRC report failed (module docstring): {"kind": "clean" |
+    "violations" | "undecided", "rules": [rule names with a violation],
+    "text"}. A report without its undecided list, total or verdict, or whose
+    fields disagree, is undecided."""
+    und = rep.get("undecided")
+    total, viol, verdict = rep.get("total"), rep.get("violations"), rep.get("verdict")
+    if not isinstance(und, list):
+        return {"kind": "undecided", "rules": [], "text": "undecided: the report has no undecided list"}
+    if und:
+        return {"kind": "undecided", "rules": [], "text": "undecided: " + "; ".join(map(str, und))}
+    if not isinstance(total, int) or isinstance(total, bool) or not isinstance(viol, dict):
+        return {"kind": "undecided", "rules": [], "text": "undecided: no violation count in the report"}
+    if total != sum(viol.values()):
+        return {"kind": "undecided", "rules": [],
+                "text": f"undecided: total {total} is not the sum of the rules' counts"}
+    if total == 0:
+        if verdict != "pass":
+            return {"kind": "undecided", "rules": [], "text": "undecided: no violation, yet no pass"}
+        return {"kind": "clean", "rules": [], "text": "clean: no violation"}
+    rules = sorted(k for k, v in viol.items() if v)
+    return {"kind": "violations", "rules": rules,
+            "text": "violations: " + ", ".join(f"{k} {viol[k]}" for k in rules)}
 
 
 def run_drc(gds, run_dir, topcell=None, extra_rules=True, antenna=False,
@@ -262,9 +299,9 @@ def run_drc(gds, run_dir, topcell=None, extra_rules=True, antenna=False,
         "extra_rules": extra_rules, "antenna": antenna,
         "violations": {}, "total": None, "rules_run": [], "not_run": [],
         "chip_level_rules_run_on_block": [], "lyrdb": None, "exit_code": None,
-        "verdict": "fail", "reasons": [], "runtime_s": None,
+        "verdict": "fail", "reasons": [], "undecided": [], "cause": None, "runtime_s": None,
     }
-    reasons = report["reasons"]
+    reasons, undecided = report["reasons"], report["undecided"]
     try:
         run_dir = _fresh_dir(Path(run_dir)).resolve()
         kit = get_kit()
@@ -289,12 +326,16 @@ def run_drc(gds, run_dir, topcell=None, extra_rules=True, antenna=False,
             raise SignoffError(f"kit DRC timed out after {timeout_s} s")
         got = judge_drc_run(run_dir, gds, topcell, rc, out, extra_rules, antenna)
         reasons += got.pop("reasons")
+        undecided += got.pop("undecided")
         report.update(got)
     except SignoffError as e:
         reasons.append(str(e))
+        undecided.append(str(e))
     except Exception as e:  # noqa: BLE001  a crash of the wrapper is a failure too
         reasons.append(f"DRC sign-off crashed: {type(e).__name__}: {e}")
+        undecided.append(f"DRC sign-off crashed: {type(e).__name__}: {e}")
     report["verdict"] = "pass" if not reasons and report["total"] == 0 else "fail"
+    report["cause"] = drc_cause(report)
     report["runtime_s"] = round(time.time() - t0, 2)
     return report
 
@@ -303,7 +344,8 @@ def text_report(rep: dict) -> str:
     lines = [f"DRC sign-off of {rep['topcell']} ({rep['gds']})",
              f"tool: {rep['tool']}; extra rules: {rep['extra_rules']}; antenna deck: {rep['antenna']}",
              f"verdict: {rep['verdict'].upper()}; violations: {rep['total']}; "
-             f"rules in report: {len(rep['rules_run'])}; run time {rep['runtime_s']} s"]
+             f"rules in report: {len(rep['rules_run'])}; run time {rep['runtime_s']} s",
+             f"cause: {(rep.get('cause') or {}).get('text')}"]
     for rule, n in rep["violations"].items():
         lines.append(f"  {rule}: {n}")
     for r in rep["reasons"]:

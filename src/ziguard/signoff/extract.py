@@ -129,29 +129,70 @@ def without_esd_stripes(flat_gds: Path, cell: str, out: Path, kit: Kit) -> tuple
     return out, stripes.count()
 
 
+def magic_run_status(returncode: int | None) -> str:
+    """A Magic run's status from its exit code: "ok" (0), "timed out" (None),
+    "crashed (signal N[, name])" for a death by signal (negative code, or
+    128 + N from a shell), "failed (exit N)" for any other code."""
+    import signal
+    if returncode is None:
+        return "timed out"
+    if returncode == 0:
+        return "ok"
+    sig = -returncode if returncode < 0 else (returncode - 128 if 128 < returncode < 160 else None)
+    if sig:
+        try:
+            name = signal.Signals(sig).name
+        except ValueError:
+            name = ""
+        names = {"SIGSEGV": "segmentation fault", "SIGABRT": "abort", "SIGKILL": "killed",
+                 "SIGBUS": "bus error"}
+        return f"crashed (signal {sig}" + (f", {names.get(name, name)}" if name else "") + ")"
+    return f"failed (exit {returncode})"
+
+
 def _magic_batch(flat_gds: Path, cell: str, workdir: Path, kit: Kit, steps: str, what: str,
-                 log: str, outputs: list[str], timeout: int) -> list[Path]:
+                 log: str, outputs: list[str], timeout: int, runs: list | None = None) -> list[Path]:
     """One Magic batch run on a copy of the flat layout: load the cell, run
-    `steps`, quit. Raises when Magic exits non-zero (a crash named as such) or
-    an expected output is missing or empty; returns the outputs' paths."""
+    `steps`, quit. Raises when Magic exits non-zero (a crash named as such),
+    times out or an expected output is missing or empty; returns the outputs'
+    paths. With `runs`, appends a record of the run whatever its outcome:
+    {"what", "workdir", "log", "exit_code", "status": "ok" | "crashed (...)" |
+    "failed (...)" | "timed out" | "no output", "error"}."""
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(flat_gds, workdir / "flat.gds")
-    script = f"gds read flat.gds\nload {cell}\nselect top cell\n{steps}\nquit -noprompt\n"
-    r = _magic(kit, workdir, script, timeout)
-    (workdir / log).write_text(r.stdout + r.stderr)
-    if r.returncode != 0:
-        crash = " (segmentation fault)" if r.returncode in (-11, 139) else ""
-        raise ExtractError(f"{what} exited {r.returncode}{crash} (log {workdir / log})")
-    paths = [workdir / f for f in outputs]
-    for f in paths:
-        if not f.is_file() or f.stat().st_size == 0:
-            raise ExtractError(f"{what} wrote no {f.name} (log {workdir / log})")
-    return paths
+    rec = {"what": what, "workdir": str(workdir), "log": str(workdir / log), "exit_code": None,
+           "status": "not started", "error": None}
+    if runs is not None:
+        runs.append(rec)
+    try:
+        shutil.copy(flat_gds, workdir / "flat.gds")
+        script = f"gds read flat.gds\nload {cell}\nselect top cell\n{steps}\nquit -noprompt\n"
+        try:
+            r = _magic(kit, workdir, script, timeout)
+        except ExtractError as e:
+            rec["status"] = "timed out" if "timed out" in str(e) else "failed (not started)"
+            raise
+        rec["exit_code"] = r.returncode
+        rec["status"] = magic_run_status(r.returncode)
+        (workdir / log).write_text(r.stdout + r.stderr)
+        if r.returncode != 0:
+            raise ExtractError(f"{what} exited {r.returncode}: {rec['status']} (log {workdir / log})")
+        paths = [workdir / f for f in outputs]
+        for f in paths:
+            if not f.is_file() or f.stat().st_size == 0:
+                rec["status"] = "no output"
+                raise ExtractError(f"{what} wrote no {f.name} (log {workdir / log})")
+        return paths
+    except Exception as e:
+        rec["error"] = str(e)
+        if rec["status"] in ("not started", "ok"):
+            rec["status"] = f"failed ({type(e).__name__})"
+        raise
 
 
 def run_magic_c(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
-                timeout: int = MAGIC_TIMEOUT_S) -> tuple[Path, Path]:
-    """Magic C extraction with coupling caps; returns (.ext, ext2spice netlist)."""
+                timeout: int = MAGIC_TIMEOUT_S, runs: list | None = None) -> tuple[Path, Path]:
+    """Magic C extraction with coupling caps; returns (.ext, ext2spice netlist).
+    With `runs`, the run's record is appended (_magic_batch)."""
     steps = f"""extract do local
 extract do capacitance
 extract do coupling
@@ -160,13 +201,14 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice -o {cell}.magic.spice"""
     ext, sp = _magic_batch(flat_gds, cell, workdir, kit, steps, "magic C extraction", "magic_c.log",
-                           [f"{cell}.ext", f"{cell}.magic.spice"], timeout)
+                           [f"{cell}.ext", f"{cell}.magic.spice"], timeout, runs)
     return ext, sp
 
 
 def run_magic_r(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
-                timeout: int = MAGIC_TIMEOUT_S) -> tuple[Path, Path, int]:
-    """Magic extresist; returns (.res.ext, netlist with R, exit code). Raises on a crash."""
+                timeout: int = MAGIC_TIMEOUT_S, runs: list | None = None) -> tuple[Path, Path, int]:
+    """Magic extresist; returns (.res.ext, netlist with R, exit code). Raises on a
+    crash. With `runs`, the run's record is appended (_magic_batch)."""
     steps = f"""extract do local
 extract all
 ext2sim labels on
@@ -178,7 +220,7 @@ ext2spice cthresh 0
 ext2spice extresist on
 ext2spice -o {cell}.res.spice"""
     rx, sp = _magic_batch(flat_gds, cell, workdir, kit, steps, "magic extresist", "magic_r.log",
-                          [f"{cell}.res.ext", f"{cell}.res.spice"], timeout)
+                          [f"{cell}.res.ext", f"{cell}.res.spice"], timeout, runs)
     return rx, sp, 0
 
 
@@ -703,10 +745,10 @@ def kit_stack(kit: Kit) -> Stack:
     return Stack(z, rsq, via_r, via_a, ers[0])
 
 
-def klayout_star(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
-                 nets: list[str] | None = None) -> tuple[dict, dict[str, str]]:
-    """Star R per net with klayout.pex RNetExtractor: ports at the pin label and at the
-    contacts (or plate) of each device terminal. Returns (figures, why-not notes)."""
+def rx_tech(stack: Stack):
+    """klayout.pex's technology for the metal stack: each metal a conductor
+    (sheet R, square counting), each via a cut between its two metals (R per
+    cut times its area). Returns (tech, {layer name: its id in the tech})."""
     import klayout.pex as pex
     tech = pex.RExtractorTech()
     lid = {n: i for i, n in enumerate(METALS + VIAS, start=1)}
@@ -720,6 +762,15 @@ def klayout_star(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
         tv.cut_layer, tv.bottom_conductor, tv.top_conductor = lid[v], lid[METALS[i]], lid[METALS[i + 1]]
         tv.resistance = stack.via_r[v] * stack.via_area[v]     # ohm * um2
         tech.add_via(tv)
+    return tech, lid
+
+
+def klayout_star(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
+                 nets: list[str] | None = None) -> tuple[dict, dict[str, str]]:
+    """Star R per net with klayout.pex RNetExtractor: ports at the pin label and at the
+    contacts (or plate) of each device terminal. Returns (figures, why-not notes)."""
+    import klayout.pex as pex
+    tech, lid = rx_tech(stack)
     labels = _labels(flat_gds, kit)
     terms = lvs.terminals()
     figures: dict[str, dict[str, float]] = {}
@@ -1015,10 +1066,14 @@ def pad_c_section(cap: dict, sc, kit: Kit, net: str, reverse_v: float, f_hz: flo
 def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir: str | Path,
             subckt: str, ports: list[str], kit: Kit | None = None, ground_net: str | None = None,
             magic_r: bool = True, trivial_f: float = TRIVIAL_C_F, pad_net: str | None = None,
-            pad_bias_v: float | None = None, f0_hz: float | None = None) -> dict:
+            pad_bias_v: float | None = None, f0_hz: float | None = None,
+            compile_info: dict | None = None) -> dict:
     """Run the whole extraction and write out_dir/report.json; returns the report.
     With `pad_net` (and the pad bias and frequency) the report gains a section
-    `pad_c`: that net's wiring C from Magic apart from the ESD diodes' junction C."""
+    `pad_c`: that net's wiring C from Magic apart from the ESD diodes' junction C.
+    With `compile_info` (the compile stage's compile.json) it gains `paths`:
+    each finger's path R per class (signoff.paths), which the post-layout
+    netlist uses for those terminals."""
     kit = kit or get_kit()
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
@@ -1051,7 +1106,10 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     tools["klayout"] = getattr(klayout, "__version__", tools["klayout"])
 
     flat_c, n_stripes = without_esd_stripes(flat, cell, work / "flat_magic_c.gds", kit)
-    ext_path, _ = run_magic_c(flat_c, cell, work / "magic_c", kit)
+    # every Magic run, with its status (ok, crashed, failed, timed out, no or
+    # unreadable output), goes into the report's magic_runs
+    magic_runs: list[dict] = []
+    ext_path, _ = run_magic_c(flat_c, cell, work / "magic_c", kit, runs=magic_runs)
     ext = parse_ext(ext_path.read_text())
     types = magic_type_planes(kit)
     cap, cnotes, node_map = map_capacitance(ext, lvs, types, ground, trivial_f)
@@ -1071,12 +1129,23 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     kfig, whynot = klayout_star(lvs, flat, stack, kit)
     mfig: dict[str, dict[str, float]] = {}
     magic_status = "not run"
+
+    def _unreadable(e: Exception) -> None:
+        # Magic exited 0, but its output could not be read: that run gave no figure
+        if magic_runs and magic_runs[-1]["status"] == "ok":
+            magic_runs[-1].update(status="output unreadable", error=str(e))
+
     if magic_r:
         try:
-            rx, rsp, _ = run_magic_r(flat, cell, work / "magic_r", kit)
-            mfig = magic_star(rsp, rx, node_map, lvs, ext)
+            rx, rsp, _ = run_magic_r(flat, cell, work / "magic_r", kit, runs=magic_runs)
+            try:
+                mfig = magic_star(rsp, rx, node_map, lvs, ext)
+            except ExtractError as e:
+                _unreadable(e)
+                raise
             magic_status = "ran on the layout as drawn"
         except ExtractError as e:
+            first = magic_runs[-1]["status"] if magic_runs else "failed"
             notes.append(f"Magic extresist on the layout as drawn failed: {e}")
             L = kit.layer("Recog.diode")
             ly = db.Layout()
@@ -1087,15 +1156,20 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
                 nodiode = work / "flat_no_recog_diode.gds"
                 ly.write(str(nodiode))
                 try:
-                    rx, rsp, _ = run_magic_r(nodiode, cell, work / "magic_r_nodiode", kit)
-                    mfig = magic_star(rsp, rx, node_map, lvs, ext)
-                    magic_status = ("ran with the Recog.diode layer removed (it crashed with it); "
-                                    "antenna diodes are then no devices there")
+                    rx, rsp, _ = run_magic_r(nodiode, cell, work / "magic_r_nodiode", kit, runs=magic_runs)
+                    try:
+                        mfig = magic_star(rsp, rx, node_map, lvs, ext)
+                    except ExtractError as e3:
+                        _unreadable(e3)
+                        raise
+                    magic_status = (f"ran with the Recog.diode layer removed (on the layout as drawn: "
+                                    f"{first}); antenna diodes are then no devices there")
                 except ExtractError as e2:
                     notes.append(f"Magic extresist without Recog.diode failed too: {e2}")
-                    magic_status = "failed"
+                    again = magic_runs[-1]["status"] if magic_runs else "failed"
+                    magic_status = f"failed: on the layout as drawn {first}; without Recog.diode {again}"
             else:
-                magic_status = "failed"
+                magic_status = f"failed: on the layout as drawn {first}; no Recog.diode layer to remove"
     resistance: dict[str, dict] = {}
     source: dict[str, dict[str, str]] = {}
     for net in sorted(set(kfig) | set(mfig)):
@@ -1126,10 +1200,18 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
                        "klayout_ohm": kfig, "magic_ohm": mfig,
                        "magic_extresist": magic_status, "why": why_r},
         "tools": tools,
+        "magic_runs": magic_runs,
         "devices": _device_table(lvs),
         "inputs": {"gds": str(gds), "lvs_netlist": str(lvs_netlist), "lvsdb": str(lvsdb)},
         "notes": notes,
     }
+    if compile_info is not None:
+        from .paths import PATHS_WHAT, finger_paths
+        try:
+            inst, router = compile_info["instances"], compile_info["paths"]
+        except (KeyError, TypeError) as e:
+            raise ExtractError(f"compile.json lacks {e}") from None
+        report["paths"] = {**finger_paths(lvs, flat, stack, kit, inst, router), "what": PATHS_WHAT}
     for net in sorted(set(kfig) & set(mfig)):
         for term in sorted(set(kfig[net]) & set(mfig[net])):
             a, b = kfig[net][term], mfig[net][term]
@@ -1161,6 +1243,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--ports", required=True, help="comma-separated, in subcircuit order")
     ap.add_argument("--ground", default=None, help="net for C to substrate (default VSS)")
     ap.add_argument("--no-magic-r", action="store_true", help="skip Magic extresist (said in the report)")
+    ap.add_argument("--compile-json", help="the compile stage's compile.json: adds each finger's path "
+                                           "R (the router's classes) and the post-layout netlist uses it")
     ap.add_argument("--spec", help="the design file: adds the PAD net's wiring C apart from the ESD "
                                    "diodes' junction C at its bench.pad_bias_v and bench.f0_hz")
     a = ap.parse_args(argv)
@@ -1189,8 +1273,14 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     try:
         from .postlayout import build_postlayout
+        cinfo = None
+        if a.compile_json:
+            try:
+                cinfo = json.loads(Path(a.compile_json).read_text())
+            except ValueError as e:
+                raise ExtractError(f"cannot read {a.compile_json}: {e}") from None
         rep = extract(a.gds, a.lvs_netlist, a.lvsdb, a.out_dir, a.subckt, ports,
-                      ground_net=a.ground, magic_r=not a.no_magic_r, **pad)
+                      ground_net=a.ground, magic_r=not a.no_magic_r, compile_info=cinfo, **pad)
         post = Path(a.out_dir) / f"{a.subckt}.post.spice"
         build_postlayout(a.lvs_netlist, Path(a.out_dir) / "report.json", post, a.subckt, ports)
     except (ExtractError, nlmod.NetlistError, OSError) as e:
@@ -1201,6 +1291,10 @@ def main(argv: list[str] | None = None) -> int:
         w, j = rep["pad_c"]["wiring"], rep["pad_c"]["junction"]
         print(f"  {rep['pad_c']['net']}: wiring C {w['total_F'] * 1e15:.2f} fF (Magic); ESD junction C "
               f"{j['total_F'] * 1e15:.2f} fF ({j['tool']}, {j['count']})")
+    if "paths" in rep:
+        from .paths import summary_lines
+        for line in summary_lines(rep["paths"]):
+            print(f"  {line}")
     for n in rep["notes"]:
         print(f"  note: {n}")
     return 0

@@ -20,12 +20,48 @@ A fixed list, the same for every design (nothing is drawn at random):
 - LVS must fail a layout with a key device mis-sized (the design compiled
   again with each clamp finger's gate fingers one grid step wider), a layout
   with the VDD and VSS tracks shorted by a Metal3 bridge, and a layout with the
-  pad opened from the network (its TopVia2 cuts removed).
+  pad opened from the ESD stripes (the top cell's TopVia2 cuts, which join
+  each stripe's plate to its PAD drop, removed).
 - The kit's DRC must fail a layout with a Metal3 spacing cut one grid step
   under the rule (a Metal3 bar under the lowest Metal3 shape of the top cell),
   and name that rule.
 Each result is a row of the specification's table (True: caught). Exit 1 when
 a fault is not caught or a run cannot decide.
+
+A fault counts as caught only when its gate fails for that fault. Each case
+records what its gate said ("gate": fail, pass or undecided), the cause the
+gate gave ("cause") and the causes that count for it ("expect_cause"):
+- LVS cases (ziguard.signoff.lvs classifies each failed run's causes from
+  the .lvsdb cross-reference and the run itself; block and wrapper runs
+  together):
+  - one MOS (or resistor) W a grid step off, one diode area 1.1 % off:
+    "device parameter mismatch" (the deck compares that parameter);
+  - ports swapped in the .SUBCKT line: "port order mismatch" (the
+    port-order wrapper's Port mismatch entry; the block alone matches);
+  - the last pin dropped from the .SUBCKT line: "pin mismatch";
+  - the mis-sized layout: "device parameter mismatch" or "device mismatch"
+    (klayout leaves the wider fingers unpaired or pairs them with a warning);
+  - the shorted and the opened layout: "net mismatch", "device mismatch" or
+    "pin mismatch" (a short merges two pin nets, an open splits one);
+  - the copies just inside the diode tolerance expect a match and no cause.
+  Other causes, alone, do not count ("mismatch of unknown cause" never does).
+- DRC case (the spacing cut): the report must name the rule planted (M3.b)
+  among the rules with violations; a violation of another rule alone does
+  not count.
+- Own-rule cases: the rule planted must fail with a violation - for the
+  deleted guard-ring segment, a ZG.guard_ring_closed violation whose place
+  lies inside a placement of the ring that lost its segment (the rule names
+  the device left without a closed ring, and where, not the segment itself;
+  the case ties it to the ring); for the PAD strap, a ZG.pad_clear
+  violation naming the clamp finger under it.
+Undecided: a gate run that crashed, timed out or left a report that cannot
+be read (the LVS causes hold "undecided", the DRC cause is "undecided", the
+own rule has an error or is missing from its report), or a damaged copy that
+could not be made (the mis-sized compile failing, a layout without the shapes
+a damage needs). An undecided case is never caught and fails the stage
+(exit 1); its row is False. Field "verdict" is what the case counts as:
+"fail" only when caught (expect fail) or when the gate did not match (expect
+pass), so an undecided case never has the verdict it expects.
 """
 from __future__ import annotations
 
@@ -47,12 +83,75 @@ from .own_rules import RULE_PAD, RULE_RING, run_all
 
 WORKERS = 3
 
+# the LVS cause kinds that count as each LVS fault caught (module docstring)
+_PARAM = ("device parameter mismatch",)
+LVS_EXPECT_CAUSE = {
+    "mos_w_plus_grid": _PARAM, "mos_w_minus_grid": _PARAM,
+    "res_w_plus_grid": _PARAM, "res_w_minus_grid": _PARAM,
+    "diode_area_plus_1.1pct": _PARAM, "diode_area_minus_1.1pct": _PARAM,
+    "ports_swapped": ("port order mismatch",),
+    "pin_dropped": ("pin mismatch",),
+    "device_missized": ("device parameter mismatch", "device mismatch"),
+    "net_shorted": ("net mismatch", "device mismatch", "pin mismatch"),
+    "net_opened": ("net mismatch", "device mismatch", "pin mismatch"),
+}
 
-def _lvs_case(gds: Path, spice_text: str, name: str, run_dir: Path, top: str, ports: list[str]) -> dict:
+
+def _verdict(case: dict, caught: bool) -> dict:
+    """Fill in "verdict": for expect fail, "fail" only when caught; for
+    expect pass, "pass" only when the gate passed."""
+    if case["expect"] == "fail":
+        case["verdict"] = "fail" if caught and case["gate"] == "fail" else "pass"
+    else:
+        case["verdict"] = "pass" if case["gate"] == "pass" else "fail"
+    return case
+
+
+def case_ok(case: dict) -> bool:
+    """A case holds when it has the verdict it expects and its gate decided."""
+    return case.get("gate") in ("fail", "pass") and case.get("verdict") == case.get("expect")
+
+
+def undecided_case(name: str, expect: str, what: str, why: str, expect_cause=None) -> dict:
+    """A case whose damaged copy could not be made or whose gate could not run."""
+    return {"case": name, "what": what, "expect": expect, "gate": "undecided", "verdict":
+            "pass" if expect == "fail" else "fail", "cause": f"undecided: {why}",
+            "expect_cause": list(expect_cause or []), "reasons": [why]}
+
+
+def lvs_gate(rep: dict) -> tuple[str, list[str], str]:
+    """(gate, cause kinds, cause text) of an LVS report: undecided when any
+    cause is undecided, the report has no causes, or its fields disagree."""
+    kinds = rep.get("cause_kinds")
+    causes = rep.get("causes")
+    verdict = rep.get("verdict")
+    if not isinstance(kinds, list) or not isinstance(causes, list) or verdict not in ("pass", "fail"):
+        return "undecided", [], "undecided: the LVS report has no verdict or no causes"
+    if "undecided" in kinds:
+        return "undecided", kinds, "undecided: " + "; ".join(
+            (f"{c.get('part')}: " if c.get("part") else "") + str(c.get("text"))
+            for c in causes if c.get("kind") == "undecided")[:600]
+    if verdict == "pass":
+        if kinds or causes:
+            return "undecided", kinds, "undecided: the LVS report passes with a cause"
+        return "pass", [], "match"
+    if not kinds:
+        return "undecided", [], "undecided: the LVS report fails with no cause"
+    return "fail", kinds, rep.get("cause") or lvsmod.cause_text(rep)
+
+
+def _lvs_case(gds: Path, spice_text: str, name: str, run_dir: Path, top: str, ports: list[str],
+              expect: str = "fail", timeout_s: float = lvsmod.DEFAULT_TIMEOUT_S) -> dict:
+    """One LVS case: caught only when the run fails with a cause that counts
+    for `name` (LVS_EXPECT_CAUSE); an expect-pass case must match."""
     sp = run_dir / f"{name}.spice"
     sp.write_text(spice_text)
-    rep = lvsmod.run_lvs(gds, sp, run_dir / name, topcell=top, ports=ports)
-    return {"case": name, "verdict": rep.get("verdict"), "reasons": rep.get("reasons", [])[:4]}
+    rep = lvsmod.run_lvs(gds, sp, run_dir / name, topcell=top, ports=ports, timeout_s=timeout_s)
+    gate, kinds, cause = lvs_gate(rep)
+    want = list(LVS_EXPECT_CAUSE.get(name, ())) if expect == "fail" else ["match"]
+    case = {"case": name, "expect": expect, "gate": gate, "cause": cause, "cause_kinds": kinds,
+            "expect_cause": want, "reasons": rep.get("reasons", [])[:4]}
+    return _verdict(case, bool(set(kinds) & set(want)))
 
 
 def _read(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
@@ -64,19 +163,21 @@ def _read(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
     return ly, cell
 
 
-def _label_box(cell: db.Cell, metal: str, net: str) -> db.Box:
-    """The top cell's `metal` shape under the pin label `net`."""
+def _label_box(cell: db.Cell, metal: str, net: str, shape_metal: str | None = None) -> db.Box:
+    """The top cell's `shape_metal` (default `metal`) shape under the pin label
+    `net` on `metal`."""
     kit = get_kit()
+    shape_metal = shape_metal or metal
     at = None
     for sh in shapes(cell, kit, f"{metal}.text").each():
         if sh.is_text() and sh.text.string == net:
             at = sh.text.trans.disp
     if at is None:
         raise RuntimeError(f"no {net} label on {metal}")
-    for sh in shapes(cell, kit, metal).each():
+    for sh in shapes(cell, kit, shape_metal).each():
         if sh.box is not None and sh.is_box() and sh.box.contains(db.Point(at.x, at.y)):
             return sh.box
-    raise RuntimeError(f"no {metal} box under the {net} label")
+    raise RuntimeError(f"no {shape_metal} box under the {net} label")
 
 
 def missized_layout(spec_path: Path, out: Path) -> str:
@@ -117,9 +218,10 @@ def missized_layout(spec_path: Path, out: Path) -> str:
 
 
 def shorted_layout(gds: Path, out: Path, top: str) -> str:
-    """A Metal3 bridge across the gap between the VDD and VSS tracks."""
+    """A Metal3 bridge across the gap between the VDD and VSS tracks (the
+    rails' pins are on Metal5, over the Metal3 tracks)."""
     ly, cell = _read(gds, top)
-    a, b = _label_box(cell, "Metal3", "VDD"), _label_box(cell, "Metal3", "VSS")
+    a, b = _label_box(cell, "Metal5", "VDD", "Metal3"), _label_box(cell, "Metal5", "VSS", "Metal3")
     lo, hi = (a, b) if a.top <= b.bottom else (b, a)
     x1 = max(lo.left, hi.left)
     bridge = db.Box(x1, lo.top - 100, x1 + 1000, hi.bottom + 100)
@@ -129,7 +231,8 @@ def shorted_layout(gds: Path, out: Path, top: str) -> str:
 
 
 def opened_layout(gds: Path, out: Path, top: str) -> str:
-    """The pad's TopVia2 cuts (the only ones in the top cell) removed."""
+    """The top cell's TopVia2 cuts removed: they join each ESD stripe's
+    TopMetal1 plate to its PAD drop, so the pad is opened from every stripe."""
     ly, cell = _read(gds, top)
     sh = shapes(cell, get_kit(), "TopVia2")
     n = sh.size()
@@ -137,7 +240,7 @@ def opened_layout(gds: Path, out: Path, top: str) -> str:
         raise RuntimeError("no TopVia2 in the top cell to remove")
     sh.clear()
     ly.write(str(out))
-    return f"{n} TopVia2 cuts removed: the pad is opened from the network"
+    return f"{n} TopVia2 cuts removed: the pad is opened from every ESD stripe"
 
 
 def spacing_cut_layout(gds: Path, out: Path, top: str) -> tuple[str, str]:
@@ -157,11 +260,23 @@ def spacing_cut_layout(gds: Path, out: Path, top: str) -> tuple[str, str]:
     return f"Metal3 bar {gap} dbu under {low}", "M3.b"
 
 
-def _drc_case(gds: Path, run_dir: Path, top: str, rule: str) -> dict:
-    rep = drcmod.run_drc(gds, run_dir, topcell=top, extra_rules=True, antenna=False)
+def _drc_case(gds: Path, run_dir: Path, top: str, rule: str,
+              timeout_s: float = drcmod.DEFAULT_TIMEOUT_S) -> dict:
+    """The kit's DRC on a damaged copy: caught only when the run is decided
+    and names `rule` among the rules with violations."""
+    rep = drcmod.run_drc(gds, run_dir, topcell=top, extra_rules=True, antenna=False, timeout_s=timeout_s)
+    cause = rep.get("cause") if isinstance(rep.get("cause"), dict) else drcmod.drc_cause(rep)
+    kind = cause.get("kind")
+    gate = {"violations": "fail", "clean": "pass"}.get(kind, "undecided")
+    if gate == "fail" and rep.get("verdict") != "fail":
+        gate, cause = "undecided", {"kind": "undecided", "rules": [], "text": "undecided: violations with a pass"}
     got = rep.get("violations") or {}
-    caught = rep["verdict"] == "fail" and rule in got
-    return {"verdict": "fail" if caught else "pass", "reasons": [f"{k}: {v}" for k, v in got.items()][:4]}
+    case = {"case": "spacing_cut", "gate": gate, "cause": cause.get("text", "undecided: no cause"),
+            "rules_failed": cause.get("rules", []),
+            "expect_cause": [f"DRC names rule {rule}"], "rule": rule, "expect": "fail",
+            "reasons": ([f"{k}: {v}" for k, v in got.items()][:4] if gate != "undecided"
+                        else list(rep.get("undecided") or rep.get("reasons") or [])[:4])}
+    return _verdict(case, gate == "fail" and rule in cause.get("rules", []))
 
 
 def drop_last_pin(spice_text: str, top: str) -> str:
@@ -171,11 +286,33 @@ def drop_last_pin(spice_text: str, top: str) -> str:
     return lvsmod._replace_line(spice_text, a, b, f".SUBCKT {top} {' '.join(sc['pins'][:-1])}")
 
 
-def delete_guard_segment(gds: Path, out: Path, top: str) -> str:
+def _placements(ly: db.Layout, top: db.Cell, target: int) -> list[db.ICplxTrans]:
+    """Every placement of cell `target` under `top`, as top-cell transformations."""
+    out: list[db.ICplxTrans] = []
+
+    def walk(cell: db.Cell, t: db.ICplxTrans) -> None:
+        if cell.cell_index() == target:
+            out.append(t)
+            return
+        for inst in cell.each_inst():
+            child = ly.cell(inst.cell_index)
+            if child.cell_index() != target and target not in child.called_cells():
+                continue
+            for tr in inst.cell_inst.each_cplx_trans():
+                walk(child, t * tr)
+    walk(top, db.ICplxTrans())
+    return out
+
+
+def cut_guard_segment(gds: Path, out: Path, top: str) -> tuple[str, list[list[float]]]:
     """Copy of the layout with the first guard-ring segment instance removed.
-    Returns a description of what was removed."""
+    Returns (a description of what was removed, the ring's placements in the
+    top cell as [x1, y1, x2, y2] um boxes of the whole ring before the cut)."""
     ly = db.Layout()
     ly.read(str(gds))
+    tc = ly.cell(top)
+    if tc is None:
+        raise RuntimeError(f"no cell {top!r} in {gds}")
     victim = None
     for cell in ly.each_cell():
         if cell.name.startswith("zg_guard_ring"):
@@ -185,11 +322,35 @@ def delete_guard_segment(gds: Path, out: Path, top: str) -> str:
     if victim is None:
         raise RuntimeError("no guard-ring segment instance found in the layout")
     cell, inst = victim
-    what = f"{side_of(inst)} segment of {cell.name}"
+    ring_box, seg_box = cell.bbox(), inst.bbox()
+    places = _placements(ly, tc, cell.cell_index())
+    if not places:
+        raise RuntimeError(f"{cell.name} is not placed under {top}")
+    areas = [[round(v * ly.dbu, 4) for v in (b.left, b.bottom, b.right, b.top)]
+             for b in (ring_box.transformed(t) for t in places)]
+    segs = [seg_box.transformed(t) for t in places]
+    what = (f"{side_of(inst)} segment of {cell.name} ({len(places)} placement(s) in {top}; the first at "
+            f"{[round(v * ly.dbu, 3) for v in (segs[0].left, segs[0].bottom, segs[0].right, segs[0].top)]} um)")
     inst.delete()
     ly.update()
     ly.write(str(out))
-    return what
+    return what, areas
+
+
+def delete_guard_segment(gds: Path, out: Path, top: str) -> str:
+    """Copy of the layout with the first guard-ring segment instance removed.
+    Returns a description of what was removed."""
+    return cut_guard_segment(gds, out, top)[0]
+
+
+def _inside(where, areas, tol_um: float = 0.001) -> bool:
+    """Whether the [x1, y1, x2, y2] um box `where` lies in one of `areas`."""
+    try:
+        x1, y1, x2, y2 = (float(v) for v in where)
+    except (TypeError, ValueError):
+        return False
+    return any(a[0] - tol_um <= x1 and a[1] - tol_um <= y1 and x2 <= a[2] + tol_um and y2 <= a[3] + tol_um
+               for a in areas)
 
 
 def pad_over_clamp_layout(gds: Path, out: Path, top: str) -> tuple[str, str]:
@@ -228,23 +389,83 @@ def pad_over_clamp_layout(gds: Path, out: Path, top: str) -> tuple[str, str]:
     return f"TopMetal2 PAD strap {strap} from the PAD bus {bus} across clamp finger C{k} {near}", f"C{k}"
 
 
-def _own_case(name: str, what: str, gds: Path, top: str, rule: str, instance: str | None = None) -> dict:
+def _own_case(name: str, what: str, gds: Path, top: str, rule: str, instance: str | None = None,
+              areas: list | None = None) -> dict:
     """Our own rules on a damaged copy: caught ("fail") only when `rule` fails
-    with a violation (naming `instance`, if given); another rule failing, or
-    `rule` undecided, is not this fault caught."""
-    own = run_all(gds, get_kit(), top)
-    mine = next((c for c in own.get("checks", []) if c.get("rule") == rule), {})
-    viol = mine.get("violations", [])
-    hit = [v for v in viol if instance is None or v.get("instance") == instance]
-    caught = mine.get("pass") is False and "error" not in mine and bool(hit)
-    return {"case": name, "what": what, "expect": "fail", "rule": rule,
-            "verdict": "fail" if caught else "pass",
-            "cause": (f"{rule}: " + hit[0].get("reason", "")) if caught else
-                     (f"{rule} undecided: {mine['error']}" if "error" in mine else f"{rule} did not fail"),
+    with a violation (naming `instance`, if given; lying inside one of the
+    [x1, y1, x2, y2] um `areas`, if given); another rule failing, `rule`
+    failing elsewhere, or `rule` undecided, is not this fault caught."""
+    expect_cause = [f"{rule} violation" + (f" naming {instance}" if instance else "")
+                    + (" inside the ring that lost its segment" if areas is not None else "")]
+    try:
+        own = run_all(gds, get_kit(), top)
+    except Exception as e:  # noqa: BLE001  a crash of the rules is undecided
+        return undecided_case(name, "fail", what, f"{rule}: own rules crashed: {type(e).__name__}: {e}",
+                              expect_cause) | {"rule": rule}
+    mine = next((c for c in own.get("checks", []) if c.get("rule") == rule), None)
+    viol = (mine or {}).get("violations", [])
+    hit = [v for v in viol if (instance is None or v.get("instance") == instance)
+           and (areas is None or _inside(v.get("where"), areas))]
+    if mine is None or "error" in mine or not isinstance(mine.get("pass"), bool):
+        gate = "undecided"
+        cause = (f"{rule} undecided: {mine['error']}" if mine and "error" in mine else
+                 f"{rule} undecided: the rule is not in the own-rules report" if mine is None else
+                 f"{rule} undecided: no pass field")
+    elif mine["pass"] is False:
+        gate = "fail"
+        if hit:
+            at = ""
+            if areas is not None and "where" in hit[0]:
+                ring = next((a for a in areas if _inside(hit[0]["where"], [a])), None)
+                at = f" at {hit[0]['where']} um, inside the cut ring at {ring} um"
+            cause = f"{rule}: " + hit[0].get("reason", "") + at
+        else:
+            cause = (f"{rule} failed elsewhere, not at the fault: "
+                     + "; ".join(f"{v.get('reason', '')} at {v.get('where')}" for v in viol[:3]))
+    else:
+        gate, cause = "pass", f"{rule} did not fail"
+    case = {"case": name, "what": what, "expect": "fail", "rule": rule, "gate": gate, "cause": cause,
+            "expect_cause": expect_cause,
             "reasons": [f"{c.get('rule')}: {v.get('reason', '')}" for c in own.get("checks", [])
                         for v in c.get("violations", [])][:4]
                        + [f"{c.get('rule')}: undecided: {c['error']}" for c in own.get("checks", [])
                           if "error" in c][:2]}
+    if areas is not None:
+        case["ring_areas_um"] = areas[:8]
+    return _verdict(case, gate == "fail" and bool(hit))
+
+
+def _planted(name: str, plant, *args):
+    """Make one damaged copy; (description, None) or (None, the reason it
+    could not be made)."""
+    try:
+        return plant(*args), None
+    except Exception as e:  # noqa: BLE001  a damage that cannot be planted is undecided
+        return None, f"the damaged copy could not be made: {type(e).__name__}: {e}"
+
+
+def judge_rows(cases: list[dict], wl: list[str]) -> dict:
+    """The fault rows of the specification's table from the cases: a row is
+    True only when it has cases and every one of them is caught (decided,
+    with a cause that counts); the W/L row also needs each copy just inside
+    the tolerance to match."""
+    def caught(names):
+        sel = [c for c in cases if c["case"] in names]
+        return bool(sel) and len(sel) == len(set(names)) and all(
+            c.get("expect") == "fail" and case_ok(c) for c in sel)
+
+    inside = [c for c in cases if c.get("expect") == "pass"]
+    inside_ok = all(case_ok(c) for c in inside)
+    return {
+        "fault_wl_past_tolerance": {"none": caught(wl) and inside_ok},
+        "fault_ports_swapped": {"none": caught(["ports_swapped", "pin_dropped"])},
+        "fault_guard_segment_deleted": {"none": caught(["guard_segment_deleted"])},
+        "fault_pad_over_clamp": {"none": caught(["pad_over_clamp"])},
+        "fault_device_missized": {"none": caught(["device_missized"])},
+        "fault_net_shorted": {"none": caught(["net_shorted"])},
+        "fault_net_opened": {"none": caught(["net_opened"])},
+        "fault_spacing_cut": {"none": caught(["spacing_cut"])},
+    }
 
 
 def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str,
@@ -257,51 +478,77 @@ def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str
     jobs += [(n, t, "pass") for n, t in lvsmod.tolerance_inside_copies(text).items()]
     # each LVS run is one process in its own run folder; a few at a time
     with ThreadPoolExecutor(max_workers=max(1, min(WORKERS, os.cpu_count() or 1))) as pool:
-        futs = [pool.submit(_lvs_case, gds, t, n, run_dir, top, ports) for n, t, _ in jobs]
+        futs = [pool.submit(_lvs_case, gds, t, n, run_dir, top, ports, e) for n, t, e in jobs]
         cases = [f.result() for f in futs]
-    for c, (_, _, expect) in zip(cases, jobs):
-        c["expect"] = expect
-    # layout faults: LVS against the design's own SPICE view, and one DRC case
-    if spec is None:
-        raise RuntimeError("no spec file: the mis-sized device case needs it")
-    lay = {"device_missized": missized_layout(spec, run_dir / "device_missized.gds"),
-           "net_shorted": shorted_layout(gds, run_dir / "net_shorted.gds", top),
-           "net_opened": opened_layout(gds, run_dir / "net_opened.gds", top)}
-    what_sp, rule = spacing_cut_layout(gds, run_dir / "spacing_cut.gds", top)
+    # layout faults: LVS against the design's own SPICE view, and one DRC case;
+    # a damage that cannot be planted is an undecided case
+    lay: dict[str, str] = {}
+    planted = {"device_missized": (lambda: missized_layout(spec, run_dir / "device_missized.gds"))
+               if spec is not None else None,
+               "net_shorted": lambda: shorted_layout(gds, run_dir / "net_shorted.gds", top),
+               "net_opened": lambda: opened_layout(gds, run_dir / "net_opened.gds", top)}
+    for n, plant in planted.items():
+        if plant is None:
+            cases.append(undecided_case(n, "fail", "not planted", "no spec file: the mis-sized device "
+                                        "case needs it", LVS_EXPECT_CAUSE[n]))
+            continue
+        what, why = _planted(n, plant)
+        if why:
+            cases.append(undecided_case(n, "fail", "not planted", why, LVS_EXPECT_CAUSE[n]))
+        else:
+            lay[n] = what
+    sp_got, why_sp = _planted("spacing_cut", spacing_cut_layout, gds, run_dir / "spacing_cut.gds", top)
     with ThreadPoolExecutor(max_workers=max(1, min(WORKERS, os.cpu_count() or 1))) as pool:
         futs = {n: pool.submit(_lvs_case, run_dir / f"{n}.gds", text, n, run_dir, top, ports) for n in lay}
-        fdrc = pool.submit(_drc_case, run_dir / "spacing_cut.gds", run_dir / "spacing_cut_drc", top, rule)
+        fdrc = None
+        if sp_got is not None:
+            what_sp, rule = sp_got
+            fdrc = pool.submit(_drc_case, run_dir / "spacing_cut.gds", run_dir / "spacing_cut_drc", top, rule)
         for n, f in futs.items():
             c = f.result()
-            c.update({"expect": "fail", "what": lay[n]})
+            c["what"] = lay[n]
             cases.append(c)
-        c = fdrc.result()
-        c.update({"case": "spacing_cut", "expect": "fail", "what": f"{what_sp}; DRC must name {rule}"})
-        cases.append(c)
+        if fdrc is not None:
+            c = fdrc.result()
+            c.update({"case": "spacing_cut", "what": f"{what_sp}; DRC must name {rule}"})
+            cases.append(c)
+        else:
+            cases.append(undecided_case("spacing_cut", "fail", "not planted", why_sp, ["DRC names rule M3.b"]))
     cut = run_dir / "guard_segment_deleted.gds"
-    what = delete_guard_segment(gds, cut, top)
-    cases.append(_own_case("guard_segment_deleted", what, cut, top, RULE_RING))
+    got, why = _planted("guard_segment_deleted", cut_guard_segment, gds, cut, top)
+    if got is None:
+        cases.append(undecided_case("guard_segment_deleted", "fail", "not planted", why,
+                                    [f"{RULE_RING} violation inside the ring that lost its segment"]))
+    else:
+        what, areas = got
+        cases.append(_own_case("guard_segment_deleted", what, cut, top, RULE_RING, areas=areas))
     over = run_dir / "pad_over_clamp.gds"
-    what, victim = pad_over_clamp_layout(gds, over, top)
-    cases.append(_own_case("pad_over_clamp", what, over, top, RULE_PAD, victim))
-
-    def caught(names):
-        sel = [c for c in cases if c["case"] in names]
-        return bool(sel) and all(c["verdict"] == "fail" for c in sel)
+    got, why = _planted("pad_over_clamp", pad_over_clamp_layout, gds, over, top)
+    if got is None:
+        cases.append(undecided_case("pad_over_clamp", "fail", "not planted", why,
+                                    [f"{RULE_PAD} violation naming the clamp finger"]))
+    else:
+        what, victim = got
+        cases.append(_own_case("pad_over_clamp", what, over, top, RULE_PAD, victim))
 
     wl = [n for n in damaged if n.endswith(("_plus_grid", "_minus_grid", "pct"))]
-    inside_ok = all(c["verdict"] == "pass" for c in cases if c["expect"] == "pass")
-    rows = {
-        "fault_wl_past_tolerance": {"none": caught(wl) and inside_ok},
-        "fault_ports_swapped": {"none": caught(["ports_swapped", "pin_dropped"])},
-        "fault_guard_segment_deleted": {"none": caught(["guard_segment_deleted"])},
-        "fault_pad_over_clamp": {"none": caught(["pad_over_clamp"])},
-        "fault_device_missized": {"none": caught(["device_missized"])},
-        "fault_net_shorted": {"none": caught(["net_shorted"])},
-        "fault_net_opened": {"none": caught(["net_opened"])},
-        "fault_spacing_cut": {"none": caught(["spacing_cut"])},
-    }
-    return {"bench": "faults", "design": top, "rows": rows, "cases": cases}
+    return {"bench": "faults", "design": top, "rows": judge_rows(cases, wl), "cases": cases}
+
+
+def print_cases(rep: dict) -> int:
+    """Print each case with its gate and cause; 1 when a case is not caught,
+    an expected match failed, or any case is undecided."""
+    bad = 0
+    for c in rep["cases"]:
+        ok = case_ok(c)
+        bad += not ok
+        state = "ok" if ok else ("UNDECIDED" if c.get("gate") not in ("fail", "pass") else
+                                 "NOT CAUGHT" if c.get("expect") == "fail" else "FAILED")
+        print(f"fault {c['case']:28s} expected {c['expect']:4s} got {c['verdict']:4s} "
+              f"(gate {c.get('gate')}) {state}: {str(c.get('cause'))[:300]}")
+        if not ok and c.get("expect") == "fail":
+            print(f"      causes that count: {', '.join(c.get('expect_cause') or [])}")
+    return 1 if bad else 0
 
 
 def main(argv=None) -> int:
@@ -321,12 +568,7 @@ def main(argv=None) -> int:
         print(f"faults: FAIL: cannot run: {e}", file=sys.stderr)
         return 1
     Path(a.out).write_text(json.dumps(rep, indent=1))
-    bad = 0
-    for c in rep["cases"]:
-        ok = c["verdict"] == c["expect"]
-        bad += not ok
-        print(f"fault {c['case']:28s} expected {c['expect']:4s} got {c['verdict']:4s} {'ok' if ok else 'NOT CAUGHT'}")
-    return 1 if bad else 0
+    return print_cases(rep)
 
 
 if __name__ == "__main__":

@@ -24,10 +24,43 @@ What the kit's deck compares, read from its device classes and seen on this
 machine (kit notes, LVS section): pins by name; MOS, rppd and cap_cmim
 parameters exactly; diode A and P within 1 %; the ESD diodes' stripe size not
 at all.
+
+Every run also says why it failed, as a list of causes ({"kind", "circuit",
+"text"}; run_lvs adds "part": block or wrapper), read from the .lvsdb's
+cross-reference (klayout's pair status per device, net and pin, and the log
+entries) and from the run itself. The kinds (CAUSE_KINDS):
+- "device parameter mismatch": a device pair matched by topology whose
+  compared (primary) parameters differ: klayout's status MatchWithWarning on
+  a pair with both sides; or the one device of a class klayout left unpaired
+  on each side of a circuit, when a compared parameter of the two differs
+  (a lone device one grid step off is left unpaired so); the text names the
+  parameters and both values;
+- "device mismatch": any other device on one side only, a device pair in
+  status Mismatch, or a different count of a device class on the two sides;
+- "net mismatch": a net pair in status Mismatch or NoMatch, or a net on one
+  side only (MatchWithWarning, the "ambiguous group" of a clean run, is not
+  one), and the log's "Net ... is not matching any net" and "shorting" entries;
+- "pin mismatch": the circuit's pin names differ between the sides, a pin
+  pair not in status Match, a "Port mismatch" log entry in the block's own
+  circuits, and, for the wrapper, a .SUBCKT line whose pin count differs
+  from the design's pin order or a port without a pin label (PinOrderError);
+- "port order mismatch": a "Port mismatch" log entry in the port-order
+  wrapper's circuit (the block, compared by position, has its pins in
+  another order than the design's);
+- "mismatch of unknown cause": a failed comparison that none of the above
+  explains (an error entry of another text, a circuit in status NoMatch with
+  no failing pair);
+- "undecided": the run cannot be judged - missing, unreadable or truncated
+  .lvsdb, an empty cross-reference, no device extracted, the top cell not
+  compared, the runner timed out or exited non-zero, its log missing or
+  unfinished, log and database disagreeing, no extracted netlist, a crash of
+  this reader or the wrapper's set-up.
+A passing run has no cause; a failing run always has at least one.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -45,6 +78,14 @@ KIT_COMPARES = ("pins by name (top level); MOS (W, L), rppd (w, l) and cap_cmim 
                 "exactly; diode A and P within 1 %; ESD diode stripe size not compared "
                 "(kit deck device classes; kit notes, LVS section)")
 PIN_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+CAUSE_KINDS = ("device parameter mismatch", "device mismatch", "net mismatch", "pin mismatch",
+               "port order mismatch", "mismatch of unknown cause", "undecided")
+
+
+class PinOrderError(SignoffError):
+    """The wrapper cannot be built because the block's pins do not fit the
+    design's pin order (a pin count that differs, a port without a pin label):
+    a pin mismatch found before any run, not a check that could not run."""
 
 
 # ---------------------------------------------------------------------------
@@ -142,13 +183,114 @@ def _name(obj, attr="name"):
     return v() if callable(v) else v
 
 
+def _cause(kind: str, circuit, text: str) -> dict:
+    if kind not in CAUSE_KINDS:
+        raise ValueError(f"unknown LVS cause kind {kind!r}")
+    return {"kind": kind, "circuit": circuit, "text": text}
+
+
+def _primary_params(d) -> dict[str, float]:
+    return {pd.name: d.parameter(pd.id()) for pd in d.device_class().parameter_definitions()
+            if pd.is_primary}
+
+
+def _device_pair_cause(f, s, status: str, circuit) -> dict:
+    """The cause of one device pair not in status Match (f: layout, s: schematic)."""
+    if f is None or s is None:
+        side = "layout" if s is None else "schematic"
+        d = f if s is None else s
+        return _cause("device mismatch", circuit,
+                      f"device {d.expanded_name()} ({d.device_class().name}) only in the {side}")
+    fc, sc = f.device_class().name, s.device_class().name
+    if fc.lower() != sc.lower():
+        return _cause("device mismatch", circuit,
+                      f"device {f.expanded_name()} / {s.expanded_name()}: class {fc} vs {sc}")
+    if status == "Mismatch":
+        return _cause("device mismatch", circuit,
+                      f"device {f.expanded_name()} / {s.expanded_name()} ({fc}) in status Mismatch")
+    a, b = _primary_params(f), _primary_params(s)
+    diff = [f"{k} {a[k]:.8g} (layout) vs {b[k]:.8g} (schematic)" for k in a
+            if k in b and not math.isclose(a[k], b[k], rel_tol=1e-9, abs_tol=1e-15)]
+    return _cause("device parameter mismatch", circuit,
+                  f"device {f.expanded_name()} / {s.expanded_name()} ({fc}): "
+                  + (", ".join(diff) if diff else f"status {status}, no compared parameter value differs"))
+
+
+def _lonely_causes(lonely: dict[str, tuple[list, list]], circuit) -> list[dict]:
+    """Causes of devices klayout left unpaired. When a class has exactly one
+    unpaired device on each side and a compared parameter differs between the
+    two, klayout did not pair them because of that parameter (seen with a
+    lone device one grid step off): a device parameter mismatch, both values
+    named. Every other unpaired device is a device mismatch."""
+    out = []
+    for _cls, (lay, sch) in sorted(lonely.items()):
+        if len(lay) == 1 and len(sch) == 1:
+            f, s = lay[0], sch[0]
+            a, b = _primary_params(f), _primary_params(s)
+            diff = [f"{k} {a[k]:.8g} (layout) vs {b[k]:.8g} (schematic)" for k in a
+                    if k in b and not math.isclose(a[k], b[k], rel_tol=1e-9, abs_tol=1e-15)]
+            if diff:
+                out.append(_cause("device parameter mismatch", circuit,
+                                  f"device {f.expanded_name()} / {s.expanded_name()} ({f.device_class().name}), "
+                                  f"left unpaired, the only unpaired ones of their class: " + ", ".join(diff)))
+                continue
+        out += [_device_pair_cause(d, None, "Mismatch", circuit) for d in lay]
+        out += [_device_pair_cause(None, d, "Mismatch", circuit) for d in sch]
+    return out
+
+
+def _log_cause(text: str, circuit, wrapper: bool) -> dict | None:
+    """The cause an error entry of the cross-reference log names; None for an
+    entry that only says a parent circuit was not compared because one of its
+    subcircuits failed (that subcircuit's own entries give the cause)."""
+    low = text.lower()
+    if "could not be compared because" in low and "failed to compare" in low:
+        return None
+    if "port mismatch" in low:
+        return _cause("port order mismatch" if wrapper else "pin mismatch", circuit, text)
+    if "shorting" in low or re.search(r"\bnets?\b", low):
+        return _cause("net mismatch", circuit, text)
+    if re.search(r"\b(pin|port)s?\b", low):
+        return _cause("pin mismatch", circuit, text)
+    if re.search(r"\bdevices?\b", low):
+        return _cause("device mismatch", circuit, text)
+    return _cause("mismatch of unknown cause", circuit, text)
+
+
+def cause_kinds(causes) -> list[str]:
+    """The kinds of a list of causes, each once, in CAUSE_KINDS order."""
+    got = {c.get("kind") for c in causes or []}
+    return [k for k in CAUSE_KINDS if k in got]
+
+
+def cause_text(rep: dict, limit: int = 4) -> str:
+    """A run's causes in one line: "match", or each kind with its first texts."""
+    causes = rep.get("causes")
+    if causes is None:
+        return "undecided: the report has no causes"
+    if not causes:
+        return "match" if rep.get("match") or rep.get("verdict") == "pass" else \
+            "undecided: a failed run with no cause"
+    parts = []
+    for k in cause_kinds(causes):
+        texts = [(f"{c['part']}: " if c.get("part") else "") + c["text"] for c in causes if c["kind"] == k]
+        more = f" (+{len(texts) - limit} more)" if len(texts) > limit else ""
+        parts.append(f"{k}: " + "; ".join(texts[:limit]) + more)
+    return " | ".join(parts)
+
+
 def read_lvsdb(path, topcell: str | None = None) -> dict:
-    """Read an .lvsdb and decide. Returns {"match", "reasons", "circuits", "messages"}.
-    A missing, unreadable or truncated file, an empty cross-reference, a circuit
-    pair not in status Match, or an error entry in the log is a failure."""
+    """Read an .lvsdb and decide. Returns {"match", "reasons", "causes",
+    "circuits", "messages"}. A missing, unreadable or truncated file, an empty
+    cross-reference, a circuit pair not in status Match, or an error entry in
+    the log is a failure; "causes" classifies it (module docstring)."""
     path = Path(path)
-    res = {"lvsdb": str(path), "match": False, "reasons": [], "circuits": [], "messages": {}}
-    reasons = res["reasons"]
+    res = {"lvsdb": str(path), "match": False, "reasons": [], "causes": [], "circuits": [], "messages": {}}
+    reasons, causes = res["reasons"], res["causes"]
+
+    def undecided(text: str, circuit=None):
+        reasons.append(text)
+        causes.append(_cause("undecided", circuit, text))
     try:
         if not path.is_file():
             raise SignoffError(f"LVS database {path} is missing")
@@ -169,6 +311,9 @@ def read_lvsdb(path, topcell: str | None = None) -> dict:
         total_lay_dev = 0
         for cp in x.each_circuit_pair():
             a, b = cp.first(), cp.second()
+            cname = _name(a) or _name(b)
+            wrapper = bool(cname) and cname.lower().endswith(WRAP_SUFFIX)
+            mine: list[dict] = []
             c = {"layout": _name(a), "schematic": _name(b), "status": names.get(cp.status(), str(cp.status())),
                  "devices": {"layout": _dev_counts(a), "schematic": _dev_counts(b)},
                  # net counts come from the net pairs: iterating a circuit's nets
@@ -185,20 +330,46 @@ def read_lvsdb(path, topcell: str | None = None) -> dict:
                     n_a += npair.first() is not None
                     n_b += npair.second() is not None
                     if npair.status() != st.Match:
-                        c["nets"]["unmatched"].append([_name(npair.first()), _name(npair.second()),
-                                                       names.get(npair.status(), "?")])
+                        nf, ns = _name(npair.first()), _name(npair.second())
+                        nst = names.get(npair.status(), "?")
+                        c["nets"]["unmatched"].append([nf, ns, nst])
+                        # MatchWithWarning with both sides: the "ambiguous group"
+                        # of nets a clean run also has, not a mismatch
+                        if nf is None or ns is None or npair.status() in (st.Mismatch, st.NoMatch):
+                            mine.append(_cause("net mismatch", cname,
+                                               f"net {nf} / {ns}: {nst}" if nf and ns else
+                                               f"net {nf or ns} only in the {'layout' if nf else 'schematic'}"))
                 c["nets"]["layout"], c["nets"]["schematic"] = n_a, n_b
                 for ppair in x.each_pin_pair(cp):
                     if ppair.status() != st.Match:
-                        c["pins"]["unmatched"].append([_name(ppair.first()), _name(ppair.second()),
-                                                       names.get(ppair.status(), "?")])
+                        pf, pn = _name(ppair.first()), _name(ppair.second())
+                        c["pins"]["unmatched"].append([pf, pn, names.get(ppair.status(), "?")])
+                        mine.append(_cause("pin mismatch", cname,
+                                           f"pin {pf} / {pn}: {names.get(ppair.status(), '?')}"))
+                lonely: dict[str, tuple[list, list]] = {}     # class -> (layout only, schematic only)
                 for dpair in x.each_device_pair(cp):
                     if dpair.status() != st.Match:
                         f, s = dpair.first(), dpair.second()
+                        dst = names.get(dpair.status(), "?")
                         c["devices_unmatched"].append([
-                            f.expanded_name() if f else None, s.expanded_name() if s else None,
-                            names.get(dpair.status(), "?")])
+                            f.expanded_name() if f else None, s.expanded_name() if s else None, dst])
+                        if (f is None) != (s is None):
+                            d = f or s
+                            lonely.setdefault(d.device_class().name.lower(), ([], []))[0 if s is None else 1] \
+                                .append(d)
+                        else:
+                            mine.append(_device_pair_cause(f, s, dst, cname))
+                mine += _lonely_causes(lonely, cname)
+                cl = {k.lower(): v for k, v in c["devices"]["layout"].items()}
+                cs = {k.lower(): v for k, v in c["devices"]["schematic"].items()}
+                for k in sorted(set(cl) | set(cs)):
+                    if cl.get(k, 0) != cs.get(k, 0):
+                        mine.append(_cause("device mismatch", cname, f"{k}: {cl.get(k, 0)} in the layout, "
+                                                                     f"{cs.get(k, 0)} in the schematic"))
             c["messages"] = msgs.get(c["layout"] or "", []) if c["layout"] else []
+            for m in c["messages"]:
+                if m["severity"] == "error" and (lc := _log_cause(m["text"], cname, wrapper)) is not None:
+                    mine.append(lc)
             res["circuits"].append(c)
             # a pin on one side only: KLayout still said Match for a top-level
             # .SUBCKT line that left out a pin the layout has
@@ -208,28 +379,49 @@ def read_lvsdb(path, topcell: str | None = None) -> dict:
                 if pl != ps:
                     reasons.append(f"circuit {c['layout']!r}: pins differ: layout only {sorted(pl - ps)}, "
                                    f"schematic only {sorted(ps - pl)}")
+                    mine.append(_cause("pin mismatch", cname, f"pins differ: layout only {sorted(pl - ps)}, "
+                                                              f"schematic only {sorted(ps - pl)}"))
                 for f, s_, stt in c["pins"]["unmatched"]:
                     reasons.append(f"circuit {c['layout']!r}: pin {f!r} / {s_!r} {stt}")
+            elif cp.status() != st.Skipped:
+                side = "layout" if b is None else "schematic"
+                mine.append(_cause("mismatch of unknown cause", cname, f"circuit {cname!r} only in the {side}"))
             if cp.status() != st.Match:
                 reasons.append(f"circuit {c['layout']!r} / {c['schematic']!r}: status {c['status']}")
+                if not mine and cp.status() != st.Skipped:
+                    mine.append(_cause("mismatch of unknown cause", cname,
+                                       f"circuit status {c['status']} with no failing device, net or pin pair"))
+            causes.extend(mine)
         for key, entries in msgs.items():
             for m in entries:
                 if m["severity"] == "error":
                     reasons.append(f"LVS error in {key or 'cross-reference'}: {m['text']}")
+                    # outside any circuit: not classified per circuit above
+                    if not key and (lc := _log_cause(m["text"], None, False)) is not None:
+                        causes.append(lc)
         if total_lay_dev == 0:
-            reasons.append("no device was extracted from the layout")
+            undecided("no device was extracted from the layout")
         if topcell is not None:
             tops = [c for c in res["circuits"] if (c["layout"] or "").lower() == topcell.lower()]
             if not tops:
-                reasons.append(f"top cell {topcell!r} is not in the cross-reference")
+                undecided(f"top cell {topcell!r} is not in the cross-reference")
             elif tops[0]["schematic"] is None:
-                reasons.append(f"top cell {topcell!r} has no schematic counterpart")
+                undecided(f"top cell {topcell!r} has no schematic counterpart")
     except SignoffError as e:
-        reasons.append(str(e))
+        undecided(str(e))
     except Exception as e:  # noqa: BLE001  a reader crash is a failure
-        reasons.append(f"LVS reader crashed: {type(e).__name__}: {e}")
-    res["match"] = not reasons
+        undecided(f"LVS reader crashed: {type(e).__name__}: {e}")
+    _settle(res)
     return res
+
+
+def _settle(res: dict) -> None:
+    """match from the reasons; a failure always has a cause, a match none."""
+    res["match"] = not res["reasons"]
+    if res["match"]:
+        res["causes"] = []
+    elif not res["causes"]:
+        res["causes"].append(_cause("mismatch of unknown cause", None, "; ".join(res["reasons"])[:500]))
 
 
 # ---------------------------------------------------------------------------
@@ -250,26 +442,30 @@ def judge_lvs_run(run_dir, gds, topcell: str, exit_code: int | None) -> dict:
     out = read_lvsdb(lvsdb, topcell)
     out["log"] = str(log)
     out["extracted_netlist"] = str(cir) if cir.is_file() else None
-    reasons = out["reasons"]
+    reasons, causes = out["reasons"], out["causes"]
     db_match = out["match"]
+
+    def undecided(text: str):
+        reasons.append(text)
+        causes.append(_cause("undecided", None, text))
     if exit_code is None:
-        reasons.append("kit LVS did not finish (timed out or was not run)")
+        undecided("kit LVS did not finish (timed out or was not run)")
     elif exit_code != 0:
-        reasons.append(f"kit LVS exited {exit_code}: the run failed")
+        undecided(f"kit LVS exited {exit_code}: the run failed")
     if not log.is_file():
-        reasons.append(f"deck log {log.name} missing")
+        undecided(f"deck log {log.name} missing")
     else:
         lt = log.read_text(errors="replace")
         if "LVS Total Run time" not in lt:
-            reasons.append(f"deck log {log.name} does not show the run finished")
+            undecided(f"deck log {log.name} does not show the run finished")
         said_match, said_fail = "Netlists match" in lt, "Netlists don't match" in lt
         if not (said_match or said_fail):
-            reasons.append(f"deck log {log.name} has no comparison outcome")
+            undecided(f"deck log {log.name} has no comparison outcome")
         elif said_fail and db_match:
-            reasons.append("deck log says the netlists don't match; the database reader found no failure")
+            undecided("deck log says the netlists don't match; the database reader found no failure")
     if out["extracted_netlist"] is None:
-        reasons.append("no extracted netlist written")
-    out["match"] = not reasons
+        undecided("no extracted netlist written")
+    _settle(out)
     return out
 
 
@@ -291,6 +487,7 @@ def kit_lvs(gds: Path, spice: Path, run_dir: Path, topcell: str, timeout_s: floa
     got = judge_lvs_run(run_dir, gds, topcell, rc)
     if rc is None:
         got["reasons"].insert(0, f"kit LVS timed out after {timeout_s} s")
+        got["causes"].insert(0, _cause("undecided", None, f"kit LVS timed out after {timeout_s} s"))
     out.update(got)
     return out
 
@@ -451,8 +648,9 @@ def tolerance_inside_copies(spice_text: str) -> dict[str, str]:
 # the port-order wrapper
 
 def make_wrapper(gds: Path, spice_text: str, topcell: str, ports: list[str], out_dir: Path) -> dict:
-    """Write the wrapper layout and schematic. Raises SignoffError when a port
-    has no pin label in the block's top cell or the pin counts differ."""
+    """Write the wrapper layout and schematic. Raises PinOrderError when a port
+    has no pin label in the block's top cell or the pin counts differ, and
+    SignoffError when the wrapper cannot be built for another reason."""
     kit = get_kit()
     ly = db.Layout()
     ly.read(str(gds))
@@ -472,11 +670,11 @@ def make_wrapper(gds: Path, spice_text: str, topcell: str, ports: list[str], out
                 labels[s.text.string] = (li, s.text.trans)
     missing = [p for p in ports if p not in labels]
     if missing:
-        raise SignoffError(f"no pin label on a <metal>.text layer of {topcell} for port(s) {missing}")
+        raise PinOrderError(f"no pin label on a <metal>.text layer of {topcell} for port(s) {missing}")
     top = top_subckt(spice_text, topcell)
     n_pins = len(subckts(spice_text)[top]["pins"])
     if n_pins != len(ports):
-        raise SignoffError(f".SUBCKT {top} has {n_pins} pins, the design's pin order {len(ports)}")
+        raise PinOrderError(f".SUBCKT {top} has {n_pins} pins, the design's pin order {len(ports)}")
     wname = topcell + WRAP_SUFFIX
     if ly.cell(wname) is not None:
         raise SignoffError(f"layout already has a cell named {wname}")
@@ -518,8 +716,9 @@ def run_lvs(gds, spice, run_dir, topcell=None, ports=None, timeout_s: float = DE
                  "port_order_check": ("LVS of a wrapper that instances the block by position with pins "
                                       "P1..Pn placed on the block's pin labels in the design's pin order"),
                  "block": None, "wrapper": None, "extracted_netlist": None,
-                 "verdict": "fail", "reasons": [], "runtime_s": None}
-    reasons = rep["reasons"]
+                 "verdict": "fail", "reasons": [], "causes": [], "cause_kinds": [], "cause": None,
+                 "runtime_s": None}
+    reasons, causes = rep["reasons"], rep["causes"]
     try:
         run_dir = _fresh_dir(Path(run_dir)).resolve()
         if not gds.is_file():
@@ -535,22 +734,34 @@ def run_lvs(gds, spice, run_dir, topcell=None, ports=None, timeout_s: float = DE
         rep["block"] = block
         rep["extracted_netlist"] = block.get("extracted_netlist")
         reasons += [f"block: {r}" for r in block["reasons"]]
+        causes += [{"part": "block", **c} for c in block["causes"]]
         try:
             w = make_wrapper(gds, spice.read_text(), topcell, list(ports), run_dir / "wrapper_in")
             wrep = kit_lvs(Path(w["gds"]), Path(w["spice"]), run_dir / "wrapper", w["topcell"], timeout_s)
             wrep["labels"] = w["labels"]
             rep["wrapper"] = wrep
             reasons += [f"wrapper: {r}" for r in wrep["reasons"]]
+            causes += [{"part": "wrapper", **c} for c in wrep["causes"]]
         except SignoffError as e:
-            rep["wrapper"] = {"match": False, "reasons": [str(e)]}
+            kind = "pin mismatch" if isinstance(e, PinOrderError) else "undecided"
+            rep["wrapper"] = {"match": False, "reasons": [str(e)], "causes": [_cause(kind, None, str(e))]}
             reasons.append(f"wrapper: {e}")
+            causes.append({"part": "wrapper", **_cause(kind, None, str(e))})
     except SignoffError as e:
         reasons.append(str(e))
+        causes.append(_cause("undecided", None, str(e)))
     except Exception as e:  # noqa: BLE001
         reasons.append(f"LVS sign-off crashed: {type(e).__name__}: {e}")
+        causes.append(_cause("undecided", None, f"LVS sign-off crashed: {type(e).__name__}: {e}"))
     ok = (not reasons and rep["block"] is not None and rep["block"].get("match")
           and rep["wrapper"] is not None and rep["wrapper"].get("match"))
     rep["verdict"] = "pass" if ok else "fail"
+    if ok:
+        causes.clear()
+    elif not causes:
+        causes.append(_cause("mismatch of unknown cause", None, "; ".join(reasons)[:500] or "no reason"))
+    rep["cause_kinds"] = cause_kinds(causes)
+    rep["cause"] = cause_text(rep)
     rep["runtime_s"] = round(time.time() - t0, 2)
     return rep
 
@@ -560,7 +771,8 @@ def text_report(rep: dict) -> str:
              f"tool: {rep['tool']}; run time {rep['runtime_s']} s",
              f"compared by the kit's deck: {rep['compared_by_kit_deck']}",
              f"port order: {rep['port_order_check']}; pins {rep['ports']}",
-             f"verdict: {rep['verdict'].upper()}"]
+             f"verdict: {rep['verdict'].upper()}",
+             f"cause: {rep.get('cause')}"]
     for part in ("block", "wrapper"):
         r = rep.get(part)
         if not r:

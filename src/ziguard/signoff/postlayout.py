@@ -4,7 +4,12 @@ extracted route R and parasitic C.
 R is written as a star per net: one series resistor from the net's pin (or,
 for a net without a pin, from a node named after the net) to each device
 terminal that has an extracted figure, each the effective resistance from
-the pin to that terminal with the other terminals open. Terminals without a
+the pin to that terminal with the other terminals open. A finger's terminal
+of a path class (the report's `paths` section: the diode stripes from PAD,
+their base rings from their rail, the clamp fingers' ballast heads and
+sources) gets its own finger's path R instead, and a device the kit's LVS
+combined from several fingers (the ESD diodes, m=N) is written once per
+finger, so that each finger's current can be seen in simulation. Terminals without a
 figure (substrate and well ties) connect to the net directly. C to ground goes
 to the report's ground net; coupling C between two nets is written between them.
 """
@@ -101,14 +106,24 @@ def build_postlayout(lvs_extracted_netlist: str | Path, extract_report: str | Pa
     if not isinstance(devtab, dict) or not devtab:
         raise PostLayoutError("extract report has no 'devices' table")
     free = dict(devtab)
+    paths = rep.get("paths")
+    if paths is not None:
+        for k in ("terminal_ohm", "devices"):
+            if not isinstance(paths.get(k), dict):
+                raise PostLayoutError(f"extract report's paths section lacks {k!r}")
+    pdev = paths["devices"] if paths else {}
     for el in flat.elements:
         names = _terminals(el)
         if len(names) != len(el.nodes):
             raise PostLayoutError(f"{el.name}: {len(el.nodes)} nodes, terminals {names}")
         dev = _match_device(el, names, free)
         nodes = list(el.nodes)
+        fingers = pdev.get(dev, {})
         for i, (node, tname) in enumerate(zip(el.nodes, names)):
             key = f"{dev}.{tname}"
+            if fingers and any(tname in f["terminals"] for f in fingers.values()):
+                used.add(key)           # a finger path: written per finger below
+                continue
             if key not in where:
                 continue
             if where[key] != node:
@@ -122,8 +137,11 @@ def build_postlayout(lvs_extracted_netlist: str | Path, extract_report: str | Pa
             nodes[i] = new
             used.add(key)
             rlines.append(f"Rpar{len(rlines)} {nlmod.ngspice_name(node)} {nlmod.ngspice_name(new)} {r:.6g}")
-        lines.append(nlmod.convert(nlmod.Element(el.name, el.kind, nodes, el.model, el.params,
-                                                 el.value, el.line), models))
+        if not fingers:
+            lines.append(nlmod.convert(nlmod.Element(el.name, el.kind, nodes, el.model, el.params,
+                                                     el.value, el.line), models))
+            continue
+        lines += _finger_lines(el, dev, names, nodes, fingers, paths["terminal_ohm"], rlines, models)
     unused = [k for k in where if k not in used and ohm[where[k]][k] != 0.0]
     if unused:
         raise PostLayoutError(f"report R terminals not in the netlist: {sorted(unused)}")
@@ -149,6 +167,43 @@ def build_postlayout(lvs_extracted_netlist: str | Path, extract_report: str | Pa
     lines.append(f".ends {subckt}")
     out = "\n".join(lines) + "\n"
     Path(out_path).write_text(out)
+    return out
+
+
+def _finger_lines(el: nlmod.Element, dev: str, names: list[str], nodes: list[str], fingers: dict,
+                  term_ohm: dict, rlines: list[str], models) -> list[str]:
+    """A device with finger terminals: its class terminals each through their
+    own finger's path R (one resistor per finger path, from the pin); a
+    device the kit's LVS combined from parts in several fingers (m=N) is
+    written once per finger with that finger's m."""
+    m_all = int(float(el.params.get("m", "1")))
+    if len(fingers) > 1 and sum(f["m"] for f in fingers.values()) != m_all:
+        raise PostLayoutError(f"{el.name} ({dev}): m={m_all}, parts per finger "
+                              f"{ {k: f['m'] for k, f in fingers.items()} }")
+    out = []
+    for finger, info in sorted(fingers.items()):
+        fn = list(nodes)
+        for i, tname in enumerate(names):
+            klass = info["terminals"].get(tname)
+            if klass is None:
+                continue
+            try:
+                r = float(term_ohm[klass][finger])
+            except (KeyError, TypeError, ValueError):
+                raise PostLayoutError(f"no path R of {klass} for finger {finger} ({dev}.{tname})") from None
+            if not r > 0.0:
+                raise PostLayoutError(f"path R of {klass} for finger {finger} is {r}")
+            new = f"{el.nodes[i]}__{dev}_{finger}_{tname}"
+            fn[i] = new
+            rlines.append(f"Rpar{len(rlines)} {nlmod.ngspice_name(el.nodes[i])} {nlmod.ngspice_name(new)} "
+                          f"{r:.6g}")
+        params = dict(el.params)
+        name = el.name
+        if len(fingers) > 1:
+            params["m"] = str(info["m"])
+            name = f"{el.name}_{finger}"
+        out.append(nlmod.convert(nlmod.Element(name, el.kind, fn, el.model, params, el.value, el.line),
+                                 models))
     return out
 
 

@@ -18,8 +18,14 @@
 #   bench     module that writes the figure, or null
 #   built     false until the lead marks the row built
 #   conditions  the stimulus the specification fixes for the row (SI; the
-#             key's suffix names the unit: _v, _s, _f, _ohm, _hz; plain
-#             numbers are factors)
+#             key's suffix names the unit: _v, _s, _f, _ohm, _hz, _a; plain
+#             numbers are factors). The benches read their stimuli from here
+#             (ziguard.benches.common.row_conditions). A condition that the
+#             row's own text does not state is quoted in the row's notes as
+#             condition KEY: "the specification's words" (section).
+#   judged_with  optional: the id of a row this row is tied to; at each corner
+#             this row counts as met only when that row is met at the same
+#             corner (ziguard.check)
 #
 # Items of the specification's CI paragraph that have no row because the
 # project has none of the thing they test: memories (write-and-read pattern
@@ -74,6 +80,8 @@ rows:
     corners: [tt, slow, fast]
     bench: ziguard.benches.cesd
     built: true
+    conditions: {f0_hz: 2.44e+9}
+    notes: "C_ESD's own text names no frequency. condition f0_hz: \"a single-stage cascode LNA at 2.44 GHz\" (Use cases, 1): C_ESD is measured at the reference client's frequency, and in the bench's full form also over the band of row lna_s11. The specification states no bias for C_ESD: the bench holds PAD at the design's bench.pad_bias_v (the LNA input gate bias, a design value, not the specification's) and VDD at the corner's supply, and records both."
   - id: lna_s11
     section: "Use cases, 1"
     text: "S11 is at or below -10 dB over 2.4 to 2.5 GHz"
@@ -99,7 +107,7 @@ rows:
     notes: "The specification names no frequency for NF; the bench must state where it measures (the project takes the worst over the S11 band)."
   - id: lna_s21
     section: "Use cases, 1"
-    text: "S21 is at least 12 dB"
+    text: "S21 is at least 12 dB, at no more than 4 mA from the supply"
     kind: binding
     limit: 12.0
     unit: dB
@@ -107,7 +115,9 @@ rows:
     corners: [tt, slow, fast]
     bench: null
     built: false
-    notes: "The project takes the least S21 over the S11 band."
+    conditions: {supply_current_max_a: 4.0e-3}
+    judged_with: lna_supply_current
+    notes: "The project takes the least S21 over the S11 band. The specification ties S21 to the supply current: the client bench must measure S21 at the bias whose supply current it reports for row lna_supply_current (at most supply_current_max_a), and at each corner S21 counts as met only when lna_supply_current is met at the same corner (judged_with)."
   - id: lna_supply_current
     section: "Use cases, 1"
     text: "at no more than 4 mA from the supply"
@@ -118,6 +128,7 @@ rows:
     corners: [tt, slow, fast]
     bench: null
     built: false
+    notes: "The supply current of the bias at which row lna_s21 is measured (lna_s21 is judged_with this row)."
 
   # ---- Stretch rows: measured and printed, gate nothing
   - id: tlp_clamp_triggers
@@ -153,6 +164,8 @@ rows:
     corners: [tt, slow, fast]
     bench: ziguard.benches.leakage
     built: true
+    conditions: {vdd_v: 1.2}
+    notes: "The row's own text names no voltage. condition vdd_v: \"with sg13_lv devices at 1.2 V\" (Opening paragraph): the leakage is taken at 1.2 V at every corner (the current at the corner's own supply is recorded beside it)."
   - id: nf_rise
     section: "Stretch rows"
     text: "NF rises by at most 0.5 dB over the unprotected LNA"
@@ -289,13 +302,14 @@ rows:
     section: "Opening paragraph"
     text: "My own router gives every finger the same path resistance to the pad and the rails."
     kind: check
-    limit: null
-    unit: "1"
-    sense: ratio_within
+    limit: true
+    unit: null
+    sense: bool
     corners: [none]
-    bench: null
-    built: false
-    notes: "The specification states no tolerance for 'the same'; figure: largest over smallest path resistance. No limit is set here; the row cannot be judged until one is stated."
+    bench: ziguard.signoff.summary
+    built: true
+    conditions: {spread_max: 0.05, estimate_within: 0.10}
+    notes: "The specification states no tolerance for 'the same'; an issue sets both, and each is quoted here: condition spread_max, set by the issue \"Equal path resistance, proven by an independent extraction; clamp current sharing with fixed-seed Monte Carlo; gates that judge the cause\": \"(largest - smallest) / smallest path R at most 5 %\"; condition estimate_within, set by the issue \"Equal path resistance, proven by an independent extraction; clamp current sharing with fixed-seed Monte Carlo; gates that judge the cause\": \"the router's estimate within 10 % of the extraction\". Classes of finger terminal: the up- and down-diodes' stripes from the pad, their base rings from their rail, the clamp fingers' ballast heads (ballast excluded) and sources from their rail. Path: the effective R from the pin (the pad; the VDD and VSS rails along their length) to one finger, the others open, by klayout.pex RNetExtractor on the layout. Met when, in every class, both the paths to the device terminals and the paths to the router's ports keep the spread, and every estimate of the router's is within its 10 %."
 
   # ---- Views (opening paragraph)
   - id: view_gds
@@ -379,9 +393,9 @@ rows:
     unit: "1"
     sense: max
     corners: [tt, slow, fast]
-    bench: null
-    built: false
-    notes: "Figure: the largest deviation of one finger's peak current from the fingers' mean, over the mean."
+    bench: ziguard.benches.sharing
+    built: true
+    notes: "Reading: the strict one of 'within 20%', every clamp finger within 20% of the weakest. Figure: (largest - smallest) / smallest of the clamp fingers' peak currents in the extracted HBM PS runs (the mode in which the clamp carries the stress) at each corner, read from the HBM PS bench's per-finger ammeters. Fewer than two fingers, a finger with no current or a missing corner gives no figure, and the row fails."
   - id: sweep_sharing_mc
     section: "Use cases, 2; CI"
     text: "current shared across the clamp fingers stays within 20% ... a short fixed-seed Monte Carlo where matching matters"
@@ -390,9 +404,9 @@ rows:
     unit: "1"
     sense: max
     corners: [tt]
-    bench: null
-    built: false
-    notes: "Figure: the worst sharing figure over the fixed-seed Monte Carlo samples (mismatch at tt)."
+    bench: ziguard.benches.sharing
+    built: true
+    notes: "Figure: the largest over the Monte Carlo samples of the sweep_finger_sharing figure, (largest - smallest) / smallest of the clamp fingers' peak currents (the strict reading of 'within 20%'), HBM PS on the post-layout netlist at tt with the kit's mismatch sections (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch). Fixed seeds, one per sample, recorded in the result: 8 samples in CI's short form, 64 in the full form; worst sample and seed printed. The kit's ESD diodes have no statistical or mismatch section and do not vary; nor do the extracted wiring R and C. Each sample passes the HBM bench's run checks; samples that do not differ, or a first seed that a second run does not reproduce, fail the bench."
 
   # ---- Use case 3: pad stacks
   - id: pad_forms_written

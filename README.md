@@ -47,14 +47,34 @@ One row of fingers in the placer's common-centroid order (clamp and dual-diode
 fingers interleaved), the trigger PMOS and the RC detector at its right end.
 Below the row, Metal3 channel tracks for G, X and T and the VDD and VSS rails
 (Metal3 with Metal5 over it), sized by `rail_width_um`; every leaf port reaches
-its track by a Metal4 strap. The PAD net goes up: a short via stack at the
-centre of each ESD stripe (`pad_stack_um`), TopMetal1 and TopMetal2 straps,
-and a TopMetal2 bus above the row (`pad_bus_um`) to the pad at its left end.
-The bus lies above the clamp fingers, never over one; rule ZG.pad_clear holds
-the whole PAD net off every clamp finger, the trigger and the detector. The
-compile step prints the bounding box and the share of it the leaf cells cover;
-the extraction report gives the PAD net's wiring C (Magic) apart from the ESD
-diodes' junction C (ngspice on the kit's ESD models).
+its track by a Metal4 strap. The VDD and VSS pins are the Metal5 rails along
+their whole length (`Metal5.pin`): the chip's supply rails run over them and
+join them along it. The PAD net goes up: a short via stack at the centre of
+each ESD stripe (`pad_stack_um`), a TopMetal1 plate with TopVia2, and in
+TopMetal2 a drop per stripe, a bar across the finger's two drops, a stub up to
+the finger's own lane, and the lane from the pad's edge (the pin: the pad's
+TopMetal2), the pad left of the row. The lanes lie above the clamp fingers,
+never over one; rule ZG.pad_clear holds the whole PAD net off every clamp
+finger, the trigger and the detector. The compile step prints the bounding box
+and the share of it the leaf cells cover; the extraction report gives the PAD
+net's wiring C (Magic) apart from the ESD diodes' junction C (ngspice on the
+kit's ESD models).
+
+The router gives every finger the same path R to the pad and to its rail
+(row router_equal_resistance). Classes of finger terminal: the up- and
+down-diodes' stripes from the pad, their base rings from their rail, the clamp
+fingers' ballast heads (the ballast left out) and sources from their rail.
+Each finger of a kind gets the same straps to the rails (the rails being the
+pins, its path to its rail is its own straps); the PAD lanes are sized so that
+every stripe's path from the pad is the same: the nearest finger's lane lowest
+and narrowest, the farthest finger's `pad_bus_um` wide, a TopVia2 cut or two
+taken from the plates of a finger too near the pad for the narrowest lane. The
+router's own estimate of each path (the kit's sheet and via R from its ITF
+file) goes to `compile.json`; the extraction stage proves it with klayout.pex
+RNetExtractor on the layout, from the pin shapes to each finger's port and to
+its device's contacts, and the post-layout netlist keeps one resistor per
+finger path (the ESD diodes that the kit's LVS combines, written once per
+finger), so that each finger's current is seen in the HBM benches.
 
 ## Flow
 
@@ -70,10 +90,10 @@ Each stage reads only the files the stage before it wrote under `build/<name>/`.
 | kit DRC | `ziguard.signoff.drc` | `drc/report.json` |
 | own layout rules | `ziguard.signoff.own_rules` | `own_rules/report.json`: ZG.esd_stripe_area, ZG.guard_ring_closed, ZG.pad_clear |
 | kit LVS and port order | `ziguard.signoff.lvs` | `lvs/report.json` |
-| extraction | `ziguard.signoff.extract` | `extract/report.json`, `extract/<name>.post.spice` |
-| benches | `ziguard.benches` | `bench/<bench>.json`: C_ESD, HBM PS and NS (tester charge at t = 0 checked, one corner per mode repeated ten times tighter, per-finger peak currents), supply ramp (whole clamp circuit), leakage, and the detector's tau from the SPICE view |
-| sign-off rows | `ziguard.signoff.summary` | `rows/signoff.json` |
-| planted faults | `ziguard.signoff.faults` | `rows/faults.json`: LVS must fail W/L and diode-area copies just past the deck's tolerance, swapped ports, a dropped pin, a mis-sized clamp, a short and an open; the kit's DRC a spacing cut; ZG.guard_ring_closed a deleted guard-ring segment; ZG.pad_clear a PAD strap drawn over a clamp finger (each caught only by its own rule) |
+| extraction | `ziguard.signoff.extract` | `extract/report.json` (Magic C and R, each Magic run's end: ok or crashed; each finger's path R per class, `ziguard.signoff.paths`), `extract/<name>.post.spice` |
+| benches | `ziguard.benches` | `bench/<bench>.json`: C_ESD, HBM PS and NS (tester charge at t = 0 checked, one corner per mode repeated ten times tighter, per-finger peak currents), supply ramp (whole clamp circuit), leakage, the detector's tau from the SPICE view, and the clamp fingers' current sharing under HBM PS with its fixed-seed Monte Carlo of device mismatch (8 samples in the short form, 64 in the full). Every stimulus (1 kV, 100 pF, 1.5 kOhm, the 0 to 1.2 V ramp in 1 us, 2.44 GHz) is read from the specification's table and written into the bench's JSON |
+| sign-off rows | `ziguard.signoff.summary` | `rows/signoff.json`, router_equal_resistance among them (limits read from the table) |
+| planted faults | `ziguard.signoff.faults` | `rows/faults.json`: LVS must fail W/L and diode-area copies just past the deck's tolerance, swapped ports, a dropped pin, a mis-sized clamp, a short and an open; the kit's DRC a spacing cut; ZG.guard_ring_closed a deleted guard-ring segment; ZG.pad_clear a PAD strap drawn over a clamp finger. Each case records the cause its gate gave (`cause`) and counts as caught only for the causes that fit the fault (`expect_cause`: a device parameter, device, net, pin or port-order mismatch in LVS, the rule planted in DRC, the ring or finger in our own rules); a crash, a time-out or an unreadable report is undecided and fails the stage |
 | checker | `ziguard.check` | `check.json` and the unmet list |
 
 A short report of one run's figures, naming the command and the commit it ran
