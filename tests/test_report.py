@@ -12,6 +12,8 @@ def _build(tmp_path):
              "status": "met", "figures": {"tt": 2.3e-13, "slow": 2.4e-13, "fast": 2.2e-13}},
             {"id": "signoff_drc", "kind": "check", "sense": "max", "limit": 0, "unit": "count",
              "status": "met", "figures": {"none": 0}},
+            {"id": "sweep_finger_sharing", "kind": "check", "sense": "max", "limit": 0.2, "unit": "1",
+             "status": "met", "figures": {"slow": 0.02, "tt": 0.01, "fast": 0.03}},
             {"id": "view_lef", "kind": "view", "sense": "bool", "limit": True, "unit": None,
              "status": "not_built", "figures": {}}]
     (b / "check.json").write_text(json.dumps({"rows": rows}))
@@ -36,6 +38,9 @@ def test_report_figures_and_no_log_paths(tmp_path):
     assert "100.0 x 50.0 um" in text and "40.0 %" in text
     assert "PAD -> $1.E (diodevdd_2kv terminal E; device on PAD VDD): 1.25 ohm (klayout)" in text
     assert "Not built yet (1, on the unmet list): view_lef." in text
+    # a row with a figure per corner: each corner's, in the table's order, a ratio without a unit
+    assert "- sweep_finger_sharing (check): tt 0.01, slow 0.02, fast 0.03, met" in text
+    assert "- signoff_drc (check): 0, met" in text
     # the note stays, the run's log path (not committed) does not
     assert "magic extresist exited -11 (segmentation fault)" in text
     assert "magic_r.log" not in text and "/somewhere" not in text

@@ -95,6 +95,8 @@ def test_every_finger_count_gets_equal_router_estimates(kit, tmp_path, diodes, c
     has every finger, and the router's own estimates are equal within 1 %."""
     d = C.build(_spec(tmp_path, diodes, clamps), kit)
     assert set(d.paths) == set(CLASS_ORDER)
+    # no lane needs the slits of TopMetal2 wider than the kit's Slt.c
+    assert max(ln.width for ln in d.lanes) <= kit.rule_dbu("Slt_c")
     for klass, fs in d.paths.items():
         kind = "clamp" if klass.endswith("@clamp") else "diode"
         assert len(fs) == (clamps if kind == "clamp" else diodes), klass

@@ -44,6 +44,8 @@ def _fmt(v, unit) -> str:
         return f"{v * 1e3:.3g} mA" if abs(v) >= 1e-3 else f"{v * 1e6:.3g} uA"
     if unit == "V":
         return f"{v:.2f} V"
+    if unit == "1":
+        return f"{v:.3g}"          # a ratio
     return f"{v:g}" + (f" {unit}" if unit and unit != "count" else "")
 
 
@@ -75,7 +77,11 @@ def render(build: Path, design: str, command: str) -> str:
         figs = r.get("figures") or {}
         if r["kind"] in ("binding", "stretch") or not figs:
             continue
-        lines.append(f"- {r['id']} ({r['kind']}): {_fmt(figs.get('none'), r['unit'])}, {r['status']}")
+        if set(figs) == {"none"}:
+            fig = _fmt(figs["none"], r["unit"])
+        else:                  # a figure per corner: each, in the table's corner order
+            fig = ", ".join(f"{c} {_fmt(figs[c], r['unit'])}" for c in ("tt", "slow", "fast") if c in figs)
+        lines.append(f"- {r['id']} ({r['kind']}): {fig}, {r['status']}")
     nb = [r["id"] for r in check["rows"] if r["status"] == "not_built"]
     lines += ["", f"Not built yet ({len(nb)}, on the unmet list): " + ", ".join(nb) + ".", "",
               "## Extraction", ""]

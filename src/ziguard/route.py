@@ -200,9 +200,6 @@ def tv2_area(kit: Kit, plate: db.Box, cut: int) -> db.Box:
     return db.Box(plate.left, plate.bottom, plate.right if cut == 1 else plate.left + c, plate.bottom + c)
 
 
-MAX_LANE_W = 60000      # dbu: the widest lane the router draws (after it has taken TopVia2 cuts away)
-
-
 def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: int,
                pad_h: int, header_w: int, plate_w: int | None = None) -> list[Lane]:
     """Size the lanes so that every stripe's path from the pad edge x_pe has
@@ -223,6 +220,8 @@ def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: i
     g = kit.rule_dbu("grid")
     tm2_min = kit.rule_dbu("TM2_a")
     sp = kit.rule_dbu("TM2_b")
+    # the widest lane: TopMetal2 wider than this needs slits (the kit's Slt.c)
+    max_lane_w = kit.rule_dbu("Slt_c") // (2 * g) * 2 * g
     r2 = rsq["TopMetal2"]
     lanes = sorted(lanes, key=lambda ln: ln.xc - x_pe)
     for ln in lanes:
@@ -274,7 +273,7 @@ def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: i
             # a lane would be narrower than the kit allows: take TopVia2 cuts
             # from that lane's plates (more fixed R) and start again; when it
             # is down to one cut, widen the farthest lane (a lower target) up
-            # to MAX_LANE_W
+            # to the widest TopMetal2 without slits
             thin = lanes[new.index(min(new))]
             if thin.cut < 2:
                 thin.cut += 1
@@ -282,13 +281,17 @@ def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: i
                 for ln in lanes:
                     ln.width = w_max
                 continue
-            if w_max >= MAX_LANE_W:
+            if w_max >= max_lane_w:
                 raise ValueError(f"PAD lanes: {thin.finger} is too near the pad for the same R as "
                                  f"the farthest finger (one TopVia2, the narrowest lane, the farthest "
-                                 f"lane {MAX_LANE_W / 1000} um wide)")
-            w_max = min(MAX_LANE_W, int(w_max * tm2_min / min(new)) + 2 * g)
+                                 f"lane {max_lane_w / 1000} um wide)")
+            w_max = min(max_lane_w, int(w_max * tm2_min / min(new)) + 2 * g)
             continue
         # half a step towards the solution (the bars' heights follow the widths)
+        if max(new) > max_lane_w:
+            # a lane would need slits: narrow the farthest (a higher target)
+            w_max = max(tm2_min, int(w_max * 0.9) // (2 * g) * 2 * g)
+            continue
         new = [max(tm2_min, round((x + ln.width) / 2 / (2 * g)) * 2 * g) for x, ln in zip(new, lanes)]
         # settled: no width moves by more than one step of the rounding or 0.1 %
         if all(abs(n - ln.width) <= max(2 * g, ln.width // 1000) for n, ln in zip(new, lanes)):

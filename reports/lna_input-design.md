@@ -242,3 +242,57 @@ The sign-off rows in `rows/signoff.json` were read:
   - the RF-swing check (run only in the schematic study);
   - Monte Carlo.
 - **ESD diode models.** These have no process corners; only their temperature changes between corners.
+
+## 8. Equal path resistance (commit aa93d01)
+
+The router now gives every finger the same path R to the pad and to its rail (row router_equal_resistance; the issue "Equal path resistance, proven by an independent extraction; clamp current sharing with fixed-seed Monte Carlo; gates that judge the cause" sets its limits: at most 5 % spread per class, the router's estimate within 10 %). Sections 1 to 7 describe the 2e2628a run and are left as they were; this section gives what changed and the figures of `make DESIGN=lna_input` on commit aa93d01 (the CI run on a fresh clone, tt, slow and fast as in section 6).
+
+What changed in the layout:
+
+- **Pins.** VDD and VSS are the Metal5 rails along their whole length (`Metal5.pin`); the chip's supply rails run over them. Each clamp finger and each diode finger of a kind has the same straps, so its path to its rail is its own straps. PAD is the pad's TopMetal2.
+- **PAD feed.** The TopMetal2 bus along the row, which gave the diode finger nearest the pad 0.26 ohm less than the farthest one (2.72 against 2.98 ohm to the stripe's contacts, 9.6 %; the path extraction run from a scratch folder on the layout of commit e2f3532 with the pin shapes added), is replaced by one TopMetal2 lane per diode finger from the pad's edge, sized by the router: the nearest finger's lane lowest and narrowest (2.14 um, with one row of TopVia2 taken from its plates), the farthest one 4 um wide (`pad_bus_um`). Each stripe has a TopMetal1 plate with 2 x 2 TopVia2 and a 2 um TopMetal2 drop; the finger's two drops meet in a bar and a stub up to the lane, so both stripes of a finger see the same lane.
+- **No pad tab.** The lanes start at the pad's edge.
+
+Attempts for the PAD feed, each compiled from the working tree before commit aa93d01 in a scratch folder and its PAD node's C taken by Magic the way the extraction stage does (the flattened GDS without the ESD stripes); the R is the router's estimate from the pad's edge to a stripe's Metal2:
+
+| PAD feed | PAD wiring C (Magic) | path R, pad edge to stripe Metal2 |
+|---|---|---|
+| the bus of commit e2f3532 (one 6 um TopMetal2 bus along the row) | 74.5 fF | no estimate (the extraction: 2.72 to 2.98 ohm to the contacts, 9.6 % spread) |
+| a lane per finger, the farthest lowest; TopMetal1 drops under the lanes, 3 x 3 TopVia2 landing, lanes up to 6 um | 90.4 fF | 2.31 ohm |
+| a lane per finger, the nearest lowest; all TopMetal2 above the plates, 3.86 um drops, lanes up to 6 um | 83.2 fF | 2.36 ohm |
+| the same, lanes above the diode fingers' top edge | 89.5 fF | 2.47 ohm |
+| the same, 2 um drops, 2 x 2 TopVia2, lanes up to 6 um | 81.9 fF | 2.50 ohm |
+| the same, lanes up to 4 um (chosen) | 78.5 fF | 2.68 ohm |
+| the same, lanes up to 3 um | 77.5 fF | 3.24 ohm |
+| one column of TopVia2 and 2 um drops, lanes up to 6 um | 75.3 fF | 3.00 ohm |
+
+The chosen feed costs 4.0 fF of PAD C against the e2f3532 bus (78.5 against 74.5 fF; in the aa93d01 run 78.5 fF, 57.9 fF to VSS plus 20.6 fF to VDD). Its stripe path to the contacts is 3.00 to 3.01 ohm, about the bus's farthest one (2.98 ohm). The lanes' C is mostly their edges and their run over the row: their widths change it less than their number.
+
+Figures of the aa93d01 run:
+
+| row | tt | slow | fast | 2e2628a run (tt / slow / fast) |
+|---|---|---|---|---|
+| hbm_gate_peak_ps (<= 5.0 V) | 4.173 V | 4.196 V | 4.173 V | 4.363 / 4.380 / 4.365 V |
+| hbm_gate_peak_ns (<= 5.0 V) | 3.009 V | 2.946 V | 3.048 V | 3.108 / 3.045 / 3.147 V |
+| cesd (<= 250 fF) | 234.3 fF | 244.0 fF | 225.3 fF | 230.3 / 240.0 / 221.3 fF |
+| ramp_clamp_peak (<= 2 mA) | 104 uA | 237 uA | 57 uA | the same |
+| sweep_finger_sharing (<= 0.2) | 0.00021 | 0.00020 | 0.00023 | clamp fingers within about 10 % (section 1) |
+| sweep_sharing_mc (<= 0.2, 8 seeds) | 0.0085 (seed 6) | - | - | not run |
+
+C_ESD at slow keeps 6.0 fF of margin (10.0 fF in the 2e2628a run). PS fell by 0.18 to 0.19 V: the clamp fingers no longer differ in route R (their VSS paths were 0.49 to 0.86 ohm in the 2e2628a run's star; every finger now has 0.273 ohm from the rail to its sources and 0.403 ohm to its ballast head), and the post-layout netlist gives each finger and each ESD stripe its own path instead of a star from the pin text at the row's centre. The PS run with the wiring R x 1.37 (section 2) was not repeated on this layout.
+
+Router row, from the extraction report (`extract/report.json`, `paths`): per class the spread of the paths to the device's contacts and to the router's ports, and the router's estimate against the extraction:
+
+| class | path to the contacts (ohm) | spread | router's estimate, worst |
+|---|---|---|---|
+| PAD@up | 3.000 to 3.010 | 0.30 % | -0.4 % |
+| PAD@down | 2.999 to 3.008 | 0.30 % | -0.4 % |
+| VDD@up | 0.753 | 0.00 % | +3.1 % |
+| VSS@down | 0.963 | 0.00 % | +2.5 % |
+| VDD@clamp | 0.403 | 0.08 % | +1.2 % |
+| VSS@clamp | 0.273 to 0.274 | 0.28 % | +1.5 % |
+
+What this section does not cover: the planted router faults (one finger's strap narrowed, one per class) run on the spine in the tests (`tests/test_finger_paths.py`), not on this network; finger counts other than 3 and 4 were compiled and their router estimates compared (tests/test_router.py: 1 x 1, 2 x 16, 16 x 2 and 16 x 64 diode x clamp fingers), and a 16 x 2 array was run through the kit's DRC and LVS once from a scratch folder (see the closing lines of this section), but none of them was extracted.
+
+The 16 x 2 array (16 diode and 2 clamp fingers, the lna_input design file with the counts changed) was compiled by the final code of this change and run through the kit's DRC (main, extra and antenna rules: 0 violations) and LVS (match) from a scratch folder. A version of the router before it drew one lane 35.7 um wide there and broke Slt.c.TM2 (TopMetal2 wider than 30 um needs slits); the lanes are now held to the kit's Slt.c. Earlier still, the lanes' stub into the pad beyond its edge broke Pad.fR_TM2 (the TopMetal2 exit length); the lanes beyond the pad's edge now start from a header at least that long.
+

@@ -1,15 +1,15 @@
 # spine: figures of one flow run
 
-Run: `make DESIGN=spine` on commit ed6ce44, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
+Run: `make DESIGN=spine` on commit aa93d01, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
 
 ## The specification's rows
 
 | row | kind | limit | tt | slow | fast | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| hbm_gate_peak_ps | binding | <= 5.00 V | 8.98 V | 8.49 V | 9.36 V | missed |
-| hbm_gate_peak_ns | binding | <= 5.00 V | 3.85 V | 3.79 V | 3.88 V | met |
+| hbm_gate_peak_ps | binding | <= 5.00 V | 8.88 V | 8.41 V | 9.26 V | missed |
+| hbm_gate_peak_ns | binding | <= 5.00 V | 3.77 V | 3.71 V | 3.80 V | met |
 | ramp_clamp_peak | binding | <= 2 mA | 17.4 uA | 25 uA | 14.1 uA | met |
-| cesd | binding | <= 250.0 fF | 181.2 fF | 187.7 fF | 175.2 fF | met |
+| cesd | binding | <= 250.0 fF | 187.1 fF | 193.6 fF | 181.1 fF | met |
 | clamp_leakage | stretch | <= 0.1 uA | 0.0845 uA | 0.579 uA | 0.0202 uA | missed |
 
 Other rows measured in the run:
@@ -20,8 +20,11 @@ Other rows measured in the run:
 - signoff_lvs (check): true, met
 - signoff_extraction (check): true, met
 - placer_common_centroid (check): true, met
+- router_equal_resistance (check): true, met
 - view_gds (view): true, met
 - view_spice (view): true, met
+- sweep_finger_sharing (check): tt 5e-05, slow 4e-05, fast 5.33e-05, met
+- sweep_sharing_mc (check): tt 0.00946, met
 - fault_guard_segment_deleted (fault): true, met
 - fault_pad_over_clamp (fault): true, met
 - fault_device_missized (fault): true, met
@@ -31,40 +34,41 @@ Other rows measured in the run:
 - fault_wl_past_tolerance (fault): true, met
 - fault_ports_swapped (fault): true, met
 
-Not built yet (30, on the unmet list): lna_s11, lna_nf, lna_s21, lna_supply_current, tlp_clamp_triggers, hbm_2kv_survives, nf_rise, lna_bias_settle, client_lna_laid_out, client_inductors_resonate, datasheet_hbm_model, signoff_post_layout, router_equal_resistance, view_lef, view_veriloga, view_datasheet, sweep_drc_lvs, sweep_cesd_vs_plate, sweep_finger_sharing, sweep_sharing_mc, pad_forms_written, cpad_ratio, stacked_pad_fails_cesd, fault_half_clamp_fingers, fault_detector_cap_cut, fault_pad_stacked, ci_runtime, next_sg13hv_pads, next_analog_mux_pad, next_npn13g2_triggers.
+Not built yet (27, on the unmet list): lna_s11, lna_nf, lna_s21, lna_supply_current, tlp_clamp_triggers, hbm_2kv_survives, nf_rise, lna_bias_settle, client_lna_laid_out, client_inductors_resonate, datasheet_hbm_model, signoff_post_layout, view_lef, view_veriloga, view_datasheet, sweep_drc_lvs, sweep_cesd_vs_plate, pad_forms_written, cpad_ratio, stacked_pad_fails_cesd, fault_half_clamp_fingers, fault_detector_cap_cut, fault_pad_stacked, ci_runtime, next_sg13hv_pads, next_analog_mux_pad, next_npn13g2_triggers.
 
 ## Extraction
 
-Floor plan: bounding box 337.8 x 105.2 um; the leaf cells cover 41.2 % of it (14645 of 35531 um2).
+Floor plan: bounding box 325.8 x 105.2 um; the leaf cells cover 41.3 % of it (14165 of 34268 um2).
 
-PAD net: wiring and pad metal 77.3 fF (magic); ESD diodes' junction C 106.4 fF at 0.5 V reverse and 2.44 GHz (ngspice .ac on the kit's ESD models (sg13g2_esd.lib); {'diodevss_2kv': 2, 'diodevdd_2kv': 2}).
+PAD net: wiring and pad metal 83.2 fF (magic); ESD diodes' junction C 106.4 fF at 0.5 V reverse and 2.44 GHz (ngspice .ac on the kit's ESD models (sg13g2_esd.lib); {'diodevss_2kv': 2, 'diodevdd_2kv': 2}).
 
-Capacitance (magic), to VSS: PAD 49.6 fF, T 2.0 fF, VDD 444.5 fF; coupling: PAD|VDD 27.7 fF, T|VDD 5.1 fF.
+Capacitance (magic), to VSS: PAD 53.8 fF, T 2.0 fF, VDD 444.5 fF; coupling: PAD|VDD 29.5 fF, T|VDD 5.1 fF.
 
 Route resistance, a star per pin net (pin to each device terminal), and the tool that gave it:
 
-- PAD -> $4.E (diodevss_2kv terminal E; device on PAD VDD VSS): 0.96 ohm (klayout.pex RNetExtractor)
-- PAD -> $5.E (diodevdd_2kv terminal E; device on PAD VDD VSS): 0.95 ohm (klayout.pex RNetExtractor)
-- VDD -> $10.S (sg13_lv_pmos terminal S; device on $4 $6 VDD): 6.52 ohm (magic extresist)
-- VDD -> $2.rppd_1 (rppd terminal rppd_1; device on $6 VDD VSS): 10.12 ohm (magic extresist)
+- PAD -> $4.E (diodevss_2kv terminal E; device on PAD VDD VSS): 0.87 ohm (klayout.pex RNetExtractor)
+- PAD -> $5.E (diodevdd_2kv terminal E; device on PAD VDD VSS): 0.87 ohm (klayout.pex RNetExtractor)
+- VDD -> $10.S (sg13_lv_pmos terminal S; device on $4 $6 VDD): 6.89 ohm (magic extresist)
+- VDD -> $2.rppd_1 (rppd terminal rppd_1; device on $6 VDD VSS): 10.50 ohm (magic extresist)
 - VDD -> $4.C (diodevss_2kv terminal C; device on PAD VDD VSS): 0.59 ohm (klayout.pex RNetExtractor)
 - VDD -> $5.B (diodevdd_2kv terminal B; device on PAD VDD VSS): 0.62 ohm (klayout.pex RNetExtractor)
-- VDD -> $6.rppd_1 (rppd terminal rppd_1; device on $I9 VDD VSS): 1.20 ohm (magic extresist)
-- VDD -> $7.rppd_1 (rppd terminal rppd_1; device on $I10 VDD VSS): 1.18 ohm (magic extresist)
-- VSS -> $1.mim_btm (cap_cmim terminal mim_btm; device on $6 VSS): 5.60 ohm (magic extresist)
-- VSS -> $12.S (sg13_lv_nmos terminal S; device on $4 $6 VSS): 7.01 ohm (magic extresist)
+- VDD -> $6.rppd_1 (rppd terminal rppd_1; device on $I9 VDD VSS): 1.02 ohm (magic extresist)
+- VDD -> $7.rppd_1 (rppd terminal rppd_1; device on $I10 VDD VSS): 1.55 ohm (magic extresist)
+- VSS -> $1.mim_btm (cap_cmim terminal mim_btm; device on $6 VSS): 6.02 ohm (magic extresist)
+- VSS -> $12.S (sg13_lv_nmos terminal S; device on $4 $6 VSS): 7.43 ohm (magic extresist)
 - VSS -> $4.B (diodevss_2kv terminal B; device on PAD VDD VSS): 0.78 ohm (klayout.pex RNetExtractor)
 - VSS -> $5.C (diodevdd_2kv terminal C; device on PAD VDD VSS): 0.74 ohm (klayout.pex RNetExtractor)
-- VSS -> $8.D (sg13_lv_nmos terminal D; device on $4 $I9 VSS): 0.70 ohm (magic extresist)
-- VSS -> $9.D (sg13_lv_nmos terminal D; device on $4 $I10 VSS): 0.78 ohm (magic extresist)
-- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 28.38 ohm (magic extresist)
+- VSS -> $8.D (sg13_lv_nmos terminal D; device on $4 $I9 VSS): 0.68 ohm (magic extresist)
+- VSS -> $9.D (sg13_lv_nmos terminal D; device on $4 $I10 VSS): 1.20 ohm (magic extresist)
+- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 28.40 ohm (magic extresist)
 
 Why: Magic extresist where it ran and reported the terminal; klayout.pex RNetExtractor (metal and via sheet/cut resistance from the kit's ITF, ports at the pin label and at each terminal's contacts or plate) for every other terminal: Magic crashes with dantenna present and does not recognise the ESD diodes, so it has no terminal there. Substrate/well terminals (MOS bulk, resistor body tie, antenna anode) get no series R. One star per net: pin -> each device terminal, each the effective resistance with the other terminals open.
 
 - Magic resistor-body nodes (the rppd body) have their C split half to each resistor terminal: ['a_19694_752#', 'a_306_752#', 'a_34942_895#']
 - Magic's C run reads a copy without the diffusion and contacts of the 4 ESD PAD stripe(s): the kit's ESD diode models hold that junction C (DEV_A, cj0), so it is not counted again as a parasitic
-- Magic extresist on the layout as drawn failed: magic extresist exited -11 (segmentation fault)
+- Magic extresist on the layout as drawn failed: magic extresist exited -11: crashed (signal 11, segmentation fault)
+- R VDD->$2.rppd_1: magic 10.5 ohm vs klayout 5.07 ohm differ by more than 2x
 
 ## L_ESD
 
-Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS, Section II.A) from C_ESD and C_MT measured in the same run at tt: C_MT 13.63 fF, L_eq 23.5 nH, L_ESD 335.6 nH (an ideal bench inductor with the stated Q, outside the laid-out cell).
+Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS, Section II.A) from C_ESD and C_MT measured in the same run at tt: C_MT 13.63 fF, L_eq 22.7 nH, L_ESD 334.9 nH (an ideal bench inductor with the stated Q, outside the laid-out cell).
