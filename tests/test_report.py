@@ -25,7 +25,7 @@ def _build(tmp_path):
                           "why": "w"},
            "devices": {"$1": {"class": "diodevdd_2kv", "terminals": {"E": "PAD", "B": "VDD"}}},
            "notes": ["Magic extresist on the layout as drawn failed: magic extresist exited -11 "
-                     "(segmentation fault) (log /somewhere/build/x/extract/work/magic_r/magic_r.log)"]}
+                     "(segmentation fault) (log build/x/extract/magic_r.log)"]}
     (b / "extract" / "report.json").write_text(json.dumps(ext))
     (b / "bench" / "cesd.json").write_text(json.dumps({"aux": {"c_mt": {"tt": 2e-14}, "l_eq": {"tt": 1.8e-8},
                                                                "l_esd": {"tt": 2e-7}}}))
@@ -43,7 +43,7 @@ def test_report_figures_and_no_log_paths(tmp_path):
     assert "- signoff_drc (check): 0, met" in text
     # the note stays, the run's log path (not committed) does not
     assert "magic extresist exited -11 (segmentation fault)" in text
-    assert "magic_r.log" not in text and "/somewhere" not in text
+    assert "magic_r.log" not in text and "(log " not in text
 
 
 def test_report_command_defaults_to_the_design(tmp_path):

@@ -42,8 +42,8 @@ from .cells.trigger import TriggerParams, trigger_pmos
 from .kit import Kit, KitError, get_kit, um
 from .netlist_writer import rename_device, write_subckt
 from .place import centroid_order
-from .route import (PATH_CLASSES, Lane, _ins, draw_lanes, pad_bottom, plan_lanes, sheet_and_via_r,
-                    strap_r, via_array)
+from .route import (PATH_CLASSES, Lane, TooNearThePad, _ins, draw_lanes, pad_bottom, plan_lanes,
+                    sheet_and_via_r, strap_r, via_array)
 
 # ---------------------------------------------------------------- spec file
 
@@ -461,8 +461,8 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
             planned = plan_lanes(kit, lanes, x_pe, lane_y0, um(spec.pad_bus_um), feed_w,
                                  pad_metal.height(), header_w, plate_w)
             break
-        except ValueError as e:
-            if k == 3 or "too near the pad" not in str(e):
+        except TooNearThePad:
+            if k == 3:
                 raise
             feed_w *= 2
             for ln in lanes:

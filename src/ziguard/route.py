@@ -190,6 +190,11 @@ def plate_box(st: db.Box, w: int, g: int) -> db.Box:
     return db.Box(sx - w // 2, st.bottom, sx + w // 2, st.top)
 
 
+class TooNearThePad(ValueError):
+    """A finger too near the pad for the same R as the farthest one, with the
+    feed as wide as it is: the caller may widen the feed and plan again."""
+
+
 def tv2_area(kit: Kit, plate: db.Box, cut: int) -> db.Box:
     """Where the TopVia2 cuts of a plate go: the whole plate (cut 0), its
     bottom row (1) or one cut at its bottom left (2). Fewer cuts are the
@@ -282,7 +287,7 @@ def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: i
                     ln.width = w_max
                 continue
             if w_max >= max_lane_w:
-                raise ValueError(f"PAD lanes: {thin.finger} is too near the pad for the same R as "
+                raise TooNearThePad(f"PAD lanes: {thin.finger} is too near the pad for the same R as "
                                  f"the farthest finger (one TopVia2, the narrowest lane, the farthest "
                                  f"lane {max_lane_w / 1000} um wide)")
             w_max = min(max_lane_w, int(w_max * tm2_min / min(new)) + 2 * g)

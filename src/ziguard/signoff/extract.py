@@ -765,6 +765,18 @@ def rx_tech(stack: Stack):
     return tech, lid
 
 
+def net_geo(lvs: LvsDb, netobj, lid: dict) -> dict:
+    """The net's metals and vias as the kit's LVS found them, merged, by their
+    id in rx_tech's technology."""
+    geo = {}
+    for n in METALS + VIAS:
+        if n in lvs.layers:
+            r = lvs.net_region(netobj, lvs.layers[n])
+            if not r.is_empty():
+                geo[lid[n]] = r.merged()
+    return geo
+
+
 def klayout_star(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
                  nets: list[str] | None = None) -> tuple[dict, dict[str, str]]:
     """Star R per net with klayout.pex RNetExtractor: ports at the pin label and at the
@@ -780,12 +792,7 @@ def klayout_star(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
         name = netobj.expanded_name()
         if nets is not None and name not in nets:
             continue
-        geo = {}
-        for n in METALS + VIAS:
-            if n in lvs.layers:
-                r = lvs.net_region(netobj, lvs.layers[n])
-                if not r.is_empty():
-                    geo[lid[n]] = r.merged()
+        geo = net_geo(lvs, netobj, lid)
         if lid["Metal1"] not in geo and not geo:
             continue
         cont = lvs.net_region(netobj, cont_li)
@@ -1130,19 +1137,20 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     mfig: dict[str, dict[str, float]] = {}
     magic_status = "not run"
 
-    def _unreadable(e: Exception) -> None:
-        # Magic exited 0, but its output could not be read: that run gave no figure
-        if magic_runs and magic_runs[-1]["status"] == "ok":
-            magic_runs[-1].update(status="output unreadable", error=str(e))
+    def magic_r_star(gds: Path, workdir: Path) -> dict:
+        """One Magic extresist run and its star; a run that exited 0 but whose
+        output could not be read is recorded so (it gave no figure)."""
+        rx, rsp, _ = run_magic_r(gds, cell, workdir, kit, runs=magic_runs)
+        try:
+            return magic_star(rsp, rx, node_map, lvs, ext)
+        except ExtractError as e:
+            if magic_runs and magic_runs[-1]["status"] == "ok":
+                magic_runs[-1].update(status="output unreadable", error=str(e))
+            raise
 
     if magic_r:
         try:
-            rx, rsp, _ = run_magic_r(flat, cell, work / "magic_r", kit, runs=magic_runs)
-            try:
-                mfig = magic_star(rsp, rx, node_map, lvs, ext)
-            except ExtractError as e:
-                _unreadable(e)
-                raise
+            mfig = magic_r_star(flat, work / "magic_r")
             magic_status = "ran on the layout as drawn"
         except ExtractError as e:
             first = magic_runs[-1]["status"] if magic_runs else "failed"
@@ -1156,12 +1164,7 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
                 nodiode = work / "flat_no_recog_diode.gds"
                 ly.write(str(nodiode))
                 try:
-                    rx, rsp, _ = run_magic_r(nodiode, cell, work / "magic_r_nodiode", kit, runs=magic_runs)
-                    try:
-                        mfig = magic_star(rsp, rx, node_map, lvs, ext)
-                    except ExtractError as e3:
-                        _unreadable(e3)
-                        raise
+                    mfig = magic_r_star(nodiode, work / "magic_r_nodiode")
                     magic_status = (f"ran with the Recog.diode layer removed (on the layout as drawn: "
                                     f"{first}); antenna diodes are then no devices there")
                 except ExtractError as e2:

@@ -30,7 +30,7 @@ import klayout.db as db
 from ..kit import Kit
 from ..route import CLASS_ORDER
 from .extract import (BULK_TERMINALS, METALS, VIAS, ExtractError, LvsDb, Stack, _labels,
-                      _terminal_port, r_eff, rx_tech)
+                      _terminal_port, net_geo, r_eff, rx_tech)
 
 # (instance kind, device class, net) -> class name: the extraction's own
 # reading of the router's classes (route.PATH_CLASSES names them by leaf port
@@ -96,16 +96,6 @@ def _finger_of(poly: db.Polygon, fingers: list[tuple[str, str, db.Box]]) -> tupl
         if box.contains(c):
             return name, kind
     return None
-
-
-def _net_geo(lvs: LvsDb, netobj, lid: dict) -> dict:
-    geo = {}
-    for n in METALS + VIAS:
-        if n in lvs.layers:
-            r = lvs.net_region(netobj, lvs.layers[n])
-            if not r.is_empty():
-                geo[lid[n]] = r.merged()
-    return geo
 
 
 def _paths_from_pin(tech, geo: dict, pin: list[tuple[int, db.Polygon]],
@@ -202,7 +192,7 @@ def finger_paths(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
         netobj = lvs.net(name)
         if name not in pins:
             raise ExtractError(f"net {name} has no pin shape")
-        geo = _net_geo(lvs, netobj, lid)
+        geo = net_geo(lvs, netobj, lid)
         pin = []
         for metal, poly in pins[name]:
             if lid[metal] not in geo or not geo[lid[metal]].interacting(db.Region(poly)).count():
