@@ -29,6 +29,8 @@ BENCH    := $(foreach b,$(BENCHES),$(B)/bench/$(b).json)
 SIGNOFF  := $(B)/rows/signoff.json
 FAULTS   := $(B)/rows/faults.json
 CHECK    := $(B)/check.json
+# fixed fault cases (survivors of a random draw) that the faults stage runs on every design
+FIXED    := tests/cases/survivors.yaml
 PNG      := $(B)/$(DESIGN).png
 # every recipe's command runs through STAGE: it prints what the stage does and
 # its time, and exits with the command's own status
@@ -43,11 +45,11 @@ help:
 	@echo "make [DESIGN=name]   all of the below for designs/<name>.yaml (default lna_input)"
 	@echo "  $(GDS), $(SPICE)   compile: layout and the SPICE view LVS compares against"
 	@echo "  $(DRC)             kit KLayout DRC: main, extra and antenna rules (make drc)"
-	@echo "  $(OWN)             our own layout rules: ESD stripe area, closed guard rings"
+	@echo "  $(OWN)             our own layout rules: ESD stripe size, declared guard rings whole, PAD clear"
 	@echo "  $(LVS)             kit LVS (deep) plus the port-order wrapper LVS (make lvs)"
 	@echo "  $(EXTRACT)         Magic C and R, second-tool R, post-layout netlist (make extract)"
 	@echo "  $(SIGNOFF)   the sign-off figures as rows of the specification's table"
-	@echo "  $(FAULTS)    planted faults that LVS, DRC and our own rules must catch (make faults)"
+	@echo "  $(FAULTS)    planted faults that LVS, DRC and our own rules must catch, with $(FIXED) (make faults)"
 	@echo "  $(B)/bench/{$(shell echo $(BENCHES) | tr ' ' ,)}.json"
 	@echo "                     ngspice benches on the post-layout netlist at $(CORNERS) (make bench)"
 	@echo "  $(CHECK)           the specification table checker and its unmet list (make check)"
@@ -90,9 +92,9 @@ $(SIGNOFF): $(B)/compile.json $(DRC) $(OWN) $(LVS) $(EXTRACT)
 	$(STAGE) "sign-off rows" -- $(PY) -m ziguard.signoff.summary $(B) --design $(DESIGN) --out $@.tmp
 	mv $@.tmp $@
 
-$(FAULTS): $(GDS) $(SPICE) $(LVS)
+$(FAULTS): $(GDS) $(SPICE) $(LVS) $(FIXED)
 	rm -rf $(B)/faults && mkdir -p $(B)/rows
-	$(STAGE) "planted faults (LVS, DRC, own rules)" -- $(PY) -m ziguard.signoff.faults $(GDS) $(SPICE) --ports $(PORTS) --topcell $(DESIGN) --spec $(SPEC) --run-dir $(B)/faults --out $@.tmp
+	$(STAGE) "planted faults (LVS, DRC, own rules)" -- $(PY) -m ziguard.signoff.faults $(GDS) $(SPICE) --ports $(PORTS) --topcell $(DESIGN) --spec $(SPEC) --fixed-cases $(FIXED) --run-dir $(B)/faults --out $@.tmp
 	mv $@.tmp $@
 
 $(BENCH) &: $(POST) $(SIGNOFF) $(SPICE)

@@ -23,7 +23,7 @@ def spec_copy(tmp_path, **changes):
     data = yaml.safe_load(SPINE.read_text())
     for k, v in changes.items():
         data[k] = v
-    p = tmp_path / "spec.yaml"
+    p = tmp_path / f"{data['design']}.yaml"     # the design file is named as its design
     p.write_text(yaml.safe_dump(data))
     return p
 
@@ -43,7 +43,7 @@ def test_unknown_key_is_an_error(tmp_path):
 def test_unknown_key_in_a_block_is_an_error(tmp_path):
     data = yaml.safe_load(SPINE.read_text())
     data["clamp_finger"]["gate_colour"] = 1
-    p = tmp_path / "s.yaml"
+    p = tmp_path / "spine.yaml"
     p.write_text(yaml.safe_dump(data))
     with pytest.raises(ValueError, match="unknown parameter"):
         zc.load_spec(p)
@@ -184,7 +184,7 @@ def test_compile_cli_fails_on_a_bad_spec(tmp_path):
 
 # ---- the floor plan's own sizes ----------------------------------------------
 
-@pytest.mark.parametrize("field,lo,hi", [("rail_width_um", 2.0, 60.0), ("pad_bus_um", 3.0, 40.0),
+@pytest.mark.parametrize("field,lo,hi", [("rail_width_um", 2.0, 30.0), ("pad_bus_um", 3.0, 20.0),
                                          ("pad_stack_um", 2.0, 40.0)])
 def test_floor_plan_sizes_at_and_past_their_bounds(tmp_path, field, lo, hi):
     for ok in (lo, hi):

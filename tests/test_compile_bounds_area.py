@@ -24,7 +24,7 @@ def _spec(**changes) -> zc.NetworkSpec:
 def _spec_file(tmp_path, **changes) -> Path:
     data = yaml.safe_load(SPINE.read_text())
     data.update(changes)
-    p = tmp_path / "spec.yaml"
+    p = tmp_path / f"{data['design']}.yaml"     # the design file is named as its design
     p.write_text(yaml.safe_dump(data))
     return p
 

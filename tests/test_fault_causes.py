@@ -42,7 +42,7 @@ def _garbage_gds(path: Path) -> Path:
 def _bad_spec(tmp_path: Path) -> Path:
     """A copy of the spine's design file that the compiler refuses (a gate
     length under the kit's minimum): the mis-sized copy cannot be compiled."""
-    bad = tmp_path / "bad.yaml"
+    bad = tmp_path / "spine.yaml"                # named as its design, as the compiler asks
     text = (ROOT / "designs" / "spine.yaml").read_text()
     new = text.replace("  l_um: 0.13\n  ng: 20", "  l_um: 0.125\n  ng: 20", 1)
     assert new != text
@@ -212,11 +212,13 @@ def test_faults_stage_fails_on_undecided_cases(cell, tmp_path, capsys):
     compile: the schematic faults are judged by their causes and caught; the
     mis-sized compile fails, and the cell has none of the shapes the other
     layout faults damage (no VDD/VSS Metal3 tracks, no TopVia2, no Metal3, no
-    guard-ring cell, no PAD text): each of those is an undecided case, its
-    row False, and the stage exits 1 with the report written."""
+    guard-ring cell, no PAD text, no ESD stripe, no declared ring): each of
+    those is an undecided case, its row False, and the stage exits 1 with the
+    report written."""
     out = tmp_path / "faults.json"
     rc = faults.main([cell["gds"], cell["spice"], "--ports", ",".join(PORTS), "--run-dir", str(tmp_path / "run"),
-                      "--out", str(out), "--topcell", TOP, "--spec", str(_bad_spec(tmp_path))])
+                      "--out", str(out), "--topcell", TOP, "--spec", str(_bad_spec(tmp_path)),
+                      "--fixed-cases", str(ROOT / "tests" / "cases" / "survivors.yaml")])
     assert rc == 1
     rep = json.loads(out.read_text())
     by = {c["case"]: c for c in rep["cases"]}
@@ -233,7 +235,10 @@ def test_faults_stage_fails_on_undecided_cases(cell, tmp_path, capsys):
     rows = {k: v["none"] for k, v in rep["rows"].items()}
     assert rows["fault_wl_past_tolerance"] and rows["fault_ports_swapped"]
     for k in ("fault_device_missized", "fault_net_shorted", "fault_net_opened", "fault_spacing_cut",
-              "fault_guard_segment_deleted", "fault_pad_over_clamp"):
+              "fault_guard_segment_deleted", "fault_pad_over_clamp", "fault_stripe_size", "fault_ring_gap",
+              "fault_survivor_vss_stripe_long", "fault_survivor_base_ring_open"):
         assert rows[k] is False, k
+    own = [c for c in rep["cases"] if c["case"].startswith(("stripe_", "ring_", "survivor_"))]
+    assert len(own) == 16 + 36 + 4 and all(c["gate"] == "undecided" for c in own)
     printed = capsys.readouterr().out
-    assert printed.count("UNDECIDED") == 6
+    assert printed.count("UNDECIDED") == 6 + 16 + 36 + 4

@@ -16,8 +16,9 @@ import klayout.db as db
 import pytest
 
 from ziguard.cells.diode import dual_diode_test_cell, esd_model_params, stripe_size
-from ziguard.cells.guard import guard_ring, side_of
-from ziguard.signoff.own_rules import TOLERANCE, check_esd_stripes, check_guard_rings, main
+from ziguard.cells.guard import RING_PROP, RingDecl, guard_ring, place_ring, side_of
+from ziguard.signoff.faults import ring_gap_layout
+from ziguard.signoff.own_rules import check_esd_stripes, check_guard_rings, main
 
 SRC = str(Path(__file__).resolve().parents[1] / "src")
 
@@ -82,48 +83,95 @@ def test_finger_passes_both_rules(kit, tmp_path):
         assert g["devices"] >= 4
 
 
-def test_expected_area_is_read_from_the_model_file(kit):
-    a = esd_model_params(kit, "diodevdd_2kv")["DEV_A"]
-    w, l = stripe_size(kit, 1)
-    assert abs(w * l * 1e-6 - a) <= TOLERANCE * a
-    assert abs(esd_model_params(kit, "diodevss_4kv")["DEV_A"] / 2 - a) < 1e-9
-
-
-def _length_step(kit, frac):
+def test_expected_size_is_the_model_rectangle(kit):
+    # the model's stripe: area DEV_A and perimeter DEV_P per stripe, on the grid
     g = kit.rule_dbu("grid")
-    _, l = stripe_size(kit, 1)
-    return int(round(l * frac / g)) * g
+    for form in ("diodevdd", "diodevss"):
+        for k, model in ((1, f"{form}_2kv"), (2, f"{form}_4kv")):
+            prm = esd_model_params(kit, model)
+            w, l = stripe_size(kit, k, form)
+            assert w % g == 0 and l % g == 0 and w < l
+            assert abs(w * l * 1e-6 - prm["DEV_A"] / k) < l * g * 1e-6, (model, w, l)
+            assert abs(2 * (w + l) * 1e-3 - prm["DEV_P"] / k) <= 2 * g * 1e-3, (model, w, l)
+    assert stripe_size(kit, 1, "diodevss") == (1260, 27780)     # 1.26 x 27.78 um: 35.0028 um2, 58.08 um
+    with pytest.raises(ValueError):
+        stripe_size(kit, 3, "diodevdd")
+    with pytest.raises(ValueError):
+        stripe_size(kit, 1, "nokit")
+
+
+def _move_edge(kit, prefix, edge, steps, which=0):
+    """Deliberate layout fault: one edge of a stripe (the `which`-th from the
+    left) of one device cell moved out by `steps` grid steps (negative: in);
+    Activ only, as a moved diffusion edge."""
+    def patch(ly):
+        c = _device_cell(ly, prefix)
+        g = kit.rule_dbu("grid") * steps
+        sh = sorted((x for x in c.shapes(_li(ly, kit, "Activ")).each() if x.is_box()),
+                    key=lambda x: x.box.left)[which]
+        b = sh.box
+        sh.box = {"top": db.Box(b.left, b.bottom, b.right, b.top + g),
+                  "bottom": db.Box(b.left, b.bottom - g, b.right, b.top),
+                  "left": db.Box(b.left - g, b.bottom, b.right, b.top),
+                  "right": db.Box(b.left, b.bottom, b.right + g, b.top)}[edge]
+    return patch
 
 
 @pytest.mark.parametrize("prefix", ["zg_diodevdd_2kv", "zg_diodevss_2kv"])
-@pytest.mark.parametrize("frac", [-0.01, +0.01])
-def test_stripe_one_percent_off_fails(kit, tmp_path, prefix, frac):
-    gds = _finger_gds(kit, tmp_path / "s.gds", patch=_resize_stripe(kit, prefix, dl=_length_step(kit, frac)))
+@pytest.mark.parametrize("edge", ["top", "bottom", "left", "right"])
+@pytest.mark.parametrize("steps", [1, -1])
+def test_stripe_one_grid_step_off_fails(kit, tmp_path, prefix, edge, steps):
+    gds = _finger_gds(kit, tmp_path / "s.gds", patch=_move_edge(kit, prefix, edge, steps))
     r = check_esd_stripes(gds, kit)
     assert not r["pass"] and "error" not in r
-    assert len(r["violations"]) == 1          # only the damaged stripe
+    assert len(r["violations"]) == 1          # only the damaged stripe; the other form's passes
     v = r["violations"][0]
-    assert v["model"] == prefix[3:]
-    assert (v["area_um2"] < v["expected_um2"]) == (frac < 0)
+    assert v["model"] == prefix[3:] and v["cell"].startswith(prefix), v
+    dim = "length" if edge in ("top", "bottom") else "width"
+    other = "width" if dim == "length" else "length"
+    assert round((v[f"{dim}_um"] - v[f"expected_{dim}_um"]) * 1000) == steps * kit.rule_dbu("grid")
+    assert v[f"{other}_um"] == v[f"expected_{other}_um"]
+    assert f"({steps:+d} grid steps)" in v["reason"] and v["cell"] in v["reason"] and "stripe 1 of 1" in v["reason"]
 
 
-@pytest.mark.parametrize("frac", [-0.004, +0.004])
-def test_stripe_inside_tolerance_passes(kit, tmp_path, frac):
-    gds = _finger_gds(kit, tmp_path / "s.gds",
-                      patch=_resize_stripe(kit, "zg_diodevdd_2kv", dl=_length_step(kit, frac)))
+@pytest.mark.parametrize("which", [0, 1])
+def test_4kv_stripe_one_grid_step_off_fails(kit, tmp_path, which):
+    gds = _finger_gds(kit, tmp_path / "s.gds", {"stripes": 2},
+                      patch=_move_edge(kit, "zg_diodevdd_4kv", "top", 1, which))
     r = check_esd_stripes(gds, kit)
-    assert r["pass"], r
+    assert not r["pass"] and len(r["violations"]) == 1
+    v = r["violations"][0]
+    assert v["model"] == "diodevdd_4kv" and f"stripe {which + 1} of 2" in v["reason"]
+    assert v["expected_length_um"] == stripe_size(kit, 2)[1] / 1000
 
 
 def test_stripe_same_area_other_perimeter_fails(kit, tmp_path):
-    # 1.26 x 27.78 -> 1.30 x 26.925: area within 0.01 %, perimeter 2.8 % short
+    # 1.26 x 27.78 -> 1.30 x 26.925: area within 0.01 %, both sides off
     gds = _finger_gds(kit, tmp_path / "s.gds",
                       patch=_resize_stripe(kit, "zg_diodevss_2kv", dw=40, dl=-855))
     r = check_esd_stripes(gds, kit)
     assert not r["pass"]
     v = r["violations"][0]
-    assert abs(v["area_um2"] - v["expected_um2"]) < TOLERANCE * v["expected_um2"]
-    assert "perimeter" in v["reason"] and "area" not in v["reason"].split("perimeter")[0]
+    assert abs(v["area_um2"] - v["expected_um2"]) < 1e-3 * v["expected_um2"]
+    assert "width 1.3 um" in v["reason"] and "length 26.925 um" in v["reason"]
+
+
+def test_stripe_not_a_rectangle_fails(kit, tmp_path):
+    # a notch of one grid step in the stripe's corner: width and length of its
+    # extent are the model's, the shape is not
+    def patch(ly):
+        c = _device_cell(ly, "zg_diodevdd_2kv")
+        g = kit.rule_dbu("grid")
+        sh = next(x for x in c.shapes(_li(ly, kit, "Activ")).each() if x.is_box())
+        b = sh.box
+        notched = db.Region(b) - db.Region(db.Box(b.right - g, b.top - g, b.right, b.top))
+        sh.polygon = next(notched.each())
+    gds = _finger_gds(kit, tmp_path / "s.gds", patch=patch)
+    r = check_esd_stripes(gds, kit)
+    assert not r["pass"] and len(r["violations"]) == 1
+    v = r["violations"][0]
+    assert "not a rectangle" in v["reason"] and v["width_um"] == v["expected_width_um"]
+    assert v["length_um"] == v["expected_length_um"]
 
 
 def test_no_stripe_fails(kit, tmp_path):
@@ -171,21 +219,118 @@ def test_two_top_cells_undecided_unless_named(kit, tmp_path):
 
 
 # ---- ZG.guard_ring_closed ----------------------------------------------------------
-def _mos_in_ring_gds(kit, path: Path, patch=None, ring=True, gap=1000) -> Path:
+def _mos_in_ring_gds(kit, path: Path, patch=None, ring=True, gap=1000, kind="p", declare=True) -> Path:
+    """An nmos in a p ring declared as the clamp's (kind "p"), or a pmos in an
+    n ring (NWell over ring and opening) declared as the trigger's (kind "n")."""
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("mos_ring")
-    m = kit.pcell(ly, "nmos", {"w": "2u", "l": "0.13u", "ng": "2"})
+    m = kit.pcell(ly, "nmos" if kind == "p" else "pmos", {"w": "2u", "l": "0.13u", "ng": "2"})
     bb = m.bbox()
     top.insert(db.CellInstArray(m.cell_index(), db.Trans(db.Vector(gap - bb.left, gap - bb.bottom))))
     if ring:
-        r = guard_ring(ly, kit, {"kind": "p", "inner_w": bb.width() + 2 * gap,
+        r = guard_ring(ly, kit, {"kind": kind, "inner_w": bb.width() + 2 * gap,
                                  "inner_h": bb.height() + 2 * gap})
-        top.insert(db.CellInstArray(r.cell.cell_index(), db.Trans()))
+        if declare:
+            place_ring(top, kit, r, db.Vector(0, 0), "clamp" if kind == "p" else "trigger")
+        else:
+            top.insert(db.CellInstArray(r.cell.cell_index(), db.Trans()))
     if patch:
         patch(ly)
     ly.write(str(path))
     return path
+
+
+def _declared(r, layer=None):
+    return [v for v in r["violations"] if v["device"] == "declared_ring" and (layer is None or v["layer"] == layer)]
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_declared_ring_intact_passes(kit, tmp_path, kind):
+    r = check_guard_rings(_mos_in_ring_gds(kit, tmp_path / "m.gds", kind=kind), kit)
+    assert r["pass"], r
+    assert r["declared_by_role"] == {"clamp" if kind == "p" else "trigger": 1}
+
+
+@pytest.mark.parametrize("kind,layer", [("p", "Activ"), ("p", "pSD"), ("p", "Metal1"),
+                                        ("n", "Activ"), ("n", "NWell"), ("n", "Metal1")])
+def test_declared_ring_one_grid_step_gap_fails(kit, tmp_path, kind, layer):
+    """A gap of one grid step across the ring, on one layer only: that layer
+    of that ring is named, no other layer of it."""
+    good = _mos_in_ring_gds(kit, tmp_path / "m.gds", kind=kind)
+    role = "clamp" if kind == "p" else "trigger"
+    ring_gap_layout(good, tmp_path / "gap.gds", "mos_ring", role, [layer], kit.rule_dbu("grid"))
+    r = check_guard_rings(tmp_path / "gap.gds", kit)
+    assert not r["pass"] and "error" not in r
+    mine = _declared(r)
+    assert mine and {v["layer"] for v in mine} == {layer}, mine
+    assert all(v["ring"] == role and v["cell"] == "mos_ring" for v in mine)
+    assert "0.005 x" in mine[0]["reason"], mine[0]
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_declared_ring_missing_contact_fails(kit, tmp_path, kind):
+    def patch(ly):
+        c = next(c for c in ly.each_cell() if c.name.startswith("zg_guard_seg_") and "_h_" in c.name)
+        sh = c.shapes(_li(ly, kit, "Cont"))
+        sh.erase(next(iter(sh.each())))
+    r = check_guard_rings(_mos_in_ring_gds(kit, tmp_path / "m.gds", kind=kind, patch=patch), kit)
+    assert not r["pass"]
+    mine = _declared(r)
+    assert [v["layer"] for v in mine] == ["Cont"] and "declared" in mine[0]["reason"], mine
+
+
+@pytest.mark.parametrize("kind,foreign", [("p", "NWell"), ("n", "pSD")])
+def test_foreign_implant_on_a_declared_ring_fails(kit, tmp_path, kind, foreign):
+    # one grid step of the other kind's implant on the ring's bottom side
+    def patch(ly):
+        top = ly.cell("mos_ring")
+        g = kit.rule_dbu("grid")
+        w = kit.rule_dbu("Cnt_a") + 2 * kit.rule_dbu("Cnt_c")
+        top.shapes(_li(ly, kit, foreign)).insert(db.Box(500, -w, 500 + g, 0))
+    r = check_guard_rings(_mos_in_ring_gds(kit, tmp_path / "m.gds", kind=kind, patch=patch), kit)
+    assert not r["pass"]
+    mine = _declared(r)
+    assert [v["layer"] for v in mine] == [foreign] and "on the ring" in mine[0]["reason"], mine
+
+
+def test_undeclared_ring_placement_fails(kit, tmp_path):
+    # the MOS in an undeclared ring, beside a declared one: the rule names the bare ring
+    def patch(ly):
+        top = ly.cell("mos_ring")
+        r = guard_ring(ly, kit, {"kind": "p", "inner_w": 3000, "inner_h": 3000})
+        top.insert(db.CellInstArray(r.cell.cell_index(), db.Trans(db.Vector(40000, 0))))
+    r = check_guard_rings(_mos_in_ring_gds(kit, tmp_path / "m.gds", patch=patch), kit)
+    assert not r["pass"]
+    assert any("without a declaration" in v["reason"] for v in _declared(r)), r["violations"]
+
+
+def test_undeclared_ring_alone_fails(kit, tmp_path):
+    r = check_guard_rings(_mos_in_ring_gds(kit, tmp_path / "m.gds", declare=False), kit)
+    assert r["pass"] is False and "error" not in r
+    assert [v["ring"] for v in _declared(r)] == [None] and "without a declaration" in _declared(r)[0]["reason"]
+
+
+def test_no_declared_ring_is_undecided(kit, tmp_path):
+    # the ring drawn flat in the top cell: closed, but nothing a leaf declared
+    def patch(ly):
+        ly.cell("mos_ring").flatten(True)
+    r = check_guard_rings(_mos_in_ring_gds(kit, tmp_path / "m.gds", declare=False, patch=patch), kit)
+    assert r["pass"] is False and "no ring declared" in r["error"]
+
+
+@pytest.mark.parametrize("text", ["{not json", '{"role":"nokit","kind":"p","in":[1,1],"w":1,"well":"","cont":1}',
+                                  '{"role":"clamp","kind":"p","in":[1],"w":1,"well":"","cont":1}',
+                                  '{"role":"clamp","kind":"p","in":[1,1],"w":0,"well":"","cont":1}'])
+def test_garbled_declaration_is_undecided(kit, tmp_path, text):
+    def patch(ly):
+        top = ly.cell("mos_ring")
+        inst = next(i for i in top.each_inst() if i.property(RING_PROP) is not None)
+        inst.set_property(RING_PROP, text)
+    r = check_guard_rings(_mos_in_ring_gds(kit, tmp_path / "m.gds", patch=patch), kit)
+    assert r["pass"] is False and "ring declaration" in r["error"]
+    with pytest.raises(ValueError):
+        RingDecl.from_prop(text)
 
 
 def test_mos_in_intact_ring_passes(kit, tmp_path):

@@ -61,7 +61,7 @@ def reports(tmp_path, drc_total=0, drc_verdict="pass", lvs="pass", own=True, ord
                                                        "rules_run": ["M1.b", "M3.b"]}))
     (b / "own_rules" / "report.json").write_text(json.dumps({"pass": own, "checks": [
         {"rule": "ZG.esd_stripe_area", "pass": own, "stripes": 2, "violations": []},
-        {"rule": "ZG.guard_ring_closed", "pass": own, "devices": 8, "rings": 4, "violations": []},
+        {"rule": "ZG.guard_ring_closed", "pass": own, "devices": 8, "rings": 4, "declared": 4, "violations": []},
         {"rule": "ZG.pad_clear", "pass": own, "instances": 3, "stripes": 2, "stripes_reached": 2,
          "violations": []}]}))
     circ = {"layout": "spine", "schematic": "SPINE", "status": "Match" if lvs == "pass" else "NoMatch",
@@ -204,6 +204,7 @@ def test_lvs_row_with_nothing_compared_is_false(tmp_path, damage):
     (lambda d: d["checks"].pop(1), "ZG.guard_ring_closed: not in the report"),
     (lambda d: d["checks"][0].__setitem__("stripes", 0), "ZG.esd_stripe_area: nothing judged"),
     (lambda d: d["checks"][1].pop("devices"), "ZG.guard_ring_closed: nothing judged"),
+    (lambda d: d["checks"][1].__setitem__("declared", 0), "ZG.guard_ring_closed: nothing judged"),
     (lambda d: d["checks"][2].__setitem__("stripes_reached", 0), "ZG.pad_clear: nothing judged"),
     (lambda d: d["checks"][2].__setitem__("error", "no PAD text"), "ZG.pad_clear: undecided"),
 ])
@@ -362,7 +363,8 @@ def test_summary_fails_on_garbled_json_and_unfinished_drc(tmp_path):
 def test_faults_cli_fails_without_inputs(tmp_path):
     rc = faults.main([str(tmp_path / "no.gds"), str(tmp_path / "no.spice"), "--ports", "PAD,T,VDD,VSS",
                       "--run-dir", str(tmp_path / "run"), "--out", str(tmp_path / "o.json"), "--topcell", "spine",
-                      "--spec", str(ROOT / "designs" / "spine.yaml")])
+                      "--spec", str(ROOT / "designs" / "spine.yaml"),
+                      "--fixed-cases", str(ROOT / "tests" / "cases" / "survivors.yaml")])
     assert rc == 1 and not (tmp_path / "o.json").exists()
 
 
@@ -455,7 +457,7 @@ def test_missized_copy_is_compiled_one_grid_step_wider(tmp_path):
 
 def test_missized_copy_that_cannot_compile_raises(tmp_path):
     from ziguard.signoff.faults import missized_layout
-    bad = tmp_path / "bad.yaml"
+    bad = tmp_path / "spine.yaml"                # named as its design, as the compiler asks
     text = (Path(__file__).resolve().parents[1] / "designs" / "spine.yaml").read_text()
     bad.write_text(text.replace("  l_um: 0.13\n  ng: 20", "  l_um: 0.125\n  ng: 20", 1))
     with pytest.raises(Exception):

@@ -310,7 +310,7 @@ def test_kinds_senses_units_and_fixed_ids(table):
     assert sum(1 for r in R.values() if r.kind == "binding") == 8
     assert sum(1 for r in R.values() if r.kind == "stretch") == 5
     assert sum(1 for r in R.values() if r.kind == "next_release") == 3
-    assert sum(1 for r in R.values() if r.kind == "fault") == 11
+    assert sum(1 for r in R.values() if r.kind == "fault") == 17
     for r in R.values():
         assert r.unit in (None, "V", "A", "F", "dB", "s", "Hz", "1", "count"), r.id
         assert (r.unit is None) == (r.sense == "bool"), r.id

@@ -27,16 +27,18 @@ from __future__ import annotations
 import argparse
 import json
 import sys
-from dataclasses import dataclass, field
+from dataclasses import MISSING, dataclass, field
 from pathlib import Path
+from typing import ClassVar
 
 import klayout.db as db
 import yaml
 
-from .cells.base import Leaf, validate
+from .cells.base import Leaf, ParamError, bounded, check_bounds, check_gate_finger, pcell_limit, validate
 from .cells.clamp import ClampFingerParams, clamp_finger
 from .cells.detector import DetectorParams, rc_detector
-from .cells.diode import dual_diode_finger
+from .cells.diode import DualDiodeParams, dual_diode_finger, stripe_size
+from .cells.guard import min_width as min_ring_width
 from .cells.pad import PadParams, rf_pad
 from .cells.trigger import TriggerParams, trigger_pmos
 from .kit import Kit, KitError, get_kit, um
@@ -46,13 +48,43 @@ from .route import (PATH_CLASSES, Lane, TooNearThePad, _ins, draw_lanes, pad_bot
                     sheet_and_via_r, strap_r, via_array)
 
 # ---------------------------------------------------------------- spec file
+#
+# Every numeric field of the design file has its bound next to it (bounded,
+# read by cells.base.validate) with what sets it: a kit rule or a kit PCell's
+# limit (read from the kit), or this compiler's own bound, stated as such.
+# load_spec checks them all before anything is drawn or written.
 
 
 @dataclass
 class DiodeSpec:
-    ring_width_um: float = 0.0     # Activ width of the diode rings; 0: two contact rows
-    stripe_m2_um: float = 0.0      # Metal2 at each stripe's centre; 0: the whole stripe
-    stripe_gap_um: float = 0.0     # stripe Activ to its base ring Activ; 0: the leaf's default
+    BLOCK: ClassVar[str] = "diode_finger"
+    # Activ width of the diode rings; 0: two contact rows. At least what
+    # keeps the two diodes' NWells the kit's NW.b1 apart across the leaf's
+    # pair gap (1 um; the up-diode's collector ring, NW.f beyond its NWell
+    # with its pSD.c1, lies between them), and one contact row (Cnt.a with
+    # Cnt.c); at most the widest whose Via1 array stays within the three
+    # columns of rule V1.b1 (the leaf does not space larger arrays by V1.b1)
+    ring_width_um: float = bounded(
+        0.0, lambda kit: round(max(min_ring_width(kit) / 1000.0, kit.rule("NW_b1") - kit.rule("NW_f")
+                                   - kit.rule("pSD_c1") - DualDiodeParams().pair_gap / 1000.0), 6),
+        lambda kit: round(2 * kit.rule("V1_c1") + (kit.rule("V1_b1_nr") + 1) * kit.rule("V1_a")
+                          + kit.rule("V1_b1_nr") * kit.rule("V1_b") - kit.rule("grid"), 6),
+        "the kit's NW.b1 across the pair gap .. three Via1 columns of rule V1.b1", zero="two contact rows")
+    # Metal2 at each stripe's centre; 0: the whole stripe. At least the
+    # compiler's 2 um, the shortest PAD via stack (pad_stack_um) that stands on
+    # it; at most the stripe's length (from the kit's ESD model, DEV_A and
+    # DEV_P of diodevdd_2kv)
+    stripe_m2_um: float = bounded(0.0, 2.0, lambda kit: stripe_size(kit, 1)[1] / 1000.0,
+                                  "the compiler's bound .. the stripe's length by the kit's ESD model",
+                                  zero="the whole stripe")
+    # stripe Activ to its base ring Activ; 0: the leaf's default. At least
+    # the kit's Activ space (Act.b) and the pSD edge between them (pSD.c with
+    # pSD.d1, pSD.c1 with pSD.d), as the leaf checks; at most the compiler's
+    # 5 um (2.5 times the use-case network's 2 um: more row for less PAD C)
+    stripe_gap_um: float = bounded(0.0, lambda kit: max(kit.rule("Act_b"), kit.rule("pSD_c") + kit.rule("pSD_d1"),
+                                                        kit.rule("pSD_c1") + kit.rule("pSD_d")), 5.0,
+                                   "the kit's Act.b and pSD edge .. the compiler's bound",
+                                   zero="the leaf's default")
 
 
 # The compiler's own bounds on the finger counts, checked before any drawing.
@@ -78,56 +110,158 @@ MAX_CLAMP_FINGERS = 64
 
 @dataclass
 class NetworkSpec:
+    BLOCK: ClassVar[str] = ""           # the design file's top level
     design: str
     kit: str
     pins: list
-    diode_fingers: int = 1
-    clamp_fingers: int = 2
+    diode_fingers: int = bounded(1, 1, MAX_DIODE_FINGERS, "the compiler's bound", unit="")
+    clamp_fingers: int = bounded(2, 1, MAX_CLAMP_FINGERS, "the compiler's bound", unit="")
     diode_finger: dict = field(default_factory=dict)
     clamp_finger: dict = field(default_factory=dict)
     trigger: dict = field(default_factory=dict)
     detector: dict = field(default_factory=dict)
     pad: dict = field(default_factory=dict)
     bench: dict = field(default_factory=dict)
-    rail_width_um: float = 8.0     # VDD and VSS tracks under the row (they carry the ESD current)
-    pad_bus_um: float = 8.0        # the widest PAD lane (the farthest diode finger's), TopMetal2
-    pad_stack_um: float = 6.0      # length of the PAD via stack at each stripe's centre
+    # VDD and VSS tracks under the row (they carry the ESD current): at least
+    # the compiler's 2 um; at most the kit's slit width Slt.c (Metal3 and
+    # Metal5 wider need slits, which the compiler does not draw: 60 um rails
+    # failed Slt.c.M3 and Slt.c.M5 in the kit's DRC)
+    rail_width_um: float = bounded(8.0, 2.0, "Slt_c", "the compiler's bound .. the kit's slit width Slt.c")
+    # the widest PAD lane (the farthest diode finger's), TopMetal2: the
+    # compiler's bounds, 3 .. 20 um. The router sizes the nearer lanes to the
+    # same path R and holds every lane under the kit's slit width Slt.c;
+    # from a farthest lane of 25 um on, the use-case network's lanes found
+    # no such widths (24 um did)
+    pad_bus_um: float = bounded(8.0, 3.0, 20.0, "the compiler's bound")
+    # length of the PAD via stack at each stripe's centre: the compiler's
+    # bounds, 2 .. 40 um (a stack longer than the stripe is the stripe)
+    pad_stack_um: float = bounded(6.0, 2.0, 40.0, "the compiler's bound")
 
-    def check(self) -> None:
-        if not 2.0 <= self.rail_width_um <= 60.0:
-            raise ValueError(f"rail_width_um = {self.rail_width_um} is outside 2..60 um")
-        if not 3.0 <= self.pad_bus_um <= 40.0:
-            raise ValueError(f"pad_bus_um = {self.pad_bus_um} is outside 3..40 um")
-        if not 2.0 <= self.pad_stack_um <= 40.0:
-            raise ValueError(f"pad_stack_um = {self.pad_stack_um} is outside 2..40 um")
+    def check(self, kit: Kit | None = None) -> None:
+        check_bounds(self, kit)
         if self.pins != ["PAD", "T", "VDD", "VSS"]:
-            raise ValueError(f"pins must be PAD, T, VDD, VSS in that order, got {self.pins}")
-        for name, bound in (("diode_fingers", MAX_DIODE_FINGERS), ("clamp_fingers", MAX_CLAMP_FINGERS)):
-            n = getattr(self, name)
-            if not isinstance(n, int) or isinstance(n, bool):
-                raise ValueError(f"{name} must be an integer, got {n!r}")
-            if not 1 <= n <= bound:
-                raise ValueError(f"{name} = {n} is outside 1..{bound} (the compiler's bound)")
-        if not self.design.isidentifier():
-            raise ValueError(f"design name {self.design!r} is not an identifier")
+            raise ParamError(f"pins = {self.pins} must be PAD, T, VDD, VSS in that order")
+        if not isinstance(self.design, str) or not self.design.isidentifier():
+            raise ParamError(f"design = {self.design!r} is not a name (letters, digits and _, "
+                             "not starting with a digit)")
+
+
+@dataclass
+class GateLoadSpec:
+    """bench.gate_load: the stated gate load on PAD, an sg13_lv_nmos instance
+    in the benches (not drawn)."""
+    BLOCK: ClassVar[str] = "bench.gate_load"
+    # the kit PCell's narrowest gate finger (nmos_minW) .. the compiler's
+    # 1000 um (an LNA input device's gate; the designs state 50 um)
+    w_um: float = bounded(MISSING, pcell_limit("nmos_minW"), 1000.0,
+                          "the kit's nmos PCell nmos_minW .. the compiler's bound")
+    # the kit PCell's range
+    l_um: float = bounded(MISSING, pcell_limit("nmos_minL"), pcell_limit("nmos_maxL"),
+                          "the kit's nmos PCell, nmos_minL .. nmos_maxL")
+    ng: int = bounded(MISSING, 1, pcell_limit("nmos_maxNG", 1), "the kit's nmos PCell, up to nmos_maxNG",
+                      unit="")
+
+    def check(self, kit: Kit | None = None) -> None:
+        check_bounds(self, kit)
+        check_gate_finger(self.BLOCK, "w_um", self.w_um, "ng", self.ng, pcell_limit("nmos_minW")(kit or get_kit()),
+                          why="the kit's nmos PCell's nmos_minW")
+
+
+def _lowest_vdd(kit: Kit | None) -> float:
+    """The lowest VDD of the benches' corners (benches.common.load_corners)."""
+    from .benches.common import BenchError, load_corners
+    try:
+        return min(c.vdd_v for c in load_corners().values())
+    except BenchError as e:
+        raise ValueError(f"bench.pad_bias_v: its bound, the corners' lowest VDD, cannot be read: {e}") from None
+
+
+@dataclass
+class BenchSpec:
+    """bench: what the benches read of the design file (benches.common
+    load_design), checked here when the file is loaded."""
+    BLOCK: ClassVar[str] = "bench"
+    gate_load: dict
+    # DC bias of PAD in the C_ESD bench: between the rails at every corner
+    # (0 .. the lowest VDD of the specification's corners), where neither
+    # ESD diode conducts
+    pad_bias_v: float = bounded(MISSING, 0.0, _lowest_vdd, "VSS .. the lowest VDD of the specification's corners",
+                                unit="V")
+    # the compiler's bounds, 100 MHz .. 100 GHz, an RF input's band (the
+    # C_ESD bench then holds it to the specification's f0)
+    f0_hz: float = bounded(MISSING, 1e8, 1e11, "the compiler's bound", unit="Hz")
+    # Q of the ideal bench inductor L_ESD at f0: the compiler's bounds, 1 ..
+    # 1000 (an on-chip inductor's Q is about 10; 1000 is all but ideal)
+    lesd_q: float = bounded(MISSING, 1.0, 1000.0, "the compiler's bound", unit="")
+
+
+# the blocks of the design file each leaf's parameter class checks
+BLOCKS = (("diode_finger", DiodeSpec), ("clamp_finger", ClampFingerParams), ("trigger", TriggerParams),
+          ("detector", DetectorParams), ("pad", PadParams))
+
+
+def _written(node: yaml.Node | None):
+    """The design file's scalars as written (their text), nested as in the
+    file; sequences are left out."""
+    if isinstance(node, yaml.MappingNode):
+        return {k.value: _written(v) for k, v in node.value if isinstance(k, yaml.ScalarNode)}
+    if isinstance(node, yaml.ScalarNode):
+        return node.value
+    return None
+
+
+def _one_line(e: BaseException) -> str:
+    return " ".join(str(e).split())
 
 
 def load_spec(path: str | Path) -> NetworkSpec:
+    """The design file at `path`, every field checked against its bound and
+    its design name against the file's name, before anything is drawn.
+    Raises ValueError (ParamError), TypeError (ParamTypeError) or KitError,
+    each with a one-line message that starts with the file's path."""
+    p = Path(path)
     try:
-        data = yaml.safe_load(Path(path).read_text())
-    except (OSError, yaml.YAMLError) as e:
-        raise ValueError(f"cannot read spec file {path}: {e}") from e
+        text = p.read_text()
+        data = yaml.safe_load(text)
+        written = _written(yaml.compose(text, Loader=yaml.SafeLoader))
+    except (OSError, UnicodeDecodeError, yaml.YAMLError) as e:
+        raise ValueError(f"{p}: cannot read the design file: {_one_line(e)}") from None
     if not isinstance(data, dict):
-        raise ValueError(f"spec file {path} is not a mapping")
-    spec = validate(NetworkSpec, data)
-    # each sub-block is validated by its own dataclass too
-    # each block is checked by its leaf's own parameter class
-    validate(DiodeSpec, spec.diode_finger)
-    validate(ClampFingerParams, spec.clamp_finger)
-    validate(TriggerParams, spec.trigger)
-    validate(DetectorParams, spec.detector)
-    validate(PadParams, spec.pad)
+        raise ValueError(f"{p}: cannot read the design file: not a mapping of keys to values")
+    written = written if isinstance(written, dict) else {}
+    try:
+        spec = validate(NetworkSpec, data, written=written)
+        # the Makefile compiles designs/$(DESIGN).yaml into build/$(DESIGN) and
+        # expects build/$(DESIGN)/$(DESIGN).gds: the design is named as its file
+        if spec.design != p.stem:
+            raise ParamError(f"design = {spec.design} is not the design file's name {p.stem}: the compile "
+                             f"writes {spec.design}.gds where make DESIGN={p.stem} expects {p.stem}.gds; "
+                             f"write design: {p.stem}, or name the file {spec.design}.yaml")
+        tab = sorted(str(k) for k in spec.pad if str(k).startswith("tab_"))
+        if tab:
+            raise ParamError(f"pad.{tab[0]}: the network's pad has no tab (the PAD lanes start at its edge); "
+                             "leave tab_w_um and tab_l_um out")
+        for name, cls in BLOCKS:
+            params = validate(cls, getattr(spec, name), written=written.get(name), block=name)
+            if name == "detector":
+                params.check_plates()       # the plates' C, which the leaf checks when it draws
+        if spec.bench or "bench" in data:
+            bw = written.get("bench") if isinstance(written.get("bench"), dict) else {}
+            b = validate(BenchSpec, spec.bench, written=bw)
+            validate(GateLoadSpec, b.gate_load, written=bw.get("gate_load"))
+    except (ValueError, TypeError, KitError) as e:
+        raise _with_path(e, p) from None
     return spec
+
+
+def _with_path(e: Exception, p: Path) -> Exception:
+    """`e` again, of its own class where that takes one message, its message
+    on one line after the design file's path."""
+    msg = f"{p}: {_one_line(e)}"
+    try:
+        return type(e)(msg)
+    except Exception:  # noqa: BLE001  (a class that takes other arguments)
+        return (TypeError if isinstance(e, TypeError) else KitError if isinstance(e, KitError) else ValueError)(msg)
 
 
 # ---------------------------------------------------------------- design
@@ -566,10 +700,14 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         spec = load_spec(a.spec)
+    except (ValueError, TypeError, KitError) as e:
+        print(_one_line(e), file=sys.stderr)          # starts with the design file's path
+        return 1
+    try:
         d = build(spec)
         info = write_views(d, Path(a.out))
     except (ValueError, TypeError, KitError) as e:
-        print(f"compile: {e}", file=sys.stderr)
+        print(f"compile: {_one_line(e)}", file=sys.stderr)
         return 1
     print(f"compile: {info['design']}: {info['devices']} devices, order {' '.join(info['order'])}, "
           f"bbox {info['bbox_um']} um, cells {info['area_share']['share'] * 100:.1f} % of it "

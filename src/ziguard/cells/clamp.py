@@ -11,12 +11,14 @@ from __future__ import annotations
 import functools
 import json
 from dataclasses import dataclass
+from typing import ClassVar
 
 import klayout.db as db
 
 from .. import route
-from ..kit import Kit, KitError, um
-from .base import Leaf, box, shapes, validate
+from ..kit import Kit, KitError, get_kit, um
+from .base import (Leaf, bounded, box, check_bounds, check_gate_finger, gate_finger_min_um, pcell_limit,
+                   shapes, validate)
 
 # ----------------------------------------------------------------------------
 # kit PCell technology parameters (the table the kit's PCell code reads)
@@ -238,16 +240,17 @@ def m2_pad(cell: db.Cell, kit: Kit, m1_box: db.Box) -> db.Box:
 
 
 def ring_around(layout: db.Layout, kit: Kit, cell: db.Cell, content: db.Box, kind: str,
-                margin: int) -> tuple[db.Box, list[db.Box]]:
-    """Put a guard ring around `content` with `margin` clearance; returns
-    (opening box, ring Metal1 boxes) in cell coordinates."""
-    from .guard import guard_ring
+                margin: int, role: str) -> tuple[db.Box, list[db.Box]]:
+    """Put a guard ring around `content` with `margin` clearance, declared in
+    role `role` (guard.RING_ROLES); returns (opening box, ring Metal1 boxes)
+    in cell coordinates."""
+    from .guard import guard_ring, place_ring
     g = kit.rule_dbu("grid")
     op = content.enlarged(margin, margin)
     op = box(op.left // g * g, op.bottom // g * g, -(-op.right // g) * g, -(-op.top // g) * g)
     ring = guard_ring(layout, kit, {"kind": kind, "inner_w": op.width(), "inner_h": op.height()})
     v = db.Vector(op.left, op.bottom)
-    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(v)))
+    place_ring(cell, kit, ring, v, role)
     return op, [p.box.moved(v) for p in ring.ports["TAP"]]
 
 
@@ -257,27 +260,49 @@ def ring_around(layout: db.Layout, kit: Kit, cell: db.Cell, content: db.Box, kin
 
 @dataclass
 class ClampFingerParams:
-    w_um: float = 200.0          # total gate width of the finger
-    l_um: float = 0.13
-    ng: int = 20
-    ballast_w_um: float = 20.0   # rppd ballast in the drain, from VDD
-    ballast_l_um: float = 0.5
-    drain_bus_um: float = 2.0    # width of the Metal1 drain bus (drains to the ballast)
-    ballast_segments: int = 1    # 1, or 2: two rppd of ballast_w_um in parallel, folded under each other
+    BLOCK: ClassVar[str] = "clamp_finger"
+    # total gate width: from one gate finger of the narrowest the drawing
+    # wires (and the kit PCell's nmos_minW) to the compiler's 2000 um: one
+    # finger with more gate than the use-case network's four together (1600
+    # um); more clamp is more fingers (MAX_CLAMP_FINGERS)
+    w_um: float = bounded(200.0, gate_finger_min_um("nmos"), 2000.0,
+                          "one gate finger of the drawing's narrowest .. the compiler's bound")
+    # gate length: the kit PCell's range (nmos_minL .. nmos_maxL)
+    l_um: float = bounded(0.13, pcell_limit("nmos_minL"), pcell_limit("nmos_maxL"),
+                          "the kit's nmos PCell, nmos_minL .. nmos_maxL")
+    # gate fingers: the kit PCell's range (up to nmos_maxNG)
+    ng: int = bounded(20, 1, pcell_limit("nmos_maxNG", 1), "the kit's nmos PCell, up to nmos_maxNG", unit="")
+    # rppd ballast in the drain, from VDD: from the kit PCell's narrowest
+    # (rppd_minW) to the compiler's 100 um, 2.5 times the widest a design
+    # used (40 um), whose ballast lies along the row under the finger
+    ballast_w_um: float = bounded(20.0, pcell_limit("rppd_minW"), 100.0,
+                                  "the kit's rppd PCell rppd_minW .. the compiler's bound")
+    # from the kit PCell's shortest (rppd_minL) to the compiler's 20 um: at
+    # 30 um wide already about 175 ohm (the kit PCell's formula), a ballast
+    # the clamp's ESD current could not pass
+    ballast_l_um: float = bounded(0.5, pcell_limit("rppd_minL"), 20.0,
+                                  "the kit's rppd PCell rppd_minL .. the compiler's bound")
+    # width of the Metal1 drain bus (drains to the ballast): the compiler's
+    # 0.3 um (one Via1 with its endcaps, 0.29 um by the kit's V1.a and V1.c1,
+    # on a 10 nm step) up to the kit's wide-Metal1 width M1.f (wider metal
+    # needs more space than the finger keeps)
+    drain_bus_um: float = bounded(2.0, 0.3, "M1_f_w",
+                                  "the compiler's bound .. the kit's wide-Metal1 width of rule M1.f")
+    # 1, or 2: two rppd of ballast_w_um in parallel, folded under each other
+    # (the two forms the drawing knows)
+    ballast_segments: int = bounded(1, 1, 2, "the two forms the drawing knows: one rppd or two folded",
+                                    unit="")
 
-    def check(self) -> None:
-        if self.ballast_segments not in (1, 2):
-            raise ValueError("clamp_finger: ballast_segments must be 1 or 2")
-        if self.ng < 1:
-            raise ValueError("clamp_finger: ng must be >= 1")
-        if self.w_um / self.ng < 0.15:
-            raise ValueError("clamp_finger: finger width below 0.15 um")
-        if self.l_um < 0.13:
-            raise ValueError("clamp_finger: l_um below 0.13 um")
-        if self.ballast_w_um < 0.5 or self.ballast_l_um < 0.5:
-            raise ValueError("clamp_finger: rppd w and l must be >= 0.5 um")
-        if self.drain_bus_um < 0.3:
-            raise ValueError("clamp_finger: drain_bus_um below 0.3 um")
+    def check(self, kit: Kit | None = None) -> None:
+        check_bounds(self, kit)
+        kit = kit or get_kit()
+        # the VSS band of Metal2 over the device is the gate finger's length
+        # tall and reaches over the guard ring on both sides (at least the
+        # ballast's width): a finger longer than the kit's slit width Slt.c
+        # made it need slits (Slt.c.M2 in the kit's DRC, 100 um fingers)
+        check_gate_finger(self.BLOCK, "w_um", self.w_um, "ng", self.ng, gate_finger_min_um("nmos")(kit),
+                          kit.rule("Slt_c"), why_hi="the kit's slit width Slt.c: the VSS band of Metal2 over "
+                          "it would need slits")
 
 
 def _fix(p: ClampFingerParams, kit: Kit) -> ClampFingerParams:
@@ -392,7 +417,7 @@ def clamp_finger(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
     m1.insert(box(r_top.left, r_top.bottom, r_top.right, bus.bottom))
 
     content = db.Box(mos.bbox) + r_bb + vdd + box(xl, bus.bottom, xr, bus.top)
-    op, ring_m1 = ring_around(layout, kit, cell, content, "p", margin)
+    op, ring_m1 = ring_around(layout, kit, cell, content, "p", margin, "clamp")
     # VSS: the source band, carried over the ring's Metal1 on both sides with
     # Via1 arrays there (the ring is the finger's bulk tie)
     rw = min(min(b.width(), b.height()) for b in ring_m1)

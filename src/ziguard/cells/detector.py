@@ -13,42 +13,105 @@ from __future__ import annotations
 import json
 import math
 from dataclasses import dataclass
+from typing import ClassVar
 
 import klayout.db as db
 
-from ..kit import Kit, KitError, um
-from .base import Leaf, box, shapes, validate
+from ..kit import Kit, KitError, get_kit, um
+from .base import (Leaf, ParamError, bounded, box, check_bounds, check_gate_finger, fmt_num, gate_finger_min_um,
+                   pcell_limit, shapes, validate)
 from .clamp import (_bt, eng, fmt_um, leaf_from_props, m2_pad, place_mos, ring_around,
                     rppd_l_for, rppd_r, snap_um, techparams, via_stack)
 
 
 @dataclass
 class DetectorParams:
-    r_ohm: float = 10000.0
-    c_f: float = 10.0e-12
-    c_plates: int = 2
-    inv_wp_um: float = 20.0
-    inv_wn_um: float = 10.0
-    inv_l_um: float = 0.13
-    inv_ngp: int = 4          # gate fingers of the inverter pmos
-    inv_ngn: int = 2          # gate fingers of the inverter nmos
-    r_w_um: float = 1.0       # rppd width
-    ant_w_um: float = 0.78    # dantenna side (square)
+    BLOCK: ClassVar[str] = "detector"
+    R_W_MAX_UM: ClassVar[float] = 10.0     # the compiler's widest rppd (r_w_um)
+    C_PLATES_MAX: ClassVar[int] = 8        # the compiler's most cap_cmim plates (c_plates)
+    # the compiler's smallest plate: a plate under about 5.4 um a side (45 fF)
+    # leaves its X feed no room beside the VSS drop (rc_detector)
+    C_PLATE_MIN_F: ClassVar[float] = 50e-15
+    # the rppd's R: what the kit's rppd PCell draws, by its formula (rppd_r):
+    # its shortest (rppd_minL) at the widest r_w_um .. its longest (rppd_maxL)
+    # at its narrowest (rppd_minW); check() holds r_ohm and r_w_um together
+    # to a length in that range
+    r_ohm: float = bounded(10000.0, lambda kit: rppd_r(kit, DetectorParams.R_W_MAX_UM,
+                                                       pcell_limit("rppd_minL")(kit)),
+                           lambda kit: rppd_r(kit, pcell_limit("rppd_minW")(kit), pcell_limit("rppd_maxL")(kit)),
+                           "the kit's rppd PCell, rppd_minL .. rppd_maxL long, by its formula", unit="ohm")
+    # the plates' C: one plate of the compiler's smallest (C_PLATE_MIN_F) ..
+    # C_PLATES_MAX plates of the kit PCell's largest C (cmim_maxC);
+    # check_plates() holds c_f and c_plates together to plates in that range
+    c_f: float = bounded(10.0e-12, C_PLATE_MIN_F,
+                         lambda kit: DetectorParams.C_PLATES_MAX * pcell_limit("cmim_maxC", 1)(kit),
+                         "a plate of the compiler's smallest .. 8 plates of the kit's cap_cmim PCell's "
+                         "largest, cmim_maxC", unit="F")
+    # cap_cmim plates in parallel, side by side: the compiler's 8 (64 pF at the
+    # kit PCell's 8 pF a plate, a detector about 0.6 mm long)
+    c_plates: int = bounded(2, 1, C_PLATES_MAX, "the compiler's bound", unit="")
+    # the inverter's gate widths: one gate finger of the drawing's narrowest
+    # (and the kit PCell's minimum W) .. the compiler's 100 um (it drives the
+    # clamp gates; the use-case network's is 6 um)
+    inv_wp_um: float = bounded(20.0, gate_finger_min_um("pmos"), 100.0,
+                               "one gate finger of the drawing's narrowest .. the compiler's bound")
+    inv_wn_um: float = bounded(10.0, gate_finger_min_um("nmos"), 100.0,
+                               "one gate finger of the drawing's narrowest .. the compiler's bound")
+    # gate length of both: the kit PCells' range
+    inv_l_um: float = bounded(0.13, lambda kit: max(pcell_limit("nmos_minL")(kit), pcell_limit("pmos_minL")(kit)),
+                              lambda kit: min(pcell_limit("nmos_maxL")(kit), pcell_limit("pmos_maxL")(kit)),
+                              "the kit's nmos and pmos PCells, minL .. maxL")
+    # gate fingers of the inverter pmos and nmos: the kit PCells' range
+    inv_ngp: int = bounded(4, 1, pcell_limit("pmos_maxNG", 1), "the kit's pmos PCell, up to pmos_maxNG", unit="")
+    inv_ngn: int = bounded(2, 1, pcell_limit("nmos_maxNG", 1), "the kit's nmos PCell, up to nmos_maxNG", unit="")
+    # rppd width: the kit PCell's narrowest (rppd_minW) .. R_W_MAX_UM
+    r_w_um: float = bounded(1.0, pcell_limit("rppd_minW"), R_W_MAX_UM,
+                            "the kit's rppd PCell rppd_minW .. the compiler's bound")
+    # dantenna side (square): the kit PCell's smallest (dantenna_minW) .. the
+    # compiler's 5 um (40 times the default's area; the diode only clears
+    # the antenna rule Ant.b on X)
+    ant_w_um: float = bounded(0.78, pcell_limit("dantenna_minW"), 5.0,
+                              "the kit's dantenna PCell dantenna_minW .. the compiler's bound")
 
-    def check(self) -> None:
-        if self.r_ohm <= 0 or self.c_f <= 0:
-            raise ValueError("rc_detector: r_ohm and c_f must be > 0")
-        if self.c_plates < 1:
-            raise ValueError("rc_detector: c_plates must be >= 1")
-        if self.inv_ngp < 1 or self.inv_ngn < 1:
-            raise ValueError("rc_detector: inverter finger counts must be >= 1")
-        for n in ("inv_wp_um", "inv_wn_um"):
-            if getattr(self, n) / (self.inv_ngp if n == "inv_wp_um" else self.inv_ngn) < 0.15:
-                raise ValueError(f"rc_detector: {n} per finger below 0.15 um")
-        if self.inv_l_um < 0.13:
-            raise ValueError("rc_detector: inv_l_um below 0.13 um")
-        if self.r_w_um < 0.5:
-            raise ValueError("rc_detector: r_w_um below 0.5 um")
+    def check(self, kit: Kit | None = None) -> None:
+        check_bounds(self, kit)
+        kit = kit or get_kit()
+        b = self.BLOCK
+        check_gate_finger(b, "inv_wp_um", self.inv_wp_um, "inv_ngp", self.inv_ngp, gate_finger_min_um("pmos")(kit))
+        check_gate_finger(b, "inv_wn_um", self.inv_wn_um, "inv_ngn", self.inv_ngn, gate_finger_min_um("nmos")(kit))
+        # the rppd's length for r_ohm at r_w_um, as sizes() draws it
+        lmin, lmax = pcell_limit("rppd_minL")(kit), pcell_limit("rppd_maxL")(kit)
+        rl = snap_um(rppd_l_for(kit, self.r_ohm, self.r_w_um), kit)
+        if not lmin <= rl <= lmax:
+            raise ParamError(f"{b}.r_ohm = {fmt_num(self.r_ohm)} at {b}.r_w_um = {fmt_num(self.r_w_um)} is an rppd "
+                             f"{rl:.6g} um long; the kit's rppd PCell takes {fmt_num(lmin)} .. {fmt_num(lmax)} um "
+                             "(rppd_minL .. rppd_maxL): change r_w_um or r_ohm")
+
+    def check_plates(self, kit: Kit | None = None) -> None:
+        """Each plate's C: the kit PCell's cmim_maxC at most, the compiler's
+        C_PLATE_MIN_F at least (so its side is above the kit PCell's
+        cmim_minLW too), its area at most the specification of rule MIM.g.
+        The design file's loader checks it; drawn, sizes() holds the kit's
+        limits."""
+        kit = kit or get_kit()
+        b = self.BLOCK
+        tp = techparams(kit)
+        side = snap_um(cmim_side_for(kit, self.c_f / self.c_plates), kit)
+        cmax, smin = eng(tp["cmim_maxC"]), pcell_limit("cmim_minLW")(kit)
+        per = f"{b}.c_f = {self.c_f:.6g} F over {b}.c_plates = {self.c_plates} is "
+        if cmim_c(kit, side, side) > cmax * (1 + 1e-9):
+            raise ParamError(per + f"{self.c_f / self.c_plates * 1e12:.4g} pF per plate, above the kit's cap_cmim "
+                             f"PCell's {cmax * 1e12:g} pF (cmim_maxC): use more c_plates")
+        if side * side > kit.rule("Mim_g"):
+            raise ParamError(per + f"a plate of {side * side:.0f} um2, above the specification of rule MIM.g "
+                             f"({kit.rule('Mim_g'):g} um2): use more c_plates")
+        if side < smin - 1e-9:
+            raise ParamError(per + f"a plate {side:g} um on a side, under the kit's cap_cmim PCell's "
+                             f"{fmt_num(smin)} um (cmim_minLW): use fewer c_plates")
+        if self.c_f / self.c_plates < self.C_PLATE_MIN_F * (1 - 1e-9):
+            raise ParamError(per + f"{self.c_f / self.c_plates * 1e15:.4g} fF per plate, under the compiler's "
+                             f"{self.C_PLATE_MIN_F * 1e15:g} fF (the plate's X feed beside the VSS drop): "
+                             "use fewer c_plates")
 
 
 # ----------------------------------------------------------------------------
@@ -150,7 +213,8 @@ def _inv_half(layout: db.Layout, kit: Kit, kind: str, w_um: float, l_um: float, 
         shapes(cell, kit, "Metal1").insert(box(d_m1e.left, max(d_m1e.bottom, gm1.bottom), gm1.left + 100,
                                                min(d_m1e.top, gm1.top)))
         content += dbb.transformed(dt)
-    op, ring_m1 = ring_around(layout, kit, cell, content, "p" if kind == "nmos" else "n", 1000)
+    op, ring_m1 = ring_around(layout, kit, cell, content, "p" if kind == "nmos" else "n", 1000,
+                              f"detector.{kind}")
     rw = min(min(b.width(), b.height()) for b in ring_m1)
     bus = mos.a_m1
     shapes(cell, kit, "Metal1").insert(box(op.left - rw // 2, bus.bottom, op.right + rw // 2, bus.top))

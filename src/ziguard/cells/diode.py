@@ -31,7 +31,7 @@ import klayout.db as db
 
 from ..kit import Kit, KitError
 from .base import Leaf, box, shapes, validate
-from .guard import cont_row, guard_ring, guard_segment
+from .guard import cont_row, guard_ring, guard_segment, place_ring
 
 ESD_LIB = "sg13g2_esd.lib"
 
@@ -69,11 +69,14 @@ def esd_model_params(kit: Kit, model: str) -> dict[str, float]:
     return params
 
 
-def stripe_size(kit: Kit, stripes: int = 1) -> tuple[int, int]:
-    """(width, length) in dbu of one stripe, from the model's area and perimeter
-    per stripe: w + l = P/2, w * l = A; the smaller root is the width. Snapped
-    to the kit grid."""
-    model = "diodevdd_2kv" if stripes == 1 else "diodevdd_4kv"
+def stripe_size(kit: Kit, stripes: int = 1, form: str = "diodevdd") -> tuple[int, int]:
+    """(width, length) in dbu of one stripe of `form` (diodevdd or diodevss)
+    with `stripes` stripes in its base ring, from the model's area and
+    perimeter per stripe: w + l = P/2, w * l = A; the smaller root is the
+    width. Snapped to the kit grid."""
+    if form not in ("diodevdd", "diodevss") or stripes not in (1, 2):
+        raise ValueError(f"stripe_size: no ESD model {form} with {stripes} stripes")
+    model = f"{form}_{'2kv' if stripes == 1 else '4kv'}"
     prm = esd_model_params(kit, model)
     a = prm["DEV_A"] / stripes
     p = prm["DEV_P"] / stripes
@@ -207,7 +210,7 @@ def _device(layout: db.Layout, kit: Kit, p: DualDiodeParams, up: bool) -> tuple[
     Returns the cell and {'PAD'|'VDD'|'VSS': [Metal2 boxes]} in its coordinates
     (origin at the lower-left of the first stripe)."""
     g = kit.rule_dbu("grid")
-    sw, sl = stripe_size(kit, p.stripes)
+    sw, sl = stripe_size(kit, p.stripes, "diodevdd" if up else "diodevss")
     rw = _ring_width(kit, p)
     gap = p.gap
     act_b = kit.rule_dbu("Act_b")
@@ -252,8 +255,9 @@ def _device(layout: db.Layout, kit: Kit, p: DualDiodeParams, up: bool) -> tuple[
     fresh = cell is None
     if fresh:
         cell = layout.create_cell(name)
-        cell.insert(db.CellInstArray(base.cell.cell_index(), db.Trans(base_at)))
-        cell.insert(db.CellInstArray(coll.cell.cell_index(), db.Trans(coll_at)))
+        form = "diodevdd" if up else "diodevss"
+        place_ring(cell, kit, base, base_at, f"{form}.base")
+        place_ring(cell, kit, coll, coll_at, f"{form}.collector")
     base_m2 = _ring_metal2(kit, cell, base, base_at) if fresh else \
         [pt.box.moved(base_at) for pt in base.ports["TAP"]]
     coll_m2 = _ring_metal2(kit, cell, coll, coll_at) if fresh else \
@@ -347,7 +351,7 @@ def dual_diode_finger(layout: db.Layout, kit: Kit, params: dict | None = None) -
                                         "inner_h": inner.height(), "width": _ring_width(kit, p)})
         at = db.Vector(inner.left, inner.bottom)
         if fresh:
-            cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(at)))
+            place_ring(cell, kit, ring, at, "diode.outer")
             boxes = _ring_metal2(kit, cell, ring, at)
         else:
             boxes = [pt.box.moved(at) for pt in ring.ports["TAP"]]

@@ -9,6 +9,7 @@ All geometry in integer database units; rule values from the kit's tech JSON.
 """
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -141,6 +142,55 @@ SIDES = ("bottom", "top", "left", "right")
 # Each segment instance of a ring carries its side name under this property
 # key; an integer key, since GDS keeps only integer-keyed properties.
 SIDE_PROP = 1
+# Each placement of a ring in a leaf carries the leaf's declaration of that
+# ring under this key (RingDecl.to_prop): the own rule ZG.guard_ring_closed
+# holds the drawn ring to it on every layer.
+RING_PROP = 2
+# The rings the leaves declare, by role. Each dual-diode finger declares the
+# base and collector ring of each device and the outer ring around both; the
+# clamp finger, the trigger and the detector's two inverter halves one each.
+RING_ROLES = ("diodevdd.base", "diodevdd.collector", "diodevss.base", "diodevss.collector",
+              "diode.outer", "clamp", "trigger", "detector.nmos", "detector.pmos")
+
+
+@dataclass(frozen=True)
+class RingDecl:
+    """What a leaf declares of one guard ring it places: its role, kind, the
+    opening (0,0)-(inner_w,inner_h) and Activ width in the ring's own
+    coordinates, its well ('fill': NWell over ring and opening; 'ring': an
+    NWell ring only; '' for a p ring), and the number of contacts in its row."""
+    role: str
+    kind: str
+    inner_w: int
+    inner_h: int
+    width: int
+    well: str
+    conts: int
+
+    def inner(self) -> db.Box:
+        return db.Box(0, 0, self.inner_w, self.inner_h)
+
+    def outer(self) -> db.Box:
+        return db.Box(-self.width, -self.width, self.inner_w + self.width, self.inner_h + self.width)
+
+    def to_prop(self) -> str:
+        return json.dumps({"role": self.role, "kind": self.kind, "in": [self.inner_w, self.inner_h],
+                           "w": self.width, "well": self.well, "cont": self.conts}, separators=(",", ":"))
+
+    @staticmethod
+    def from_prop(text: str) -> "RingDecl":
+        """The declaration stored on a ring placement; ValueError when garbled."""
+        try:
+            d = json.loads(text)
+            decl = RingDecl(str(d["role"]), str(d["kind"]), int(d["in"][0]), int(d["in"][1]),
+                            int(d["w"]), str(d["well"]), int(d["cont"]))
+        except (TypeError, ValueError, KeyError, IndexError) as e:
+            raise ValueError(f"garbled ring declaration {text!r}: {e}") from e
+        if decl.role not in RING_ROLES or decl.kind not in KINDS or decl.well not in ("fill", "ring", ""):
+            raise ValueError(f"ring declaration {text!r}: unknown role, kind or well")
+        if min(decl.inner_w, decl.inner_h, decl.width, decl.conts) <= 0:
+            raise ValueError(f"ring declaration {text!r}: sizes and contacts must be > 0")
+        return decl
 
 
 def side_of(inst: db.Instance) -> str | None:
@@ -196,11 +246,71 @@ def guard_ring(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
             nw_enc = kit.rule_dbu("NW_e")
             shapes(cell, kit, "NWell").insert(box(-w - nw_enc, -w - nw_enc,
                                                   iw + w + nw_enc, ih + w + nw_enc))
+        # what ring_decl reads (in memory: a leaf's declaration, not a GDS property)
+        cell.set_property("zg_ring", json.dumps([p.kind, ("fill" if fill else "ring") if p.kind == "n" else "",
+                                                 iw, ih, w]))
     leaf = Leaf(cell)
     for side in SIDES:
         seg, v = places[side]
         leaf.add_port("TAP", "Metal1", seg.port("TAP").box.moved(v))
     return leaf
+
+
+def ring_decl(leaf: Leaf, kit: Kit, role: str) -> RingDecl:
+    """The declaration of the guard_ring `leaf` in the role `role`, read back
+    from its drawn cell: kind, opening and width from its parameters (in the
+    cell's name and ports), the contact count from its contacts."""
+    if role not in RING_ROLES:
+        raise ValueError(f"guard ring role {role!r} is not one of {RING_ROLES}")
+    drawn = leaf.cell.property("zg_ring")
+    if drawn is None:
+        raise ValueError(f"{leaf.cell.name} is not a guard_ring cell")
+    kind, well, iw, ih, w = json.loads(drawn)
+    ly = leaf.cell.layout()
+    li = kit.layer("Cont")
+    idx = ly.find_layer(li.layer, li.datatype)
+    # counted by walking the shapes: Region.count() of a region on the cell's
+    # own shapes counted a segment's contacts once per placement of that
+    # segment in the whole layout (32 for 16 in a segment placed twice)
+    conts = 0
+    if idx is not None:
+        it = leaf.cell.begin_shapes_rec(idx)
+        while not it.at_end():
+            conts += 1
+            it.next()
+    return RingDecl(role, kind, iw, ih, w, well, conts)
+
+
+def place_ring(cell: db.Cell, kit: Kit, ring: Leaf, at: db.Vector, role: str) -> db.Instance:
+    """Place the guard_ring `ring` in `cell` at `at`, declared in role `role`
+    (the declaration is stored on the instance, RING_PROP)."""
+    inst = cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(at)))
+    inst.set_property(RING_PROP, ring_decl(ring, kit, role).to_prop())
+    return inst
+
+
+def declared_rings(layout: db.Layout, top: db.Cell):
+    """Every declared ring placement under `top`, and every placement of a
+    guard_ring cell that carries no declaration. Returns (declared, undeclared):
+    declared as (declaration, the ring's transformation into top coordinates,
+    the cell names from the top down to the leaf that declared it, the ring
+    cell); undeclared as (the ring cell's name, its transformation, the cell
+    names down to its parent). ValueError on a garbled declaration."""
+    out, bare = [], []
+
+    def walk(cell: db.Cell, t: db.ICplxTrans, path: list[str]) -> None:
+        for inst in cell.each_inst():
+            child = layout.cell(inst.cell_index)
+            v = inst.property(RING_PROP)
+            for tr in inst.cell_inst.each_cplx_trans():
+                if v is not None:
+                    out.append((RingDecl.from_prop(v), t * tr, path + [cell.name], child))
+                elif child.name.startswith("zg_guard_ring_"):
+                    bare.append((child.name, t * tr, path + [cell.name]))
+                elif not child.is_leaf():
+                    walk(child, t * tr, path + [cell.name])
+    walk(top, db.ICplxTrans(), [])
+    return out, bare
 
 
 def outer_box(kit: Kit, inner_w: int, inner_h: int, width: int = 0) -> db.Box:

@@ -5,28 +5,44 @@ opening (kit rule Pad.kR). The stacked form is a later issue."""
 from __future__ import annotations
 
 from dataclasses import dataclass
+from typing import ClassVar
 
 import klayout.db as db
 
 from ..kit import Kit, um
-from .base import Leaf, shapes, validate
+from .base import Leaf, ParamError, bounded, check_bounds, fmt_num, shapes, validate
 
 FORMS = ("top_metal",)          # "stacked" is on the unmet list, not built
 
 
 @dataclass
 class PadParams:
+    BLOCK: ClassVar[str] = "pad"
     form: str = "top_metal"
-    size_um: float = 40.0        # TopMetal2 edge
-    tab_w_um: float = 10.0       # width of the connection tab
-    tab_l_um: float = 12.0       # length of the tab beyond the pad edge; 0: no tab (the
-                                 # network's router feeds the pad along its edge)
+    # TopMetal2 edge: at least the kit's recommended smallest pad opening
+    # (Pad.aR) inside the TopMetal2 enclosure of the Passiv opening (Pas.c) on
+    # both sides; at most the compiler's 100 um (the pad's C grows with its
+    # area: 10.2 fF at 40 um by the kit notes, section "Models"; six times
+    # the area at 100 um)
+    size_um: float = bounded(40.0, lambda kit: kit.rule("Pad_aR") + 2 * kit.rule("Pas_c"), 100.0,
+                             "the kit's Pad.aR opening inside Pas.c .. the compiler's bound")
+    # width of the connection tab: at least the kit's TopMetal2 width TM2.a
+    # and one TopVia2 (TV2.a) with its enclosure (TV2.d); at most the
+    # compiler's 100 um (check(): no wider than the pad)
+    tab_w_um: float = bounded(10.0, lambda kit: max(kit.rule("TM2_a"), kit.rule("TV2_a") + 2 * kit.rule("TV2_d")),
+                              100.0, "the kit's TM2.a and one TopVia2 with TV2.d .. the compiler's bound")
+    # length of the tab beyond the pad edge; 0: no tab (the network's router
+    # feeds the pad along its edge). At most the compiler's 100 um
+    tab_l_um: float = bounded(12.0, 0.0, 100.0, "0, no tab .. the compiler's bound")
 
-    def check(self) -> None:
+    def check(self, kit: Kit | None = None) -> None:
         if self.form not in FORMS:
-            raise ValueError(f"pad form {self.form!r} is not built (built: {FORMS})")
-        if self.size_um <= 0 or self.tab_w_um <= 0 or self.tab_l_um < 0:
-            raise ValueError("pad sizes must be positive (the tab's length may be 0: no tab)")
+            raise ParamError(f"{self.BLOCK}.form = {self.form!r}: this pad form is not built (built: "
+                             f"{', '.join(FORMS)})")
+        check_bounds(self, kit)
+        if self.tab_w_um > self.size_um:
+            raise ParamError(f"{self.BLOCK}.tab_w_um = {fmt_num(self.tab_w_um)} is wider than {self.BLOCK}.size_um = "
+                             f"{fmt_num(self.size_um)}: a tab no wider than the pad")
 
 
 def rf_pad(layout: db.Layout, kit: Kit, params: dict | None = None) -> Leaf:

@@ -4,30 +4,39 @@ from __future__ import annotations
 
 import json
 from dataclasses import dataclass
+from typing import ClassVar
 
 import klayout.db as db
 
-from ..kit import Kit, um
-from .base import Leaf, box, shapes, validate
+from ..kit import Kit, get_kit, um
+from .base import (Leaf, bounded, box, check_bounds, check_gate_finger, gate_finger_min_um, pcell_limit,
+                   shapes, validate)
 from .clamp import _bt, fmt_um, leaf_from_props, m2_pad, place_mos, ring_around, snap_um
 
 
 @dataclass
 class TriggerParams:
-    w_um: float = 10.0       # total gate width
-    l_um: float = 0.13
-    ng: int = 2
-    t_bus_um: float = 0.6    # width of the Metal1 bus on the T strips
+    BLOCK: ClassVar[str] = "trigger"
+    # total gate width: from one gate finger of the narrowest the drawing
+    # wires (and the kit PCell's pmos_minW) to the compiler's 500 um, over
+    # ten times the use-case network's 40 um (M_T only pulls the clamp gates)
+    w_um: float = bounded(10.0, gate_finger_min_um("pmos"), 500.0,
+                          "one gate finger of the drawing's narrowest .. the compiler's bound")
+    # gate length: the kit PCell's range (pmos_minL .. pmos_maxL)
+    l_um: float = bounded(0.13, pcell_limit("pmos_minL"), pcell_limit("pmos_maxL"),
+                          "the kit's pmos PCell, pmos_minL .. pmos_maxL")
+    # gate fingers: the kit PCell's range (up to pmos_maxNG)
+    ng: int = bounded(2, 1, pcell_limit("pmos_maxNG", 1), "the kit's pmos PCell, up to pmos_maxNG", unit="")
+    # width of the Metal1 bus on the T strips, with the T port's Via1 array
+    # on it: the compiler's 0.3 um (one Via1 with its endcaps, 0.29 um by the
+    # kit's V1.a and V1.c1, on a 10 nm step) up to the kit's wide-Metal1
+    # width M1.f
+    t_bus_um: float = bounded(0.6, 0.3, "M1_f_w", "the compiler's bound .. the kit's wide-Metal1 width of rule M1.f")
 
-    def check(self) -> None:
-        if self.ng < 1:
-            raise ValueError("trigger_pmos: ng must be >= 1")
-        if self.w_um / self.ng < 0.15:
-            raise ValueError("trigger_pmos: finger width below 0.15 um")
-        if self.l_um < 0.13:
-            raise ValueError("trigger_pmos: l_um below 0.13 um")
-        if self.t_bus_um < 0.3:
-            raise ValueError("trigger_pmos: t_bus_um below 0.3 um")
+    def check(self, kit: Kit | None = None) -> None:
+        check_bounds(self, kit)
+        check_gate_finger(self.BLOCK, "w_um", self.w_um, "ng", self.ng,
+                          gate_finger_min_um("pmos")(kit or get_kit()))
 
 
 def _grid_check(p: TriggerParams, kit: Kit) -> None:
@@ -64,7 +73,7 @@ def trigger_pmos(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
     act = mos.activ
     pad = box(act.left - gap - pad_w, act.bottom, act.left - gap, act.bottom + min(act.height(), 2000))
     content = db.Box(mos.bbox) + pad
-    op, ring_m1 = ring_around(layout, kit, cell, content, "n", margin)
+    op, ring_m1 = ring_around(layout, kit, cell, content, "n", margin, "trigger")
     rw = min(b.height() for b in ring_m1 if b.width() > b.height())
     vdd = m2_pad(cell, kit, pad)
     shapes(cell, kit, "Metal1").insert(box(op.left - rw // 2, pad.bottom, pad.right, pad.top))

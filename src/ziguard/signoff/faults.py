@@ -1,6 +1,7 @@
 """Planted faults that the sign-off must catch, run on every design.
 
-    python3 -m ziguard.signoff.faults GDS SPICE --ports PAD,T,VDD,VSS --run-dir DIR --out rows.json
+    python3 -m ziguard.signoff.faults GDS SPICE --ports PAD,T,VDD,VSS --topcell TOP --spec SPEC \
+        --fixed-cases tests/cases/survivors.yaml --run-dir DIR --out rows.json
 
 A fixed list, the same for every design (nothing is drawn at random):
 - LVS alone must fail a copy of the SPICE view with one MOS W one grid step
@@ -25,6 +26,17 @@ A fixed list, the same for every design (nothing is drawn at random):
 - The kit's DRC must fail a layout with a Metal3 spacing cut one grid step
   under the rule (a Metal3 bar under the lowest Metal3 shape of the top cell),
   and name that rule.
+- Our own rule ZG.esd_stripe_area must fail each of sixteen copies: the first
+  ESD stripe of each form (diodevdd, diodevss) with one edge (top, bottom,
+  left, right) one grid step out or in (stripe_cases), and name the damaged
+  cell and the dimension off by that step.
+- Our own rule ZG.guard_ring_closed must fail each of thirty-six copies: a gap
+  of one grid step and one of 2 um across the bottom side of the first ring
+  declared in each role (guard.RING_ROLES), in Activ and in Metal1
+  (ring_gap_cases), and name that ring's role, its leaf and the layer.
+- The fixed cases of --fixed-cases (the survivors of a random draw, kept in
+  the tests' cases): the same two damages with the draw's parameters, each
+  caught by its rule for its own damage; each is row fault_<name>.
 Each result is a row of the specification's table (True: caught). Exit 1 when
 a fault is not caught or a run cannot decide.
 
@@ -54,6 +66,10 @@ gate gave ("cause") and the causes that count for it ("expect_cause"):
   the device left without a closed ring, and where, not the segment itself;
   the case ties it to the ring); for the PAD strap, a ZG.pad_clear
   violation naming the clamp finger under it.
+- Stripe and ring-gap cases (and the fixed ones): the rule alone runs on the
+  copy; caught only by a violation that reports the planted damage (the
+  stripe's cell and its width or length off by the planted steps; the ring's
+  role, leaf and a layer that was cut).
 Undecided: a gate run that crashed, timed out or left a report that cannot
 be read (the LVS causes hold "undecided", the DRC cause is "undecided", the
 own rule has an error or is missing from its report), or a damaged copy that
@@ -79,7 +95,7 @@ from ..cells.guard import side_of
 from ..kit import get_kit
 from . import drc as drcmod
 from . import lvs as lvsmod
-from .own_rules import RULE_PAD, RULE_RING, run_all
+from .own_rules import RULE_PAD, RULE_RING, RULE_STRIPE, run_all
 
 WORKERS = 3
 
@@ -202,7 +218,7 @@ def missized_layout(spec_path: Path, out: Path) -> str:
     data["clamp_finger"] = cf
     work = out.parent / f"{out.stem}_compile"
     work.mkdir(parents=True, exist_ok=False)
-    spec_copy = work / "spec.yaml"
+    spec_copy = work / f"{spec.design}.yaml"       # named as the design (the compiler holds it to that)
     spec_copy.write_text(yaml.safe_dump(data, sort_keys=False))
     src = str(Path(__file__).resolve().parents[2])
     env = dict(os.environ, PYTHONPATH=src + (os.pathsep + os.environ["PYTHONPATH"]
@@ -389,6 +405,225 @@ def pad_over_clamp_layout(gds: Path, out: Path, top: str) -> tuple[str, str]:
     return f"TopMetal2 PAD strap {strap} from the PAD bus {bus} across clamp finger C{k} {near}", f"C{k}"
 
 
+# ---- stripe-size and ring-gap faults (issue "Survivors of a random fault draw") --
+STRIPE_FORMS = ("diodevdd", "diodevss")
+STRIPE_EDGES = ("top", "bottom", "left", "right")     # top/bottom: length; left/right: width
+RING_GAP_LAYERS = ("Activ", "Metal1")
+RING_GAP_UM = 2.0
+# the layers a ring-gap damage may cut: those the ring's own cell draws, and
+# the leaf's Metal2 and Via1 over the ring (the dual-diode finger's)
+RING_CELL_LAYERS = ("Activ", "pSD", "NWell", "Metal1", "Cont")
+LEAF_LAYERS = ("Metal2", "Via1")
+CUT_LAYERS = ("Cont", "Via1")                          # cuts: removed whole where the gap touches them
+
+
+def _layer_index(ly: db.Layout, name: str) -> int:
+    li = get_kit().layer(name)
+    return ly.layer(li.layer, li.datatype)
+
+
+def stripe_edge_layout(gds: Path, out: Path, top: str, form: str, edge: str, steps: int) -> tuple[str, dict]:
+    """Copy of the layout with one edge of the first (leftmost) ESD stripe of
+    the `form` device cell moved out by `steps` grid steps (negative: in), in
+    the cell, so in every placement of it. Returns (description, what the
+    rule must report: {"cell", "dimension", "delta_dbu"})."""
+    if form not in STRIPE_FORMS or edge not in STRIPE_EDGES or not steps:
+        raise ValueError(f"no stripe damage {form} {edge} {steps}")
+    kit = get_kit()
+    ly, tc = _read(gds, top)
+    g = kit.rule_dbu("grid")
+    cells = [c for c in tc.called_cells() if ly.cell(c).name.startswith(f"zg_{form}_")]
+    if not cells:
+        raise RuntimeError(f"no {form} device cell (zg_{form}_*) under {top}")
+    cell = ly.cell(sorted(cells, key=lambda c: ly.cell(c).name)[0])
+    act = cell.shapes(_layer_index(ly, "Activ"))
+    boxes = sorted((sh for sh in act.each() if sh.is_box()), key=lambda sh: (sh.box.left, sh.box.bottom))
+    if not boxes:
+        raise RuntimeError(f"no stripe Activ box in {cell.name}")
+    sh = boxes[0]
+    b = sh.box
+    d = steps * g
+    nb = {"top": db.Box(b.left, b.bottom, b.right, b.top + d),
+          "bottom": db.Box(b.left, b.bottom - d, b.right, b.top),
+          "left": db.Box(b.left - d, b.bottom, b.right, b.top),
+          "right": db.Box(b.left, b.bottom, b.right + d, b.top)}[edge]
+    sh.box = nb
+    ly.write(str(out))
+    dim = "length" if edge in ("top", "bottom") else "width"
+    return (f"{form} stripe's {edge} edge in {cell.name} moved {'out' if steps > 0 else 'in'} by "
+            f"{abs(steps)} grid step(s): {dim} {round((nb.height() if dim == 'length' else nb.width()) * ly.dbu, 4)} um"
+            f" (drawn {round((b.height() if dim == 'length' else b.width()) * ly.dbu, 4)} um)",
+            {"cell": cell.name, "dimension": dim, "delta_dbu": d})
+
+
+def _cut(cell: db.Cell, idx: int, gap: db.Box, whole: bool) -> int:
+    """Cut `gap` out of `cell`'s own shapes on layer `idx`; cuts (whole=True)
+    touching the gap are removed whole. Returns how many shapes changed."""
+    sh = cell.shapes(idx)
+    hit = [x for x in sh.each() if x.polygon is not None and x.polygon.bbox().overlaps(gap)]
+    if not hit:
+        return 0
+    polys = [x.polygon for x in hit]
+    for x in hit:
+        sh.erase(x)
+    if not whole:
+        for poly in (db.Region(polys) - db.Region(gap)).each():
+            sh.insert(poly)
+    return len(hit)
+
+
+def ring_gap_layout(gds: Path, out: Path, top: str, role: str, layers: list[str], gap_dbu: int) -> tuple[str, dict]:
+    """Copy of the layout with a gap `gap_dbu` long cut across the first
+    declared ring of `role`, at the middle of its bottom side, on `layers`.
+    The ring's cell is made flat first (its segments become its own shapes),
+    so the gap is in that ring cell's every placement; Metal2 and Via1 are
+    cut in the leaf that placed the ring. Returns (description, what the rule
+    must report: {"ring", "layers", "cell", "ring_cell"})."""
+    from ..cells.guard import RING_PROP, RingDecl, declared_rings
+    bad = sorted(set(layers) - set(RING_CELL_LAYERS) - set(LEAF_LAYERS))
+    if bad or not layers or gap_dbu <= 0:
+        raise ValueError(f"no ring-gap damage on {layers} of {gap_dbu} dbu")
+    kit = get_kit()
+    ly, tc = _read(gds, top)
+    decls, _ = declared_rings(ly, tc)
+    first = next(((d, path, rc) for d, _, path, rc in decls if d.role == role), None)
+    if first is None:
+        raise RuntimeError(f"no ring declared as {role} under {top}")
+    decl, path, rcell = first
+    leaf = ly.cell(path[-1])
+    at = next((i.cell_inst.cplx_trans for i in leaf.each_inst()
+               if i.cell_index == rcell.cell_index() and i.property(RING_PROP) is not None
+               and RingDecl.from_prop(i.property(RING_PROP)).role == role), None)
+    if at is None:
+        raise RuntimeError(f"{leaf.name}: no placement of {rcell.name} as {role}")
+    g = kit.rule_dbu("grid")
+    reach = max(kit.rule_dbu("pSD_c1"), kit.rule_dbu("NW_e")) + g
+    x0 = max(0, (decl.inner_w - gap_dbu) // 2 // g * g)          # the gap centred on the side
+    gap = db.Box(x0, -decl.width - reach, x0 + gap_dbu, reach)     # across the bottom side
+    rcell.flatten(True)
+    changed = {}
+    for name in layers:
+        idx = _layer_index(ly, name)
+        if name in RING_CELL_LAYERS:
+            changed[name] = _cut(rcell, idx, gap, name in CUT_LAYERS)
+        else:
+            changed[name] = _cut(leaf, idx, gap.transformed(at), name in CUT_LAYERS)
+    if not any(changed.values()):
+        raise RuntimeError(f"nothing of {layers} under the gap {gap} of {rcell.name}")
+    ly.write(str(out))
+    return (f"{round(gap_dbu * ly.dbu, 4)} um gap across the bottom side of the {role} ring ({rcell.name}, "
+            f"placed by {leaf.name}) on {', '.join(f'{k} ({v} shapes cut)' for k, v in changed.items())}",
+            {"ring": role, "layers": list(layers), "cell": leaf.name, "ring_cell": rcell.name})
+
+
+def _hits(rule: str, viol: list[dict], want: dict) -> list[dict]:
+    """The violations of `rule` that report the planted damage `want`."""
+    if rule == RULE_STRIPE:
+        g = get_kit().rule_dbu("grid")
+        key = "length_um" if want["dimension"] == "length" else "width_um"
+        out = []
+        for v in viol:
+            if want["cell"] not in str(v.get("cell", "")).split(", ") or v.get(key) is None:
+                continue
+            delta = round((v[key] - v["expected_" + key]) * 1000 / g) * g
+            if delta == want["delta_dbu"]:
+                out.append(v)
+        return out
+    return [v for v in viol if v.get("ring") == want["ring"] and v.get("layer") in want["layers"]
+            and v.get("cell") == want["cell"]]
+
+
+def _planted_own_case(name: str, rule: str, plant, args: tuple, gds_out: Path, top: str,
+                      expect_cause: str) -> dict:
+    """One stripe or ring damage and its own rule alone: caught only when the
+    rule fails with a violation that reports this damage (_hits)."""
+    got, why = _planted(name, plant, *args)
+    if got is None:
+        return undecided_case(name, "fail", "not planted", why, [expect_cause]) | {"rule": rule}
+    what, want = got
+    try:
+        rep = run_all(gds_out, get_kit(), top, rules=[rule])
+    except Exception as e:  # noqa: BLE001  a crash of the rule is undecided
+        return undecided_case(name, "fail", what, f"{rule} crashed: {type(e).__name__}: {e}",
+                              [expect_cause]) | {"rule": rule}
+    mine = next((c for c in rep.get("checks", []) if c.get("rule") == rule), None)
+    viol = (mine or {}).get("violations", [])
+    hit = _hits(rule, viol, want)
+    if mine is None or "error" in mine or not isinstance(mine.get("pass"), bool):
+        gate, cause = "undecided", f"{rule} undecided: {(mine or {}).get('error', 'not in the report')}"
+    elif mine["pass"] is False:
+        gate = "fail"
+        cause = (f"{rule}: {hit[0]['reason']}" if hit else
+                 f"{rule} failed elsewhere, not at the fault: " + "; ".join(str(v.get("reason")) for v in viol[:3]))
+    else:
+        gate, cause = "pass", f"{rule} did not fail"
+    case = {"case": name, "what": what, "expect": "fail", "rule": rule, "gate": gate, "cause": cause,
+            "expect_cause": [expect_cause], "reasons": [str(v.get("reason")) for v in viol[:4]]}
+    return _verdict(case, gate == "fail" and bool(hit))
+
+
+def stripe_cases() -> list[dict]:
+    """The fixed stripe-size damages: both forms, each edge, one grid step out and in."""
+    return [{"name": f"stripe_{form}_{edge}_{'out' if st > 0 else 'in'}1", "damage": "stripe_edge",
+             "form": form, "edge": edge, "steps": st}
+            for form in STRIPE_FORMS for edge in STRIPE_EDGES for st in (1, -1)]
+
+
+def ring_gap_cases(grid_dbu: int) -> list[dict]:
+    """The fixed ring-gap damages: every ring role, Activ and Metal1, a gap of
+    one grid step and one of RING_GAP_UM."""
+    from ..cells.guard import RING_ROLES
+    return [{"name": f"ring_{role.replace('.', '_')}_{layer}_{tag}", "damage": "ring_gap", "role": role,
+             "layers": [layer], "gap_dbu": gap}
+            for role in RING_ROLES for layer in RING_GAP_LAYERS
+            for tag, gap in (("grid", grid_dbu), ("2um", int(round(RING_GAP_UM * 1000))))]
+
+
+FIXED_CASE_KEYS = {"stripe_edge": {"name", "damage", "form", "edge", "steps", "why"},
+                   "ring_gap": {"name", "damage", "role", "layers", "gap_um", "why"}}
+
+
+def load_fixed_cases(path: Path) -> list[dict]:
+    """Fixed cases from a YAML list (the survivors of a random draw, in the
+    tests' cases): each {name, damage: stripe_edge, form, edge, steps} or
+    {name, damage: ring_gap, role, layers, gap_um}, with `why`. Any other key,
+    a missing one or an unknown damage is an error."""
+    import yaml
+    try:
+        data = yaml.safe_load(Path(path).read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise ValueError(f"cannot read fixed cases {path}: {e}") from e
+    if not isinstance(data, list) or not data:
+        raise ValueError(f"{path}: expected a non-empty list of cases")
+    out = []
+    for c in data:
+        keys = FIXED_CASE_KEYS.get(c.get("damage")) if isinstance(c, dict) else None
+        if keys is None or set(c) != keys:
+            raise ValueError(f"{path}: case {c!r} is not one of {sorted(FIXED_CASE_KEYS)} with keys as listed")
+        c = dict(c)
+        if c["damage"] == "ring_gap":
+            c["gap_dbu"] = int(round(float(c.pop("gap_um")) * 1000))
+        out.append(c)
+    names = [c["name"] for c in out]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: case names repeat")
+    return out
+
+
+def run_damage_case(c: dict, gds: Path, run_dir: Path, top: str) -> dict:
+    """One stripe_edge or ring_gap case on a copy of `gds` in `run_dir`."""
+    out = run_dir / f"{c['name']}.gds"
+    if c["damage"] == "stripe_edge":
+        return _planted_own_case(c["name"], RULE_STRIPE, stripe_edge_layout,
+                                 (gds, out, top, c["form"], c["edge"], c["steps"]), out, top,
+                                 f"{RULE_STRIPE} violation naming the {c['form']} cell and its "
+                                 f"{'length' if c['edge'] in ('top', 'bottom') else 'width'} "
+                                 f"{c['steps']:+d} grid step(s) off")
+    return _planted_own_case(c["name"], RULE_RING, ring_gap_layout,
+                             (gds, out, top, c["role"], c["layers"], c["gap_dbu"]), out, top,
+                             f"{RULE_RING} violation naming the {c['role']} ring on {' or '.join(c['layers'])}")
+
+
 def _own_case(name: str, what: str, gds: Path, top: str, rule: str, instance: str | None = None,
               areas: list | None = None) -> dict:
     """Our own rules on a damaged copy: caught ("fail") only when `rule` fails
@@ -456,7 +691,13 @@ def judge_rows(cases: list[dict], wl: list[str]) -> dict:
 
     inside = [c for c in cases if c.get("expect") == "pass"]
     inside_ok = all(case_ok(c) for c in inside)
+    stripe = [c["name"] for c in stripe_cases()]
+    ring = [c["case"] for c in cases if c["case"].startswith("ring_")]
+    fixed = {c["case"]: c for c in cases if c.get("fixed")}
     return {
+        "fault_stripe_size": {"none": caught(stripe)},
+        "fault_ring_gap": {"none": len(ring) == len(ring_gap_cases(1)) and caught(ring)},
+        **{f"fault_{n}": {"none": caught([n])} for n in fixed},
         "fault_wl_past_tolerance": {"none": caught(wl) and inside_ok},
         "fault_ports_swapped": {"none": caught(["ports_swapped", "pin_dropped"])},
         "fault_guard_segment_deleted": {"none": caught(["guard_segment_deleted"])},
@@ -469,7 +710,8 @@ def judge_rows(cases: list[dict], wl: list[str]) -> dict:
 
 
 def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str,
-               spec: Path | None = None) -> dict:
+               spec: Path | None = None, fixed_cases: Path | None = None) -> dict:
+    fixed = load_fixed_cases(fixed_cases) if fixed_cases is not None else []
     run_dir.mkdir(parents=True, exist_ok=False)
     text = spice.read_text()
     damaged = lvsmod.damaged_copies(text, top)
@@ -531,6 +773,15 @@ def run_faults(gds: Path, spice: Path, ports: list[str], run_dir: Path, top: str
         what, victim = got
         cases.append(_own_case("pad_over_clamp", what, over, top, RULE_PAD, victim))
 
+    # the stripe-size and ring-gap damages, and the fixed cases, each on its own copy
+    grid = get_kit().rule_dbu("grid")
+    own_dir = run_dir / "own"
+    own_dir.mkdir()
+    for c in stripe_cases() + ring_gap_cases(grid):
+        cases.append(run_damage_case(c, gds, own_dir, top))
+    for c in fixed:
+        cases.append(run_damage_case(c, gds, own_dir, top) | {"fixed": True, "why": c["why"]})
+
     wl = [n for n in damaged if n.endswith(("_plus_grid", "_minus_grid", "pct"))]
     return {"bench": "faults", "design": top, "rows": judge_rows(cases, wl), "cases": cases}
 
@@ -544,7 +795,7 @@ def print_cases(rep: dict) -> int:
         bad += not ok
         state = "ok" if ok else ("UNDECIDED" if c.get("gate") not in ("fail", "pass") else
                                  "NOT CAUGHT" if c.get("expect") == "fail" else "FAILED")
-        print(f"fault {c['case']:28s} expected {c['expect']:4s} got {c['verdict']:4s} "
+        print(f"fault {c['case']:42s} expected {c['expect']:4s} got {c['verdict']:4s} "
               f"(gate {c.get('gate')}) {state}: {str(c.get('cause'))[:300]}")
         if not ok and c.get("expect") == "fail":
             print(f"      causes that count: {', '.join(c.get('expect_cause') or [])}")
@@ -560,10 +811,12 @@ def main(argv=None) -> int:
     ap.add_argument("--out", required=True)
     ap.add_argument("--topcell", required=True)
     ap.add_argument("--spec", required=True, help="the design's spec file (the mis-sized copy is compiled from it)")
+    ap.add_argument("--fixed-cases", required=True,
+                    help="YAML list of fixed stripe and ring damages (the survivors of a random draw)")
     a = ap.parse_args(argv)
     try:
         rep = run_faults(Path(a.gds), Path(a.spice), a.ports.split(","), Path(a.run_dir), a.topcell,
-                         Path(a.spec))
+                         Path(a.spec), Path(a.fixed_cases))
     except Exception as e:  # noqa: BLE001  (any failure to run is a failure)
         print(f"faults: FAIL: cannot run: {e}", file=sys.stderr)
         return 1

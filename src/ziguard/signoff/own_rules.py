@@ -1,16 +1,23 @@
 """Layout rules of our own, which the kit's DRC and LVS do not hold.
 
 ZG.esd_stripe_area: every ESD diode stripe (the PAD-side diffusion under
-  Recog.esd: p+ in NWell for diodevdd, n+ in p-substrate for diodevss) has
-  the model's area and perimeter per stripe, DEV_A and DEV_P of the kit's ESD
-  model file divided by the stripes in its base ring, within TOLERANCE. The
-  kit's LVS does not compare the stripe size (kit notes, LVS).
+  Recog.esd: p+ in NWell for diodevdd, n+ in p-substrate for diodevss) is
+  the model's rectangle: the width and length whose area and perimeter are
+  DEV_A and DEV_P of the kit's ESD model file divided by the stripes in its
+  base ring, both on the kit grid, so held exactly. The kit's LVS does not
+  compare the stripe size (kit notes, LVS).
 ZG.guard_ring_closed: every device region (each Recog.esd area, each ESD
   stripe, each MOS gate = GatPoly over Activ) lies in the opening of a closed
   guard ring (a tap Activ polygon with a hole: p+ under pSD outside NWell, or
   n+ without pSD inside NWell; its Metal1 also closed around the device; no
   point of it further than the kit's LU_d from a contact), and every tap
-  Activ polygon that touches a Recog.esd area is itself closed.
+  Activ polygon that touches a Recog.esd area is itself closed. Besides,
+  every ring a leaf declares (each dual-diode finger's base and collector
+  rings and outer ring, each clamp, trigger and detector ring; the
+  declaration rides on the ring's placement) is whole on each layer it is
+  drawn in: Activ, its implant (pSD, or NWell for an n ring), Metal1 and its
+  contact row. A gap of one grid step in any of them is a violation naming
+  the ring, its leaf and the layer.
 ZG.pad_clear: the PAD net on the upper metals and never over or under a clamp
   finger or the detector (issue "The use-case-1 network", item 3). The PAD
   net is traced by connectivity from its pin text (TopMetal2.text) through
@@ -19,7 +26,8 @@ ZG.pad_clear: the PAD net on the upper metals and never over or under a clamp
   instance, and it must reach an ESD stripe (a Cont on its Metal1 over one).
   No PAD text, no clamp or detector instance, or no stripe reached: undecided.
 
-All three read the flattened layout. A check that cannot decide (missing or
+All three read the flattened layout (the declared rings also the hierarchy
+that carries their declarations). A check that cannot decide (missing or
 unreadable GDS, no top cell, nothing to check) returns pass False with an
 'error' entry; the CLI exits 2 then, 1 on a violation, 0 on a pass.
 """
@@ -33,10 +41,10 @@ from typing import Any
 
 import klayout.db as db
 
-from ..cells.diode import esd_model_params
+from ..cells.diode import esd_model_params, stripe_size
+from ..cells.guard import declared_rings
 from ..kit import Kit, KitError, get_kit
 
-TOLERANCE = 0.005          # relative, on stripe area and perimeter
 RULE_STRIPE = "ZG.esd_stripe_area"
 RULE_RING = "ZG.guard_ring_closed"
 RULE_PAD = "ZG.pad_clear"
@@ -129,16 +137,36 @@ def _stripes(f: _Flat) -> list[tuple[str, db.Polygon, list[db.Polygon]]]:
     return out
 
 
-def check_esd_stripes(gds_path: str | Path, kit: Kit | None = None,
-                      topcell: str | None = None, tolerance: float = TOLERANCE) -> dict[str, Any]:
-    """Hold every ESD diode stripe to the model's area (and perimeter) per stripe.
+def _drawn_in(f: _Flat, layer: str, where: db.Box) -> str:
+    """The name of the cell whose `layer` shapes draw the region at `where`
+    (top coordinates); several names joined by ', '."""
+    li = f.kit.layer(layer)
+    idx = f.layout.find_layer(li.layer, li.datatype)
+    if idx is None:
+        return "?"
+    names = []
+    it = db.RecursiveShapeIterator(f.layout, f.top, idx, where, True)
+    while not it.at_end():
+        if it.shape().polygon.transformed(it.trans()).bbox().overlaps(where) and it.cell().name not in names:
+            names.append(it.cell().name)
+        it.next()
+    return ", ".join(names) or "?"
 
-    Returns {"rule", "gds", "topcell", "tolerance", "stripes": n,
-    "violations": [{"where": [x1,y1,x2,y2] um, "form", "model", "area_um2",
-    "expected_um2", "perimeter_um", "expected_perimeter_um", "reason"}],
-    "pass": bool} and "error" when it cannot decide."""
+
+def check_esd_stripes(gds_path: str | Path, kit: Kit | None = None,
+                      topcell: str | None = None) -> dict[str, Any]:
+    """Hold every ESD diode stripe to the model's drawn width and length.
+
+    The model's stripe is the rectangle of its area DEV_A and perimeter DEV_P
+    per stripe (ziguard.cells.diode.stripe_size, on the kit grid): one grid
+    step longer, shorter, wider or narrower, at either end, is a violation
+    that names the stripe and the cell that draws it.
+    Returns {"rule", "gds", "topcell", "stripes": n, "violations": [{"where":
+    [x1,y1,x2,y2] um, "form", "model", "cell", "stripe", "width_um",
+    "length_um", "expected_width_um", "expected_length_um", "area_um2",
+    "expected_um2", "reason"}], "pass": bool} and "error" when it cannot decide."""
     rep: dict[str, Any] = {"rule": RULE_STRIPE, "gds": str(gds_path), "topcell": topcell,
-                           "tolerance": tolerance, "stripes": 0, "violations": [], "pass": False}
+                           "stripes": 0, "violations": [], "pass": False}
     try:
         kit = kit or get_kit()
         f = _Flat(gds_path, kit, topcell)
@@ -149,41 +177,50 @@ def check_esd_stripes(gds_path: str | Path, kit: Kit | None = None,
         if not found:
             raise Undecided("no ESD diode stripe found" +
                             (" although Recog.esd exists" if recog else " (no Recog.esd)"))
+        g = kit.rule_dbu("grid")
         viol = rep["violations"]
         for form, s, holders in found:
+            sb = s.bbox()
+            cell = _drawn_in(f, "Activ", sb)
             # stripes sharing this stripe's base ring decide 2kv (one) or 4kv (two)
             if len(holders) != 1:
-                viol.append({"where": f.where(s.bbox()), "form": form, "model": None,
-                             "reason": f"stripe held by {len(holders)} base rings, not one"})
+                viol.append({"where": f.where(sb), "form": form, "model": None, "cell": cell,
+                             "stripe": f"{form} stripe in {cell}",
+                             "reason": f"{form} stripe in {cell} held by {len(holders)} base rings, not one"})
                 continue
             hb = holders[0].bbox()
-            k = sum(1 for fm, s2, _ in found if fm == form and hb.contains(s2.bbox().p1)
-                    and hb.contains(s2.bbox().p2))
+            mates = sorted((s2.bbox() for fm, s2, _ in found if fm == form and hb.contains(s2.bbox().p1)
+                            and hb.contains(s2.bbox().p2)), key=lambda b: (b.left, b.bottom))
+            k = len(mates)
             if k not in (1, 2):
-                viol.append({"where": f.where(s.bbox()), "form": form, "model": None,
-                             "reason": f"{k} stripes in one base ring: no ESD model"})
+                viol.append({"where": f.where(sb), "form": form, "model": None, "cell": cell,
+                             "stripe": f"{form} stripe in {cell}",
+                             "reason": f"{k} {form} stripes in one base ring in {cell}: no ESD model"})
                 continue
             model = f"{form}_{'2kv' if k == 1 else '4kv'}"
-            prm = esd_model_params(kit, model)
-            exp_a = prm["DEV_A"] / k
-            exp_p = prm["DEV_P"] / k
-            area = s.area() * f.dbu * f.dbu
-            per = s.perimeter() * f.dbu
+            ew, el = stripe_size(kit, k, form)
+            name = f"{model} stripe {mates.index(sb) + 1} of {k} in cell {cell}"
+            w, l = min(sb.width(), sb.height()), max(sb.width(), sb.height())
             bad = []
-            if abs(area - exp_a) > tolerance * exp_a:
-                bad.append(f"area {area:.4f} um2 off {exp_a} by more than {tolerance:.2%}")
-            if abs(per - exp_p) > tolerance * exp_p:
-                bad.append(f"perimeter {per:.4f} um off {exp_p} by more than {tolerance:.2%}")
+            if not s.is_box():
+                bad.append(f"not a rectangle ({s.num_points()} points)")
+            for what, got, want in (("width", w, ew), ("length", l, el)):
+                if got != want:
+                    bad.append(f"{what} {f.um(got)} um, the model's {f.um(want)} um "
+                               f"({(got - want) / g:+.0f} grid steps)")
             if bad:
-                viol.append({"where": f.where(s.bbox()), "form": form, "model": model,
-                             "area_um2": round(area, 6), "expected_um2": exp_a,
-                             "perimeter_um": round(per, 6), "expected_perimeter_um": exp_p,
-                             "reason": "; ".join(bad)})
+                prm = esd_model_params(kit, model)
+                viol.append({"where": f.where(sb), "form": form, "model": model, "cell": cell, "stripe": name,
+                             "width_um": f.um(w), "length_um": f.um(l),
+                             "expected_width_um": f.um(ew), "expected_length_um": f.um(el),
+                             "area_um2": round(s.area() * f.dbu * f.dbu, 6), "expected_um2": prm["DEV_A"] / k,
+                             "reason": f"{name} at {f.where(sb)} um: " + "; ".join(bad)})
         # each Recog.esd area holds at least one stripe
         all_s = db.Region([s for _, s, _ in found])
         for r in recog:
             if (all_s & r).is_empty():
                 viol.append({"where": f.where(r.bbox()), "form": None, "model": None,
+                             "cell": _drawn_in(f, "Recog.esd", r.bbox()),
                              "reason": "Recog.esd area without an ESD stripe"})
         rep["pass"] = not viol
     except (Undecided, KitError, OSError) as e:
@@ -251,13 +288,98 @@ def _enclosing_ring(f: _Flat, dev: db.Region, rings, m1: db.Region, cont: db.Reg
     return False, reason
 
 
+RING_LAYERS = ("Activ", "implant", "Metal1", "Cont")
+
+
+def _own(f: _Flat, cell: db.Cell, layer: str, cache: dict) -> db.Region:
+    """The `layer` shapes drawn under `cell` (its own coordinates), unmerged."""
+    key = (cell.cell_index(), layer)
+    if key not in cache:
+        li = f.kit.layer(layer)
+        idx = f.layout.find_layer(li.layer, li.datatype)
+        cache[key] = db.Region() if idx is None else db.Region(cell.begin_shapes_rec(idx))
+    return cache[key]
+
+
+def _gap_text(f: _Flat, missing: db.Region) -> str:
+    """The extent of a gap: its bounding box's sides in um."""
+    b = missing.bbox()
+    return f"{f.um(b.width())} x {f.um(b.height())} um"
+
+
+def _declared_ring_violations(f: _Flat) -> tuple[list[dict[str, Any]], dict[str, int]]:
+    """Every ring a leaf declares (guard.RING_PROP on its placement), held to
+    its declaration on each layer it is drawn in, by the ring's own shapes:
+    Activ and Metal1 cover the whole annulus; the implant covers it with the
+    kit's enclosure (p: pSD by pSD_c1; n: NWell by NW_e, over the opening too
+    for a 'fill' well) and no foreign implant lies on it (p: no NWell; n: no
+    pSD, which would make its n+ p+); the contact row holds the declared
+    number of contacts, each on the annulus. A placement of a guard_ring cell
+    without a declaration is a violation too. Returns (violations, rings
+    judged by role)."""
+    kit = f.kit
+    try:
+        decls, bare = declared_rings(f.layout, f.top)
+    except ValueError as e:
+        raise Undecided(str(e)) from e
+    psd_c1, nw_e = kit.rule_dbu("pSD_c1"), kit.rule_dbu("NW_e")
+    psd_all, nw_all = f.region("pSD"), f.region("NWell")
+    cache: dict = {}
+    viol: list[dict[str, Any]] = []
+    by_role: dict[str, int] = {}
+    for decl, t, path, rcell in decls:
+        by_role[decl.role] = by_role.get(decl.role, 0) + 1
+        leaf = path[-1]
+        o, i = decl.outer(), decl.inner()
+        ann = (db.Region(o) - db.Region(i)).transformed(t)
+        here = f.where(o.transformed(t))
+
+        def v(layer: str, missing: db.Region | None, why: str) -> None:
+            where = f.where(missing.bbox()) if missing is not None else here
+            viol.append({"where": where, "device": "declared_ring", "ring": decl.role, "layer": layer,
+                         "cell": leaf, "ring_cell": rcell.name, "ring_box": here,
+                         "reason": f"{decl.role} ring ({decl.kind}) of {leaf} at {here} um: {why}"})
+        for layer in ("Activ", "Metal1"):
+            miss = ann - _own(f, rcell, layer, cache).transformed(t)
+            if not miss.is_empty():
+                v(layer, miss, f"{layer} gap of {_gap_text(f, miss)} at {f.where(miss.bbox())} um")
+        if decl.kind == "p":
+            need = db.Region(o.enlarged(psd_c1, psd_c1)) - db.Region(i.enlarged(-psd_c1, -psd_c1))
+            imp, foreign, fname = "pSD", nw_all, "NWell"
+        else:
+            inner = db.Region() if decl.well == "fill" else db.Region(i.enlarged(-nw_e, -nw_e))
+            need = db.Region(o.enlarged(nw_e, nw_e)) - inner
+            imp, foreign, fname = "NWell", psd_all, "pSD"
+        miss = need.transformed(t) - _own(f, rcell, imp, cache).transformed(t)
+        if not miss.is_empty():
+            v(imp, miss, f"{imp} gap of {_gap_text(f, miss)} at {f.where(miss.bbox())} um")
+        bad = ann & foreign
+        if not bad.is_empty():
+            v(fname, bad, f"{fname} on the ring ({_gap_text(f, bad)} at {f.where(bad.bbox())} um)")
+        conts = _own(f, rcell, "Cont", cache).transformed(t)
+        on = conts.inside(ann).count()
+        if on != decl.conts or conts.count() != decl.conts:
+            v("Cont", None, f"contact row holds {on} contacts on the ring ({conts.count()} drawn), "
+                            f"declared {decl.conts}")
+    for name, t, path in bare:
+        b = f.layout.cell(name).bbox().transformed(t)
+        viol.append({"where": f.where(b), "device": "declared_ring", "ring": None, "layer": None,
+                     "cell": path[-1], "ring_cell": name, "ring_box": f.where(b),
+                     "reason": f"guard ring {name} placed in {path[-1]} without a declaration"})
+    return viol, by_role
+
+
 def check_guard_rings(gds_path: str | Path, kit: Kit | None = None,
                       topcell: str | None = None) -> dict[str, Any]:
-    """Every device region in the opening of a closed guard ring.
+    """Every device region in the opening of a closed guard ring, and every
+    ring a leaf declares whole on each of its layers (_declared_ring_violations).
 
-    Returns {"rule", "gds", "topcell", "devices": n, "rings": n,
-    "violations": [{"where": [x1,y1,x2,y2] um, "device", "reason"}],
-    "pass": bool} and "error" when it cannot decide."""
+    Returns {"rule", "gds", "topcell", "devices": n, "rings": n (closed tap
+    rings found), "declared": n, "declared_by_role": {role: n},
+    "violations": [{"where": [x1,y1,x2,y2] um, "device", "reason"; for a
+    declared ring also "ring" (its role), "layer", "cell" (the leaf that
+    declared it), "ring_cell", "ring_box"}], "pass": bool} and "error" when
+    it cannot decide (no device, no declared ring, a garbled declaration)."""
     rep: dict[str, Any] = {"rule": RULE_RING, "gds": str(gds_path), "topcell": topcell,
                            "devices": 0, "rings": 0, "violations": [], "pass": False}
     try:
@@ -277,6 +399,10 @@ def check_guard_rings(gds_path: str | Path, kit: Kit | None = None,
         closed, opened = _tap_rings(f)
         rep["rings"] = len(closed)
         viol = rep["violations"]
+        dv, by_role = _declared_ring_violations(f)
+        rep["declared"] = sum(by_role.values())
+        rep["declared_by_role"] = by_role
+        viol += dv
         cache: dict = {}
         for name, dev in devices:
             ok, why = _enclosing_ring(f, dev, closed, m1, cont, reach, cache)
@@ -286,6 +412,9 @@ def check_guard_rings(gds_path: str | Path, kit: Kit | None = None,
             if not db.Region(poly).interacting(recog).is_empty():
                 viol.append({"where": f.where(poly.bbox()), "device": "esd_ring",
                              "reason": f"open {kind} tap ring in a Recog.esd area"})
+        if not viol and not by_role:
+            # rings drawn, but none a leaf declared: the declared part has nothing to judge
+            raise Undecided("no ring declared by a leaf (guard.RING_PROP on a ring placement)")
         rep["pass"] = not viol
     except (Undecided, KitError, OSError) as e:
         rep["error"] = str(e)
@@ -408,9 +537,16 @@ def check_pad_clear(gds_path: str | Path, kit: Kit | None = None,
 
 
 # ---- CLI --------------------------------------------------------------------------
-def run_all(gds: str | Path, kit: Kit | None = None, topcell: str | None = None) -> dict[str, Any]:
-    checks = [check_esd_stripes(gds, kit, topcell), check_guard_rings(gds, kit, topcell),
-              check_pad_clear(gds, kit, topcell)]
+CHECKS = {RULE_STRIPE: check_esd_stripes, RULE_RING: check_guard_rings, RULE_PAD: check_pad_clear}
+
+
+def run_all(gds: str | Path, kit: Kit | None = None, topcell: str | None = None,
+            rules: list[str] | None = None) -> dict[str, Any]:
+    """The own rules (all, or those named in `rules`) on one layout."""
+    unknown = sorted(set(rules or []) - set(CHECKS))
+    if unknown:
+        raise ValueError(f"unknown own rule(s) {unknown}")
+    checks = [CHECKS[r](gds, kit, topcell) for r in (rules or CHECKS)]
     return {"gds": str(gds), "checks": checks,
             "undecided": [c["rule"] for c in checks if "error" in c],
             "pass": all(c["pass"] for c in checks)}

@@ -41,7 +41,7 @@ from .own_rules import RULE_PAD, RULE_RING, RULE_STRIPE
 
 # what each own rule counts as checked (its report's fields); zero or missing
 # means the rule judged nothing
-OWN_RULE_SUBJECTS = {RULE_STRIPE: ("stripes",), RULE_RING: ("devices",), RULE_PAD: ("instances", "stripes_reached")}
+OWN_RULE_SUBJECTS = {RULE_STRIPE: ("stripes",), RULE_RING: ("devices", "declared"), RULE_PAD: ("instances", "stripes_reached")}
 MAGIC_R_TOOL = "magic extresist"
 SECOND_R_TOOL = "klayout.pex RNetExtractor"
 

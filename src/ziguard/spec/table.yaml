@@ -560,6 +560,73 @@ rows:
     bench: ziguard.signoff.faults
     built: true
     notes: "LVS alone must fail the damaged copy."
+  # ---- The fixed faults of the issue "Survivors of a random fault draw" (every design)
+  - id: fault_stripe_size
+    section: "CI"
+    text: "a key device mis-sized ... fails unless the specification, LVS and DRC checks catch them"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.faults
+    built: true
+    notes: "Issue \"Survivors of a random fault draw: the stripe-size rule and the guard-ring rule let real faults through; bad design files that still get in\", item 1: ZG.esd_stripe_area holds each ESD stripe's drawn width and length to the model's exactly (the kit's LVS does not compare the stripe). Sixteen damaged copies: the first stripe of each form (diodevdd, diodevss), each edge (top, bottom: length; left, right: width), one grid step out and one in. Caught when ZG.esd_stripe_area fails every copy with a violation naming the damaged cell and the dimension off by that step."
+  - id: fault_ring_gap
+    section: "CI"
+    text: "a net shorted or opened in the layout ... fails unless the specification, LVS and DRC checks catch them"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.faults
+    built: true
+    notes: "Issue \"Survivors of a random fault draw: the stripe-size rule and the guard-ring rule let real faults through; bad design files that still get in\", item 2: ZG.guard_ring_closed holds every ring a leaf declares whole on Activ, its implant, Metal1 and its contact row. Thirty-six damaged copies: each ring role (diodevdd and diodevss base and collector, the diode finger's outer ring, clamp, trigger, detector nmos and pmos), a gap of one grid step and one of 2 um across its bottom side, in Activ and in Metal1. Caught when ZG.guard_ring_closed fails every copy with a violation naming that ring's role, its leaf and the layer cut."
+  - id: fault_survivor_vss_stripe_long
+    section: "CI"
+    text: "fails unless the specification, LVS and DRC checks catch them"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.faults
+    built: true
+    notes: "Issue \"Survivors of a random fault draw: the stripe-size rule and the guard-ring rule let real faults through; bad design files that still get in\", items 3 and 4: a survivor of a random draw of planted faults, rebuilt by the same edit on the current layout (the diodevss stripe's top edge 18 grid steps out); its case is the fixed case survivor_vss_stripe_long of the tests' cases (survivors), run by the faults stage on every design. Caught when ZG.esd_stripe_area fails the copy for that damage."
+  - id: fault_survivor_vss_stripe_short
+    section: "CI"
+    text: "fails unless the specification, LVS and DRC checks catch them"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.faults
+    built: true
+    notes: "Issue \"Survivors of a random fault draw: the stripe-size rule and the guard-ring rule let real faults through; bad design files that still get in\", items 3 and 4: a survivor of a random draw of planted faults, rebuilt by the same edit on the current layout (the diodevss stripe's top edge 14 grid steps in); its case is the fixed case survivor_vss_stripe_short of the tests' cases (survivors), run by the faults stage on every design. Caught when ZG.esd_stripe_area fails the copy for that damage."
+  - id: fault_survivor_vdd_stripe_short
+    section: "CI"
+    text: "fails unless the specification, LVS and DRC checks catch them"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.faults
+    built: true
+    notes: "Issue \"Survivors of a random fault draw: the stripe-size rule and the guard-ring rule let real faults through; bad design files that still get in\", items 3 and 4: a survivor of a random draw of planted faults, rebuilt by the same edit on the current layout (the diodevdd stripe's top edge 13 grid steps in); its case is the fixed case survivor_vdd_stripe_short of the tests' cases (survivors), run by the faults stage on every design. Caught when ZG.esd_stripe_area fails the copy for that damage."
+  - id: fault_survivor_base_ring_open
+    section: "CI"
+    text: "fails unless the specification, LVS and DRC checks catch them"
+    kind: fault
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.faults
+    built: true
+    notes: "Issue \"Survivors of a random fault draw: the stripe-size rule and the guard-ring rule let real faults through; bad design files that still get in\", items 3 and 4: a survivor of a random draw of planted faults, rebuilt by the same edit on the current layout (a 2 um gap across the diodevdd base ring on Metal1, Cont, Metal2 and Via1); its case is the fixed case survivor_base_ring_open of the tests' cases (survivors), run by the faults stage on every design. Caught when ZG.guard_ring_closed fails the copy for that damage."
   - id: ci_runtime
     section: "CI"
     text: "ends within 60 minutes"

@@ -41,6 +41,19 @@ mismatch, missing report, crash or unparsed output. Every make stage prints
 what it runs and its time (`ziguard.stage`). `make help` lists the targets;
 every target is a file under `build/<design>/`.
 
+## Design file
+
+A design file `designs/<name>.yaml` names its design `<name>` (make compiles
+`designs/$(DESIGN).yaml` into `build/$(DESIGN)/$(DESIGN).gds`). Every numeric
+field has a lower and an upper bound, next to its field in the parameter class
+that reads it (the design file's blocks in `compile.py`, each leaf's in its
+cell module), each from a kit rule, a kit PCell's limit or a bound of the
+compiler's own, stated as such. The compile checks them all when it loads the
+file, before it draws or writes anything; a bad file gets one line naming the
+field, its value as written and the bound, and exit 1. YAML 1.1 reads a number
+with an exponent only with a point and a signed exponent: `2.44e+9`, not
+`2.44e9` (text, refused with that hint).
+
 ## Floor plan
 
 One row of fingers in the placer's common-centroid order (clamp and dual-diode
@@ -88,12 +101,12 @@ Each stage reads only the files the stage before it wrote under `build/<name>/`.
 | compile | `ziguard.compile` | `<name>.gds`, `<name>.spice`, `compile.json` (bounding box, area share of the cells) |
 | picture | `ziguard.png` | `<name>.png` (KLayout in batch, the kit's layer colours) |
 | kit DRC | `ziguard.signoff.drc` | `drc/report.json` |
-| own layout rules | `ziguard.signoff.own_rules` | `own_rules/report.json`: ZG.esd_stripe_area, ZG.guard_ring_closed, ZG.pad_clear |
+| own layout rules | `ziguard.signoff.own_rules` | `own_rules/report.json`: ZG.esd_stripe_area (each ESD stripe's width and length exactly the model's, the cell named), ZG.guard_ring_closed (every device inside a closed ring; every ring a leaf declares whole on Activ, its implant, Metal1 and its contact row, a gap of one grid step named by ring, leaf and layer), ZG.pad_clear |
 | kit LVS and port order | `ziguard.signoff.lvs` | `lvs/report.json` |
 | extraction | `ziguard.signoff.extract` | `extract/report.json` (Magic C and R, each Magic run's end: ok or crashed; each finger's path R per class, `ziguard.signoff.paths`), `extract/<name>.post.spice` |
 | benches | `ziguard.benches` | `bench/<bench>.json`: C_ESD, HBM PS and NS (tester charge at t = 0 checked, one corner per mode repeated ten times tighter, per-finger peak currents), supply ramp (whole clamp circuit), leakage, the detector's tau from the SPICE view, and the clamp fingers' current sharing under HBM PS with its fixed-seed Monte Carlo of device mismatch (8 samples in the short form, 64 in the full). Every stimulus (1 kV, 100 pF, 1.5 kOhm, the 0 to 1.2 V ramp in 1 us, 2.44 GHz) is read from the specification's table and written into the bench's JSON |
 | sign-off rows | `ziguard.signoff.summary` | `rows/signoff.json`, router_equal_resistance among them (limits read from the table) |
-| planted faults | `ziguard.signoff.faults` | `rows/faults.json`: LVS must fail W/L and diode-area copies just past the deck's tolerance, swapped ports, a dropped pin, a mis-sized clamp, a short and an open; the kit's DRC a spacing cut; ZG.guard_ring_closed a deleted guard-ring segment; ZG.pad_clear a PAD strap drawn over a clamp finger. Each case records the cause its gate gave (`cause`) and counts as caught only for the causes that fit the fault (`expect_cause`: a device parameter, device, net, pin or port-order mismatch in LVS, the rule planted in DRC, the ring or finger in our own rules); a crash, a time-out or an unreadable report is undecided and fails the stage |
+| planted faults | `ziguard.signoff.faults` | `rows/faults.json`: LVS must fail W/L and diode-area copies just past the deck's tolerance, swapped ports, a dropped pin, a mis-sized clamp, a short and an open; the kit's DRC a spacing cut; ZG.guard_ring_closed a deleted guard-ring segment; ZG.pad_clear a PAD strap drawn over a clamp finger; ZG.esd_stripe_area sixteen stripes one grid step off (both forms, each edge, out and in); ZG.guard_ring_closed thirty-six ring gaps (one grid step and 2 um, Activ and Metal1, every ring role); and the fixed cases of `tests/cases/survivors.yaml` (the survivors of a random draw of planted faults, rebuilt on the current layout), each a row `fault_<name>`. Each case records the cause its gate gave (`cause`) and counts as caught only for the causes that fit the fault (`expect_cause`: a device parameter, device, net, pin or port-order mismatch in LVS, the rule planted in DRC, the ring or finger in our own rules); a crash, a time-out or an unreadable report is undecided and fails the stage |
 | checker | `ziguard.check` | `check.json` and the unmet list |
 
 A short report of one run's figures, naming the command and the commit it ran
