@@ -1,6 +1,6 @@
 # lna_input: figures of one flow run
 
-Run: `make DESIGN=lna_input` on commit aa93d01, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
+Run: `make DESIGN=lna_input` on commit 5d26e5c, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
 
 ## The specification's rows
 
@@ -33,6 +33,12 @@ Other rows measured in the run:
 - fault_spacing_cut (fault): true, met
 - fault_wl_past_tolerance (fault): true, met
 - fault_ports_swapped (fault): true, met
+- fault_stripe_size (fault): true, met
+- fault_ring_gap (fault): true, met
+- fault_survivor_vss_stripe_long (fault): true, met
+- fault_survivor_vss_stripe_short (fault): true, met
+- fault_survivor_vdd_stripe_short (fault): true, met
+- fault_survivor_base_ring_open (fault): true, met
 
 Not built yet (27, on the unmet list): lna_s11, lna_nf, lna_s21, lna_supply_current, tlp_clamp_triggers, hbm_2kv_survives, nf_rise, lna_bias_settle, client_lna_laid_out, client_inductors_resonate, datasheet_hbm_model, signoff_post_layout, view_lef, view_veriloga, view_datasheet, sweep_drc_lvs, sweep_cesd_vs_plate, pad_forms_written, cpad_ratio, stacked_pad_fails_cesd, fault_half_clamp_fingers, fault_detector_cap_cut, fault_pad_stacked, ci_runtime, next_sg13hv_pads, next_analog_mux_pad, next_npn13g2_triggers.
 
