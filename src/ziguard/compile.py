@@ -162,7 +162,6 @@ class GateLoadSpec:
                       unit="")
 
     def check(self, kit: Kit | None = None) -> None:
-        check_bounds(self, kit)
         check_gate_finger(self.BLOCK, "w_um", self.w_um, "ng", self.ng, pcell_limit("nmos_minW")(kit or get_kit()),
                           why="the kit's nmos PCell's nmos_minW")
 

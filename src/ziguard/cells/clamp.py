@@ -17,7 +17,7 @@ import klayout.db as db
 
 from .. import route
 from ..kit import Kit, KitError, get_kit, um
-from .base import (Leaf, bounded, box, check_bounds, check_gate_finger, gate_finger_min_um, pcell_limit,
+from .base import (Leaf, bounded, box, check_gate_finger, gate_finger_min_um, pcell_limit,
                    shapes, validate)
 
 # ----------------------------------------------------------------------------
@@ -294,7 +294,6 @@ class ClampFingerParams:
                                     unit="")
 
     def check(self, kit: Kit | None = None) -> None:
-        check_bounds(self, kit)
         kit = kit or get_kit()
         # the VSS band of Metal2 over the device is the gate finger's length
         # tall and reaches over the guard ring on both sides (at least the

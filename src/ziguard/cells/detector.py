@@ -18,7 +18,7 @@ from typing import ClassVar
 import klayout.db as db
 
 from ..kit import Kit, KitError, get_kit, um
-from .base import (Leaf, ParamError, bounded, box, check_bounds, check_gate_finger, fmt_num, gate_finger_min_um,
+from .base import (Leaf, ParamError, bounded, box, check_gate_finger, fmt_num, gate_finger_min_um,
                    pcell_limit, shapes, validate)
 from .clamp import (_bt, eng, fmt_um, leaf_from_props, m2_pad, place_mos, ring_around,
                     rppd_l_for, rppd_r, snap_um, techparams, via_stack)
@@ -74,7 +74,6 @@ class DetectorParams:
                               "the kit's dantenna PCell dantenna_minW .. the compiler's bound")
 
     def check(self, kit: Kit | None = None) -> None:
-        check_bounds(self, kit)
         kit = kit or get_kit()
         b = self.BLOCK
         check_gate_finger(b, "inv_wp_um", self.inv_wp_um, "inv_ngp", self.inv_ngp, gate_finger_min_um("pmos")(kit))

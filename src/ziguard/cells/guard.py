@@ -257,9 +257,9 @@ def guard_ring(layout: db.Layout, kit: Kit, params: dict) -> Leaf:
 
 
 def ring_decl(leaf: Leaf, kit: Kit, role: str) -> RingDecl:
-    """The declaration of the guard_ring `leaf` in the role `role`, read back
-    from its drawn cell: kind, opening and width from its parameters (in the
-    cell's name and ports), the contact count from its contacts."""
+    """The declaration of the guard_ring `leaf` in the role `role`: kind,
+    well, opening and width as guard_ring drew them (kept on the cell in
+    memory), the contact count from its contacts."""
     if role not in RING_ROLES:
         raise ValueError(f"guard ring role {role!r} is not one of {RING_ROLES}")
     drawn = leaf.cell.property("zg_ring")

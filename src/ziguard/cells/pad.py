@@ -10,7 +10,7 @@ from typing import ClassVar
 import klayout.db as db
 
 from ..kit import Kit, um
-from .base import Leaf, ParamError, bounded, check_bounds, fmt_num, shapes, validate
+from .base import Leaf, ParamError, bounded, fmt_num, shapes, validate
 
 FORMS = ("top_metal",)          # "stacked" is on the unmet list, not built
 
@@ -39,7 +39,6 @@ class PadParams:
         if self.form not in FORMS:
             raise ParamError(f"{self.BLOCK}.form = {self.form!r}: this pad form is not built (built: "
                              f"{', '.join(FORMS)})")
-        check_bounds(self, kit)
         if self.tab_w_um > self.size_um:
             raise ParamError(f"{self.BLOCK}.tab_w_um = {fmt_num(self.tab_w_um)} is wider than {self.BLOCK}.size_um = "
                              f"{fmt_num(self.size_um)}: a tab no wider than the pad")

@@ -9,7 +9,7 @@ from typing import ClassVar
 import klayout.db as db
 
 from ..kit import Kit, get_kit, um
-from .base import (Leaf, bounded, box, check_bounds, check_gate_finger, gate_finger_min_um, pcell_limit,
+from .base import (Leaf, bounded, box, check_gate_finger, gate_finger_min_um, pcell_limit,
                    shapes, validate)
 from .clamp import _bt, fmt_um, leaf_from_props, m2_pad, place_mos, ring_around, snap_um
 
@@ -34,7 +34,6 @@ class TriggerParams:
     t_bus_um: float = bounded(0.6, 0.3, "M1_f_w", "the compiler's bound .. the kit's wide-Metal1 width of rule M1.f")
 
     def check(self, kit: Kit | None = None) -> None:
-        check_bounds(self, kit)
         check_gate_finger(self.BLOCK, "w_um", self.w_um, "ng", self.ng,
                           gate_finger_min_um("pmos")(kit or get_kit()))
 

@@ -541,25 +541,8 @@ def _planted_own_case(name: str, rule: str, plant, args: tuple, gds_out: Path, t
     if got is None:
         return undecided_case(name, "fail", "not planted", why, [expect_cause]) | {"rule": rule}
     what, want = got
-    try:
-        rep = run_all(gds_out, get_kit(), top, rules=[rule])
-    except Exception as e:  # noqa: BLE001  a crash of the rule is undecided
-        return undecided_case(name, "fail", what, f"{rule} crashed: {type(e).__name__}: {e}",
-                              [expect_cause]) | {"rule": rule}
-    mine = next((c for c in rep.get("checks", []) if c.get("rule") == rule), None)
-    viol = (mine or {}).get("violations", [])
-    hit = _hits(rule, viol, want)
-    if mine is None or "error" in mine or not isinstance(mine.get("pass"), bool):
-        gate, cause = "undecided", f"{rule} undecided: {(mine or {}).get('error', 'not in the report')}"
-    elif mine["pass"] is False:
-        gate = "fail"
-        cause = (f"{rule}: {hit[0]['reason']}" if hit else
-                 f"{rule} failed elsewhere, not at the fault: " + "; ".join(str(v.get("reason")) for v in viol[:3]))
-    else:
-        gate, cause = "pass", f"{rule} did not fail"
-    case = {"case": name, "what": what, "expect": "fail", "rule": rule, "gate": gate, "cause": cause,
-            "expect_cause": [expect_cause], "reasons": [str(v.get("reason")) for v in viol[:4]]}
-    return _verdict(case, gate == "fail" and bool(hit))
+    return _own_case(name, what, gds_out, top, rule, hit_of=lambda viol: _hits(rule, viol, want),
+                     expect_cause=[expect_cause], rules=[rule])
 
 
 def stripe_cases() -> list[dict]:
@@ -625,15 +608,18 @@ def run_damage_case(c: dict, gds: Path, run_dir: Path, top: str) -> dict:
 
 
 def _own_case(name: str, what: str, gds: Path, top: str, rule: str, instance: str | None = None,
-              areas: list | None = None) -> dict:
-    """Our own rules on a damaged copy: caught ("fail") only when `rule` fails
-    with a violation (naming `instance`, if given; lying inside one of the
-    [x1, y1, x2, y2] um `areas`, if given); another rule failing, `rule`
-    failing elsewhere, or `rule` undecided, is not this fault caught."""
-    expect_cause = [f"{rule} violation" + (f" naming {instance}" if instance else "")
-                    + (" inside the ring that lost its segment" if areas is not None else "")]
+              areas: list | None = None, hit_of=None, expect_cause: list | None = None,
+              rules: list | None = None) -> dict:
+    """Our own rules (all, or `rules`) on a damaged copy: caught ("fail") only
+    when `rule` fails with a violation that reports the fault: one naming
+    `instance`, if given; lying inside one of the [x1, y1, x2, y2] um
+    `areas`, if given; one that `hit_of` (violations -> those that report the
+    fault) keeps, if given. Another rule failing, `rule` failing elsewhere, or
+    `rule` undecided, is not this fault caught."""
+    expect_cause = expect_cause or [f"{rule} violation" + (f" naming {instance}" if instance else "")
+                                    + (" inside the ring that lost its segment" if areas is not None else "")]
     try:
-        own = run_all(gds, get_kit(), top)
+        own = run_all(gds, get_kit(), top, rules=rules)
     except Exception as e:  # noqa: BLE001  a crash of the rules is undecided
         return undecided_case(name, "fail", what, f"{rule}: own rules crashed: {type(e).__name__}: {e}",
                               expect_cause) | {"rule": rule}
@@ -641,6 +627,8 @@ def _own_case(name: str, what: str, gds: Path, top: str, rule: str, instance: st
     viol = (mine or {}).get("violations", [])
     hit = [v for v in viol if (instance is None or v.get("instance") == instance)
            and (areas is None or _inside(v.get("where"), areas))]
+    if hit_of is not None:
+        hit = hit_of(hit)
     if mine is None or "error" in mine or not isinstance(mine.get("pass"), bool):
         gate = "undecided"
         cause = (f"{rule} undecided: {mine['error']}" if mine and "error" in mine else

@@ -288,9 +288,6 @@ def _enclosing_ring(f: _Flat, dev: db.Region, rings, m1: db.Region, cont: db.Reg
     return False, reason
 
 
-RING_LAYERS = ("Activ", "implant", "Metal1", "Cont")
-
-
 def _own(f: _Flat, cell: db.Cell, layer: str, cache: dict) -> db.Region:
     """The `layer` shapes drawn under `cell` (its own coordinates), unmerged."""
     key = (cell.cell_index(), layer)
