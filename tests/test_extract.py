@@ -11,6 +11,10 @@ import pytest
 from ziguard import netlist as N
 from ziguard.kit import get_kit, um
 from ziguard.signoff import extract as X
+from ziguard.signoff import lvsdb as L
+from ziguard.signoff import magic as M
+from ziguard.signoff import rnet as R
+from ziguard import stack as S
 from ziguard.signoff import postlayout as P
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
@@ -52,7 +56,7 @@ def extracted(cell):
 # ---------------------------------------------------------------- C -------
 @pytest.fixture(scope="module")
 def stack():
-    return X.kit_stack(get_kit())
+    return S.kit_stack(get_kit())
 
 
 def _wire_c(tmp: Path, layer: str, w: float, l: float) -> float:
@@ -65,45 +69,45 @@ def _wire_c(tmp: Path, layer: str, w: float, l: float) -> float:
     T = kit.pin_text_layer(layer)
     t.shapes(ly.layer(T.layer, T.datatype)).insert(db.Text("W", db.Trans(db.Vector(um(1), um(w / 2)))))
     ly.write(str(tmp / "w.gds"))
-    ext, _ = X.run_magic_c(tmp / "w.gds", "wire", tmp / "m", kit)
-    return X.parse_ext(ext.read_text()).nodes["W"].c_af * 1e-18
+    ext, _ = M.run_magic_c(tmp / "w.gds", "wire", tmp / "m", kit)
+    return M.parse_ext(ext.read_text()).nodes["W"].c_af * 1e-18
 
 
 @pytest.mark.flow
 @pytest.mark.parametrize("layer,w,l", [("Metal3", 1.0, 200.0), ("Metal1", 2.0, 200.0)])
 def test_wire_c_vs_hand_estimate(tmp_path, stack, layer, w, l):
     c = _wire_c(tmp_path, layer, w, l)
-    est = X.wire_cap_estimate(stack, layer, w, l)
+    est = S.wire_cap_estimate(stack, layer, w, l)
     assert est["parallel_plate_F"] < est["with_fringe_F"]
-    X.check_ratio(f"{layer} wire C", c, est["with_fringe_F"], 1.5)
+    R.check_ratio(f"{layer} wire C", c, est["with_fringe_F"], 1.5)
     for f in (2.0, 0.5):       # a factor of 2 either way is caught
-        with pytest.raises(X.ExtractError):
-            X.check_ratio(f"{layer} wire C", c * f, est["with_fringe_F"], 1.5)
+        with pytest.raises(L.ExtractError):
+            R.check_ratio(f"{layer} wire C", c * f, est["with_fringe_F"], 1.5)
 
 
 def test_check_ratio_edges():
-    X.check_ratio("x", 1.49, 1.0, 1.5)
-    X.check_ratio("x", 1 / 1.49, 1.0, 1.5)
+    R.check_ratio("x", 1.49, 1.0, 1.5)
+    R.check_ratio("x", 1 / 1.49, 1.0, 1.5)
     for bad in (1.51, 1 / 1.51, 0.0, float("nan")):
-        with pytest.raises(X.ExtractError):
-            X.check_ratio("x", bad, 1.0, 1.5)
+        with pytest.raises(L.ExtractError):
+            R.check_ratio("x", bad, 1.0, 1.5)
 
 
 # ---------------------------------------------------------------- R -------
 def test_wire_r_vs_sheet_times_squares(stack):
     for layer, w, l in (("Metal3", 1.0, 200.0), ("Metal1", 0.5, 50.0), ("TopMetal2", 4.0, 100.0)):
-        r = X.wire_resistance_klayout(stack, layer, w, l)
-        est = X.wire_res_estimate(stack, layer, w, l)
-        X.check_ratio(f"{layer} wire R", r, est, 1.05)
-        with pytest.raises(X.ExtractError):
-            X.check_ratio(f"{layer} wire R", 2 * r, est, 1.05)
+        r = R.wire_resistance_klayout(stack, layer, w, l)
+        est = S.wire_res_estimate(stack, layer, w, l)
+        R.check_ratio(f"{layer} wire R", r, est, 1.05)
+        with pytest.raises(L.ExtractError):
+            R.check_ratio(f"{layer} wire R", 2 * r, est, 1.05)
 
 
 def test_r_eff_series_parallel():
     e = [("a", "m", 10.0), ("m", "b", 20.0), ("a", "b", 30.0)]
-    assert X.r_eff(e, {"a"}, {"b"}) == pytest.approx(15.0)
-    with pytest.raises(X.ExtractError):
-        X.r_eff([("a", "m", 1.0), ("x", "b", 1.0)], {"a"}, {"b"})
+    assert R.r_eff(e, {"a"}, {"b"}) == pytest.approx(15.0)
+    with pytest.raises(L.ExtractError):
+        R.r_eff([("a", "m", 1.0), ("x", "b", 1.0)], {"a"}, {"b"})
 
 
 # ----------------------------------------------------------- .ext parsing --
@@ -118,30 +122,30 @@ cap "A" "VSS" 10
 
 
 def test_parse_ext_and_garbles():
-    e = X.parse_ext(EXT_OK)
+    e = M.parse_ext(EXT_OK)
     assert e.nodes["A"].c_af == 1000 and e.substrate.name == "VSS" and e.lscale == 0.5
     for bad in (EXT_OK + "bogus 1 2\n", EXT_OK + "use sub sub_0 1 0 0 0 1 0\n",
                 EXT_OK.replace("scale 1000 1 0.5\n", ""), EXT_OK.replace('1 1000 0 0 m1', '1 x 0 0 m1'), ""):
-        with pytest.raises(X.ExtractError):
-            X.parse_ext(bad)
+        with pytest.raises(L.ExtractError):
+            M.parse_ext(bad)
 
 
 def test_missing_magic_output_raises(tmp_path, monkeypatch):
     class R:
         returncode, stdout, stderr = 0, "", ""
-    monkeypatch.setattr(X, "_magic", lambda *a, **k: R())
+    monkeypatch.setattr(M, "_magic", lambda *a, **k: R())
     (tmp_path / "f.gds").write_bytes(b"")
-    with pytest.raises(X.ExtractError, match="wrote no"):
-        X.run_magic_c(tmp_path / "f.gds", "c", tmp_path / "w", get_kit())
+    with pytest.raises(L.ExtractError, match="wrote no"):
+        M.run_magic_c(tmp_path / "f.gds", "c", tmp_path / "w", get_kit())
     R.returncode = -11
-    with pytest.raises(X.ExtractError, match="segmentation"):
-        X.run_magic_r(tmp_path / "f.gds", "c", tmp_path / "w2", get_kit())
+    with pytest.raises(L.ExtractError, match="segmentation"):
+        M.run_magic_r(tmp_path / "f.gds", "c", tmp_path / "w2", get_kit())
 
 
 def test_missing_magic_binary_raises(monkeypatch):
-    monkeypatch.setattr(X.shutil, "which", lambda n: None)
-    with pytest.raises(X.ExtractError, match="not installed"):
-        X.magic_version()
+    monkeypatch.setattr(M.shutil, "which", lambda n: None)
+    with pytest.raises(L.ExtractError, match="not installed"):
+        M.magic_version()
 
 
 # ---------------------------------------------------------- the test cell --
@@ -154,7 +158,7 @@ def test_report_sections(extracted):
     c = rep["capacitance"]["to_ground_F"]
     assert set(c) == {"IN", "G", "D"}
     # IN carries the 200 um Metal3 wire: at least its hand estimate / 1.5
-    est = X.wire_cap_estimate(X.kit_stack(get_kit()), "Metal3", EC.LONG_WIRE_W_UM, EC.LONG_WIRE_L_UM)
+    est = S.wire_cap_estimate(S.kit_stack(get_kit()), "Metal3", EC.LONG_WIRE_W_UM, EC.LONG_WIRE_L_UM)
     assert c["IN"] > est["with_fringe_F"] / 1.5
     ohm = rep["resistance"]["ohm"]
     # every non-bulk terminal has a figure and a tool
@@ -163,7 +167,7 @@ def test_report_sections(extracted):
     assert "$4.B" not in ohm.get("VSS", {})
     # the IN route holds the long wire: at least sheet x squares
     kl = rep["resistance"]["klayout_ohm"]["IN"]["$2.rppd_2"]
-    assert kl > X.wire_res_estimate(X.kit_stack(get_kit()), "Metal3", EC.LONG_WIRE_W_UM, EC.LONG_WIRE_L_UM)
+    assert kl > S.wire_res_estimate(S.kit_stack(get_kit()), "Metal3", EC.LONG_WIRE_W_UM, EC.LONG_WIRE_L_UM)
     assert rep["resistance"]["tool_per_terminal"]["G"]["$3.C"] == "klayout.pex RNetExtractor"
 
 
@@ -182,30 +186,30 @@ class _FakeLvs:
 
 def test_unmapped_node_with_c_fails():
     types = {"m1": "metal1", "ppd": "active"}
-    with pytest.raises(X.ExtractError, match="maps onto no LVS net"):
-        X.map_capacitance(X.parse_ext(EXT_OK), _FakeLvs(), types, "VSS")
+    with pytest.raises(L.ExtractError, match="maps onto no LVS net"):
+        M.map_capacitance(M.parse_ext(EXT_OK), _FakeLvs(), types, "VSS")
     # just below the trivial limit: dropped, and said in the notes
     small = EXT_OK.replace('"A" 1 1000', '"A" 1 9').replace('"VSS" 10', '"VSS" 0.5')
-    sec, notes, _ = X.map_capacitance(X.parse_ext(small), _FakeLvs(), types, "VSS")
+    sec, notes, _ = M.map_capacitance(M.parse_ext(small), _FakeLvs(), types, "VSS")
     assert sec["to_ground_F"] == {} and any("dropped" in n for n in notes)
     # just above it: fails
     big = EXT_OK.replace('"A" 1 1000', '"A" 1 11').replace('"VSS" 10', '"VSS" 0.5')
-    with pytest.raises(X.ExtractError):
-        X.map_capacitance(X.parse_ext(big), _FakeLvs(), types, "VSS")
+    with pytest.raises(L.ExtractError):
+        M.map_capacitance(M.parse_ext(big), _FakeLvs(), types, "VSS")
     # probed onto net N: node C and its coupling to the substrate both go to ground
-    sec, _, m = X.map_capacitance(X.parse_ext(EXT_OK), _FakeLvs("N"), types, "VSS")
+    sec, _, m = M.map_capacitance(M.parse_ext(EXT_OK), _FakeLvs("N"), types, "VSS")
     assert m["A"] == "N" and sec["to_ground_F"]["N"] == pytest.approx(1010e-18, rel=1e-9)
 
 
 def test_substrate_is_ground():
-    ext = X.parse_ext(EXT_OK.replace('substrate "VSS"', 'substrate "G"'))
-    sec, _, m = X.map_capacitance(ext, _FakeLvs("N"), {"m1": "metal1"}, "VSS")
+    ext = M.parse_ext(EXT_OK.replace('substrate "VSS"', 'substrate "G"'))
+    sec, _, m = M.map_capacitance(ext, _FakeLvs("N"), {"m1": "metal1"}, "VSS")
     assert m["G"] == "VSS" and sec["to_ground_F"]["N"] == pytest.approx(1010e-18, rel=1e-9)
 
 
 def test_unknown_tile_type_fails():
-    with pytest.raises(X.ExtractError, match="tile type"):
-        X.map_capacitance(X.parse_ext(EXT_OK), _FakeLvs("N"), {}, "VSS")
+    with pytest.raises(L.ExtractError, match="tile type"):
+        M.map_capacitance(M.parse_ext(EXT_OK), _FakeLvs("N"), {}, "VSS")
 
 
 @pytest.mark.flow
@@ -327,7 +331,7 @@ def test_combined_esd_devices_keep_every_stripe_as_a_port(tmp_path):
     cir, lvsdb = _lvs(gds, sp, tmp_path / "lvs")
     # terminals() alone, on the LVS database (the layer identification that
     # LvsDb's constructor also does is tested on the extraction test cell)
-    lvs = X.LvsDb.__new__(X.LvsDb)
+    lvs = L.LvsDb.__new__(L.LvsDb)
     lvs.l2n = db.LayoutVsSchematic()
     lvs.l2n.read(str(lvsdb))
     lvs.circuit = lvs.l2n.netlist().circuit_by_name("zg_x3")

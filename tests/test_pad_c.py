@@ -8,6 +8,9 @@ import pytest
 
 from ziguard import netlist as N
 from ziguard.signoff import extract as X
+from ziguard.signoff import junction as J
+from ziguard.signoff import lvsdb as L
+from ziguard.signoff import magic as M
 
 # A made-up Magic .ext: PAD's metal (node PAD), a piece of it Magic names
 # otherwise (a_1, probed onto PAD), VDD and the substrate VSS. Units: aF x 1.
@@ -38,12 +41,12 @@ class _Lvs:
 
 
 def _section(ext_text):
-    sec, _, _ = X.map_capacitance(X.parse_ext(ext_text), _Lvs(), {"m1": "metal1", "ppd": "active"}, "VSS")
+    sec, _, _ = M.map_capacitance(M.parse_ext(ext_text), _Lvs(), {"m1": "metal1", "ppd": "active"}, "VSS")
     return sec
 
 
 def test_pad_wiring_c_from_a_made_up_magic_report():
-    got = X.pad_wiring_c(_section(EXT), "PAD")
+    got = J.pad_wiring_c(_section(EXT), "PAD")
     # by hand: PAD node 20000 + a_1 node 3000 + PAD-VSS 1000 to ground; PAD-VDD 4000 + a_1-VDD 500 coupling
     expect = (20000 + 3000 + 1000 + 4000 + 500) * 1e-18
     assert got["total_F"] == pytest.approx(expect, rel=1e-12)
@@ -61,15 +64,15 @@ def test_a_report_without_pad_fails():
 
         def probe(self, x, y, plane):
             return "VDD"
-    sec, _, _ = X.map_capacitance(X.parse_ext(no_pad), Lvs(), {"m1": "metal1", "ppd": "active"}, "VSS")
-    with pytest.raises(X.ExtractError, match="PAD"):
-        X.pad_wiring_c(sec, "PAD")
-    with pytest.raises(X.ExtractError):
-        X.pad_wiring_c({"to_ground_F": {"PAD": 1e-15}}, "PAD")          # no coupling section
-    with pytest.raises(X.ExtractError, match="finite"):
-        X.pad_wiring_c({"ground_net": "VSS", "to_ground_F": {"PAD": float("nan")}, "coupling_F": {}}, "PAD")
-    with pytest.raises(X.ExtractError, match="two nets"):
-        X.pad_wiring_c({"ground_net": "VSS", "to_ground_F": {"PAD": 1e-15}, "coupling_F": {"PAD": 1e-15}}, "PAD")
+    sec, _, _ = M.map_capacitance(M.parse_ext(no_pad), Lvs(), {"m1": "metal1", "ppd": "active"}, "VSS")
+    with pytest.raises(L.ExtractError, match="PAD"):
+        J.pad_wiring_c(sec, "PAD")
+    with pytest.raises(L.ExtractError):
+        J.pad_wiring_c({"to_ground_F": {"PAD": 1e-15}}, "PAD")          # no coupling section
+    with pytest.raises(L.ExtractError, match="finite"):
+        J.pad_wiring_c({"ground_net": "VSS", "to_ground_F": {"PAD": float("nan")}, "coupling_F": {}}, "PAD")
+    with pytest.raises(L.ExtractError, match="two nets"):
+        J.pad_wiring_c({"ground_net": "VSS", "to_ground_F": {"PAD": 1e-15}, "coupling_F": {"PAD": 1e-15}}, "PAD")
 
 
 LVS_NET = """.SUBCKT spine PAD T VDD VSS
@@ -84,11 +87,11 @@ D$5 VSS G dantenna A=0.6084p P=3.12u m=1
 
 def test_esd_diodes_on_pad_are_counted():
     sc = N.parse(LVS_NET).subckt("spine")
-    assert X.esd_on_net(sc, "PAD") == {"diodevss_2kv": 3, "diodevdd_2kv": 1}
-    assert X.esd_on_net(sc, "T") == {"diodevdd_2kv": 1}
+    assert J.esd_on_net(sc, "PAD") == {"diodevss_2kv": 3, "diodevdd_2kv": 1}
+    assert J.esd_on_net(sc, "T") == {"diodevdd_2kv": 1}
     bad = N.parse(LVS_NET.replace("m=2", "m=1.5")).subckt("spine")
-    with pytest.raises(X.ExtractError, match="multiplier"):
-        X.esd_on_net(bad, "PAD")
+    with pytest.raises(L.ExtractError, match="multiplier"):
+        J.esd_on_net(bad, "PAD")
 
 
 def _model(kit, name):
@@ -106,7 +109,7 @@ def _dev_a(kit, sub):
 def test_junction_c_against_the_model_parameters(kit, tmp_path):
     """ngspice's figure against cj0 x area x (1 + V/vj)^-m with the series rs
     folded in (Im Y of rs in series with C), all read from the kit's file."""
-    got = X.esd_junction_c(kit, ["diodevdd_2kv", "diodevss_2kv"], 0.5, 2.44e9, tmp_path / "r")
+    got = J.esd_junction_c(kit, ["diodevdd_2kv", "diodevss_2kv"], 0.5, 2.44e9, tmp_path / "r")
     import math
     w = 2 * math.pi * 2.44e9
     for sub, mod in (("diodevdd_2kv", "diodevdd_mod"), ("diodevss_2kv", "diodevss_mod")):
@@ -120,19 +123,19 @@ def test_junction_c_against_the_model_parameters(kit, tmp_path):
 
 def test_pad_c_section_sums_count_times_model(kit, tmp_path):
     sc = N.parse(LVS_NET).subckt("spine")
-    sec = X.pad_c_section(_section(EXT), sc, kit, "PAD", 0.5, 2.44e9, tmp_path / "r")
+    sec = J.pad_c_section(_section(EXT), sc, kit, "PAD", 0.5, 2.44e9, tmp_path / "r")
     j = sec["junction"]
     assert j["total_F"] == pytest.approx(3 * j["per_device_F"]["diodevss_2kv"] + j["per_device_F"]["diodevdd_2kv"])
     assert j["stripes"] == 4 and "ngspice" in j["tool"] and sec["wiring"]["tool"] == "magic"
-    with pytest.raises(X.ExtractError, match="no ESD diode"):
-        X.pad_c_section(_section(EXT), N.parse(LVS_NET).subckt("spine"), kit, "VDD", 0.5, 2.44e9, tmp_path / "r2")
+    with pytest.raises(L.ExtractError, match="no ESD diode"):
+        J.pad_c_section(_section(EXT), N.parse(LVS_NET).subckt("spine"), kit, "VDD", 0.5, 2.44e9, tmp_path / "r2")
 
 
 def test_junction_c_fails_without_the_model_file(kit, tmp_path, monkeypatch):
     from ziguard.kit import Kit
     monkeypatch.setattr(Kit, "models", property(lambda self: tmp_path / "nomodels"), raising=False)
-    with pytest.raises(X.ExtractError, match="missing"):
-        X.esd_junction_c(kit, ["diodevdd_2kv"], 0.5, 2.44e9, tmp_path / "r")
+    with pytest.raises(L.ExtractError, match="missing"):
+        J.esd_junction_c(kit, ["diodevdd_2kv"], 0.5, 2.44e9, tmp_path / "r")
 
 
 def test_extract_cli_fails_on_a_spec_without_the_pad_bias(tmp_path, capsys):
@@ -147,6 +150,6 @@ def test_extract_refuses_a_pad_net_that_is_no_port(tmp_path):
     for f in ("g.gds", "n.cir", "d.lvsdb"):
         (tmp_path / f).write_text("x")
     (tmp_path / "n.cir").write_text(".SUBCKT x A B\n.ENDS x\n")
-    with pytest.raises(X.ExtractError, match="pad net PAD"):
+    with pytest.raises(L.ExtractError, match="pad net PAD"):
         X.extract(tmp_path / "g.gds", tmp_path / "n.cir", tmp_path / "d.lvsdb", tmp_path / "o", "x", ["A", "B"],
                   pad_net="PAD", pad_bias_v=0.5, f0_hz=2.44e9)

@@ -12,7 +12,7 @@ from ziguard.check import load_table
 from ziguard.route import (CLASS_ORDER, Lane, plan_lanes, sheet_and_via_r, strap_r, via_cuts,
                            stack_r)
 from ziguard.signoff import paths as P
-from ziguard.signoff.extract import ExtractError
+from ziguard.signoff.lvsdb import ExtractError
 from ziguard.signoff.summary import SummaryError, router_judged
 
 

@@ -16,6 +16,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .kit import Kit
+from .stack import kit_stack
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]  # VIAS[i] joins METALS[i], METALS[i+1]
@@ -163,7 +164,6 @@ class Lane:
 def sheet_and_via_r(kit: Kit) -> tuple[dict, dict]:
     """The kit's metal sheet resistance (ohm/sq) and via resistance (ohm per
     cut), from its ITF file (read by the extraction's stack reader)."""
-    from .signoff.extract import kit_stack
     st = kit_stack(kit)
     return dict(st.rsq), dict(st.via_r)
 

@@ -29,8 +29,9 @@ import klayout.db as db
 
 from ..kit import Kit
 from ..route import CLASS_ORDER
-from .extract import (BULK_TERMINALS, METALS, VIAS, ExtractError, LvsDb, Stack, _labels,
-                      _terminal_port, net_geo, r_eff, rx_tech)
+from ..stack import Stack
+from .lvsdb import BULK_TERMINALS, ExtractError, LvsDb, _labels
+from .rnet import _terminal_port, net_geo, r_eff, rx_tech
 
 # (instance kind, device class, net) -> class name: the extraction's own
 # reading of the router's classes (route.PATH_CLASSES names them by leaf port

@@ -1,0 +1,432 @@
+"""Magic on the flattened layout: its batch runs (C with coupling, extresist)
+with a record of how each ended, the reader of its .ext file, the mapping
+of its C onto the nets of the kit's LVS, and the R of its extresist network.
+"""
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import netlist as nlmod
+from ..kit import Kit
+from .lvsdb import BULK_TERMINALS, ExtractError, LvsDb
+from .rnet import r_eff
+
+MAGIC_TIMEOUT_S = 600
+TRIVIAL_C_F = 1e-17           # an unmapped Magic node above 0.01 fF is a failure
+# the same as BULK_TERMINALS, by pin position in the models' (and Magic's) subcircuit pin order
+MAGIC_BULK_PINS = {"sg13_lv_nmos": {3}, "sg13_lv_pmos": {3}, "sg13_hv_nmos": {3}, "sg13_hv_pmos": {3},
+                   "rppd": {2}, "rsil": {2}, "rhigh": {2}, "dantenna": {0}, "dpantenna": {1}}
+
+
+def _magic(kit: Kit, workdir: Path, script: str, timeout: int) -> subprocess.CompletedProcess:
+    exe = shutil.which("magic")
+    if not exe:
+        raise ExtractError("magic is not installed")
+    if not kit.magicrc.is_file():
+        raise ExtractError(f"kit magicrc missing: {kit.magicrc}")
+    (workdir / "run.tcl").write_text(script)
+    try:
+        return subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), "run.tcl"],
+                              cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        raise ExtractError(f"magic timed out after {timeout} s in {workdir}") from e
+
+
+def magic_version() -> str:
+    exe = shutil.which("magic")
+    if not exe:
+        raise ExtractError("magic is not installed")
+    r = subprocess.run([exe, "--version"], capture_output=True, text=True, timeout=30)
+    return r.stdout.strip() or r.stderr.strip()
+
+
+def without_esd_stripes(flat_gds: Path, cell: str, out: Path, kit: Kit) -> tuple[Path, int]:
+    """A copy for Magic's C run with the ESD diodes' PAD stripes' diffusion and
+    contacts removed. Magic does not know the ESD diodes, so it would count the
+    stripe's junction C as a parasitic of PAD, while the kit's diode model
+    holds that junction C already (DEV_A, cj0). The metal over the stripe stays."""
+    from .own_rules import _Flat, _stripes
+    f = _Flat(flat_gds, kit, cell)
+    stripes = db.Region()
+    for _form, poly, _holders in _stripes(f):
+        stripes.insert(poly)
+    ly = f.layout
+    for name in ("Activ", "Cont", "pSD", "nSD"):
+        li = kit.layer(name)
+        idx = ly.find_layer(li.layer, li.datatype)
+        if idx is None:
+            continue
+        r = db.Region(f.top.shapes(idx)) - stripes
+        f.top.shapes(idx).clear()
+        f.top.shapes(idx).insert(r)
+    ly.write(str(out))
+    return out, stripes.count()
+
+
+def magic_run_status(returncode: int | None) -> str:
+    """A Magic run's status from its exit code: "ok" (0), "timed out" (None),
+    "crashed (signal N[, name])" for a death by signal (negative code, or
+    128 + N from a shell), "failed (exit N)" for any other code."""
+    import signal
+    if returncode is None:
+        return "timed out"
+    if returncode == 0:
+        return "ok"
+    sig = -returncode if returncode < 0 else (returncode - 128 if 128 < returncode < 160 else None)
+    if sig:
+        try:
+            name = signal.Signals(sig).name
+        except ValueError:
+            name = ""
+        names = {"SIGSEGV": "segmentation fault", "SIGABRT": "abort", "SIGKILL": "killed",
+                 "SIGBUS": "bus error"}
+        return f"crashed (signal {sig}" + (f", {names.get(name, name)}" if name else "") + ")"
+    return f"failed (exit {returncode})"
+
+
+def _magic_batch(flat_gds: Path, cell: str, workdir: Path, kit: Kit, steps: str, what: str,
+                 log: str, outputs: list[str], timeout: int, runs: list | None = None) -> list[Path]:
+    """One Magic batch run on a copy of the flat layout: load the cell, run
+    `steps`, quit. Raises when Magic exits non-zero (a crash named as such),
+    times out or an expected output is missing or empty; returns the outputs'
+    paths. With `runs`, appends a record of the run whatever its outcome:
+    {"what", "workdir", "log", "exit_code", "status": "ok" | "crashed (...)" |
+    "failed (...)" | "timed out" | "no output", "error"}."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    rec = {"what": what, "workdir": str(workdir), "log": str(workdir / log), "exit_code": None,
+           "status": "not started", "error": None}
+    if runs is not None:
+        runs.append(rec)
+    try:
+        shutil.copy(flat_gds, workdir / "flat.gds")
+        script = f"gds read flat.gds\nload {cell}\nselect top cell\n{steps}\nquit -noprompt\n"
+        try:
+            r = _magic(kit, workdir, script, timeout)
+        except ExtractError as e:
+            rec["status"] = "timed out" if "timed out" in str(e) else "failed (not started)"
+            raise
+        rec["exit_code"] = r.returncode
+        rec["status"] = magic_run_status(r.returncode)
+        (workdir / log).write_text(r.stdout + r.stderr)
+        if r.returncode != 0:
+            raise ExtractError(f"{what} exited {r.returncode}: {rec['status']} (log {workdir / log})")
+        paths = [workdir / f for f in outputs]
+        for f in paths:
+            if not f.is_file() or f.stat().st_size == 0:
+                rec["status"] = "no output"
+                raise ExtractError(f"{what} wrote no {f.name} (log {workdir / log})")
+        return paths
+    except Exception as e:
+        rec["error"] = str(e)
+        if rec["status"] in ("not started", "ok"):
+            rec["status"] = f"failed ({type(e).__name__})"
+        raise
+
+
+def run_magic_c(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
+                timeout: int = MAGIC_TIMEOUT_S, runs: list | None = None) -> tuple[Path, Path]:
+    """Magic C extraction with coupling caps; returns (.ext, ext2spice netlist).
+    With `runs`, the run's record is appended (_magic_batch)."""
+    steps = f"""extract do local
+extract do capacitance
+extract do coupling
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o {cell}.magic.spice"""
+    ext, sp = _magic_batch(flat_gds, cell, workdir, kit, steps, "magic C extraction", "magic_c.log",
+                           [f"{cell}.ext", f"{cell}.magic.spice"], timeout, runs)
+    return ext, sp
+
+
+def run_magic_r(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
+                timeout: int = MAGIC_TIMEOUT_S, runs: list | None = None) -> tuple[Path, Path, int]:
+    """Magic extresist; returns (.res.ext, netlist with R, exit code). Raises on a
+    crash. With `runs`, the run's record is appended (_magic_batch)."""
+    steps = f"""extract do local
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o {cell}.res.spice"""
+    rx, sp = _magic_batch(flat_gds, cell, workdir, kit, steps, "magic extresist", "magic_r.log",
+                          [f"{cell}.res.ext", f"{cell}.res.spice"], timeout, runs)
+    return rx, sp, 0
+
+
+
+@dataclass
+class ExtNode:
+    name: str
+    c_af: float
+    x: int
+    y: int
+    type: str
+
+
+@dataclass
+class ExtDevice:
+    kind: str
+    model: str
+    names: list[str]            # quoted node names in record order
+
+
+@dataclass
+class ExtData:
+    lscale: float               # centimicrons per Magic unit
+    cscale: float
+    nodes: dict[str, ExtNode]
+    substrate: ExtNode | None
+    caps: list[tuple[str, str, float]]
+    devices: list[ExtDevice]
+    equiv: list[tuple[str, str]] = field(default_factory=list)
+
+    def point_dbu(self, n: ExtNode, dbu: float = 0.001) -> tuple[int, int]:
+        f = self.lscale * 0.01 / dbu
+        return int(round(n.x * f)), int(round(n.y * f))
+
+
+_KNOWN_RECORDS = {"timestamp", "version", "tech", "style", "scale", "resistclasses", "parameters",
+                  "attr", "port", "killnode", "subcap", "distance", "resist", "abstract"}
+
+
+def parse_ext(text: str) -> ExtData:
+    """Read a flat Magic .ext file. An unknown record raises."""
+    nodes: dict[str, ExtNode] = {}
+    sub = None
+    caps, devs, equiv = [], [], []
+    lscale = cscale = None
+    for i, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s:
+            continue
+        tok = _ext_tokens(s)
+        rec = tok[0]
+        try:
+            if rec == "scale":
+                cscale, lscale = float(tok[2]), float(tok[3])
+            elif rec in ("node", "substrate"):
+                n = ExtNode(tok[1], float(tok[3]), int(tok[4]), int(tok[5]), tok[6])
+                if rec == "substrate":
+                    sub = n
+                nodes[n.name] = n
+            elif rec == "cap":
+                caps.append((tok[1], tok[2], float(tok[3])))
+            elif rec == "equiv":
+                equiv.append((tok[1], tok[2]))
+            elif rec == "device":
+                names = [t[1:-1] for t in re.findall(r'"[^"]*"', s)]
+                devs.append(ExtDevice(tok[1], tok[2], names))
+            elif rec in ("use", "merge"):
+                raise ExtractError(f".ext line {i}: '{rec}' record: the layout was not flat")
+            elif rec in ("fet",):
+                raise ExtractError(f".ext line {i}: old-style fet record not handled")
+            elif rec not in _KNOWN_RECORDS:
+                raise ExtractError(f".ext line {i}: unknown record {rec!r}")
+        except (IndexError, ValueError) as e:
+            raise ExtractError(f".ext line {i}: cannot read {s[:80]!r}: {e}") from e
+    if lscale is None:
+        raise ExtractError(".ext has no scale record")
+    if not nodes:
+        raise ExtractError(".ext has no nodes")
+    return ExtData(lscale, cscale, nodes, sub, caps, devs, equiv)
+
+
+def _ext_tokens(s: str) -> list[str]:
+    return [t[1:-1] if t.startswith('"') else t for t in re.findall(r'"[^"]*"|\S+', s)]
+
+
+def magic_type_planes(kit: Kit) -> dict[str, str]:
+    """Every Magic tile type name and alias of the kit's tech file -> its plane."""
+    tech = kit.magicrc.parent / "ihp-sg13g2.tech"
+    if not tech.is_file():
+        raise ExtractError(f"kit Magic tech file missing: {tech}")
+    out: dict[str, str] = {}
+    inside = False
+    for line in tech.read_text(errors="replace").splitlines():
+        s = line.strip()
+        if s == "types":
+            inside = True
+            continue
+        if inside and s == "end":
+            break
+        if inside and s and not s.startswith("#"):
+            plane, names = s.lstrip("-").split(None, 1)
+            for n in names.split(","):
+                out[n.strip()] = plane
+    if not out:
+        raise ExtractError(f"no types section in {tech}")
+    return out
+
+
+
+def map_capacitance(ext: ExtData, lvs: LvsDb, types: dict[str, str], ground_net: str,
+                    trivial_f: float = TRIVIAL_C_F) -> tuple[dict, list[str], dict[str, str]]:
+    """Magic node C and coupling onto LVS nets. Returns (section, notes, node map)."""
+    notes: list[str] = []
+    pins = set(lvs.pins())
+    # resistor bodies: Magic node of an rsubckt record between its two terminals
+    bodies: dict[str, tuple[str, str]] = {}
+    for d in ext.devices:
+        if d.kind == "rsubckt" and len(d.names) >= 4:
+            bodies[d.names[1]] = (d.names[2], d.names[3])
+    alias = {}
+    for a, b in ext.equiv:
+        alias[b] = a
+    mapping: dict[str, str] = {}
+    unmapped: list[str] = []
+    for name, n in ext.nodes.items():
+        if name in bodies:
+            continue
+        if name in pins:
+            mapping[name] = name
+            continue
+        if ext.substrate is not None and name == ext.substrate.name:
+            if name in pins and name != ground_net:
+                raise ExtractError(f"Magic's substrate node is pin {name}, not the ground net {ground_net}")
+            mapping[name] = ground_net
+            continue
+        x, y = ext.point_dbu(n)
+        plane = types.get(n.type)
+        if plane is None:
+            raise ExtractError(f"Magic node {name}: tile type {n.type!r} not in the kit's tech file")
+        got = lvs.probe(x + 2, y + 2, plane)
+        if got is None:
+            unmapped.append(name)
+        else:
+            mapping[name] = got
+
+    def net_of(magic_name: str) -> list[tuple[str, float]]:
+        """LVS net(s) and weight for a Magic node name; resistor bodies split half/half."""
+        magic_name = alias.get(magic_name, magic_name)
+        if magic_name in bodies:
+            a, b = bodies[magic_name]
+            return [(mapping.get(a, "?" + a), 0.5), (mapping.get(b, "?" + b), 0.5)]
+        return [(mapping.get(magic_name, "?" + magic_name), 1.0)]
+
+    scale = ext.cscale * 1e-18     # .ext capacitance unit: attofarads x cscale
+    ground: dict[str, float] = {}
+    coupling: dict[str, float] = {}
+    lost = 0.0
+    sub_name = ext.substrate.name if ext.substrate else None
+    for name, n in ext.nodes.items():
+        if name == sub_name:
+            continue
+        c = n.c_af * scale
+        for net, w in net_of(name):
+            if net.startswith("?"):
+                if c * w > trivial_f:
+                    raise ExtractError(f"Magic node {name} ({c * 1e15:.4g} fF) maps onto no LVS net")
+                lost += c * w
+                continue
+            if net != ground_net:
+                ground[net] = ground.get(net, 0.0) + c * w
+    for a, b, caf in ext.caps:
+        c = caf * scale
+        for na, wa in net_of(a):
+            for nb, wb in net_of(b):
+                cc = c * wa * wb
+                if na.startswith("?") or nb.startswith("?"):
+                    if cc > trivial_f:
+                        raise ExtractError(f"coupling {a}-{b} ({cc * 1e15:.4g} fF) maps onto no LVS net")
+                    lost += cc
+                    continue
+                if na == nb:
+                    continue
+                if nb == ground_net:
+                    ground[na] = ground.get(na, 0.0) + cc
+                elif na == ground_net:
+                    ground[nb] = ground.get(nb, 0.0) + cc
+                else:
+                    key = "|".join(sorted((na, nb)))
+                    coupling[key] = coupling.get(key, 0.0) + cc
+    if unmapped:
+        notes.append(f"Magic nodes on no LVS net, each below {trivial_f * 1e15:g} fF, dropped: "
+                     f"{sorted(unmapped)} ({lost * 1e15:.4g} fF in all)")
+    if bodies:
+        notes.append("Magic resistor-body nodes (the rppd body) have their C split half to each "
+                     f"resistor terminal: {sorted(bodies)}")
+    section = {"ground_net": ground_net,
+               "to_ground_F": {k: ground[k] for k in sorted(ground)},
+               "coupling_F": {k: coupling[k] for k in sorted(coupling)},
+               "tool": "magic",
+               "method": "extract all with coupling caps; ext2spice cthresh 0; node C to the "
+                         f"substrate node ({sub_name}) taken as C to {ground_net}"}
+    return section, notes, {**mapping, **{b: "body" for b in bodies}}
+
+
+
+def magic_star(res_spice: Path, res_ext: Path, node_map: dict[str, str], lvs: LvsDb,
+               ext: ExtData) -> dict[str, dict[str, float]]:
+    """Star R per LVS net from Magic's extresist network: pin node -> each terminal node."""
+    net = nlmod.parse(res_spice.read_text())
+    sc = next(iter(net.subckts.values()))
+    pos: dict[str, tuple[int, int]] = {}
+    f = ext.lscale * 0.01 / 0.001
+    for line in res_ext.read_text().splitlines():
+        t = _ext_tokens(line.strip()) if line.strip() else []
+        if t and t[0] == "rnode":
+            pos[t[1]] = (int(round(int(t[4]) * f)), int(round(int(t[5]) * f)))
+    edges: dict[str, list] = {}
+    for el in sc.elements:
+        if el.kind == "R" and el.model is None:
+            base = el.nodes[0].split(".")[0]
+            edges.setdefault(base, []).append((el.nodes[0], el.nodes[1], nlmod.value(el.value)))
+    terms = lvs.terminals()
+    found: dict[str, list[tuple[str, str]]] = {}      # magic base net -> [(node, lvs terminal)]
+    for el in sc.elements:
+        if el.kind != "X":
+            continue
+        bulk = MAGIC_BULK_PINS.get(el.model or "", set())
+        for k, node in enumerate(el.nodes):
+            if "." not in node or k in bulk:
+                continue
+            base = node.split(".")[0]
+            lnet = node_map.get(base)
+            if lnet is None or lnet == "body" or base not in edges:
+                continue
+            if node not in pos:
+                raise ExtractError(f"Magic terminal node {node} has no position in {res_ext.name}")
+            x, y = pos[node]
+            best, bd = None, None
+            for dname, cls, tname, tnet, shapes in terms:
+                if tnet != lnet or cls != el.model or tname in BULK_TERMINALS.get(cls, ()):
+                    continue
+                dist = min(_dist(r, x, y) for r in shapes.values())
+                if bd is None or dist < bd:
+                    best, bd = f"{dname}.{tname}", dist
+            if best is not None:      # None: a bulk terminal
+                found.setdefault(base, []).append((node, best))
+    out: dict[str, dict[str, float]] = {}
+    for base, lst in found.items():
+        nodes = {a for a, _, _ in edges[base]} | {b for _, b, _ in edges[base]}
+        center = base if base in nodes else lst[0][0]
+        lnet = node_map[base]
+        # a terminal Magic splits in several places (a multi-finger device's
+        # source strips) is one terminal: its Magic nodes are shorted together
+        by_key: dict[str, set[str]] = {}
+        for node, key in lst:
+            by_key.setdefault(key, set()).add(node)
+        for key, tnodes in by_key.items():
+            out.setdefault(lnet, {})[key] = r_eff(edges[base], {center}, tnodes)
+    return out
+
+
+def _dist(r: db.Region, x: int, y: int) -> float:
+    b = r.bbox()
+    dx = max(b.left - x, 0, x - b.right)
+    dy = max(b.bottom - y, 0, y - b.top)
+    return math.hypot(dx, dy)
+
+
