@@ -12,6 +12,7 @@ from ziguard.check import load_table
 from ziguard.route import (CLASS_ORDER, Lane, plan_lanes, sheet_and_via_r, strap_r, via_cuts,
                            stack_r)
 from ziguard.signoff import paths as P
+from ziguard.signoff import lvsdb as L
 from ziguard.signoff.lvsdb import ExtractError
 from ziguard.signoff.summary import SummaryError, router_judged
 
@@ -138,11 +139,11 @@ def test_pad_has_no_tab_and_pins_have_shapes(kit, tmp_path):
 # ------------------------------------------------------- the verdict -----
 def test_pin_tiles_cover_the_pin_in_strips():
     poly = db.Polygon(db.Box(0, 0, 100000, 10000))
-    tiles = P.pin_tiles(poly)
+    tiles = L.pin_tiles(poly)
     assert sum(t.area() for t in tiles) == poly.area()
-    assert max(t.bbox().width() for t in tiles) <= P.PIN_TILE
-    tall = P.pin_tiles(db.Polygon(db.Box(0, 0, 3000, 40000)))
-    assert max(t.bbox().height() for t in tall) <= P.PIN_TILE
+    assert max(t.bbox().width() for t in tiles) <= L.PIN_TILE
+    tall = L.pin_tiles(db.Polygon(db.Box(0, 0, 3000, 40000)))
+    assert max(t.bbox().height() for t in tall) <= L.PIN_TILE
 
 
 @pytest.mark.parametrize("vals", [{"a": 1.0, "b": 1.2}, {"a": 1.2, "b": 1.0}])

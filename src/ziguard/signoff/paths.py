@@ -30,7 +30,7 @@ import klayout.db as db
 from ..kit import Kit
 from ..route import CLASS_ORDER
 from ..stack import Stack
-from .lvsdb import BULK_TERMINALS, ExtractError, LvsDb, _labels
+from .lvsdb import BULK_TERMINALS, PART_MARGIN, ExtractError, LvsDb, pin_shapes, pin_tiles
 from .rnet import _terminal_port, net_geo, r_eff, rx_tech
 
 # (instance kind, device class, net) -> class name: the extraction's own
@@ -44,51 +44,6 @@ CLASSES = {
     ("clamp", "rppd", "VDD"): "VDD@clamp",
     ("clamp", "sg13_lv_nmos", "VSS"): "VSS@clamp",
 }
-
-
-def pin_shapes(flat_gds: Path, kit: Kit) -> dict[str, list[tuple[str, db.Polygon]]]:
-    """Each pin text's net -> the <metal>.pin shapes under its text, as
-    (metal, polygon). A pin text with no pin shape under it raises."""
-    ly = db.Layout()
-    ly.read(str(flat_gds))
-    top = ly.top_cells()[0]
-    out: dict[str, list[tuple[str, db.Polygon]]] = {}
-    for name, metal, p in _labels(flat_gds, kit):
-        L = kit.layer(f"{metal}.pin")
-        li = ly.find_layer(L.layer, L.datatype)
-        hits = []
-        if li is not None:
-            r = db.Region(top.begin_shapes_rec(li)).merged()
-            hits = [poly for poly in r.each() if poly.inside(p) or
-                    db.Region(poly).interacting(db.Region(db.Box(p, p).enlarged(1, 1))).count()]
-        if not hits:
-            raise ExtractError(f"pin {name}: no {metal}.pin shape under its text at {p}")
-        out.setdefault(name, []).extend((metal, h) for h in hits)
-    return out
-
-
-# a terminal's contacts lie within this of its device's drawn part (the rppd's
-# head contacts sit just past the resistor body the kit's LVS takes as the device)
-PART_MARGIN = 1000
-PIN_TILE = 500       # dbu: the pin shape is cut in strips this wide, all one node
-
-
-def pin_tiles(poly: db.Polygon) -> list[db.Polygon]:
-    """The pin shape as strips across its longer side. RNetExtractor makes one
-    node of a polygon port, at one place in it, not an equipotential: a rail's
-    pin as one port would put the rail's own R in every path. Strips, all in
-    the pin's node group, make the whole shape one node (a finger's path then
-    starts where its strap meets the rail)."""
-    b = poly.bbox()
-    r = db.Region(poly)
-    out = []
-    if b.width() >= b.height():
-        cuts = [db.Box(x, b.bottom, min(x + PIN_TILE, b.right), b.top) for x in range(b.left, b.right, PIN_TILE)]
-    else:
-        cuts = [db.Box(b.left, y, b.right, min(y + PIN_TILE, b.top)) for y in range(b.bottom, b.top, PIN_TILE)]
-    for c in cuts:
-        out += [p for p in (r & db.Region(c)).each()]
-    return out
 
 
 def _finger_of(poly: db.Polygon, fingers: list[tuple[str, str, db.Box]]) -> tuple[str, str] | None:
