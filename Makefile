@@ -23,7 +23,10 @@ DRC      := $(B)/drc/report.json
 OWN      := $(B)/own_rules/report.json
 LVS      := $(B)/lvs/report.json
 EXTRACT  := $(B)/extract/report.json
-POST     := $(B)/extract/$(DESIGN).post.spice
+# the benches' inputs: one post-layout netlist per corner, each extracted at its
+# corner's extraction corner (src/ziguard/spec/corners.yaml), and tt with the
+# supply joined at one end of each rail (a sensitivity of the sharing bench)
+POSTS    := $(foreach c,tt slow fast,$(B)/extract/$(DESIGN).$(c).post.spice) $(B)/extract/$(DESIGN).tt.one_end.post.spice
 BENCHES  := cesd hbm_ps hbm_ns ramp leakage tau sharing
 BENCH    := $(foreach b,$(BENCHES),$(B)/bench/$(b).json)
 SIGNOFF  := $(B)/rows/signoff.json
@@ -47,7 +50,8 @@ help:
 	@echo "  $(DRC)             kit KLayout DRC: main, extra and antenna rules (make drc)"
 	@echo "  $(OWN)             our own layout rules: ESD stripe size, declared guard rings whole, PAD clear"
 	@echo "  $(LVS)             kit LVS (deep) plus the port-order wrapper LVS (make lvs)"
-	@echo "  $(EXTRACT)         Magic C and R, second-tool R, post-layout netlist (make extract)"
+	@echo "  $(EXTRACT)         Magic C at each extraction corner, R networks, Magic R, post-layout"
+	@echo "                     netlists $(B)/extract/$(DESIGN).{tt,slow,fast,tt.one_end}.post.spice (make extract)"
 	@echo "  $(SIGNOFF)   the sign-off figures as rows of the specification's table"
 	@echo "  $(FAULTS)    planted faults that LVS, DRC and our own rules must catch, with $(FIXED) (make faults)"
 	@echo "  $(B)/bench/{$(shell echo $(BENCHES) | tr ' ' ,)}.json"
@@ -83,9 +87,9 @@ $(LVS): $(GDS) $(SPICE)
 	$(STAGE) "kit LVS and port order" -- $(PY) -m ziguard.signoff.lvs $(GDS) $(SPICE) --run-dir $(B)/lvs/run --ports $(PORTS) --out $@.tmp
 	mv $@.tmp $@
 
-$(EXTRACT) $(POST) &: $(GDS) $(LVS) $(B)/compile.json
+$(EXTRACT) $(POSTS) &: $(GDS) $(LVS) $(B)/compile.json
 	rm -rf $(B)/extract && mkdir -p $(B)/extract
-	$(STAGE) "extraction (Magic C and R, second-tool R, post-layout netlist)" -- $(PY) -m ziguard.signoff.extract $(GDS) --lvs-report $(LVS) --out-dir $(B)/extract --subckt $(DESIGN) --ports $(PORTS) --spec $(SPEC) --compile-json $(B)/compile.json
+	$(STAGE) "extraction at each corner's extraction corner (Magic C, R networks, post-layout netlists)" -- $(PY) -m ziguard.signoff.extract $(GDS) --lvs-report $(LVS) --out-dir $(B)/extract --subckt $(DESIGN) --ports $(PORTS) --spec $(SPEC) --compile-json $(B)/compile.json
 
 $(SIGNOFF): $(B)/compile.json $(DRC) $(OWN) $(LVS) $(EXTRACT)
 	mkdir -p $(B)/rows
@@ -97,9 +101,9 @@ $(FAULTS): $(GDS) $(SPICE) $(LVS) $(FIXED)
 	$(STAGE) "planted faults (LVS, DRC, own rules)" -- $(PY) -m ziguard.signoff.faults $(GDS) $(SPICE) --ports $(PORTS) --topcell $(DESIGN) --spec $(SPEC) --fixed-cases $(FIXED) --run-dir $(B)/faults --out $@.tmp
 	mv $@.tmp $@
 
-$(BENCH) &: $(POST) $(SIGNOFF) $(SPICE)
+$(BENCH) &: $(POSTS) $(SIGNOFF) $(SPICE)
 	rm -rf $(B)/bench && mkdir -p $(B)/bench
-	$(STAGE) "ngspice benches at $(CORNERS)" -- $(PY) -m ziguard.benches $(POST) --subckt $(DESIGN) --design-yaml $(SPEC) --spice-view $(SPICE) --out $(B)/bench --corners $(CORNERS) --short
+	$(STAGE) "ngspice benches at $(CORNERS)" -- $(PY) -m ziguard.benches $(B)/extract --subckt $(DESIGN) --design-yaml $(SPEC) --spice-view $(SPICE) --out $(B)/bench --corners $(CORNERS) --short
 
 $(CHECK): $(BENCH) $(SIGNOFF) $(FAULTS)
 	$(STAGE) "specification table checker" -- $(PY) -m ziguard.check $(B)/bench $(B)/rows --design $(DESIGN) --out $@.tmp

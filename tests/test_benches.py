@@ -1,7 +1,9 @@
 """The ngspice benches: parsing and failure handling without ngspice, then the
 benches on the hand-written spine schematic (tests/cases/bench_spine_schematic.spice)
 checked against independent figures: hand formulas from the kit's model
-files, and separate small simulations."""
+files, and separate small simulations. The benches read an extraction folder
+with one netlist per corner; here it holds copies of the schematic with the
+extraction's header line (tests/cases/post_corners.py)."""
 import json
 import math
 import re
@@ -11,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import post_corners  # noqa: E402
 from ziguard.benches import __main__ as cli
 from ziguard.benches import cesd, common, dut, hbm, leakage, ramp, tau
 from ziguard.benches.common import BenchError
@@ -88,6 +92,9 @@ def test_design_and_corner_inputs(tmp_path):
     assert names == ["tt", "slow", "fast"]
     cs = common.load_corners()
     assert (cs["slow"].temp_c, cs["slow"].vdd_v, cs["fast"].temp_c, cs["fast"].vdd_v) == (125, 1.08, -40, 1.32)
+    assert [cs[c].extraction for c in ("tt", "slow", "fast")] == ["typical", "high_rc", "low_rc"]
+    with pytest.raises(BenchError):                       # a bad corners file is a BenchError here
+        common.load_corners(tmp_path / "missing.yaml")
 
 
 def test_gate_peak_takes_the_right_extreme_in_both_orders():
@@ -250,12 +257,19 @@ def test_crashing_netlist_raises(tmp_path):
 
 @pytest.mark.flow
 def test_cli_missing_netlist_fails(tmp_path):
-    r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(tmp_path / "none.spice"),
-                        "--subckt", "spine", "--design-yaml", str(DESIGN), "--out", str(tmp_path / "o"),
-                        "--corners", "tt", "--short"], capture_output=True, text=True,
-                       env=_env(), cwd=ROOT)
-    assert r.returncode != 0
+    # no extraction folder at all; then a folder without tt's netlist
+    args = ["--subckt", "spine", "--design-yaml", str(DESIGN), "--corners", "tt", "--short"]
+    r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(tmp_path / "none"), *args,
+                        "--out", str(tmp_path / "o")], capture_output=True, text=True, env=_env(), cwd=ROOT)
+    assert r.returncode != 0 and "extraction folder not found" in r.stderr
     assert not list((tmp_path / "o").glob("*.json")) if (tmp_path / "o").exists() else True
+    ext = post_corners.write(tmp_path / "x")
+    (ext / "spine.tt.post.spice").unlink()
+    r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(ext), *args, "--out", str(tmp_path / "o2"),
+                        "--benches", "cesd"], capture_output=True, text=True, env=_env(), cwd=ROOT)
+    assert r.returncode != 0 and "spine.tt.post.spice" in r.stderr
+    assert not (tmp_path / "o2" / "cesd.json").exists()
+    assert "post-layout netlist not found" in (tmp_path / "o2" / "cesd.error.txt").read_text()
 
 
 def _env():
@@ -266,11 +280,10 @@ def _env():
 @pytest.mark.flow
 def test_cli_one_failing_bench_fails_the_run(tmp_path):
     # a netlist with no clamp device: cesd and HBM run, ramp and leakage cannot
-    f = tmp_path / "noclamp.spice"
     txt = NETLIST.read_text()
     txt = re.sub(r"^XMC\d.*$", "", txt, flags=re.M)
-    f.write_text(txt)
-    r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(f), "--subckt", "spine",
+    ext = post_corners.write(tmp_path / "x", txt)
+    r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(ext), "--subckt", "spine",
                         "--design-yaml", str(DESIGN), "--out", str(tmp_path / "o"), "--corners", "tt",
                         "--short"], capture_output=True, text=True, env=_env(), cwd=ROOT)
     assert r.returncode != 0
@@ -283,13 +296,15 @@ def test_cli_one_failing_bench_fails_the_run(tmp_path):
 @pytest.fixture(scope="module")
 def short_run(tmp_path_factory):
     out = tmp_path_factory.mktemp("benches")
-    r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(NETLIST), "--subckt", "spine",
+    ext = post_corners.write(tmp_path_factory.mktemp("extract"))
+    r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(ext), "--subckt", "spine",
                         "--design-yaml", str(DESIGN), "--out", str(out), "--short", "--workers", "2",
                         "--spice-view", str(NETLIST)],
                        capture_output=True, text=True, env=_env(), cwd=ROOT, timeout=900)
     assert r.returncode == 0, r.stderr
     docs = {b: json.loads((out / f"{b}.json").read_text()) for b in cli.BENCHES}
     docs["_stdout"] = r.stdout
+    docs["_extract"] = ext
     return docs
 
 
@@ -297,9 +312,18 @@ def short_run(tmp_path_factory):
 def test_short_run_json_shape(short_run):
     rows = {"cesd": "cesd", "hbm_ps": "hbm_gate_peak_ps", "hbm_ns": "hbm_gate_peak_ns",
             "ramp": "ramp_clamp_peak", "leakage": "clamp_leakage"}
-    for b, row in rows.items():
+    ext = short_run["_extract"]
+    for b, row in [*rows.items(), ("sharing", "sweep_finger_sharing")]:
+        # each corner ran on its own netlist, whose header the document records
         d = short_run[b]
-        assert d["bench"] == b and d["design"] == "spine" and d["netlist"].endswith(".spice")
+        assert d["bench"] == b and d["design"] == "spine" and "netlist" not in d
+        assert set(d["netlists"]) == {"tt", "slow", "fast"}, b
+        for c, rec in d["netlists"].items():
+            assert Path(rec["path"]) == ext / f"spine.{c}.post.spice", (b, c)
+            h = post_corners.FIELDS[c]
+            assert rec["header"] == {**h, "wiring_temp_c": float(h["wiring_temp_c"]), "feed": "both"}, (b, c)
+        if b == "sharing":
+            continue
         assert set(d["rows"]) == {row}
         assert set(d["rows"][row]) == {"tt", "slow", "fast"}
         assert all(math.isfinite(v) for v in d["rows"][row].values())
@@ -312,6 +336,23 @@ def test_short_run_json_shape(short_run):
     l_tt = short_run["cesd"]["aux"]["l_esd"]["tt"]
     for b in ("hbm_ps", "hbm_ns", "ramp", "leakage"):
         assert short_run[b]["aux"]["l_esd"] == pytest.approx(l_tt)
+
+
+@pytest.mark.flow
+def test_short_run_one_end_sensitivity(short_run):
+    # the sharing bench's one-end run reads <subckt>.tt.one_end.post.spice; here its
+    # content is the same schematic as tt's netlist, so its clamp finger currents
+    # are the HBM PS bench's at tt (the same deck) and its figure theirs
+    oe = short_run["sharing"]["aux"]["one_end_sensitivity"]
+    assert Path(oe["netlist"]) == short_run["_extract"] / "spine.tt.one_end.post.spice"
+    assert oe["header"]["feed"] == "one_end" and oe["header"]["corner"] == "tt"
+    ps = short_run["hbm_ps"]["aux"]["clamp_finger_peak"]["tt"]
+    assert set(oe["clamp_finger_peak"]) == set(ps) == {"XMC1", "XMC2"}
+    for n, i in ps.items():
+        assert oe["clamp_finger_peak"][n] == pytest.approx(i, rel=1e-6)
+    assert oe["figure"] == pytest.approx(short_run["sharing"]["rows"]["sweep_finger_sharing"]["tt"], abs=1e-6)
+    assert "sweep_finger_sharing" in short_run["sharing"]["rows"] and len(short_run["sharing"]["rows"]) == 2
+    assert "sharing: supply joined at one end of each rail (sensitivity, not judged): tt" in short_run["_stdout"]
 
 
 def _model_params(text, name):

@@ -17,6 +17,7 @@ garbled hbm_ps.json.
 from __future__ import annotations
 
 import copy
+import dataclasses
 import json
 import math
 import os
@@ -29,6 +30,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import planted  # noqa: E402
+import post_corners  # noqa: E402
 from ziguard import check as ck
 from ziguard.benches import __main__ as cli
 from ziguard.benches import common, hbm, sharing
@@ -50,11 +52,14 @@ def _fingers(peaks: dict[str, float], diodes: dict[str, tuple[str, float, int]] 
     return out
 
 
-def _hbm_doc(mode: str, per_corner: dict[str, dict], netlist="x.spice", design="spine") -> dict:
+def _hbm_doc(mode: str, per_corner: dict[str, dict], netlists: dict | None = None, design="spine") -> dict:
     """An HBM bench document with the given clamp finger peaks per corner (the
-    fields the sharing bench reads, as hbm.doc writes them)."""
+    fields the sharing bench reads, as hbm.doc writes them); `netlists` its
+    per-corner netlist records (common.netlists_record)."""
     fingers = {c: _fingers(p) for c, p in per_corner.items()}
-    return {"bench": f"hbm_{mode}", "design": design, "netlist": netlist,
+    if netlists is None:
+        netlists = {c: {"path": f"x.{c}.post.spice", "header": {}} for c in per_corner}
+    return {"bench": f"hbm_{mode}", "design": design, "netlists": netlists,
             "rows": {hbm.ROW[mode]: {c: 4.0 for c in per_corner}},
             "aux": {"fingers": fingers,
                     "clamp_finger_peak": {c: dict(p) for c, p in per_corner.items()},
@@ -225,24 +230,67 @@ def test_garbled_or_missing_hbm_results_fail(tmp_path):
             sharing.load_hbm(f, "ps")
 
 
+def _extract(tmp_path, **kw):
+    """An extraction folder of spine copies (tests/cases/post_corners.py) and its
+    per-corner netlist records as the HBM bench writes them."""
+    ext = post_corners.write(tmp_path / "extract", **kw)
+    nl = common.corner_netlists(ext, "spine", common.select_corners(CORNERS))
+    return ext, common.netlists_record(nl)
+
+
 def test_run_fails_before_any_simulation_on_missing_or_foreign_results(tmp_path):
     s = common.load_design(SPINE_YAML)
     cs = common.select_corners(CORNERS)
+    ext, rec = _extract(tmp_path)
+    out = tmp_path / "o"
+    out.mkdir()
     with pytest.raises(BenchError, match="hbm_ps result missing"):
-        sharing.run(SPINE, "spine", s, cs, tmp_path, True)
-    ps = _hbm_doc("ps", {c: {"a": 0.1, "b": 0.11} for c in CORNERS}, netlist=str(SPINE))
-    ns = _hbm_doc("ns", {c: {"a": 0.0, "b": 0.0} for c in CORNERS}, netlist=str(SPINE))
-    (tmp_path / "hbm_ps.json").write_text(json.dumps(ps))
+        sharing.run(ext, "spine", s, cs, out, True)
+    ps = _hbm_doc("ps", {c: {"a": 0.1, "b": 0.11} for c in CORNERS}, netlists=rec)
+    ns = _hbm_doc("ns", {c: {"a": 0.0, "b": 0.0} for c in CORNERS}, netlists=rec)
+    (out / "hbm_ps.json").write_text(json.dumps(ps))
     with pytest.raises(BenchError, match="hbm_ns result missing"):
-        sharing.run(SPINE, "spine", s, cs, tmp_path, True)
-    other = dict(ps, netlist=str(tmp_path / "other.spice"))
-    with pytest.raises(BenchError, match="not"):
-        sharing.run(SPINE, "spine", s, cs, tmp_path, True, hbm_ps=other, hbm_ns=ns, mc=False)
+        sharing.run(ext, "spine", s, cs, out, True)
+    # an HBM result of other netlists: another path at one corner, another header,
+    # none named at all
+    other = copy.deepcopy(ps)
+    other["netlists"]["slow"]["path"] = str(tmp_path / "other.spice")
+    with pytest.raises(BenchError, match="hbm_ps result at slow is of netlist"):
+        sharing.run(ext, "spine", s, cs, out, True, hbm_ps=other, hbm_ns=ns, mc=False, one_end=False)
+    other = copy.deepcopy(ns)
+    other["netlists"]["fast"]["header"]["column"] = "max"
+    with pytest.raises(BenchError, match="hbm_ns result at fast is of netlist"):
+        sharing.run(ext, "spine", s, cs, out, True, hbm_ps=ps, hbm_ns=other, mc=False, one_end=False)
+    other = {k: v for k, v in ps.items() if k != "netlists"}
+    with pytest.raises(BenchError, match="names no per-corner netlists"):
+        sharing.run(ext, "spine", s, cs, out, True, hbm_ps=other, hbm_ns=ns, mc=False, one_end=False)
     with pytest.raises(BenchError, match="design"):
-        sharing.run(SPINE, "spine", s, cs, tmp_path, True, hbm_ps=dict(ps, design="nokit"), hbm_ns=ns,
-                    mc=False)
-    d = sharing.run(SPINE, "spine", s, cs, tmp_path, True, hbm_ps=ps, hbm_ns=ns, mc=False)
+        sharing.run(ext, "spine", s, cs, out, True, hbm_ps=dict(ps, design="nokit"), hbm_ns=ns,
+                    mc=False, one_end=False)
+    d = sharing.run(ext, "spine", s, cs, out, True, hbm_ps=ps, hbm_ns=ns, mc=False, one_end=False)
     assert d["rows"] == {sharing.ROW: {c: pytest.approx(0.1) for c in CORNERS}}
+    assert d["netlists"] == rec
+    oe = d["aux"]["one_end_sensitivity"]
+    assert oe["figure"] is None and Path(oe["netlist"]) == ext / "spine.tt.one_end.post.spice"
+    assert oe["header"]["feed"] == "one_end" and oe["header"]["corner"] == "tt"
+
+
+@pytest.mark.parametrize("why", ["missing", "no header", "feed both", "names slow", "extraction high_rc"])
+def test_a_missing_or_wrong_one_end_netlist_fails_the_bench(tmp_path, why):
+    # the extraction always writes the one-end netlist: without it, or with a header
+    # that is not tt's one-end one, the bench fails before any simulation
+    s = common.load_design(SPINE_YAML)
+    cs = common.select_corners(CORNERS)
+    headers = {"no header": "", "feed both": post_corners.header("tt", "both"),
+               "names slow": post_corners.header("slow", "one_end"),
+               "extraction high_rc": post_corners.header("tt", "one_end", extraction="high_rc")}
+    ext, rec = _extract(tmp_path, headers={"one_end": headers[why]} if why in headers else None)
+    if why == "missing":
+        (ext / "spine.tt.one_end.post.spice").unlink()
+    ps = _hbm_doc("ps", {c: {"a": 0.1, "b": 0.11} for c in CORNERS}, netlists=rec)
+    ns = _hbm_doc("ns", {c: {"a": 0.0, "b": 0.0} for c in CORNERS}, netlists=rec)
+    with pytest.raises(BenchError, match="spine.tt.one_end.post.spice"):
+        sharing.run(ext, "spine", s, cs, tmp_path, True, hbm_ps=ps, hbm_ns=ns, mc=False, one_end=False)
 
 
 def test_diode_stripes_printed_one_device_or_several_in_both_orders():
@@ -364,7 +412,8 @@ def test_seed_deck_and_mismatch_sections():
     c, secs = sharing.mc_corner(tt)
     assert (c.mos, c.res, c.cap) == ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch")
     assert (c.temp_c, c.vdd_v) == (tt.temp_c, tt.vdd_v)
-    nokit = common.Corner("tt", "mos_nokit", tt.res, tt.cap, tt.temp_c, tt.vdd_v)
+    assert c.extraction == tt.extraction and c.name == tt.name
+    nokit = dataclasses.replace(tt, mos="mos_nokit")
     with pytest.raises(BenchError, match="no section mos_nokit_mismatch"):
         sharing.mc_corner(nokit)
 
@@ -445,14 +494,40 @@ def test_mc_on_the_spine_schematic_and_a_copy_without_mc_source(tmp_path):
 def test_cli_with_a_garbled_hbm_ps_result_fails(tmp_path):
     out = tmp_path / "o"
     out.mkdir()
-    ns = _hbm_doc("ns", {c: {"a": 0.0, "b": 0.0} for c in CORNERS}, netlist=str(SPINE))
+    ext, rec = _extract(tmp_path)
+    ns = _hbm_doc("ns", {c: {"a": 0.0, "b": 0.0} for c in CORNERS}, netlists=rec)
     (out / "hbm_ns.json").write_text(json.dumps(ns))
     (out / "hbm_ps.json").write_text('{"bench": "hbm_ps", "aux": {"fingers": ')
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(SPINE), "--subckt", "spine",
+    r = subprocess.run([sys.executable, "-m", "ziguard.benches", str(ext), "--subckt", "spine",
                         "--design-yaml", str(SPINE_YAML), "--out", str(out), "--corners", "tt",
                         "--short", "--benches", "sharing"], capture_output=True, text=True, env=env,
                        cwd=ROOT, timeout=600)
     assert r.returncode != 0
     assert not (out / "sharing.json").exists()
     assert "unreadable" in (out / "sharing.error.txt").read_text()
+
+
+@pytest.mark.flow
+def test_one_end_sensitivity_is_run_on_the_one_end_netlist_and_gates_nothing(tmp_path):
+    # the one-end copy has the second clamp finger's source behind 0.5 Ohm (a rail
+    # fed from its far end): that finger carries less, and the figure printed for
+    # the one-end netlist shows it, while the rows are the HBM PS result's alone
+    s = common.load_design(SPINE_YAML)
+    cs = common.select_corners(CORNERS)
+    one_end = SPINE.read_text().replace("XMC2 DB2 G VSS VSS", "XMC2 DB2 G VSSFAR VSS").replace(
+        "CPAD PAD VSS 10.2f", "CPAD PAD VSS 10.2f\nRFAR VSSFAR VSS 0.5")
+    assert one_end.count("VSSFAR") == 2
+    ext, rec = _extract(tmp_path, texts={"one_end": one_end})
+    ps = _hbm_doc("ps", {c: {"XMC1": 0.3, "XMC2": 0.3} for c in CORNERS}, netlists=rec)
+    ns = _hbm_doc("ns", {c: {"XMC1": 0.0, "XMC2": 0.0} for c in CORNERS}, netlists=rec)
+    d = sharing.run(ext, "spine", s, cs, tmp_path / "o", True, hbm_ps=ps, hbm_ns=ns, mc=False)
+    assert d["rows"] == {sharing.ROW: {c: 0.0 for c in CORNERS}}
+    oe = d["aux"]["one_end_sensitivity"]
+    assert Path(oe["netlist"]) == ext / "spine.tt.one_end.post.spice" and oe["header"]["feed"] == "one_end"
+    assert (oe["largest"], oe["smallest"]) == ("XMC1", "XMC2") and oe["figure"] > 0.02
+    assert oe["both_ends_figure"] == 0.0 and oe["tester_v0"] == pytest.approx(1000.0, rel=0.01)
+    assert "RFAR VSSFAR VSS 0.5" in (Path(oe["run_dir"]) / "dut.spice").read_text()
+    lines = [l for l in sharing.summary_lines(d) if "supply joined at one end of each rail (sensitivity, "
+             "not judged)" in l]
+    assert len(lines) == 1 and f"clamp fingers {oe['figure']:.4g}" in lines[0] and "both ends: 0" in lines[0]

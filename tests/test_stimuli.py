@@ -26,6 +26,7 @@ import yaml
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import planted  # noqa: E402
+import post_corners  # noqa: E402
 import test_spec_table as spec_tests
 from ziguard import check as ck
 from ziguard.benches import cesd, common, hbm, hbm_source, leakage, ramp
@@ -306,7 +307,8 @@ def test_the_loader_fails_loudly(tmp_path):
 def test_hbm_run_refuses_another_stress_for_its_row(tmp_path):
     # hbm.run writes the row's figure: a stress other than the table's fails before any run
     with pytest.raises(BenchError, match="judged at the table's 1000 V"):
-        hbm.run(NETLIST, "spine", SETTINGS, [TT], L_ESD, tmp_path, "ps", stress_v=1100.0)
+        hbm.run(post_corners.write(tmp_path / "x"), "spine", SETTINGS, [TT], L_ESD, tmp_path, "ps",
+                stress_v=1100.0)
 
 
 def test_the_design_s_f0_must_be_the_table_s():

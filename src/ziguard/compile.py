@@ -17,8 +17,10 @@ row; the lanes above the clamp fingers, never over one).
 The router gives every finger the same path R (route.PATH_CLASSES): the PAD
 lanes are sized so that each stripe's path from the pad is the same
 (route.plan_lanes), and each finger of a kind gets the same straps to the
-VDD and VSS rails, which are pins along their whole length (Metal5.pin), so
-its path to its rail is its own straps. The router's estimate of each path
+VDD and VSS rails, so its path to its rail is its own straps. The VDD and
+VSS pins are squares at both ends of each rail (Metal5.pin), where the
+chip's supply rails abut; the rail between them is the cell's own wiring,
+extracted as drawn. The router's estimate of each path
 (kit sheet and via R) goes to compile.json under `paths`, with the port
 shapes of each class; the extraction stage proves it (signoff.paths).
 """
@@ -286,6 +288,7 @@ class Design:
     routes: dict = field(default_factory=dict)   # net -> list of straps (for reports)
     lanes: list = field(default_factory=list)    # the PAD lanes (route.Lane), with their R estimates
     paths: dict = field(default_factory=dict)    # class -> finger -> router's R estimate and port shapes
+    rails: dict = field(default_factory=dict)    # VDD, VSS -> the rail's Metal5 box (pins at both ends)
 
     def spice(self) -> str:
         header = (f"ziguard {self.spec.design}: the SPICE view LVS compares against\n"
@@ -614,17 +617,19 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     d.placed.append(Placed("PADCELL", "pad", pad, pt, {"PAD": "PAD"}))
 
     # pins: text where the kit's LVS reads it, and a pin shape (<metal>.pin)
-    # for what the chip connects to. PAD: the pad's TopMetal2. VDD and VSS:
-    # the Metal5 rails along their whole length (the chip's supply rails run
-    # over them and join them along it: each finger's path to its rail is
-    # then its own strap); T: the right end of its own track, no longer than
-    # the trigger's straps need.
+    # where the chip joins the cell. PAD: the pad's TopMetal2. VDD and VSS:
+    # a square of the rail's width at each end of its Metal5 rail, where a
+    # supply rail of the chip abuts it (as a pad ring's rails abut from both
+    # sides); the rail between them is the cell's own wiring and enters the
+    # post-layout netlist as extracted. T: the right end of its own track,
+    # no longer than the trigger's straps need.
     pin(top, kit, "TopMetal2", "PAD", pad_metal.transformed(pt))
-    fingers = [p for p in d.placed if p.kind in ("clamp", "diode")]
-    fx = [p.leaf.cell.bbox().transformed(p.trans) for p in fingers]
-    mid = (min(b.left for b in fx) + max(b.right for b in fx)) // 2
     for net in ("VDD", "VSS"):
-        pin(top, kit, "Metal5", net, tracks[net], db.Point(mid, tracks[net].center().y))
+        tb = tracks[net]
+        w = tb.height()
+        for end in (db.Box(tb.left, tb.bottom, tb.left + w, tb.top), db.Box(tb.right - w, tb.bottom, tb.right, tb.top)):
+            pin(top, kit, "Metal5", net, end)
+        d.rails[net] = tb
     b = tracks["T"]
     pin(top, kit, "Metal3", "T", db.Box(b.right - um(2.0), b.bottom, b.right, b.top))
 
@@ -685,6 +690,7 @@ def write_views(d: Design, out: Path) -> dict:
         "order": [p.name for p in d.placed if p.kind in ("clamp", "diode")],
         "devices": len(d.devices),
         "straps": d.routes,
+        "rails_um": {net: [c / 1000 for c in _box(b)] for net, b in d.rails.items()},
         "paths": {k: {f: {"r_est_ohm": v["r_est_ohm"], "ports_um": [[c / 1000 for c in b] for b in v["ports"]]}
                       for f, v in fs.items()} for k, fs in d.paths.items()},
     }

@@ -1,14 +1,22 @@
-"""python3 -m ziguard.benches NETLIST --subckt NAME --design-yaml designs/spine.yaml --out DIR
+"""python3 -m ziguard.benches EXTRACT_DIR --subckt NAME --design-yaml designs/spine.yaml --out DIR
 --spice-view build/<design>/<design>.spice [--corners tt,slow,fast] [--short] [--workers N]
+
+EXTRACT_DIR is the extraction folder: each corner's bench reads that corner's
+own post-layout netlist there, EXTRACT_DIR/NAME.<corner>.post.spice, and
+fails when it is missing or its header line is missing, garbled, or names
+another corner or another extraction corner than the corner's pair in
+corners.yaml (common.corner_netlist). Each bench's JSON records the netlist
+and header of every corner under `netlists`.
 
 Writes DIR/<bench>.json for cesd, hbm_ps, hbm_ns, ramp, leakage, tau and
 sharing; exits non-zero if any bench failed (its file is then not written; the
 reason goes to DIR/<bench>.error.txt and stderr). The tau bench reads the
 design's SPICE view (--spice-view, the subcircuit named as the design), not
-NETLIST; without --spice-view it fails. The sharing bench runs last: it reads
-the HBM PS and NS results of this run (or, when hbm_ps/hbm_ns are not among
-the benches run, DIR/hbm_ps.json and DIR/hbm_ns.json) and runs its Monte
-Carlo on NETLIST.
+the extraction; without --spice-view it fails. L_ESD comes from the cesd bench
+at tt (tt's netlist). The sharing bench runs last: it reads the HBM PS and NS
+results of this run (or, when hbm_ps/hbm_ns are not among the benches run,
+DIR/hbm_ps.json and DIR/hbm_ns.json), runs its Monte Carlo on tt's netlist,
+and its one-end sensitivity on EXTRACT_DIR/NAME.tt.one_end.post.spice.
 """
 from __future__ import annotations
 
@@ -18,20 +26,22 @@ import sys
 from pathlib import Path
 
 from . import cesd, hbm, leakage, ramp, sharing, tau
-from .common import BenchError, load_design, select_corners
+from .common import BenchError, corner_netlist, load_design, select_corners
 
 BENCHES = ("cesd", "hbm_ps", "hbm_ns", "ramp", "leakage", "tau", "sharing")
 
 
-def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, workers=2,
+def run_all(extract_dir, subckt, design_yaml, out, corners=None, short=False, workers=2,
             benches=BENCHES, spice_view=None) -> tuple[dict, dict]:
-    """Run the benches; returns ({bench: doc}, {bench: error text})."""
+    """Run the benches on the per-corner netlists in `extract_dir`; returns
+    ({bench: doc}, {bench: error text})."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     s = load_design(design_yaml)
     cs = select_corners(corners)
-    if not Path(netlist).is_file():
-        raise BenchError(f"netlist not found: {netlist}")
+    if not Path(extract_dir).is_dir():
+        raise BenchError(f"extraction folder not found: {extract_dir}")
+    extract_dir = Path(extract_dir)
     docs: dict = {}
     errors: dict = {}
     # L_ESD is a design value: from C_ESD and C_MT at tt (equations (1) to (3)),
@@ -40,13 +50,14 @@ def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, worker
     l_src = ""
     try:
         names = [c.name for c in cs]
-        docs["cesd"] = cesd.run(netlist, subckt, s, cs, out, short, workers)
+        docs["cesd"] = cesd.run(extract_dir, subckt, s, cs, out, short, workers)
         if "tt" in names:
             l_esd = docs["cesd"]["aux"]["l_esd"]["tt"]
         else:
-            l_esd = cesd.run_corner(netlist, subckt, select_corners(["tt"])[0], s, out / "runs",
+            tt_netlist, _ = corner_netlist(extract_dir, subckt, "tt")
+            l_esd = cesd.run_corner(tt_netlist, subckt, select_corners(["tt"])[0], s, out / "runs",
                                     short)["l_esd"]
-        l_src = "cesd bench at tt (equations (1) to (3))"
+        l_src = f"cesd bench at tt, on {subckt}.tt.post.spice (equations (1) to (3))"
     except Exception as e:  # noqa: BLE001
         errors["cesd"] = f"{type(e).__name__}: {e}"
     for b in benches:
@@ -65,12 +76,12 @@ def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, worker
             continue
         try:
             if b in ("hbm_ps", "hbm_ns"):
-                docs[b] = hbm.run(netlist, subckt, s, cs, l_esd, out, b[-2:], short, workers,
+                docs[b] = hbm.run(extract_dir, subckt, s, cs, l_esd, out, b[-2:], short, workers,
                                   l_esd_source=l_src)
             elif b == "ramp":
-                docs[b] = ramp.run(netlist, subckt, s, cs, l_esd, out, short, workers, l_esd_source=l_src)
+                docs[b] = ramp.run(extract_dir, subckt, s, cs, l_esd, out, short, workers, l_esd_source=l_src)
             elif b == "leakage":
-                docs[b] = leakage.run(netlist, subckt, s, cs, l_esd, out, workers, short, l_esd_source=l_src)
+                docs[b] = leakage.run(extract_dir, subckt, s, cs, l_esd, out, workers, short, l_esd_source=l_src)
             else:
                 errors[b] = f"unknown bench {b}"
         except Exception as e:  # noqa: BLE001
@@ -87,7 +98,7 @@ def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, worker
                     src[h] = docs[h]
                 else:
                     src[h] = out / f"{h}.json"
-            docs["sharing"] = sharing.run(netlist, subckt, s, cs, out, short, workers,
+            docs["sharing"] = sharing.run(extract_dir, subckt, s, cs, out, short, workers,
                                           hbm_ps=src["hbm_ps"], hbm_ns=src["hbm_ns"])
         except Exception as e:  # noqa: BLE001
             errors["sharing"] = f"{type(e).__name__}: {e}"
@@ -106,7 +117,8 @@ def run_all(netlist, subckt, design_yaml, out, corners=None, short=False, worker
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m ziguard.benches", description=__doc__.split("\n\n")[0])
-    ap.add_argument("netlist")
+    ap.add_argument("extract_dir", help="the extraction folder with <subckt>.<corner>.post.spice per corner "
+                    "and <subckt>.tt.one_end.post.spice")
     ap.add_argument("--subckt", required=True)
     ap.add_argument("--design-yaml", required=True)
     ap.add_argument("--out", required=True)
@@ -124,7 +136,7 @@ def main(argv=None) -> int:
         print(f"unknown bench(es) {bad}; known: {BENCHES}", file=sys.stderr)
         return 2
     try:
-        docs, errors = run_all(a.netlist, a.subckt, a.design_yaml, a.out, corners, a.short,
+        docs, errors = run_all(a.extract_dir, a.subckt, a.design_yaml, a.out, corners, a.short,
                                a.workers, benches, a.spice_view)
     except Exception as e:  # noqa: BLE001
         print(f"benches: {type(e).__name__}: {e}", file=sys.stderr)

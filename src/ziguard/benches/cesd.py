@@ -22,9 +22,9 @@ import math
 from pathlib import Path
 
 from ..kit import get_kit
-from .common import (BenchError, BenchSettings, Corner, check_ports, control, dut_file, echo, instance_line,
-                     model_lines, new_run_dir, read_subckt, result_doc, row_conditions, run_deck,
-                     run_parallel, stimulus_record)
+from .common import (BenchError, BenchSettings, Corner, check_ports, control, corner_netlists, dut_file, echo,
+                     instance_line, model_lines, new_run_dir, read_subckt, result_doc, row_conditions,
+                     run_deck, run_parallel, stimulus_record)
 
 BENCH = "cesd"
 ROW = "cesd"
@@ -131,11 +131,14 @@ def run_corner(netlist, subckt: str, corner: Corner, s: BenchSettings, run_root,
     return out
 
 
-def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], out_root, short: bool = False,
+def run(extract_dir, subckt: str, s: BenchSettings, corners: list[Corner], out_root, short: bool = False,
         workers: int = 2, table=None) -> dict:
+    """The rows at every corner, each on its own post-layout netlist in
+    `extract_dir` (common.corner_netlists: <subckt>.<corner>.post.spice)."""
     stim = stimulus(table)
     check_f0(s, stim)
-    jobs = {c.name: (lambda c=c: run_corner(netlist, subckt, c, s, Path(out_root) / "runs", short, table))
+    nl = corner_netlists(extract_dir, subckt, corners)
+    jobs = {c.name: (lambda c=c: run_corner(nl[c.name][0], subckt, c, s, Path(out_root) / "runs", short, table))
             for c in corners}
     res = run_parallel(jobs, workers)
     rows = {"cesd": {c: res[c]["cesd"] for c in res}}
@@ -156,4 +159,4 @@ def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], out_root,
                                 "(the specification states no bias for C_ESD)",
                                 "vdd_v": {c.name: c.vdd_v for c in corners}, "ac_v": 1.0,
                                 "band_points": BAND_POINTS if not short else None})
-    return result_doc(BENCH, s.design, netlist, rows, aux, UNITS, short=short, stimulus=st)
+    return result_doc(BENCH, s.design, nl, rows, aux, UNITS, short=short, stimulus=st)

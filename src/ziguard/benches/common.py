@@ -1,6 +1,8 @@
-"""What every ngspice bench shares: corners, the design's bench settings, the
-device-under-test subcircuit, the kit's model libraries, one ngspice run in its
-own folder, and the parser of its tagged measurement lines.
+"""What every ngspice bench shares: corners, each corner's own post-layout
+netlist (its header checked against the corner's extraction pair), the
+design's bench settings, the device-under-test subcircuit, the kit's model
+libraries, one ngspice run in its own folder, and the parser of its tagged
+measurement lines.
 
 A run that crashes, times out, prints an error or lacks a measurement raises
 BenchError; no figure is ever filled in with a zero.
@@ -20,12 +22,14 @@ from typing import Callable
 
 import yaml
 
+from .. import corners as _corners
+from ..corners import Corner, CornerError, ExtractionCorner
 from ..kit import Kit, get_kit
 
 PORTS = ("PAD", "T", "VDD", "VSS")
 TAG = "ZGMEAS"
 DEFAULT_TIMEOUT_S = 900  # one ngspice run; generous (a full HBM run takes seconds)
-CORNERS_YAML = Path(__file__).resolve().parent.parent / "spec" / "corners.yaml"
+CORNERS_YAML = _corners.CORNERS_YAML
 TABLE_YAML = Path(__file__).resolve().parent.parent / "spec" / "table.yaml"
 
 
@@ -34,33 +38,23 @@ class BenchError(RuntimeError):
 
 
 # ---- corners and design settings -------------------------------------------
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    mos: str
-    res: str
-    cap: str
-    temp_c: float
-    vdd_v: float
-
-
+# Corner and the corners file's reader are ziguard.corners'; the benches keep
+# their names here and raise BenchError for a bad corners file.
 def load_corners(path: str | Path | None = None) -> dict[str, Corner]:
-    """The corners of src/ziguard/spec/corners.yaml, in its `order`."""
-    p = Path(path) if path else CORNERS_YAML
+    """The corners of src/ziguard/spec/corners.yaml, in its `order`, their
+    extraction pairs checked (ziguard.corners.load_corners)."""
     try:
-        data = yaml.safe_load(p.read_text())
-    except (OSError, yaml.YAMLError) as e:
-        raise BenchError(f"cannot read corners file {p}: {e}") from e
+        return _corners.load_corners(path)
+    except CornerError as e:
+        raise BenchError(str(e)) from None
+
+
+def load_extraction_corners(path: str | Path | None = None) -> dict[str, ExtractionCorner]:
+    """The extraction corners of corners.yaml by name (ziguard.corners)."""
     try:
-        order = data["order"]
-        out = {}
-        for name in order:
-            c = data["corners"][name]
-            out[name] = Corner(name, str(c["mos"]), str(c["res"]), str(c["cap"]),
-                               float(c["temp_c"]), float(c["vdd_v"]))
-    except (KeyError, TypeError, ValueError) as e:
-        raise BenchError(f"corners file {p} lacks a field: {e}") from e
-    return out
+        return _corners.load_extraction_corners(path)
+    except CornerError as e:
+        raise BenchError(str(e)) from None
 
 
 def select_corners(names: list[str] | None, path: str | Path | None = None) -> list[Corner]:
@@ -71,6 +65,124 @@ def select_corners(names: list[str] | None, path: str | Path | None = None) -> l
     if unknown:
         raise BenchError(f"unknown corner(s) {unknown}; known: {list(allc)}")
     return [allc[n] for n in names]
+
+
+# ---- each corner's own post-layout netlist ------------------------------------
+# The extraction writes <extract dir>/<subckt>.<corner>.post.spice per corner
+# (and <subckt>.tt.one_end.post.spice, the supply joined at one end of each
+# rail), each starting with one header line:
+#   * ziguard post-layout netlist: corner=slow extraction=high_rc magic_style=ngspice(hrhc) column=max wiring_temp_c=125 feed=both
+POST_HEADER = "* ziguard post-layout netlist:"
+HEADER_KEYS = ("corner", "extraction", "magic_style", "column", "wiring_temp_c", "feed")
+FEEDS = ("both", "one_end")
+
+
+def post_netlist_path(extract_dir: str | Path, subckt: str, corner: str, feed: str = "both") -> Path:
+    """<extract_dir>/<subckt>.<corner>.post.spice (feed both) or
+    <extract_dir>/<subckt>.<corner>.one_end.post.spice (feed one_end)."""
+    if feed not in FEEDS:
+        raise BenchError(f"unknown feed {feed!r}; known: {FEEDS}")
+    mid = corner if feed == "both" else f"{corner}.{feed}"
+    return Path(extract_dir) / f"{subckt}.{mid}.post.spice"
+
+
+def read_post_header(netlist: str | Path) -> dict:
+    """The header fields of a post-layout netlist's first line ({key: value},
+    wiring_temp_c as a float). A missing file, a first line that is not the
+    header, a token that is not key=value, a repeated or empty key or value, a
+    missing field of HEADER_KEYS, a wiring_temp_c that is not a finite number
+    or a feed other than FEEDS raises BenchError. Keys beyond HEADER_KEYS are
+    kept as they are."""
+    p = Path(netlist)
+    try:
+        with p.open() as f:
+            first = f.readline().rstrip("\r\n")
+    except FileNotFoundError:
+        raise BenchError(f"post-layout netlist not found: {p}") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise BenchError(f"post-layout netlist unreadable: {p}: {e}") from None
+    if not first.startswith(POST_HEADER):
+        raise BenchError(f"{p}: no header: the first line is {first[:120]!r}, not {POST_HEADER!r} "
+                         "followed by key=value fields")
+    out: dict = {}
+    for tok in first[len(POST_HEADER):].split():
+        k, eq, v = tok.partition("=")
+        if not eq or not k or not v:
+            raise BenchError(f"{p}: garbled header: token {tok!r} is not key=value")
+        if k in out:
+            raise BenchError(f"{p}: garbled header: {k} given twice")
+        out[k] = v
+    missing = [k for k in HEADER_KEYS if k not in out]
+    if missing:
+        raise BenchError(f"{p}: garbled header: no {', '.join(missing)}")
+    try:
+        t = float(out["wiring_temp_c"])
+    except ValueError:
+        t = float("nan")
+    if not math.isfinite(t):
+        raise BenchError(f"{p}: garbled header: wiring_temp_c={out['wiring_temp_c']!r} is not a number")
+    out["wiring_temp_c"] = t
+    if out["feed"] not in FEEDS:
+        raise BenchError(f"{p}: garbled header: feed={out['feed']!r}, not one of {FEEDS}")
+    return out
+
+
+def check_post_header(h: dict, corner: Corner, ext: ExtractionCorner, feed: str, where) -> None:
+    """Fail unless the header `h` names `corner`, its extraction corner `ext`
+    (name, Magic style and column), the corner's temperature as the wiring's
+    and the feed `feed`."""
+    want = {"corner": corner.name, "extraction": ext.name, "magic_style": ext.magic_style,
+            "column": ext.column, "feed": feed}
+    bad = [f"{k}={h[k]} (corners.yaml: {v})" for k, v in want.items() if h[k] != v]
+    if h["wiring_temp_c"] != corner.temp_c:
+        bad.append(f"wiring_temp_c={h['wiring_temp_c']:g} (the corner's temp_c: {corner.temp_c:g})")
+    if bad:
+        raise BenchError(f"{where}: header does not match corner {corner.name} paired with extraction "
+                         f"corner {ext.name}: {'; '.join(bad)}")
+
+
+def corner_netlist(extract_dir: str | Path, subckt: str, corner: Corner | str, feed: str = "both",
+                   corners_path: str | Path | None = None) -> tuple[Path, dict]:
+    """The post-layout netlist of `corner` in `extract_dir` and its header:
+    (path, header fields). Fails (BenchError) when the file is missing, its
+    header is missing or garbled, names another corner, or names an
+    extraction corner other than the corner's pair in the corners file
+    (`corners_path`, default corners.yaml), or another feed."""
+    allc = load_corners(corners_path)
+    name = corner if isinstance(corner, str) else corner.name
+    if name not in allc:
+        raise BenchError(f"unknown corner {name!r}; known: {list(allc)}")
+    c = allc[name]
+    if not isinstance(corner, str) and corner != c:
+        raise BenchError(f"corner {name} given as {corner}, the corners file has {c}")
+    ext = load_extraction_corners(corners_path)[c.extraction]
+    p = post_netlist_path(extract_dir, subckt, name, feed)
+    h = read_post_header(p)
+    check_post_header(h, c, ext, feed, p)
+    return p, h
+
+
+def corner_netlists(extract_dir: str | Path, subckt: str, corners: list[Corner],
+                    corners_path: str | Path | None = None) -> dict[str, tuple[Path, dict]]:
+    """corner_netlist for each of `corners`, before any simulation:
+    {corner: (path, header)}. Every failure is named."""
+    ed = Path(extract_dir)
+    if not ed.is_dir():
+        raise BenchError(f"extraction folder not found: {ed}")
+    out, errors = {}, []
+    for c in corners:
+        try:
+            out[c.name] = corner_netlist(ed, subckt, c, corners_path=corners_path)
+        except BenchError as e:
+            errors.append(str(e))
+    if errors:
+        raise BenchError("; ".join(errors))
+    return out
+
+
+def netlists_record(netlists: dict[str, tuple[Path, dict]]) -> dict:
+    """The `netlists` section of a bench document: {corner: {"path", "header"}}."""
+    return {c: {"path": str(p), "header": dict(h)} for c, (p, h) in netlists.items()}
 
 
 @dataclass(frozen=True)
@@ -447,10 +559,17 @@ def run_parallel(jobs: dict[str, Callable[[], object]], workers: int) -> dict[st
     return results
 
 
-def result_doc(bench: str, design: str, netlist: str | Path, rows: dict, aux: dict,
+def result_doc(bench: str, design: str, netlist, rows: dict, aux: dict,
                units: dict, **extra) -> dict:
-    doc = {"bench": bench, "design": design, "netlist": str(netlist), "rows": rows,
-           "aux": aux, "units": units}
+    """A bench document. `netlist`: the per-corner lookups of corner_netlists
+    ({corner: (path, header)}, written as `netlists`, netlists_record) or one
+    file (written as `netlist`: the tau bench's SPICE view)."""
+    doc = {"bench": bench, "design": design}
+    if isinstance(netlist, dict):
+        doc["netlists"] = netlists_record(netlist)
+    else:
+        doc["netlist"] = str(netlist)
+    doc.update({"rows": rows, "aux": aux, "units": units})
     doc.update(extra)
     return doc
 

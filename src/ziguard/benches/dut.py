@@ -3,16 +3,17 @@ putting an ammeter in series with each, on a copy.
 
 Clamp devices: the sg13_lv_nmos instances with one channel terminal on VSS
 and the other on VDD, directly or through an rppd (the ballast), whose gate
-is on the net of the widest such device's gate. Nets joined by
-plain resistors of at most `r_merge` ohm (extracted wiring) count as one net,
-so a post-layout netlist with a star of wire resistors on VSS and on the
-clamp gate is read the same way as the schematic.
+is on the net of the widest such device's gate. Nets joined by the
+post-layout netlist's wiring resistors (named Rpar..., each net's extracted
+network) or by other plain resistors of at most `r_merge` ohm count as one
+net, so a post-layout netlist is read the same way as the schematic.
 """
 from __future__ import annotations
 
 import re
 from dataclasses import dataclass
 
+from ..signoff.postlayout import WIRING_PREFIX
 from .common import BenchError, Subckt
 
 NMOS_MODELS = ("sg13_lv_nmos",)
@@ -115,6 +116,9 @@ def find_clamp(sub: Subckt, r_merge: float = 100.0) -> ClampInfo:
     nets = _Nets()
     for d in devs:
         if d.name[0].upper() == "R" and len(d.nodes) == 2 and d.model:
+            if d.name.upper().startswith(WIRING_PREFIX.upper()):
+                nets.union(d.nodes[0], d.nodes[1])
+                continue
             try:
                 r = spice_number(d.model.split()[0])
             except BenchError:

@@ -36,8 +36,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..kit import get_kit
-from .common import (BenchError, BenchSettings, Corner, check_ports, control, dut_file, echo,
-                     gate_load_line, instance_line, lesd_lines, model_lines, new_run_dir,
+from .common import (BenchError, BenchSettings, Corner, check_ports, control, corner_netlists, dut_file,
+                     echo, gate_load_line, instance_line, lesd_lines, model_lines, new_run_dir,
                      read_subckt, result_doc, row_conditions, run_deck, run_parallel,
                      stimulus_record)
 from .dut import find_clamp, instrument_clamp, instrument_diodes
@@ -223,11 +223,13 @@ def check_corner(corners: list[Corner]) -> Corner:
     return next((c for c in corners if c.name == "tt"), corners[0])
 
 
-def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: float, out_root,
+def run(extract_dir, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: float, out_root,
         mode: str, short: bool = False, workers: int = 2, stress_v: float | None = None,
         l_esd_source: str = "", table=None) -> dict:
-    """The mode's row at every corner, at the table's stimulus. `stress_v`, if
-    given, must be the table's (this writes the row's figure)."""
+    """The mode's row at every corner, at the table's stimulus, each corner on
+    its own post-layout netlist in `extract_dir` (common.corner_netlists:
+    <subckt>.<corner>.post.spice). `stress_v`, if given, must be the table's
+    (this writes the row's figure)."""
     if mode not in MODES:
         raise BenchError(f"unknown HBM mode {mode!r}")
     if not corners:
@@ -237,12 +239,13 @@ def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: fl
         raise BenchError(f"row {stim['row']} is judged at the table's {stim['hbm_v']:g} V; "
                          f"asked for {stress_v:g} V")
     stress_v = stim["hbm_v"]
+    nl = corner_netlists(extract_dir, subckt, corners)
     root = Path(out_root) / "runs"
     cc = check_corner(corners)
-    jobs = {c.name: (lambda c=c: run_corner(netlist, subckt, c, s, mode, l_esd, root, short, stress_v,
+    jobs = {c.name: (lambda c=c: run_corner(nl[c.name][0], subckt, c, s, mode, l_esd, root, short, stress_v,
                                             table=table))
             for c in corners}
-    jobs["tight"] = lambda: run_corner(netlist, subckt, cc, s, mode, l_esd, root, short, stress_v,
+    jobs["tight"] = lambda: run_corner(nl[cc.name][0], subckt, cc, s, mode, l_esd, root, short, stress_v,
                                        tight=True, table=table)
     res = run_parallel(jobs, workers)
     tight = res.pop("tight")
@@ -251,10 +254,10 @@ def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: fl
     conv = {"corner": cc.name, "row_base": base, "row_tight": tight["row"], "relative_change": change,
             "limit": CONV_TOL, "base": TRAN["base"], "tight": TRAN["tight"],
             "run_dir_tight": tight["run_dir"]}
-    return doc(mode, s, netlist, res, l_esd, short, stress_v, l_esd_source, conv, stim, table)
+    return doc(mode, s, nl, res, l_esd, short, stress_v, l_esd_source, conv, stim, table)
 
 
-def doc(mode, s, netlist, res, l_esd, short, stress_v, l_esd_source="", conv=None, stim=None,
+def doc(mode, s, netlists, res, l_esd, short, stress_v, l_esd_source="", conv=None, stim=None,
         table=None):
     stim = stim if stim is not None else stimulus(mode, table)
     src = stim["source"]
@@ -292,7 +295,7 @@ def doc(mode, s, netlist, res, l_esd, short, stress_v, l_esd_source="", conv=Non
                                                        "l_h, stray ct_f across the pin (kit notes, ESD "
                                                        "behaviour); the specification states only R and C"},
                          checked={"tester_v0": aux["tester_v0"], "tester_v0_tol": V0_TOL})
-    return result_doc(f"hbm_{mode}", s.design, netlist, rows, aux, UNITS, short=short, stimulus=st)
+    return result_doc(f"hbm_{mode}", s.design, netlists, rows, aux, UNITS, short=short, stimulus=st)
 
 
 def summary_lines(d: dict) -> list[str]:

@@ -18,9 +18,9 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..kit import get_kit
-from .common import (BenchError, BenchSettings, Corner, check_ports, control, dut_file, echo, gate_load_line,
-                     instance_line, lesd_lines, model_lines, new_run_dir, read_subckt, result_doc,
-                     row_conditions, run_deck, run_parallel, stimulus_record)
+from .common import (BenchError, BenchSettings, Corner, check_ports, control, corner_netlists, dut_file, echo,
+                     gate_load_line, instance_line, lesd_lines, model_lines, new_run_dir, read_subckt,
+                     result_doc, row_conditions, run_deck, run_parallel, stimulus_record)
 from .dut import find_clamp, instrument_clamp
 
 BENCH = "ramp"
@@ -135,10 +135,13 @@ def run_corner(netlist, subckt: str, corner: Corner, s: BenchSettings, l_esd: fl
             "run_dir": str(r.run_dir), **p["notes"]}
 
 
-def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: float, out_root,
+def run(extract_dir, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: float, out_root,
         short: bool = False, workers: int = 2, l_esd_source: str = "", table=None) -> dict:
+    """The row at every corner, each on its own post-layout netlist in
+    `extract_dir` (common.corner_netlists: <subckt>.<corner>.post.spice)."""
     stim = stimulus(table)
-    jobs = {c.name: (lambda c=c: run_corner(netlist, subckt, c, s, l_esd, Path(out_root) / "runs", short,
+    nl = corner_netlists(extract_dir, subckt, corners)
+    jobs = {c.name: (lambda c=c: run_corner(nl[c.name][0], subckt, c, s, l_esd, Path(out_root) / "runs", short,
                                             table))
             for c in corners}
     res = run_parallel(jobs, workers)
@@ -162,4 +165,4 @@ def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], l_esd: fl
                                 "pad": "0 V DC, gate load and L_ESD to T as in operation"},
                          checked={"vdd_at_0": aux["vdd_at_0"], "vdd_at_ramp_end": aux["vdd_at_ramp_end"],
                                   "tol_v": V_TOL})
-    return result_doc(BENCH, s.design, netlist, rows, aux, UNITS, short=short, stimulus=st)
+    return result_doc(BENCH, s.design, nl, rows, aux, UNITS, short=short, stimulus=st)

@@ -10,12 +10,16 @@ records for it (hbm.py: the largest magnitude of either sign through a 0 V
 ammeter in series with the finger's VSS-side terminal).
 
 sweep_finger_sharing, per corner: read from the HBM PS bench's result
-(hbm_ps.json, aux.fingers; the fingers of kind "clamp"), which ran the
-post-layout netlist at tt, slow and fast. No new simulation.
+(hbm_ps.json, aux.fingers; the fingers of kind "clamp"), which ran each
+corner's own post-layout netlist (<subckt>.<corner>.post.spice in the
+extraction folder, common.corner_netlists) at tt, slow and fast. No new
+simulation. The HBM results must name the same per-corner netlists, headers
+included, as this bench finds in the extraction folder.
 
-sweep_sharing_mc, at tt: a Monte Carlo of device mismatch on the same
-post-layout netlist, HBM PS, the deck of hbm.deck with the corner's MOS,
-resistor and capacitor sections swapped for the kit's mismatch sections
+sweep_sharing_mc, at tt: a Monte Carlo of device mismatch on tt's
+post-layout netlist (<subckt>.tt.post.spice), HBM PS, the deck of hbm.deck
+with the corner's MOS, resistor and capacitor sections swapped for the kit's
+mismatch sections
 (cornerMOSlv mos_tt_mismatch, cornerRES res_typ_mismatch, cornerCAP
 cap_typ_mismatch). Per sample the deck's control block sets the sample's seed
 and re-reads the circuit (`setseed N` then `mc_source`, the kit notes' way to a
@@ -46,10 +50,19 @@ bench.
 Printed beside the rows, gating nothing: the ESD diode stripes' sharing, the
 up-stripes (diode_up) in PS from hbm_ps.json and the down-stripes (diode_down)
 in NS from hbm_ns.json, per stripe (an instance's peak over its m), with the
-same figure where there are two or more instances.
+same figure where there are two or more instances; and the clamp fingers'
+figure at tt with the supply joined at one end of each rail only
+(aux.one_end_sensitivity): one HBM PS run (hbm.run_corner, the HBM bench's
+deck and run checks, at the HBM PS result's stress and L_ESD) on
+<subckt>.tt.one_end.post.spice, whose header must name tt, tt's extraction
+corner and feed one_end. A sensitivity: it gates no row. That netlist
+missing or its header wrong fails the bench (the extraction always writes
+it); a figure that cannot be formed (fewer than two fingers) is recorded with
+its reason.
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import re
@@ -57,8 +70,9 @@ from pathlib import Path
 
 from ..kit import get_kit
 from . import hbm
-from .common import (BenchError, BenchSettings, Corner, check_ports, dut_file, new_run_dir,
-                     read_subckt, result_doc, run_deck, run_parallel, select_corners)
+from .common import (BenchError, BenchSettings, Corner, check_ports, corner_netlist, corner_netlists,
+                     dut_file, netlists_record, new_run_dir, read_subckt, result_doc, run_deck,
+                     run_parallel, select_corners)
 
 BENCH = "sharing"
 ROW = "sweep_finger_sharing"
@@ -228,7 +242,7 @@ def mc_corner(base: Corner, kit=None) -> tuple[Corner, dict]:
             raise BenchError(f"kit corner file unreadable: {f}: {e}") from None
         if not re.search(rf"^\s*\.lib\s+{re.escape(sec)}\s*$", text, re.I | re.M):
             raise BenchError(f"{f.name} has no section {sec}: no mismatch for the {k} devices")
-    return (Corner(base.name, secs["mos"], secs["res"], secs["cap"], base.temp_c, base.vdd_v),
+    return (dataclasses.replace(base, mos=secs["mos"], res=secs["res"], cap=secs["cap"]),
             {k: f"{MC_SECTIONS[k]} {v}" for k, v in secs.items()})
 
 
@@ -364,17 +378,59 @@ def _l_esd(ps: dict) -> float:
     return float(v)
 
 
-def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], out_root, short: bool = False,
-        workers: int = 2, hbm_ps=None, hbm_ns=None, mc: bool = True, seeds: list[int] | None = None) -> dict:
-    """Both rows. `hbm_ps` / `hbm_ns`: the HBM documents or their JSON files
-    (default: hbm_ps.json and hbm_ns.json in `out_root`). The Monte Carlo runs on
-    `netlist`, which must be the netlist the HBM PS result names."""
+def check_same_netlists(doc: dict, nl: dict[str, tuple[Path, dict]]) -> None:
+    """Fail unless the HBM document `doc` names, at each corner of `nl` it has a
+    result or a netlist for, the same netlist (path and header) as `nl`
+    ({corner: (path, header)}, common.corner_netlists)."""
+    rec = doc.get("netlists")
+    if not isinstance(rec, dict):
+        raise BenchError(f"{doc['bench']} result names no per-corner netlists (no `netlists` mapping)")
+    mine = netlists_record(nl)
+    for c, want in mine.items():
+        if c not in rec and c not in doc["aux"]["fingers"]:
+            continue
+        got = rec.get(c)
+        if not (isinstance(got, dict) and isinstance(got.get("path"), str)
+                and Path(got["path"]).resolve() == Path(want["path"]).resolve()
+                and got.get("header") == want["header"]):
+            raise BenchError(f"{doc['bench']} result at {c} is of netlist {got!r}, not {want!r}")
+
+
+def one_end_run(netlist: Path, header: dict, subckt: str, s: BenchSettings, l_esd: float, stress_v: float,
+                out_root, short: bool, ps: dict | None = None) -> dict:
+    """The clamp fingers' figure at tt on the one-end netlist: one HBM PS run
+    (hbm.run_corner, its run checks included); the figure of the HBM PS
+    result at tt (both ends) beside it when `ps` has one. Gates nothing."""
+    tt = select_corners([MC_CORNER])[0]
+    r = hbm.run_corner(netlist, subckt, tt, s, "ps", l_esd, Path(out_root) / "runs", short, stress_v)
+    pk = {n: f["peak"] for n, f in r["fingers"].items() if f["kind"] == "clamp"}
+    j = judged(pk)
+    both = clamp_peaks(ps, MC_CORNER) if ps is not None else None
+    return {"corner": MC_CORNER, "netlist": str(netlist), "header": dict(header), "figure": j["figure"],
+            "reason": j.get("reason"), "largest": j.get("largest"), "smallest": j.get("smallest"),
+            "clamp_finger_peak": pk, "both_ends_figure": judged(both)["figure"] if both is not None else None,
+            "hbm_gate_peak_ps": r["row"], "tester_v0": r["tester_v0"], "run_dir": r["run_dir"],
+            "gates": "nothing (a sensitivity: the supply joined at one end of each rail only)"}
+
+
+def run(extract_dir, subckt: str, s: BenchSettings, corners: list[Corner], out_root, short: bool = False,
+        workers: int = 2, hbm_ps=None, hbm_ns=None, mc: bool = True, seeds: list[int] | None = None,
+        one_end: bool = True) -> dict:
+    """Both rows and the one-end sensitivity. `extract_dir`: the extraction
+    folder with each corner's post-layout netlist (common.corner_netlists) and
+    tt's one-end netlist; all are looked up, their headers checked, before any
+    simulation. `hbm_ps` / `hbm_ns`: the HBM documents or their JSON files
+    (default: hbm_ps.json and hbm_ns.json in `out_root`), which must name the
+    same per-corner netlists. The Monte Carlo runs on tt's netlist; `mc` and
+    `one_end` False leave the Monte Carlo and the one-end run out."""
     out_root = Path(out_root)
+    nl = corner_netlists(extract_dir, subckt, corners)
+    tt_nl = nl[MC_CORNER] if MC_CORNER in nl else corner_netlist(extract_dir, subckt, MC_CORNER)
+    oe_path, oe_header = corner_netlist(extract_dir, subckt, MC_CORNER, feed="one_end")
     ps = load_hbm(hbm_ps if hbm_ps is not None else out_root / "hbm_ps.json", "ps")
     ns = load_hbm(hbm_ns if hbm_ns is not None else out_root / "hbm_ns.json", "ns")
     for d in (ps, ns):
-        if Path(str(d.get("netlist", ""))).resolve() != Path(netlist).resolve():
-            raise BenchError(f"{d['bench']} result is of netlist {d.get('netlist')!r}, not {str(netlist)!r}")
+        check_same_netlists(d, {**nl, MC_CORNER: tt_nl})
         if d.get("design") != s.design:
             raise BenchError(f"{d['bench']} result is of design {d.get('design')!r}, not {s.design!r}")
     names = [c.name for c in corners]
@@ -391,14 +447,20 @@ def run(netlist, subckt: str, s: BenchSettings, corners: list[Corner], out_root,
             m = {"worst": None, "reason": f"{len(tt)} clamp finger(s) in the HBM PS result at {MC_CORNER}: "
                                           "fewer than two to compare; not run", "seeds": [], "samples": []}
         else:
-            m = run_mc(netlist, subckt, s, l_esd, stress_v, out_root, short, workers, seeds)
+            m = run_mc(tt_nl[0], subckt, s, l_esd, stress_v, out_root, short, workers, seeds)
         m.update({"l_esd": l_esd, "stress_v": stress_v})
         aux["mc"] = m
         out_rows[ROW_MC] = {MC_CORNER: m["worst"]["figure"] if m["worst"] else None}
         if m["worst"] is None:
             reasons.append(f"{ROW_MC} at {MC_CORNER}: {m['reason']}")
+    if one_end:
+        aux["one_end_sensitivity"] = one_end_run(oe_path, oe_header, subckt, s, _l_esd(ps), _stress(ps), out_root,
+                                                 short, ps)
+    else:
+        aux["one_end_sensitivity"] = {"corner": MC_CORNER, "netlist": str(oe_path), "header": dict(oe_header),
+                                      "figure": None, "reason": "not run (one_end=False)"}
     aux["reasons"] = reasons
-    return result_doc(BENCH, s.design, netlist, out_rows, aux, UNITS, short=short)
+    return result_doc(BENCH, s.design, nl, out_rows, aux, UNITS, short=short)
 
 
 def summary_lines(d: dict) -> list[str]:
@@ -435,6 +497,20 @@ def summary_lines(d: dict) -> list[str]:
             out.append(f"sharing: Monte Carlo not varied: {m['not_varied']}")
         else:
             out.append(f"sharing: Monte Carlo: no figure ({m.get('reason')})")
+    oe = a.get("one_end_sensitivity")
+    if oe:
+        head = (f"sharing: supply joined at one end of each rail (sensitivity, not judged): {oe['corner']} "
+                f"({Path(oe['netlist']).name}): ")
+        both = oe.get("both_ends_figure")
+        tail = "; joined at both ends: " + ("no figure" if both is None else f"{both:.4g}")
+        pk = oe.get("clamp_finger_peak", {})
+        if oe.get("figure") is None:
+            out.append(head + f"clamp fingers: no figure ({oe.get('reason')})")
+        elif oe["figure"] == 0:
+            out.append(head + f"clamp fingers 0 (all {len(pk)} equal, {pk[oe['largest']]:.4g} A)" + tail)
+        else:
+            out.append(head + f"clamp fingers {oe['figure']:.4g} (largest {oe['largest']} {pk[oe['largest']]:.4g} A, "
+                       f"smallest {oe['smallest']} {pk[oe['smallest']]:.4g} A)" + tail)
     for r in a.get("reasons", []):
         out.append(f"sharing: row fails: {r}")
     return out

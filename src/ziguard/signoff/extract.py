@@ -1,53 +1,128 @@
-"""Parasitic extraction: Magic for C (and R where its extresist runs),
-klayout.pex RNetExtractor for route R where Magic gives no figure, and the
-mapping of Magic's nodes onto the nets of the kit's KLayout LVS.
+"""Parasitic extraction at each corner's own extraction corner.
 
-Flow (`extract()`): flatten the GDS in KLayout; Magic `extract all` with
-coupling caps and `ext2spice cthresh 0`; read the .ext; map each Magic node
-onto an LVS net (pins by name, other nodes by probing the LVS database at the
-node's point on the layer of its tile type); Magic `extresist` (retried
-without the Recog.diode layer when it crashes, which the kit notes record
-whenever dantenna is present); klayout.pex RNetExtractor on every net with
-ports at the pin label and at each device terminal's contacts; a star of
-series resistors per net (pin -> each device terminal, effective resistance
-with the other terminals open). Any crash, missing output, unparsed record or
-unmapped node with more than a trivial C raises ExtractError.
+Flow (`extract()`): flatten the GDS in KLayout; read the kit's LVS database
+(nets, devices, terminal shapes) and the declared pin shapes. For each corner
+of corners.yaml, its extraction corner (tt: typical; slow: Magic's high-R
+high-C variant, the process specification's max sheet and via R at the
+corner's temperature; fast: the low-R low-C variant, min R at its
+temperature):
+- Magic C (`extract style ngspice(<variant>)`, coupling caps, `ext2spice
+  cthresh 0`) on a copy without the ESD stripes' diffusion, each Magic node
+  mapped onto an LVS net; the PAD net's wiring C apart from the ESD diodes'
+  junction C at the corner's temperature (signoff.junction);
+- every net's R network, klayout.pex RNetExtractor with that corner's stack
+  (ziguard.stack.corner_stack), reduced onto its pin shapes and device
+  terminals (signoff.rnet); the route R of each terminal from its net's pin
+  shapes and each rail's R from end to end.
+Magic extresist runs once, at the typical style, on the layout as drawn; its
+end is recorded (a crash is a crash: row magic_r_as_drawn). Where it crashes,
+a run without the Recog.diode layer gives Magic's figures for the comparison
+of the two tools only. Both tools' R of each terminal is taken from the
+net's pin shapes (signoff.crosscheck compares them). The router's finger
+paths (signoff.paths) come from the typical stack. Any crash of a step that
+gives a figure, a missing output, an unparsed record or an unmapped node
+with more than a trivial C raises ExtractError.
 
 CLI:
-  python3 -m ziguard.signoff.extract GDS --lvs-netlist X_extracted.cir \
-      --lvsdb X.lvsdb --out-dir DIR --subckt NAME --ports PAD,T,VDD,VSS
+  python3 -m ziguard.signoff.extract GDS --lvs-report lvs/report.json --out-dir DIR \
+      --subckt NAME --ports PAD,T,VDD,VSS [--spec designs/NAME.yaml] [--compile-json compile.json]
+writes DIR/report.json and, for each corner C, DIR/NAME.C.post.spice, and
+DIR/NAME.tt.one_end.post.spice (the supply joined at one end of each rail).
 """
 from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import netlist as nlmod
-from ..kit import Kit, get_kit
-from ..stack import kit_stack
+from ..corners import Corner, CornerError, ExtractionCorner, load_corners, load_extraction_corners
+from ..kit import Kit, KitError, get_kit
+from ..stack import corner_stack, kit_stack
+from .crosscheck import R_TOOLS_FACTOR, compare_tools
 from .junction import pad_c_section
-from .lvsdb import ExtractError, LvsDb, flatten_gds
-from .magic import (TRIVIAL_C_F, magic_type_planes, magic_version, magic_star, map_capacitance,
+from .lvsdb import ExtractError, LvsDb, flatten_gds, pin_shapes
+from .magic import (TRIVIAL_C_F, magic_pin_r, magic_type_planes, magic_version, map_capacitance,
                     parse_ext, run_magic_c, run_magic_r, without_esd_stripes)
-from .rnet import klayout_star
+from .rnet import Network, net_networks
+
+MAGIC_R_STYLE = "ngspice()"      # Magic's R run: the typical variant, compared with the second tool's typical
+ONE_END = "tt"                   # the corner whose one-end-fed netlist is written (a sensitivity)
+
+
+def ext_style(text: str) -> str:
+    """The `style` record of a Magic .ext file; none raises."""
+    m = re.search(r"^style\s+(\S+)\s*$", text, re.M)
+    if not m:
+        raise ExtractError(".ext has no style record")
+    return m.group(1)
+
+
+def _corner_section(kit: Kit, corner: Corner, ec: ExtractionCorner, cap: dict, networks: dict[str, Network],
+                    pad_c: dict | None, style_seen: str) -> dict:
+    """One corner's section of the report: its extraction corner, Magic's C,
+    the PAD C split, each net's network, each terminal's route R from its
+    net's pin shapes and each multi-pin net's R between its first and last
+    pin (a rail end to end)."""
+    route: dict[str, dict[str, float]] = {}
+    ends: dict[str, float] = {}
+    for net, nw in networks.items():
+        pins = nw.pins()
+        if not pins:
+            continue
+        seen = set()
+        for k in nw.ports + list(nw.alias):
+            if k.startswith("pin:"):
+                continue
+            term = k.split("@", 1)[0]
+            if term in seen:
+                continue
+            seen.add(term)
+            route.setdefault(net, {})[term] = nw.r(pins, nw.of_terminal(term))
+        if len(pins) > 1:
+            ends[net] = nw.r([pins[0]], [pins[-1]])
+    return {
+        "extraction": {"extraction": ec.name, "magic_style": ec.magic_style, "column": ec.column,
+                       "wiring_temp_c": f"{corner.temp_c:g}"},
+        "magic_style_in_ext": style_seen,
+        "capacitance": cap,
+        **({"pad_c": pad_c} if pad_c is not None else {}),
+        "networks": {net: nw.as_dict() for net, nw in sorted(networks.items())},
+        "route_ohm": route,
+        "rail_end_to_end_ohm": ends,
+        "route_what": "klayout.pex RNetExtractor with the corner's stack (the process specification's "
+                      f"{ec.column} column at {corner.temp_c:g} C; contact R included): effective R from "
+                      "all of the net's pin shapes (shorted) to the device terminal's ports (shorted), "
+                      "every other port open",
+    }
 
 
 def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir: str | Path,
             subckt: str, ports: list[str], kit: Kit | None = None, ground_net: str | None = None,
             magic_r: bool = True, trivial_f: float = TRIVIAL_C_F, pad_net: str | None = None,
             pad_bias_v: float | None = None, f0_hz: float | None = None,
-            compile_info: dict | None = None) -> dict:
+            compile_info: dict | None = None, corners: dict[str, Corner] | None = None,
+            extraction_corners: dict[str, ExtractionCorner] | None = None) -> dict:
     """Run the whole extraction and write out_dir/report.json; returns the report.
-    With `pad_net` (and the pad bias and frequency) the report gains a section
-    `pad_c`: that net's wiring C from Magic apart from the ESD diodes' junction C.
-    With `compile_info` (the compile stage's compile.json) it gains `paths`:
-    each finger's path R per class (signoff.paths), which the post-layout
-    netlist uses for those terminals."""
+    `corners` (default: corners.yaml) each get a section under `corners`.
+    With `pad_net` (and the pad bias and frequency) each corner gains `pad_c`:
+    that net's wiring C from Magic apart from the ESD diodes' junction C.
+    With `compile_info` (the compile stage's compile.json) the report gains
+    `paths` (signoff.paths, the router's row) and the ESD devices that the
+    kit's LVS combined across fingers are split by finger."""
     kit = kit or get_kit()
+    try:
+        corners = corners if corners is not None else load_corners()
+        extraction_corners = extraction_corners if extraction_corners is not None else load_extraction_corners()
+    except CornerError as e:
+        raise ExtractError(f"corners: {e}") from None
+    for c in corners.values():
+        if c.extraction not in extraction_corners:
+            raise ExtractError(f"corner {c.name}: unknown extraction corner {c.extraction!r}")
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     work = out / "work"
@@ -55,7 +130,6 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     for f in (gds, lvs_netlist, lvsdb):
         if not Path(f).is_file():
             raise ExtractError(f"input missing: {f}")
-    # the LVS netlist must parse, and hold the subcircuit and ports asked for
     lvs_nl = nlmod.parse(Path(lvs_netlist).read_text())
     sc = lvs_nl.subckt(subckt)
     missing = [p for p in ports if p not in sc.ports]
@@ -72,55 +146,84 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     flat = work / "flat.gds"
     cell = flatten_gds(gds, flat, subckt)
     lvs = LvsDb(lvsdb, flat, kit, subckt)
+    pins = pin_shapes(flat, kit)
+    for p in ports:
+        if p not in pins:
+            raise ExtractError(f"port {p} has no declared pin shape in the layout")
     notes: list[str] = []
-    tools = {"magic": magic_version(), "klayout": db.__version__ if hasattr(db, "__version__") else "",
-             "magic_rcfile": str(kit.magicrc)}
     import klayout
-    tools["klayout"] = getattr(klayout, "__version__", tools["klayout"])
+    tools = {"magic": magic_version(), "klayout": getattr(klayout, "__version__", ""),
+             "magic_rcfile": str(kit.magicrc)}
+    instances = (compile_info or {}).get("instances")
 
     flat_c, n_stripes = without_esd_stripes(flat, cell, work / "flat_magic_c.gds", kit)
-    # every Magic run, with its status (ok, crashed, failed, timed out, no or
-    # unreadable output), goes into the report's magic_runs
-    magic_runs: list[dict] = []
-    ext_path, _ = run_magic_c(flat_c, cell, work / "magic_c", kit, runs=magic_runs)
-    ext = parse_ext(ext_path.read_text())
-    types = magic_type_planes(kit)
-    cap, cnotes, node_map = map_capacitance(ext, lvs, types, ground, trivial_f)
-    notes += cnotes
-    notes.append(f"Magic's C run reads a copy without the diffusion and contacts of the {n_stripes} ESD "
-                 "PAD stripe(s): the kit's ESD diode models hold that junction C (DEV_A, cj0), so it is "
-                 "not counted again as a parasitic")
     esd = [d for d in sc.elements if (d.model or "").startswith(("diodevdd", "diodevss"))]
     if esd and n_stripes == 0:
         raise ExtractError("the LVS netlist has ESD diodes but no ESD stripe was found to keep "
                            "out of Magic's C run")
-    pad_c = None
-    if pad_net is not None:
-        pad_c = pad_c_section(cap, sc, kit, pad_net, pad_bias_v, f0_hz, work / "esd_junction")
-
-    stack = kit_stack(kit)
-    kfig, whynot = klayout_star(lvs, flat, stack, kit)
-    mfig: dict[str, dict[str, float]] = {}
-    magic_status = "not run"
-
-    def magic_r_star(gds: Path, workdir: Path) -> dict:
-        """One Magic extresist run and its star; a run that exited 0 but whose
-        output could not be read is recorded so (it gave no figure)."""
-        rx, rsp, _ = run_magic_r(gds, cell, workdir, kit, runs=magic_runs)
+    notes.append(f"Magic's C runs read a copy without the diffusion and contacts of the {n_stripes} ESD "
+                 "PAD stripe(s): the kit's ESD diode models hold that junction C (DEV_A, cj0), so it is "
+                 "not counted again as a parasitic")
+    magic_runs: list[dict] = []
+    types = magic_type_planes(kit)
+    c_by_style: dict[str, tuple[dict, dict, str]] = {}
+    sections: dict[str, dict] = {}
+    unported: set[str] = set()
+    splits: dict = {}
+    for name, corner in corners.items():
+        ec = extraction_corners[corner.extraction]
+        if ec.magic_style not in c_by_style:
+            wd = work / f"magic_c_{re.sub(r'[^A-Za-z0-9]', '_', ec.magic_style)}"
+            ext_path, _ = run_magic_c(flat_c, cell, wd, kit, runs=magic_runs, style=ec.magic_style)
+            magic_runs[-1]["style"] = ec.magic_style
+            text = ext_path.read_text()
+            seen = ext_style(text)
+            if seen != ec.magic_style:
+                raise ExtractError(f"Magic's C run asked for style {ec.magic_style} wrote {seen}")
+            cap, cnotes, node_map = map_capacitance(parse_ext(text), lvs, types, ground, trivial_f)
+            notes += [f"{ec.magic_style}: {n}" for n in cnotes]
+            c_by_style[ec.magic_style] = (cap, node_map, seen)
+        cap, _, seen = c_by_style[ec.magic_style]
+        pad_c = None
+        if pad_net is not None:
+            pad_c = pad_c_section(cap, sc, kit, pad_net, pad_bias_v, f0_hz, work / f"esd_junction_{name}",
+                                  corner.temp_c)
         try:
-            return magic_star(rsp, rx, node_map, lvs, ext)
-        except ExtractError as e:
-            if magic_runs and magic_runs[-1]["status"] == "ok":
-                magic_runs[-1].update(status="output unreadable", error=str(e))
-            raise
+            stack = corner_stack(kit, ec.column, corner.temp_c)
+        except KitError as e:
+            raise ExtractError(f"corner {name}: the layer stack: {e}") from None
+        networks, whynot, splits = net_networks(lvs, pins, stack, instances)
+        unported |= set(whynot)
+        sections[name] = _corner_section(kit, corner, ec, cap, networks, pad_c, seen)
+    for key in sorted(unported):
+        notes.append(f"no port for {key}: no contact or plate of the terminal found on the net; it "
+                     "connects to its net's lead node without a resistor")
 
+    # Magic's R: one run at the typical style on the layout as drawn
+    magic_r_sec = {"style": MAGIC_R_STYLE, "as_drawn": "not run", "figures_from": None, "ohm": {}}
     if magic_r:
+        typ_map = c_by_style.get(MAGIC_R_STYLE)
+        if typ_map is None:
+            raise ExtractError(f"no corner is extracted at {MAGIC_R_STYLE}, the style of Magic's R run")
+        node_map = typ_map[1]
+        ext_typ = parse_ext((work / f"magic_c_{re.sub(r'[^A-Za-z0-9]', '_', MAGIC_R_STYLE)}"
+                             / f"{cell}.ext").read_text())
+
+        def magic_r_from_pins(g: Path, wd: Path) -> dict:
+            rx, rsp, _ = run_magic_r(g, cell, wd, kit, runs=magic_runs, style=MAGIC_R_STYLE)
+            try:
+                return magic_pin_r(rsp, rx, node_map, lvs, ext_typ, pins)
+            except ExtractError as e:
+                if magic_runs and magic_runs[-1]["status"] == "ok":
+                    magic_runs[-1].update(status="output unreadable", error=str(e))
+                raise
+
         try:
-            mfig = magic_r_star(flat, work / "magic_r")
-            magic_status = "ran on the layout as drawn"
+            magic_r_sec["ohm"] = magic_r_from_pins(flat, work / "magic_r")
+            magic_r_sec.update(as_drawn="ok", figures_from="the layout as drawn")
         except ExtractError as e:
-            first = magic_runs[-1]["status"] if magic_runs else "failed"
-            notes.append(f"Magic extresist on the layout as drawn failed: {e}")
+            magic_r_sec["as_drawn"] = magic_runs[-1]["status"] if magic_runs else f"failed: {e}"
+            notes.append(f"Magic extresist on the layout as drawn: {magic_r_sec['as_drawn']} ({e})")
             L = kit.layer("Recog.diode")
             ly = db.Layout()
             ly.read(str(flat))
@@ -130,44 +233,34 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
                 nodiode = work / "flat_no_recog_diode.gds"
                 ly.write(str(nodiode))
                 try:
-                    mfig = magic_r_star(nodiode, work / "magic_r_nodiode")
-                    magic_status = (f"ran with the Recog.diode layer removed (on the layout as drawn: "
-                                    f"{first}); antenna diodes are then no devices there")
+                    magic_r_sec["ohm"] = magic_r_from_pins(nodiode, work / "magic_r_nodiode")
+                    magic_r_sec["figures_from"] = ("a copy without the Recog.diode layer, for the "
+                                                   "comparison of the two tools only")
                 except ExtractError as e2:
                     notes.append(f"Magic extresist without Recog.diode failed too: {e2}")
-                    again = magic_runs[-1]["status"] if magic_runs else "failed"
-                    magic_status = f"failed: on the layout as drawn {first}; without Recog.diode {again}"
-            else:
-                magic_status = f"failed: on the layout as drawn {first}; no Recog.diode layer to remove"
-    resistance: dict[str, dict] = {}
-    source: dict[str, dict[str, str]] = {}
-    for net in sorted(set(kfig) | set(mfig)):
-        for term in sorted(set(kfig.get(net, {})) | set(mfig.get(net, {}))):
-            if term in mfig.get(net, {}):
-                v, tool = mfig[net][term], "magic extresist"
-            else:
-                v, tool = kfig[net][term], "klayout.pex RNetExtractor"
-            resistance.setdefault(net, {})[term] = v
-            source.setdefault(net, {})[term] = tool
-    for key, why in sorted(whynot.items()):
-        net, term = key.split(":", 1)
-        if term not in resistance.get(net, {}):
-            notes.append(f"no route R for {term} on {net}: {why}; it connects without a resistor")
-    why_r = ("Magic extresist where it ran and reported the terminal; klayout.pex RNetExtractor "
-             "(metal and via sheet/cut resistance from the kit's ITF, ports at the pin label and "
-             "at each terminal's contacts or plate) for every other terminal: Magic crashes with "
-             "dantenna present and does not recognise the ESD diodes, so it has no terminal "
-             "there. Substrate/well terminals (MOS bulk, resistor body tie, antenna anode) get "
-             "no series R. One star per net: pin -> each device terminal, each the effective "
-             "resistance with the other terminals open.")
+    # the two tools from the same reference: the pin shapes, typical sheet and via R
+    tt_name = next((n for n, c in corners.items() if extraction_corners[c.extraction].magic_style
+                    == MAGIC_R_STYLE), None)
+    if tt_name is None:
+        raise ExtractError(f"no corner is extracted at {MAGIC_R_STYLE}, the style of Magic's R run")
+    if magic_r_sec["ohm"]:
+        kl = {net: dict(d) for net, d in sections[tt_name]["route_ohm"].items()}
+        cross = compare_tools(kl, magic_r_sec["ohm"], R_TOOLS_FACTOR,
+                              names=(f"klayout.pex RNetExtractor (corner {tt_name})",
+                                     f"magic extresist ({magic_r_sec['figures_from']})"))
+    else:
+        cross = {"verdict": "fail", "compared": 0, "factor": R_TOOLS_FACTOR,
+                 "lines": [f"two-tool R comparison: NOT MET: nothing compared (Magic's R run: "
+                           f"{magic_r_sec['as_drawn']}; no Magic figure)"]}
     report = {
         "cell": cell,
         "ports": ports,
-        "capacitance": cap,
-        **({"pad_c": pad_c} if pad_c is not None else {}),
-        "resistance": {"ohm": resistance, "tool_per_terminal": source,
-                       "klayout_ohm": kfig, "magic_ohm": mfig,
-                       "magic_extresist": magic_status, "why": why_r},
+        "corners": sections,
+        "pins": {net: [[metal, list(_box(p.bbox()))] for metal, p in lst] for net, lst in sorted(pins.items())},
+        "splits": splits,
+        "unported": sorted(unported),
+        "magic_r": magic_r_sec,
+        "crosscheck": cross,
         "tools": tools,
         "magic_runs": magic_runs,
         "devices": _device_table(lvs),
@@ -178,16 +271,17 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
         from .paths import PATHS_WHAT, finger_paths
         try:
             inst, router = compile_info["instances"], compile_info["paths"]
+            rails = compile_info.get("rails_um")
         except (KeyError, TypeError) as e:
             raise ExtractError(f"compile.json lacks {e}") from None
-        report["paths"] = {**finger_paths(lvs, flat, stack, kit, inst, router), "what": PATHS_WHAT}
-    for net in sorted(set(kfig) & set(mfig)):
-        for term in sorted(set(kfig[net]) & set(mfig[net])):
-            a, b = kfig[net][term], mfig[net][term]
-            if max(a, b) > 1.0 and max(a, b) > 2 * max(min(a, b), 1e-3):
-                notes.append(f"R {net}->{term}: magic {b:.3g} ohm vs klayout {a:.3g} ohm differ by more than 2x")
+        report["paths"] = {**finger_paths(lvs, flat, kit_stack(kit), kit, inst, router, rails),
+                           "what": PATHS_WHAT}
     (out / "report.json").write_text(json.dumps(report, indent=1))
     return report
+
+
+def _box(b: db.Box) -> tuple[float, float, float, float]:
+    return (b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
 
 
 def _device_table(lvs: "LvsDb") -> dict:
@@ -198,6 +292,47 @@ def _device_table(lvs: "LvsDb") -> dict:
     for dname, cls, tname, tnet, _ in lvs.terminals():
         d = out.setdefault(dname, {"class": cls, "terminals": {}})
         d["terminals"][tname] = tnet
+    return out
+
+
+def post_netlists(lvs_netlist: str | Path, report: dict, out_dir: str | Path, subckt: str,
+                  ports: list[str]) -> list[Path]:
+    """The post-layout netlist of each corner of the report (feed both), and
+    the one-end-fed one of ONE_END; returns their paths."""
+    from .postlayout import build_postlayout
+    out = Path(out_dir)
+    written = []
+    for name in report["corners"]:
+        f = out / f"{subckt}.{name}.post.spice"
+        build_postlayout(lvs_netlist, report, f, subckt, ports, name, "both")
+        written.append(f)
+    if ONE_END not in report["corners"]:
+        raise ExtractError(f"no corner {ONE_END} for the one-end-fed netlist")
+    f = out / f"{subckt}.{ONE_END}.one_end.post.spice"
+    build_postlayout(lvs_netlist, report, f, subckt, ports, ONE_END, "one_end")
+    written.append(f)
+    return written
+
+
+def summary_lines(rep: dict) -> list[str]:
+    """Per corner: its extraction corner, the PAD wiring C, the rails' R end to
+    end; the Magic R run's end and the two tools' comparison."""
+    out = []
+    for name, sec in rep["corners"].items():
+        e = sec["extraction"]
+        line = (f"{name}: extraction {e['extraction']} (Magic {e['magic_style']}; wiring R "
+                f"{e['column']} column at {e['wiring_temp_c']} C)")
+        if "pad_c" in sec:
+            w, j = sec["pad_c"]["wiring"], sec["pad_c"]["junction"]
+            line += (f"; PAD wiring C {w['total_F'] * 1e15:.2f} fF (Magic), ESD junction C "
+                     f"{j['total_F'] * 1e15:.2f} fF (ngspice, {j['temp_C']:g} C)")
+        for net, r in sorted(sec["rail_end_to_end_ohm"].items()):
+            line += f"; {net} rail end to end {r:.3g} ohm"
+        out.append(line)
+    m = rep["magic_r"]
+    out.append(f"Magic extresist on the layout as drawn: {m['as_drawn']}"
+               + (f"; Magic's R figures from {m['figures_from']}" if m["figures_from"] else ""))
+    out += rep["crosscheck"]["lines"]
     return out
 
 
@@ -213,7 +348,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--ground", default=None, help="net for C to substrate (default VSS)")
     ap.add_argument("--no-magic-r", action="store_true", help="skip Magic extresist (said in the report)")
     ap.add_argument("--compile-json", help="the compile stage's compile.json: adds each finger's path "
-                                           "R (the router's classes) and the post-layout netlist uses it")
+                                           "R (the router's classes) and splits the ESD devices by finger")
     ap.add_argument("--spec", help="the design file: adds the PAD net's wiring C apart from the ESD "
                                    "diodes' junction C at its bench.pad_bias_v and bench.f0_hz")
     a = ap.parse_args(argv)
@@ -241,7 +376,7 @@ def main(argv: list[str] | None = None) -> int:
         print("extract: FAIL: need --lvs-report or both --lvs-netlist and --lvsdb", file=sys.stderr)
         return 1
     try:
-        from .postlayout import build_postlayout
+        from .postlayout import PostLayoutError
         cinfo = None
         if a.compile_json:
             try:
@@ -250,25 +385,20 @@ def main(argv: list[str] | None = None) -> int:
                 raise ExtractError(f"cannot read {a.compile_json}: {e}") from None
         rep = extract(a.gds, a.lvs_netlist, a.lvsdb, a.out_dir, a.subckt, ports,
                       ground_net=a.ground, magic_r=not a.no_magic_r, compile_info=cinfo, **pad)
-        post = Path(a.out_dir) / f"{a.subckt}.post.spice"
-        build_postlayout(a.lvs_netlist, Path(a.out_dir) / "report.json", post, a.subckt, ports)
-    except (ExtractError, nlmod.NetlistError, OSError) as e:
+        written = post_netlists(a.lvs_netlist, rep, a.out_dir, a.subckt, ports)
+    except (ExtractError, PostLayoutError, nlmod.NetlistError, OSError) as e:
         print(f"extract: FAIL: {e}", file=sys.stderr)
         return 1
-    print(f"extract: wrote {Path(a.out_dir) / 'report.json'} and {post}")
-    if "pad_c" in rep:
-        w, j = rep["pad_c"]["wiring"], rep["pad_c"]["junction"]
-        print(f"  {rep['pad_c']['net']}: wiring C {w['total_F'] * 1e15:.2f} fF (Magic); ESD junction C "
-              f"{j['total_F'] * 1e15:.2f} fF ({j['tool']}, {j['count']})")
+    print(f"extract: wrote {Path(a.out_dir) / 'report.json'} and " + ", ".join(p.name for p in written))
+    for line in summary_lines(rep):
+        print(f"  {line}")
     if "paths" in rep:
-        from .paths import summary_lines
-        for line in summary_lines(rep["paths"]):
+        from .paths import summary_lines as path_lines
+        for line in path_lines(rep["paths"]):
             print(f"  {line}")
     for n in rep["notes"]:
         print(f"  note: {n}")
     return 0
-
-
 
 
 if __name__ == "__main__":

@@ -67,17 +67,19 @@ def esd_on_net(sc, net: str = "PAD") -> dict[str, int]:
     return out
 
 
-def esd_junction_c(kit: Kit, models: list[str], reverse_v: float, f_hz: float, run_dir: Path) -> dict[str, float]:
+def esd_junction_c(kit: Kit, models: list[str], reverse_v: float, f_hz: float, run_dir: Path,
+                   temp_c: float = 27.0) -> dict[str, float]:
     """Each ESD model's C seen at its PAD terminal, by one ngspice .ac run of one
     device of each model from the kit's sg13g2_esd.lib with its PAD junction at
-    `reverse_v` reverse bias: C = Im(I_PAD) / (2 pi f)."""
+    `reverse_v` reverse bias, at `temp_c`: C = Im(I_PAD) / (2 pi f)."""
     from ..benches.common import BenchError, control, echo, run_deck
     lib = kit.models / "sg13g2_esd.lib"
     if not lib.is_file():
         raise ExtractError(f"kit model file missing: {lib}")
     if not models:
         raise ExtractError("no ESD model to simulate")
-    lines = [f"* ESD diodes' junction C at {reverse_v:g} V reverse bias, {f_hz:g} Hz", f".include {lib}"]
+    lines = [f"* ESD diodes' junction C at {reverse_v:g} V reverse bias, {f_hz:g} Hz, {temp_c:g} C",
+             f".include {lib}", f".temp {temp_c:g}"]
     ctl = [f"ac lin 1 {f_hz:g} {f_hz:g}"]
     keys = []
     for i, model in enumerate(sorted(models)):
@@ -103,20 +105,22 @@ def esd_junction_c(kit: Kit, models: list[str], reverse_v: float, f_hz: float, r
     return out
 
 
-def pad_c_section(cap: dict, sc, kit: Kit, net: str, reverse_v: float, f_hz: float, run_dir: Path) -> dict:
-    """The PAD net's wiring C (Magic) apart from the ESD diodes' junction C (kit model, ngspice)."""
+def pad_c_section(cap: dict, sc, kit: Kit, net: str, reverse_v: float, f_hz: float, run_dir: Path,
+                  temp_c: float = 27.0) -> dict:
+    """The PAD net's wiring C (Magic) apart from the ESD diodes' junction C (kit
+    model, ngspice at `temp_c`)."""
     wiring = pad_wiring_c(cap, net)
     counts = esd_on_net(sc, net)
     if not counts:
         raise ExtractError(f"no ESD diode (diodevdd/diodevss) has its PAD terminal on net {net}")
-    per = esd_junction_c(kit, list(counts), reverse_v, f_hz, run_dir)
+    per = esd_junction_c(kit, list(counts), reverse_v, f_hz, run_dir, temp_c)
     total = sum(per[m] * n for m, n in counts.items())
     return {
         "net": net,
         "wiring": wiring,
         "junction": {"total_F": total, "per_device_F": per, "count": counts,
                      "stripes": sum(ESD_STRIPES[m] * n for m, n in counts.items()),
-                     "reverse_bias_V": reverse_v, "f_Hz": f_hz,
+                     "reverse_bias_V": reverse_v, "f_Hz": f_hz, "temp_C": temp_c,
                      "tool": "ngspice .ac on the kit's ESD models (sg13g2_esd.lib)",
                      "what": "count of ESD diodes on the net x each model's C at its PAD terminal"},
     }

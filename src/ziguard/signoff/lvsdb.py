@@ -209,6 +209,31 @@ class LvsDb:
         return out
 
 
+    def terminal_parts(self):
+        """(device name, class, terminal name, net name, [(part box, {layer index: Region})]):
+        each drawn part of a device on its own. The first part's shapes are
+        the terminal's own (shapes_of_terminal); a part the kit's LVS combined
+        into the device holds its abstract cell's shapes on the same layers,
+        which may include another terminal's on a shared layer (the port
+        finder keeps only the net's own contacts). The part box is the
+        abstract cell's bounding box where it is placed."""
+        ly = self.l2n.internal_layout()
+        out = []
+        for net in self.circuit.each_net():
+            for tr in net.each_terminal():
+                d = tr.device()
+                own = {li: r.dup() for li, r in self.l2n.shapes_of_terminal(tr).items()}
+                first = ly.cell(d.device_abstract.cell_index()).bbox().transformed(db.ICplxTrans(d.trans, ly.dbu))
+                parts = [(first, own)]
+                for ca in d.each_combined_abstract():
+                    cell = ly.cell(ca.device_abstract.cell_index())
+                    t = db.ICplxTrans(d.trans * ca.trans, ly.dbu)
+                    parts.append((cell.bbox().transformed(t),
+                                  {li: db.Region(cell.begin_shapes_rec(li)).transformed(t) for li in own}))
+                out.append((d.expanded_name(), d.device_class().name, tr.terminal_def().name,
+                            net.expanded_name(), parts))
+        return out
+
 
 def _labels(flat_gds: Path, kit: Kit) -> list[tuple[str, str, db.Point]]:
     ly = db.Layout()

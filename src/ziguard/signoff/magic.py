@@ -1,6 +1,7 @@
 """Magic on the flattened layout: its batch runs (C with coupling, extresist)
 with a record of how each ended, the reader of its .ext file, the mapping
-of its C onto the nets of the kit's LVS, and the R of its extresist network.
+of its C onto the nets of the kit's LVS, and the route R of its extresist
+network from each pin net's declared pin shapes (magic_pin_r).
 """
 from __future__ import annotations
 
@@ -131,10 +132,12 @@ def _magic_batch(flat_gds: Path, cell: str, workdir: Path, kit: Kit, steps: str,
 
 
 def run_magic_c(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
-                timeout: int = MAGIC_TIMEOUT_S, runs: list | None = None) -> tuple[Path, Path]:
+                timeout: int = MAGIC_TIMEOUT_S, runs: list | None = None,
+                style: str = "ngspice()") -> tuple[Path, Path]:
     """Magic C extraction with coupling caps; returns (.ext, ext2spice netlist).
     With `runs`, the run's record is appended (_magic_batch)."""
-    steps = f"""extract do local
+    steps = f"""extract style {style}
+extract do local
 extract do capacitance
 extract do coupling
 extract all
@@ -147,10 +150,12 @@ ext2spice -o {cell}.magic.spice"""
 
 
 def run_magic_r(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
-                timeout: int = MAGIC_TIMEOUT_S, runs: list | None = None) -> tuple[Path, Path, int]:
+                timeout: int = MAGIC_TIMEOUT_S, runs: list | None = None,
+                style: str = "ngspice()") -> tuple[Path, Path, int]:
     """Magic extresist; returns (.res.ext, netlist with R, exit code). Raises on a
     crash. With `runs`, the run's record is appended (_magic_batch)."""
-    steps = f"""extract do local
+    steps = f"""extract style {style}
+extract do local
 extract all
 ext2sim labels on
 ext2sim
@@ -367,22 +372,115 @@ def map_capacitance(ext: ExtData, lvs: LvsDb, types: dict[str, str], ground_net:
 
 
 
-def magic_star(res_spice: Path, res_ext: Path, node_map: dict[str, str], lvs: LvsDb,
-               ext: ExtData) -> dict[str, dict[str, float]]:
-    """Star R per LVS net from Magic's extresist network: pin node -> each terminal node."""
-    net = nlmod.parse(res_spice.read_text())
+def read_rnodes(res_ext: Path, ext: ExtData, dbu: float = 0.001) -> dict[str, list[tuple[int, int]]]:
+    """Each rnode of Magic's .res.ext -> its positions in dbu (a name written
+    more than once, as a net's port nodes are, keeps every position; ext2spice
+    makes them one node). The file's own scale record, where it has one, must
+    agree with the .ext's. An rnode record that does not parse raises."""
+    pos: dict[str, list[tuple[int, int]]] = {}
+    lscale = ext.lscale
+    for i, line in enumerate(res_ext.read_text().splitlines(), 1):
+        s = line.strip()
+        if not s:
+            continue
+        t = _ext_tokens(s)
+        try:
+            if t[0] == "scale":
+                if float(t[3]) != ext.lscale:
+                    raise ExtractError(f"{res_ext.name}: length scale {t[3]} differs from the .ext's "
+                                       f"{ext.lscale:g}")
+                lscale = float(t[3])
+            elif t[0] == "rnode":
+                f = lscale * 0.01 / dbu
+                pos.setdefault(t[1], []).append((int(round(int(t[4]) * f)), int(round(int(t[5]) * f))))
+        except (IndexError, ValueError) as e:
+            raise ExtractError(f"{res_ext.name} line {i}: cannot read {s[:80]!r}: {e}") from e
+    if not pos:
+        raise ExtractError(f"{res_ext.name} has no rnode records")
+    return pos
+
+
+def pin_source(net: str, nodes: set[str], pos: dict[str, list[tuple[int, int]]],
+               pins: list[tuple[str, db.Polygon]]) -> set[str]:
+    """The nodes of a net's Magic network that lie inside or on the edge of
+    any of the net's declared pin shapes (all of them one source). Every pin
+    shape must hold at least one node, else ExtractError names the net and
+    the shape: a pin shape Magic put no node in would leave that pin out of
+    the source, and a figure from anywhere else would be undecided."""
+    if not pins:
+        raise ExtractError(f"net {net}: no declared pin shape")
+    src: set[str] = set()
+    for metal, poly in pins:
+        hit = {n for n in nodes if n in pos and any(poly.inside(db.Point(x, y)) for x, y in pos[n])}
+        if not hit:
+            raise ExtractError(f"net {net}: no node of Magic's extresist network lies in its {metal}.pin "
+                               f"shape {poly.bbox()}")
+        src |= hit
+    return src
+
+
+def magic_pin_r(res_spice: Path, res_ext: Path, node_map: dict[str, str], lvs: LvsDb,
+                ext: ExtData, pins: dict[str, list[tuple[str, db.Polygon]]]) -> dict[str, dict[str, float]]:
+    """Route R of each device terminal of each pin net from Magic's extresist
+    network, taken from the net's declared pin shapes (`pins`, as
+    lvsdb.pin_shapes gives them: net -> [(metal, polygon)]).
+
+    The source is the set of the network's nodes (the .res.ext's rnode
+    records, their positions in dbu) that lie inside or on the edge of any of
+    the net's pin shapes, all shorted together; each terminal's R is the
+    effective resistance from that source to the terminal's nodes (a terminal
+    Magic splits in several places, such as a multi-finger device's source
+    strips, is one terminal: its nodes shorted together), every other
+    terminal open (rnet.r_eff).
+
+    What Magic writes (Magic 8.3.629, extresist tolerance 10): for each port
+    of a net, a pin shape with its pin text, an rnode named as the net at a
+    point of that shape, on its edge or inside (seen: the lower-left corner
+    on lna_input's rails, pad and T track; the text's point or an edge on
+    the extraction test cell's pins); ext2spice makes the equal names one
+    node, so Magic itself joins a net's ports. A net's network therefore has
+    a node in each of its pin shapes: on the test cell's 1 um pins only that
+    one; on lna_input's 10 um Metal5 rail-end squares 52 to 105 nodes each
+    (the rail's tiles and the via arrays under it), the 40 um pad's two. An
+    rnode record carries no layer (Magic writes its type field as 0), so
+    inside is judged in the plane of the layout: a node of the net under the
+    pin shape on a lower metal (the bottom of a via array under the pin) is
+    in the source too, which leaves that array's R out of the figure. On
+    lna_input with a square at each rail end this source gave figures 0.02
+    to 0.29 ohm (at most 5 %) below those from Magic's port nodes alone.
+
+    A pin shape holding no node of the net's network raises ExtractError
+    naming the net (pin_source): Magic did not take the shape as a port, and
+    neither its origin node nor a node near the shape stands in for it. The
+    resistor segments' crossings of the pin shape are not used instead: a
+    .res.ext resistor has no geometry, only its two nodes' points.
+
+    A net without a declared pin shape gets no figure here: Magic's figures
+    are used only for the comparison with the second tool, which takes every
+    R from the pin shapes. Substrate and well terminals (MAGIC_BULK_PINS) get
+    no figure."""
+    try:
+        net = nlmod.parse(res_spice.read_text())
+    except nlmod.NetlistError as e:
+        raise ExtractError(f"{res_spice.name}: {e}") from None
+    if len(net.subckts) != 1:
+        raise ExtractError(f"{res_spice.name}: {len(net.subckts)} subcircuits, expected one")
     sc = next(iter(net.subckts.values()))
-    pos: dict[str, tuple[int, int]] = {}
-    f = ext.lscale * 0.01 / 0.001
-    for line in res_ext.read_text().splitlines():
-        t = _ext_tokens(line.strip()) if line.strip() else []
-        if t and t[0] == "rnode":
-            pos[t[1]] = (int(round(int(t[4]) * f)), int(round(int(t[5]) * f)))
+    pos = read_rnodes(res_ext, ext)
     edges: dict[str, list] = {}
     for el in sc.elements:
         if el.kind == "R" and el.model is None:
             base = el.nodes[0].split(".")[0]
-            edges.setdefault(base, []).append((el.nodes[0], el.nodes[1], nlmod.value(el.value)))
+            if el.nodes[1].split(".")[0] != base:
+                raise ExtractError(f"{res_spice.name}: resistor {el.name} joins two Magic nets "
+                                   f"({el.nodes[0]}, {el.nodes[1]})")
+            try:
+                r = nlmod.value(el.value)
+            except (nlmod.NetlistError, ValueError) as e:
+                raise ExtractError(f"{res_spice.name}: resistor {el.name}: {e}") from None
+            if not (math.isfinite(r) and r > 0):
+                raise ExtractError(f"{res_spice.name}: resistor {el.name} of {r} ohm")
+            edges.setdefault(base, []).append((el.nodes[0], el.nodes[1], r))
     terms = lvs.terminals()
     found: dict[str, list[tuple[str, str]]] = {}      # magic base net -> [(node, lvs terminal)]
     for el in sc.elements:
@@ -394,32 +492,36 @@ def magic_star(res_spice: Path, res_ext: Path, node_map: dict[str, str], lvs: Lv
                 continue
             base = node.split(".")[0]
             lnet = node_map.get(base)
-            if lnet is None or lnet == "body" or base not in edges:
+            if lnet is None or lnet not in pins or base not in edges:
                 continue
             if node not in pos:
                 raise ExtractError(f"Magic terminal node {node} has no position in {res_ext.name}")
-            x, y = pos[node]
             best, bd = None, None
             for dname, cls, tname, tnet, shapes in terms:
                 if tnet != lnet or cls != el.model or tname in BULK_TERMINALS.get(cls, ()):
                     continue
-                dist = min(_dist(r, x, y) for r in shapes.values())
+                dist = min(_dist(r, x, y) for r in shapes.values() for x, y in pos[node])
                 if bd is None or dist < bd:
                     best, bd = f"{dname}.{tname}", dist
             if best is not None:      # None: a bulk terminal
                 found.setdefault(base, []).append((node, best))
     out: dict[str, dict[str, float]] = {}
-    for base, lst in found.items():
-        nodes = {a for a, _, _ in edges[base]} | {b for _, b, _ in edges[base]}
-        center = base if base in nodes else lst[0][0]
+    for base, lst in sorted(found.items()):
         lnet = node_map[base]
-        # a terminal Magic splits in several places (a multi-finger device's
-        # source strips) is one terminal: its Magic nodes are shorted together
+        nodes = {a for a, _, _ in edges[base]} | {b for _, b, _ in edges[base]}
+        missing = sorted(n for n in nodes if n not in pos)
+        if missing:
+            raise ExtractError(f"net {lnet}: Magic nodes without a position in {res_ext.name}: "
+                               f"{missing[:5]}")
+        src = pin_source(lnet, nodes, pos, pins[lnet])
         by_key: dict[str, set[str]] = {}
         for node, key in lst:
             by_key.setdefault(key, set()).add(node)
-        for key, tnodes in by_key.items():
-            out.setdefault(lnet, {})[key] = r_eff(edges[base], {center}, tnodes)
+        for key, tnodes in sorted(by_key.items()):
+            try:
+                out.setdefault(lnet, {})[key] = r_eff(edges[base], src, tnodes)
+            except ExtractError as e:
+                raise ExtractError(f"net {lnet}, terminal {key}: {e}") from None
     return out
 
 

@@ -2,14 +2,16 @@
 
 klayout.pex RNetExtractor on the flattened GDS, one run per net (PAD, VDD,
 VSS): the conductors and vias of the net as the kit's LVS found them, metal
-sheet and via cut resistance from the kit's ITF file. Ports: the net's pin
-shapes (the kit's <metal>.pin purpose under the pin's text: the pad's
-TopMetal2 for PAD, the Metal5 rails for VDD and VSS, along their whole
-length) and, per finger, the contacts of the finger's device terminal on that
-net (for a device the kit's LVS combined from several fingers, each finger's
-own part, told apart by the fingers' bounding boxes in compile.json). Each
-path is the effective resistance from the pin to one finger's terminal with
-every other finger's terminal open.
+sheet and via cut resistance of the kit's typical stack. Ports: the net's
+reference shape (PAD: the pad's TopMetal2, its pin; VDD and VSS: the rail's
+whole Metal5 box from compile.json, since the router promises each finger
+the same path to the rail; the rail's own R, from the pins at its ends, is
+in the post-layout netlist instead) and, per finger, the contacts of the
+finger's device terminal on that net (for a device the kit's LVS combined
+from several fingers, each finger's own part, told apart by the fingers'
+bounding boxes in compile.json). Each path is the effective resistance from
+the reference to one finger's terminal with every other finger's terminal
+open.
 
 Terminal classes (what a finger conducts in the HBM modes):
   PAD@up     the up-diode's (diodevdd_2kv) stripe, from the pad
@@ -118,7 +120,7 @@ def device_parts(lvs: LvsDb, fingers: list[tuple[str, str, db.Box]]) -> dict[str
 
 
 def finger_paths(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
-                 instances: list[dict], router: dict) -> dict:
+                 instances: list[dict], router: dict, rails: dict | None = None) -> dict:
     """Two figures per finger and class, each an effective R from the pin
     with every other finger open:
       terminal  to the contacts of the finger's device terminal (the whole
@@ -127,7 +129,12 @@ def finger_paths(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
                 `paths`: where the router hands over to the leaf), the part
                 the router drew and estimated
     `instances`: compile.json's instance list (name, kind, bbox_um);
-    `router`: compile.json's `paths` ({class: {finger: {r_est_ohm, ports_um}}}).
+    `router`: compile.json's `paths` ({class: {finger: {r_est_ohm, ports_um}}});
+    `rails`: compile.json's `rails_um` ({net: [x0, y0, x1, y1]}): a rail's
+    whole Metal5 box is the reference of its net's paths (the router's promise
+    is the same path to the rail; the pins are at the rail's ends, and the
+    rail's own R is in the post-layout netlist, not in these figures). A net
+    with no rail is referred to its pin shapes (PAD: the pad).
     Raises when a finger of a class has no path, or a class of the router's
     has no terminal here (or the other way round)."""
     fingers = [(i["name"], i["kind"], db.Box(*(round(v * 1000) for v in i["bbox_um"])))
@@ -146,13 +153,17 @@ def finger_paths(lvs: LvsDb, flat_gds: Path, stack: Stack, kit: Kit,
     contacts: dict[str, dict[str, int]] = {}
     for name in nets:
         netobj = lvs.net(name)
-        if name not in pins:
-            raise ExtractError(f"net {name} has no pin shape")
         geo = net_geo(lvs, netobj, lid)
+        if rails and name in rails:
+            ref = [("Metal5", db.Polygon(db.Box(*(round(v * 1000) for v in rails[name]))))]
+        elif name in pins:
+            ref = pins[name]
+        else:
+            raise ExtractError(f"net {name} has no pin shape and no rail")
         pin = []
-        for metal, poly in pins[name]:
+        for metal, poly in ref:
             if lid[metal] not in geo or not geo[lid[metal]].interacting(db.Region(poly)).count():
-                raise ExtractError(f"pin shape of {name} on {metal} is not on the net's metal")
+                raise ExtractError(f"reference shape of {name} on {metal} is not on the net's metal")
             pin += [(lid[metal], t) for t in pin_tiles(poly)]
         # terminal ports: each finger's contacts of its device terminal on this net
         cont = lvs.net_region(netobj, cont_li)
@@ -218,11 +229,12 @@ def _devices(lvs: LvsDb, fingers, dev_terms: dict) -> dict:
 
 
 PATHS_WHAT = ("Path R per finger and class, klayout.pex RNetExtractor on the flattened layout (metal "
-              "sheet and via cut R from the kit's ITF), from the pin shapes (the pad's TopMetal2; the "
-              "Metal5 rails along their length) with every other finger open: 'terminal' to the "
-              "contacts of the finger's device terminal, 'port' to the finger's port shapes of the "
-              "class (where the router hands over to the leaf); 'router' is the router's own estimate "
-              "of the port path (compile.json).")
+              "sheet and via cut R of the kit's typical stack), from the reference shape (the pad's "
+              "TopMetal2 for PAD; for VDD and VSS the rail's whole Metal5 box: the router's promise "
+              "is the same path to the rail, whose own R is in the post-layout netlist) with every "
+              "other finger open: 'terminal' to the contacts of the finger's device terminal, 'port' "
+              "to the finger's port shapes of the class (where the router hands over to the leaf); "
+              "'router' is the router's own estimate of the port path (compile.json).")
 
 
 def spread(values: dict[str, float]) -> float:

@@ -1,21 +1,28 @@
-"""The post-layout netlist: LVS-extracted devices (ngspice form) plus the
-extracted route R and parasitic C.
+"""The post-layout netlist of one corner: the LVS-extracted devices (ngspice
+form) with each net's extracted R network and the C of that corner's
+extraction.
 
-R is written as a star per net: one series resistor from the net's pin (or,
-for a net without a pin, from a node named after the net) to each device
-terminal that has an extracted figure, each the effective resistance from
-the pin to that terminal with the other terminals open. A finger's terminal
-of a path class (the report's `paths` section: the diode stripes from PAD,
-their base rings from their rail, the clamp fingers' ballast heads and
-sources) gets its own finger's path R instead, and a device the kit's LVS
-combined from several fingers (the ESD diodes, m=N) is written once per
-finger, so that each finger's current can be seen in simulation. Terminals without a
-figure (substrate and well ties) connect to the net directly. C to ground goes
-to the report's ground net; coupling C between two nets is written between them.
+Every net with metal enters as its extracted resistor network (signoff.rnet:
+klayout.pex RNetExtractor reduced onto its ports), with a node at each of
+its declared pin shapes and at each device terminal on it; the rails are
+such networks too, so no net is an ideal node inside the cell. The pins are
+where the supply joins: with feed "both" every pin shape of a net is the
+subcircuit's port (VDD and VSS joined at both ends of each rail, where the
+chip's rails abut); with feed "one_end" only a net's first pin shape (the
+leftmost) is, and the others are inner nodes: a sensitivity of the supply
+joined at one end. A device the kit's LVS combined from parts in several
+instances (the ESD stripes of several diode fingers, m=N) is written once per
+instance with its own terminals, so each finger's current can be seen.
+Substrate and well terminals (MOS bulk, resistor body tie) connect to their
+net's lead node (its port; for a net without a pin its first terminal). C to
+ground and coupling C are the corner's Magic figures, each at its net's lead
+node. The file's first line names the corner, its extraction corner and the
+feed (`HEADER`).
 """
 from __future__ import annotations
 
 import json
+import math
 import os
 import re
 import shutil
@@ -24,6 +31,7 @@ from pathlib import Path
 
 from .. import netlist as nlmod
 from ..kit import Kit, get_kit
+from .lvsdb import BULK_TERMINALS
 
 # position of each LVS terminal in the kit's extracted lines (KLayout writes the
 # device class's terminals in id order: MOS4 S G D B)
@@ -67,85 +75,133 @@ def _match_device(el: nlmod.Element, names: list[str], free: dict) -> str:
     raise PostLayoutError(f"{el.name} ({cls} {want}): no device of the extract report matches")
 
 
+HEADER = "* ziguard post-layout netlist:"
+WIRING_PREFIX = "Rpar"      # the name of every extracted wiring resistor (the benches read nets by it)
+
+
+def header_line(info: dict) -> str:
+    """The first line: HEADER and key=value tokens (corner, extraction,
+    magic_style, column, wiring_temp_c, feed)."""
+    for k, v in info.items():
+        if not str(v) or " " in str(v) or "=" in str(k):
+            raise PostLayoutError(f"header field {k}={v!r} has no single-token value")
+    return HEADER + " " + " ".join(f"{k}={v}" for k, v in info.items())
+
+
+def _safe(key: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", key)
+
+
 def build_postlayout(lvs_extracted_netlist: str | Path, extract_report: str | Path | dict,
-                     out_path: str | Path, subckt: str, ports: list[str],
-                     kit: Kit | None = None) -> str:
-    """Write one ngspice subcircuit `subckt` with pins `ports` (in that order) to out_path."""
+                     out_path: str | Path, subckt: str, ports: list[str], corner: str,
+                     feed: str = "both", kit: Kit | None = None) -> str:
+    """Write one ngspice subcircuit `subckt` with pins `ports` (in that order)
+    for `corner` of the extraction report to out_path; returns the text."""
+    from .rnet import Network
     kit = kit or get_kit()
-    text = Path(lvs_extracted_netlist).read_text()
-    nl = nlmod.parse(text)
+    if feed not in ("both", "one_end"):
+        raise PostLayoutError(f"feed {feed!r} is neither both nor one_end")
+    nl = nlmod.parse(Path(lvs_extracted_netlist).read_text())
     flat = nlmod.flatten(nl, subckt)
     rep = extract_report if isinstance(extract_report, dict) else json.loads(Path(extract_report).read_text())
-    for sec in ("capacitance", "resistance"):
-        if sec not in rep:
-            raise PostLayoutError(f"extract report has no {sec!r} section")
-    cap, res = rep["capacitance"], rep["resistance"]
+    try:
+        sec = rep["corners"][corner]
+        cap, nets_sec, head = sec["capacitance"], sec["networks"], dict(sec["extraction"])
+    except (KeyError, TypeError) as e:
+        raise PostLayoutError(f"extract report has no corner {corner!r} with capacitance, networks "
+                              f"and extraction ({e!r})") from None
     for k in ("ground_net", "to_ground_F", "coupling_F"):
         if k not in cap:
-            raise PostLayoutError(f"capacitance section lacks {k!r}")
-    if "ohm" not in res:
-        raise PostLayoutError("resistance section lacks 'ohm'")
+            raise PostLayoutError(f"capacitance section of {corner} lacks {k!r}")
     missing = [p for p in ports if p not in flat.ports]
     if missing or len(set(ports)) != len(ports):
         raise PostLayoutError(f"ports {ports} do not match the LVS subcircuit's {flat.ports}")
     if set(flat.ports) - set(ports):
         raise PostLayoutError(f"LVS subcircuit pins {sorted(set(flat.ports) - set(ports))} not in ports")
     nets_in = {n for el in flat.elements for n in el.nodes} | set(flat.ports)
-    ohm: dict[str, dict[str, float]] = res["ohm"]
-    where = {key: net for net, d in ohm.items() for key in d}
-    for net in ohm:
+    try:
+        networks = {net: Network.from_dict(d) for net, d in nets_sec.items()}
+    except Exception as e:  # noqa: BLE001
+        raise PostLayoutError(f"networks of {corner}: {e}") from None
+    for net in networks:
         if net not in nets_in:
-            raise PostLayoutError(f"report R net {net!r} is not in the LVS netlist")
-    models = nlmod.kit_model_subckts(kit)
-    lines = [f"* post-layout netlist of {subckt}: LVS-extracted devices, extracted route R "
-             "(a star per net: pin -> each device terminal), extracted C",
-             ".subckt " + " ".join([subckt, *map(nlmod.ngspice_name, ports)])]
-    used: set[str] = set()
-    rlines: list[str] = []
+            raise PostLayoutError(f"network of net {net!r} is not in the LVS netlist")
     devtab = rep.get("devices")
     if not isinstance(devtab, dict) or not devtab:
         raise PostLayoutError("extract report has no 'devices' table")
+    splits = rep.get("splits", {})
+    if not isinstance(splits, dict):
+        raise PostLayoutError("extract report's splits section is not a mapping")
     free = dict(devtab)
-    paths = rep.get("paths")
-    if paths is not None:
-        for k in ("terminal_ohm", "devices"):
-            if not isinstance(paths.get(k), dict):
-                raise PostLayoutError(f"extract report's paths section lacks {k!r}")
-    pdev = paths["devices"] if paths else {}
+
+    def node_of(net: str, key: str) -> str | None:
+        nw = networks.get(net)
+        if nw is None:
+            return net
+        k = nw.alias.get(key, key)
+        if k not in nw.ports:
+            return None
+        pins = nw.pins()
+        if k in pins:
+            return net if (feed == "both" or k == pins[0]) else f"{net}__{_safe(k)}"
+        if not pins and k == nw.ports[0]:
+            return net
+        return f"{net}__{_safe(k)}"
+
+    models = nlmod.kit_model_subckts(kit)
+    lines = [header_line({"corner": corner, **head, "feed": feed}),
+             f"* {subckt}: LVS-extracted devices, each net's extracted R network (klayout.pex "
+             "RNetExtractor, reduced onto its pins and device terminals), the corner's Magic C",
+             ".subckt " + " ".join([subckt, *map(nlmod.ngspice_name, ports)])]
+    unported: list[str] = []
     for el in flat.elements:
         names = _terminals(el)
         if len(names) != len(el.nodes):
             raise PostLayoutError(f"{el.name}: {len(el.nodes)} nodes, terminals {names}")
         dev = _match_device(el, names, free)
-        nodes = list(el.nodes)
-        fingers = pdev.get(dev, {})
-        for i, (node, tname) in enumerate(zip(el.nodes, names)):
-            key = f"{dev}.{tname}"
-            if fingers and any(tname in f["terminals"] for f in fingers.values()):
-                used.add(key)           # a finger path: written per finger below
+        cls = devtab[dev]["class"]
+        parts = splits.get(dev)
+        copies = [(None, el.params.get("m"))] if not parts else sorted(parts.items())
+        if parts:
+            m_all = int(float(el.params.get("m", "1")))
+            if sum(parts.values()) != m_all:
+                raise PostLayoutError(f"{el.name} ({dev}): m={m_all}, parts per instance {parts}")
+        for inst, m in copies:
+            nodes = []
+            for node, tname in zip(el.nodes, names):
+                if tname in BULK_TERMINALS.get(cls, ()):
+                    nodes.append(node)
+                    continue
+                key = f"{dev}.{tname}" + (f"@{inst}" if inst is not None else "")
+                got = node_of(node, key)
+                if got is None:
+                    unported.append(f"{node}:{key}")
+                    got = node
+                nodes.append(got)
+            params = dict(el.params)
+            name = el.name
+            if inst is not None:
+                params["m"] = str(m)
+                name = f"{el.name}_{_safe(inst) or 'top'}"
+            lines.append(nlmod.convert(nlmod.Element(name, el.kind, nodes, el.model, params, el.value,
+                                                     el.line), models))
+    known = set(rep.get("unported", []))
+    stray = sorted(set(unported) - known)
+    if stray:
+        raise PostLayoutError(f"device terminals with no port in their net's network and no reason "
+                              f"in the report: {stray}")
+    k = 0
+    for net, nw in sorted(networks.items()):
+        for a, b, r in nw.resistors:
+            na, nb = node_of(net, a), node_of(net, b)
+            if na is None or nb is None:
+                raise PostLayoutError(f"network of {net}: resistor between unknown ports {a}, {b}")
+            if na == nb:
                 continue
-            if key not in where:
-                continue
-            if where[key] != node:
-                raise PostLayoutError(f"report puts {key} on {where[key]}, the netlist on {node}")
-            r = float(ohm[node][key])
-            if not (r >= 0.0):
-                raise PostLayoutError(f"R {key} = {r}")
-            if r == 0.0:
-                continue
-            new = f"{node}__{dev}_{tname}"
-            nodes[i] = new
-            used.add(key)
-            rlines.append(f"Rpar{len(rlines)} {nlmod.ngspice_name(node)} {nlmod.ngspice_name(new)} {r:.6g}")
-        if not fingers:
-            lines.append(nlmod.convert(nlmod.Element(el.name, el.kind, nodes, el.model, el.params,
-                                                     el.value, el.line), models))
-            continue
-        lines += _finger_lines(el, dev, names, nodes, fingers, paths["terminal_ohm"], rlines, models)
-    unused = [k for k in where if k not in used and ohm[where[k]][k] != 0.0]
-    if unused:
-        raise PostLayoutError(f"report R terminals not in the netlist: {sorted(unused)}")
-    lines += rlines
+            if not (r > 0 and math.isfinite(r)):
+                raise PostLayoutError(f"network of {net}: resistor {a}-{b} of {r} ohm")
+            lines.append(f"{WIRING_PREFIX}{k} {nlmod.ngspice_name(na)} {nlmod.ngspice_name(nb)} {r:.6g}")
+            k += 1
     gnd = cap["ground_net"]
     if gnd not in nets_in:
         raise PostLayoutError(f"ground net {gnd!r} is not in the LVS netlist")
@@ -167,43 +223,6 @@ def build_postlayout(lvs_extracted_netlist: str | Path, extract_report: str | Pa
     lines.append(f".ends {subckt}")
     out = "\n".join(lines) + "\n"
     Path(out_path).write_text(out)
-    return out
-
-
-def _finger_lines(el: nlmod.Element, dev: str, names: list[str], nodes: list[str], fingers: dict,
-                  term_ohm: dict, rlines: list[str], models) -> list[str]:
-    """A device with finger terminals: its class terminals each through their
-    own finger's path R (one resistor per finger path, from the pin); a
-    device the kit's LVS combined from parts in several fingers (m=N) is
-    written once per finger with that finger's m."""
-    m_all = int(float(el.params.get("m", "1")))
-    if len(fingers) > 1 and sum(f["m"] for f in fingers.values()) != m_all:
-        raise PostLayoutError(f"{el.name} ({dev}): m={m_all}, parts per finger "
-                              f"{ {k: f['m'] for k, f in fingers.items()} }")
-    out = []
-    for finger, info in sorted(fingers.items()):
-        fn = list(nodes)
-        for i, tname in enumerate(names):
-            klass = info["terminals"].get(tname)
-            if klass is None:
-                continue
-            try:
-                r = float(term_ohm[klass][finger])
-            except (KeyError, TypeError, ValueError):
-                raise PostLayoutError(f"no path R of {klass} for finger {finger} ({dev}.{tname})") from None
-            if not r > 0.0:
-                raise PostLayoutError(f"path R of {klass} for finger {finger} is {r}")
-            new = f"{el.nodes[i]}__{dev}_{finger}_{tname}"
-            fn[i] = new
-            rlines.append(f"Rpar{len(rlines)} {nlmod.ngspice_name(el.nodes[i])} {nlmod.ngspice_name(new)} "
-                          f"{r:.6g}")
-        params = dict(el.params)
-        name = el.name
-        if len(fingers) > 1:
-            params["m"] = str(info["m"])
-            name = f"{el.name}_{finger}"
-        out.append(nlmod.convert(nlmod.Element(name, el.kind, fn, el.model, params, el.value, el.line),
-                                 models))
     return out
 
 

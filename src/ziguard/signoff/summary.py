@@ -16,17 +16,19 @@ No row passes on nothing:
 - signoff_laid_out_whole also needs every own rule (ZG.esd_stripe_area,
   ZG.guard_ring_closed, ZG.pad_clear) in its report, decided, each with a
   count of what it checked above zero;
-- signoff_extraction is True only when Magic gave the C and R it was asked
-  for: the Magic C run's record says ok, the C section is Magic's and holds
-  figures, the PAD wiring C is Magic's; a Magic extresist run's record says
-  ok, Magic's R figures are not empty and each of them is the figure the
-  report uses for its terminal; the device list is not empty; the
-  post-layout netlist exists. A Magic run that crashed is printed as
-  CRASHED, whatever a later run gave. Terminals whose route R came from the
-  second tool (klayout.pex) are printed by net with the reason, read from the
-  report: an ESD diode terminal (Magic does not recognise the ESD diodes), an
-  antenna diode when extresist ran without Recog.diode, a net on which
-  Magic's network has no resistor, or a terminal it has no node at.
+- signoff_extraction is True only when every corner of corners.yaml was
+  extracted at its own extraction corner: a Magic C run at that corner's
+  style ended ok and its .ext names the style, the corner's C section and
+  PAD wiring C are Magic's with figures, it has R networks, and its
+  post-layout netlist's header names the corner and its pair (and the
+  one-end-fed tt netlist exists); the device list is not empty. A Magic run
+  that crashed is printed as CRASHED.
+- extraction_magic_r_as_drawn is True only when Magic's extresist on the
+  layout as drawn ended ok with figures (a run on a copy with a layer
+  removed never meets it);
+- extraction_r_tools_agree is True only when the extraction's comparison of
+  the two tools' R (each from the pin shapes) judged terminals and passed, at
+  the factor of the table's row;
 - view_gds and view_spice need a non-empty file and the LVS row.
 """
 from __future__ import annotations
@@ -42,8 +44,6 @@ from .own_rules import RULE_PAD, RULE_RING, RULE_STRIPE
 # what each own rule counts as checked (its report's fields); zero or missing
 # means the rule judged nothing
 OWN_RULE_SUBJECTS = {RULE_STRIPE: ("stripes",), RULE_RING: ("devices", "declared"), RULE_PAD: ("instances", "stripes_reached")}
-MAGIC_R_TOOL = "magic extresist"
-SECOND_R_TOOL = "klayout.pex RNetExtractor"
 
 
 class SummaryError(RuntimeError):
@@ -76,21 +76,6 @@ def common_centroid(names) -> tuple[bool, str]:
     ok = all(abs(v) <= 0.5 for v in off.values())
     return ok, ", ".join(f"{k} centroid {v:+.2f} pitch from the centre" for k, v in off.items()) + \
         " (limit 0.5)"
-
-
-def pad_c_lines(sec) -> list[str]:
-    """The extraction report's PAD section in words: wiring C (Magic) apart from
-    the ESD junction C (kit model). A section without its figures fails."""
-    try:
-        w, j = sec["wiring"], sec["junction"]
-        net = sec["net"]
-        line = (f"{net} wiring C (tool {w['tool']}; {net} to ground plus couplings, no ESD diffusion): "
-                f"{w['total_F'] * 1e15:.2f} fF; ESD junction C (tool {j['tool']}; "
-                f"{j['reverse_bias_V']:g} V reverse, {j['f_Hz']:g} Hz, {j['count']}): "
-                f"{j['total_F'] * 1e15:.2f} fF")
-    except (KeyError, TypeError, ValueError) as e:
-        raise SummaryError(f"extract report: pad_c section lacks {e}") from None
-    return [line]
 
 
 def drc_judged(drc: dict) -> tuple[bool, str]:
@@ -145,86 +130,150 @@ def own_judged(own: dict) -> tuple[bool, list[str]]:
     return ok, lines
 
 
-def _terminal_class(ext: dict, term: str) -> str | None:
-    dev = term.rsplit(".", 1)[0]
-    d = (ext.get("devices") or {}).get(dev)
-    return d.get("class") if isinstance(d, dict) else None
+def pad_c_line(sec) -> str:
+    """One corner's PAD section in words: wiring C (Magic) apart from the ESD
+    junction C (kit model). A section without its figures fails."""
+    try:
+        w, j = sec["wiring"], sec["junction"]
+        net = sec["net"]
+        return (f"{net} wiring C (tool {w['tool']}; {net} to ground plus couplings, no ESD diffusion) "
+                f"{w['total_F'] * 1e15:.2f} fF; ESD junction C (tool {j['tool']}; {j['reverse_bias_V']:g} V "
+                f"reverse, {j['f_Hz']:g} Hz, {j['temp_C']:g} C, {j['count']}) {j['total_F'] * 1e15:.2f} fF")
+    except (KeyError, TypeError, ValueError) as e:
+        raise SummaryError(f"extract report: pad_c section lacks {e}") from None
 
 
-def second_tool_reason(ext: dict, net: str, term: str) -> str:
-    """Why a terminal's route R came from the second tool, from what the
-    extraction report holds."""
-    res = ext.get("resistance") or {}
-    mag = res.get("magic_ohm") or {}
-    status = str(res.get("magic_extresist", ""))
-    cls = (_terminal_class(ext, term) or "").lower()
-    if cls.startswith(("diodevdd", "diodevss")):
-        return ("ESD diode terminal: Magic does not recognise the kit's ESD diodes, so its extresist has "
-                "no device terminal there")
-    if not mag:
-        return f"no Magic extresist figure at all (extresist: {status or 'no status'})"
-    if cls in ("dantenna", "dpantenna") and "Recog.diode" in status:
-        return ("antenna diode terminal: Magic's extresist ran with the Recog.diode layer removed, so the "
-                "antenna diode is no device there")
-    if net not in mag:
-        return "Magic's extresist network has no resistor on this net"
-    return "Magic's extresist network on this net has no node at this terminal"
+def netlist_header(path: Path) -> dict | None:
+    """The key=value fields of a post-layout netlist's first line; None when
+    the file or its header is missing."""
+    from .postlayout import HEADER
+    if not path.is_file() or path.stat().st_size == 0:
+        return None
+    first = path.read_text().splitlines()[0] if path.read_text() else ""
+    if not first.startswith(HEADER):
+        return None
+    try:
+        return dict(tok.split("=", 1) for tok in first[len(HEADER):].split())
+    except ValueError:
+        return None
 
 
-def magic_lines_and_verdict(ext: dict) -> tuple[bool, list[str], list[str]]:
-    """(Magic gave the C and R it was asked for, printed lines, reasons it did not).
-    Raises SummaryError when the report lacks the magic_runs section."""
-    runs = ext.get("magic_runs")
-    if not isinstance(runs, list):
-        raise SummaryError("extract report has no 'magic_runs' section (list of Magic runs)")
+def extraction_judged(ext: dict, build: Path, design: str, corners=None,
+                      extraction_corners=None) -> tuple[bool, list[str], list[str]]:
+    """Row signoff_extraction: every corner of corners.yaml extracted at its
+    own extraction corner: a Magic C run at that corner's style that ended ok
+    and whose .ext names that style, Magic's C section and PAD wiring C with
+    figures, the corner's R networks, and its post-layout netlist whose
+    header names the corner and its pair (and the one-end-fed tt netlist).
+    Returns (met, lines, reasons it is not). A report without its corners,
+    magic_runs or devices section raises SummaryError."""
+    from ..corners import CornerError, load_corners, load_extraction_corners
+    try:
+        corners = corners if corners is not None else load_corners()
+        extraction_corners = extraction_corners if extraction_corners is not None else load_extraction_corners()
+    except CornerError as e:
+        raise SummaryError(f"corners: {e}") from None
+    for k in ("corners", "magic_runs", "devices"):
+        if k not in ext:
+            raise SummaryError(f"extract report has no {k!r} section")
+    secs, runs = ext["corners"], ext["magic_runs"]
+    if not isinstance(secs, dict) or not isinstance(runs, list):
+        raise SummaryError("extract report: corners or magic_runs section garbled")
     lines, why = [], []
     for r in runs:
         st = str(r.get("status"))
-        shown = "CRASHED: " + st if st.startswith("crashed") else \
-            ("ok" if st == "ok" else "FAILED: " + st)
-        lines.append(f"Magic run {r.get('what')}: {shown}" + (f" (log {r.get('log')})" if st != "ok" else ""))
-    c_runs = [r for r in runs if r.get("what") == "magic C extraction"]
-    r_runs = [r for r in runs if r.get("what") == "magic extresist"]
-    if not c_runs or c_runs[-1].get("status") != "ok":
-        why.append("no Magic C extraction run that ended ok")
-    cap = ext.get("capacitance") or {}
-    if cap.get("tool") != "magic":
-        why.append(f"the C section is not Magic's (tool {cap.get('tool')!r})")
-    if not cap.get("to_ground_F"):
-        why.append("the C section holds no figure")
-    pad_w = ((ext.get("pad_c") or {}).get("wiring") or {})
-    if pad_w.get("tool") != "magic":
-        why.append(f"the PAD wiring C is not Magic's (tool {pad_w.get('tool')!r})")
-    res = ext.get("resistance") or {}
-    mag, used, tools = res.get("magic_ohm") or {}, res.get("ohm") or {}, res.get("tool_per_terminal") or {}
-    if not r_runs:
-        why.append("Magic extresist was not run (R was asked of Magic)")
-    elif not any(r.get("status") == "ok" for r in r_runs):
-        why.append("no Magic extresist run ended ok")
-    n_mag = sum(len(v) for v in mag.values() if isinstance(v, dict))
-    if n_mag == 0:
-        why.append("Magic extresist gave no R figure")
-    for net, terms in mag.items():
-        for term, v in (terms or {}).items():
-            if (tools.get(net) or {}).get(term) != MAGIC_R_TOOL or (used.get(net) or {}).get(term) != v:
-                why.append(f"Magic's R {net} -> {term} is not the figure the report uses")
-    if not ext.get("devices"):
+        shown = "CRASHED: " + st if st.startswith("crashed") else ("ok" if st == "ok" else "FAILED: " + st)
+        lines.append(f"Magic run {r.get('what')}" + (f" {r['style']}" if r.get("style") else "") + f": {shown}"
+                     + (f" (log {r.get('log')})" if st != "ok" else ""))
+    for name, c in corners.items():
+        ec = extraction_corners[c.extraction]
+        sec = secs.get(name)
+        if not isinstance(sec, dict):
+            why.append(f"corner {name}: no section in the extraction report")
+            continue
+        want = {"extraction": ec.name, "magic_style": ec.magic_style, "column": ec.column}
+        got = sec.get("extraction") or {}
+        off = [f"{k} {got.get(k)!r} (corners.yaml: {v!r})" for k, v in want.items() if got.get(k) != v]
+        try:
+            if float(got.get("wiring_temp_c")) != c.temp_c:
+                off.append(f"wiring_temp_c {got.get('wiring_temp_c')!r} (corner: {c.temp_c:g})")
+        except (TypeError, ValueError):
+            off.append(f"wiring_temp_c {got.get('wiring_temp_c')!r} is no temperature")
+        if off:
+            why.append(f"corner {name}: extracted at another corner: " + ", ".join(off))
+        if sec.get("magic_style_in_ext") != ec.magic_style:
+            why.append(f"corner {name}: Magic's .ext names style {sec.get('magic_style_in_ext')!r}, "
+                       f"not {ec.magic_style}")
+        ok_runs = [r for r in runs if r.get("what") == "magic C extraction" and r.get("style") == ec.magic_style
+                   and r.get("status") == "ok"]
+        if not ok_runs:
+            why.append(f"corner {name}: no Magic C run at {ec.magic_style} that ended ok")
+        cap = sec.get("capacitance") or {}
+        if cap.get("tool") != "magic" or not cap.get("to_ground_F"):
+            why.append(f"corner {name}: the C section is not Magic's or holds no figure")
+        pad_w = ((sec.get("pad_c") or {}).get("wiring") or {})
+        if pad_w.get("tool") != "magic":
+            why.append(f"corner {name}: the PAD wiring C is not Magic's (tool {pad_w.get('tool')!r})")
+        if not sec.get("networks"):
+            why.append(f"corner {name}: no R network")
+        f = build / "extract" / f"{design}.{name}.post.spice"
+        h = netlist_header(f)
+        if h is None:
+            why.append(f"corner {name}: no post-layout netlist {f.name} with its header")
+        elif h.get("corner") != name or h.get("extraction") != ec.name or h.get("feed") != "both":
+            why.append(f"corner {name}: {f.name} names corner {h.get('corner')}, extraction "
+                       f"{h.get('extraction')}, feed {h.get('feed')}")
+        lines.append(f"{name}: extraction {got.get('extraction')} (Magic {got.get('magic_style')}, wiring R "
+                     f"{got.get('column')} column at {got.get('wiring_temp_c')} C)")
+        if "pad_c" in sec:
+            lines.append(f"  {name}: " + pad_c_line(sec["pad_c"]))
+        for net, r in sorted((sec.get("rail_end_to_end_ohm") or {}).items()):
+            lines.append(f"  {name}: {net} rail, pin to pin (end to end): {r:.3f} ohm")
+        for net, figs in sorted((sec.get("route_ohm") or {}).items()):
+            lines.append(f"  {name}: route R {net}, from its pin shapes (klayout.pex RNetExtractor, contact R "
+                         "included): " + ", ".join(f"{k} {v:.3f}" for k, v in sorted(figs.items())) + " ohm")
+    one = build / "extract" / f"{design}.tt.one_end.post.spice"
+    h = netlist_header(one)
+    if h is None or h.get("feed") != "one_end" or h.get("corner") != "tt":
+        why.append(f"no one-end-fed tt netlist {one.name} with its header")
+    if not ext["devices"]:
         why.append("the extraction report lists no device: nothing extracted")
-    if not used:
-        why.append("the extraction report holds no route R")
-    lines.append(f"route R from Magic extresist ({res.get('magic_extresist', 'no status')}): "
-                 f"{n_mag} terminal(s) on " + (", ".join(sorted(mag)) or "no net"))
-    second: dict[str, dict[str, list[str]]] = {}
-    for net, terms in sorted(tools.items()):
-        for term, tool in sorted((terms or {}).items()):
-            if tool != MAGIC_R_TOOL:
-                second.setdefault(f"{tool}; {second_tool_reason(ext, net, term)}", {}) \
-                    .setdefault(net, []).append(term)
-    for key, nets in sorted(second.items()):
-        tool, reason = key.split("; ", 1)
-        lines.append(f"route R from the second tool ({tool}), not Magic - {reason}: " +
-                     "; ".join(f"{n}: {', '.join(t)}" for n, t in sorted(nets.items())))
     return not why, lines, why
+
+
+def magic_r_judged(ext: dict) -> tuple[bool, list[str]]:
+    """Row extraction_magic_r_as_drawn: Magic's extresist on the layout as
+    drawn ended ok and gave route R figures. A run on a copy with a layer
+    removed never meets it."""
+    m = ext.get("magic_r")
+    if not isinstance(m, dict):
+        raise SummaryError("extract report has no 'magic_r' section")
+    n = sum(len(v) for v in (m.get("ohm") or {}).values() if isinstance(v, dict))
+    ok = m.get("as_drawn") == "ok" and m.get("figures_from") == "the layout as drawn" and n > 0
+    line = (f"Magic extresist on the layout as drawn: {m.get('as_drawn')}; {n} figure(s)"
+            + (f" from {m.get('figures_from')}" if m.get("figures_from") else "")
+            + (": MET" if ok else ": NOT MET"))
+    return ok, [line]
+
+
+def tools_judged(ext: dict, table=None) -> tuple[bool, list[str]]:
+    """Row extraction_r_tools_agree: the extraction's comparison of the two
+    tools passed, at the factor of the table's row (condition factor)."""
+    from ..check import load_table
+    row = (table or load_table()).rows["extraction_r_tools_agree"]
+    try:
+        factor = float(row.conditions["factor"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise SummaryError(f"table row extraction_r_tools_agree: no factor {e}") from None
+    cross = ext.get("crosscheck")
+    if not isinstance(cross, dict) or "verdict" not in cross or "lines" not in cross:
+        raise SummaryError("extract report has no 'crosscheck' section with a verdict")
+    lines = [str(x) for x in cross["lines"]]
+    if cross.get("factor") != factor:
+        return False, lines + [f"the comparison used factor {cross.get('factor')!r}, the table's row {factor:g}"
+                               ": NOT MET"]
+    ok = cross["verdict"] == "pass" and int(cross.get("compared") or 0) > 0
+    return ok, lines
 
 
 def summarise(build: Path, design: str) -> tuple[dict, list[str]]:
@@ -233,10 +282,8 @@ def summarise(build: Path, design: str) -> tuple[dict, list[str]]:
     own = _read(build / "own_rules" / "report.json")
     lvs = _read(build / "lvs" / "report.json")
     ext = _read(build / "extract" / "report.json")
-    post = build / "extract" / f"{design}.post.spice"
     for k, d, where in (("total", drc, "drc"), ("verdict", drc, "drc"), ("verdict", lvs, "lvs"),
-                        ("pass", own, "own_rules"), ("capacitance", ext, "extract"),
-                        ("resistance", ext, "extract"), ("pad_c", ext, "extract"), ("order", comp, "compile")):
+                        ("pass", own, "own_rules"), ("corners", ext, "extract"), ("order", comp, "compile")):
         if k not in d:
             raise SummaryError(f"{where} report has no {k!r} section")
     if not isinstance(drc["total"], int):
@@ -248,10 +295,9 @@ def summarise(build: Path, design: str) -> tuple[dict, list[str]]:
     lvs_ok = lvs["verdict"] == "pass" and lvs_cmp
     own_ok, own_lines = own_judged(own)
     centred, why = common_centroid(comp["order"])
-    magic_ok, magic_lines, magic_why = magic_lines_and_verdict(ext)
-    post_ok = post.is_file() and post.stat().st_size > 0
-    if not post_ok:
-        magic_why.append(f"no post-layout netlist {post.name}")
+    ext_ok, ext_lines, ext_why = extraction_judged(ext, build, design)
+    magic_r_ok, magic_r_lines = magic_r_judged(ext)
+    tools_ok, tools_lines = tools_judged(ext)
 
     def nonempty(f: Path) -> bool:
         return f.is_file() and f.stat().st_size > 0
@@ -259,7 +305,9 @@ def summarise(build: Path, design: str) -> tuple[dict, list[str]]:
         "signoff_drc": {"none": drc["total"] if drc_ok else None},
         "signoff_lvs": {"none": lvs_ok},
         "signoff_laid_out_whole": {"none": lvs_ok and own["pass"] is True and own_ok},
-        "signoff_extraction": {"none": magic_ok and post_ok},
+        "signoff_extraction": {"none": ext_ok},
+        "extraction_magic_r_as_drawn": {"none": magic_r_ok},
+        "extraction_r_tools_agree": {"none": tools_ok},
         "view_gds": {"none": nonempty(build / f"{design}.gds") and lvs_ok},
         "view_spice": {"none": nonempty(build / f"{design}.spice") and lvs_ok},
         "placer_common_centroid": {"none": centred},
@@ -276,40 +324,14 @@ def summarise(build: Path, design: str) -> tuple[dict, list[str]]:
         + ("" if lvs_cmp else f"; NOT JUDGED: {lvs_why}"),
         f"finger order: {' '.join(comp['order'])} (common centroid: {centred}: {why})",
     ]
-    lines += pad_c_lines(ext["pad_c"])
-    cap = ext["capacitance"]
-    lines.append("extracted C (Magic), to " + cap.get("ground_net", "?") + ": " +
-                 ", ".join(f"{n} {c * 1e15:.2f} fF" for n, c in sorted(cap.get("to_ground_F", {}).items())))
-    lines.append("extracted coupling C (Magic): " +
-                 ", ".join(f"{p} {c * 1e15:.2f} fF" for p, c in sorted(cap.get("coupling_F", {}).items())))
-    lines += magic_lines
-    lines.append("extraction (Magic C and R): " + ("MET" if rows["signoff_extraction"]["none"] else
-                                                   "NOT MET: " + "; ".join(magic_why)))
-    res = ext["resistance"]
-    fingers = ext.get("paths", {}).get("devices", {}) if isinstance(ext.get("paths"), dict) else {}
-    for net in ("PAD", "VDD", "VSS", "T"):
-        figs = res.get("ohm", {}).get(net, {})
-        if figs:
-            tools = {res.get("tool_per_terminal", {}).get(net, {}).get(k, "?") for k in figs} \
-                if isinstance(res.get("tool_per_terminal", {}).get(net), dict) else {"see report"}
-            lines.append(f"route R {net} pin text -> terminals ({', '.join(sorted(map(str, tools)))}): " +
-                         ", ".join(f"{k} {v:.2f}" + (" (finger path used)" if _finger_term(fingers, k) else "")
-                                   for k, v in sorted(figs.items())) + " ohm")
-    if fingers:
-        lines.append("post-layout netlist: each finger's terminal of a path class (marked above) takes "
-                     "its own path R, pin shape -> that finger's contacts, from the second tool "
-                     "(klayout.pex RNetExtractor; the lines below), not Magic: Magic's extresist starts "
-                     "at the pin text's point, not the pin shape along the rail or pad, and has no "
-                     "terminal at the ESD diodes; a device the kit's LVS combined from several fingers "
-                     "is written once per finger; every other terminal takes the star R above")
+    lines += ext_lines
+    lines.append("extraction at each corner's extraction corner (Magic C, R networks, post-layout netlists): "
+                 + ("MET" if ext_ok else "NOT MET: " + "; ".join(ext_why)))
+    lines += magic_r_lines
+    lines += tools_lines
+    lines.append("two tools' R within the table's factor: " + ("MET" if tools_ok else "NOT MET"))
     lines += router_lines
     return rows, lines
-
-
-def _finger_term(fingers: dict, key: str) -> bool:
-    """Whether the report's terminal key 'device.terminal' is a finger path."""
-    dev, _, term = key.partition(".")
-    return any(term in f.get("terminals", {}) for f in fingers.get(dev, {}).values())
 
 
 def router_judged(ext: dict, table=None) -> tuple[bool, list[str]]:

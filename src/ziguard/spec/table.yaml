@@ -16,7 +16,7 @@
 #   corners   corners of corners.yaml the figure must come at; [none] for a
 #             figure that does not depend on a device corner
 #   bench     module that writes the figure, or null
-#   built     false until the lead marks the row built
+#   built     false until the project has the bench or check that gives the row's figure
 #   conditions  the stimulus the specification fixes for the row (SI; the
 #             key's suffix names the unit: _v, _s, _f, _ohm, _hz, _a; plain
 #             numbers are factors). The benches read their stimuli from here
@@ -275,6 +275,29 @@ rows:
     corners: [none]
     bench: ziguard.signoff.extract
     built: true
+  - id: extraction_magic_r_as_drawn
+    section: "Use cases, 1"
+    text: "extracted for R and C with Magic"
+    kind: check
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.extract
+    built: true
+    notes: "Met when Magic's extresist, run on the layout as drawn (no layer removed), ends ok and gives route R figures from the pin shapes. The issue \"Sign-off on the parasitics a designer would sign: the kit's corner extraction, rails as drawn, and lna_input re-closed on them\" makes it a row of its own: \"a crash of Magic's R run on the layout as drawn is a row of its own that stays unmet while it crashes, instead of passing on a retry with a layer removed\". A run on a copy without the Recog.diode layer gives figures for extraction_r_tools_agree only."
+  - id: extraction_r_tools_agree
+    section: "Use cases, 1"
+    text: "extracted for R and C with Magic"
+    kind: check
+    limit: true
+    unit: null
+    sense: bool
+    corners: [none]
+    bench: ziguard.signoff.extract
+    built: true
+    conditions: {factor: 2.0}
+    notes: "The two extraction tools' route R of each terminal that both report (klayout.pex RNetExtractor at the typical corner, Magic extresist at its typical style), each taken from its net's declared pin shapes, agree within the factor: 1/factor <= klayout / Magic <= factor for every terminal, both sides judged; nothing compared is not met. condition factor, set by the issue \"Sign-off on the parasitics a designer would sign: the kit's corner extraction, rails as drawn, and lna_input re-closed on them\": \"compared in a gate that fails beyond a stated factor (at most 2)\"."
   - id: signoff_post_layout
     section: "CI"
     text: "meets its figures after parasitic extraction"
