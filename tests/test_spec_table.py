@@ -32,7 +32,7 @@ ISSUES = {" ".join(t.split("\n", 1)[0].lstrip("# ").split()): " ".join(t.split()
           for t in (f.read_text() for f in (ROOT / "tests" / "fixtures").glob("issue-*.md"))}
 NUM = r"-?\d+(?:\.\d+)?"
 QTY = re.compile(rf"(?<![\w.\-])({NUM})(?:\s+to\s+({NUM}))?\s*(kV|V|mA|nA|us|ns|minutes|fF|pF|GHz|kOhm|dB|%)(?!\w)")
-FACTOR = re.compile(rf"factor of ({NUM})")
+FACTOR = re.compile(rf"factor (?:of|\(at most) ({NUM})\)?")
 
 
 def quantities(text: str) -> list[tuple[float, str]]:

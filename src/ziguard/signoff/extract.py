@@ -7,8 +7,8 @@ high-C variant, the process specification's max sheet and via R at the
 corner's temperature; fast: the low-R low-C variant, min R at its
 temperature):
 - Magic C (`extract style ngspice(<variant>)`, coupling caps, `ext2spice
-  cthresh 0`) on a copy without the ESD stripes' diffusion, each Magic node
-  mapped onto an LVS net; the PAD net's wiring C apart from the ESD diodes'
+  cthresh 0`) on the layout as drawn, each Magic node mapped onto an LVS
+  net; the PAD net's wiring C apart from the ESD diodes'
   junction C at the corner's temperature (signoff.junction);
 - every net's R network, klayout.pex RNetExtractor with that corner's stack
   (ziguard.stack.corner_stack), reduced onto its pin shapes and device
@@ -47,7 +47,7 @@ from .crosscheck import R_TOOLS_FACTOR, compare_tools
 from .junction import pad_c_section
 from .lvsdb import ExtractError, LvsDb, flatten_gds, pin_shapes
 from .magic import (TRIVIAL_C_F, magic_pin_r, magic_type_planes, magic_version, map_capacitance,
-                    parse_ext, run_magic_c, run_magic_r, without_esd_stripes)
+                    parse_ext, run_magic_c, run_magic_r)
 from .rnet import Network, net_networks
 
 MAGIC_R_STYLE = "ngspice()"      # Magic's R run: the typical variant, compared with the second tool's typical
@@ -156,14 +156,15 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
              "magic_rcfile": str(kit.magicrc)}
     instances = (compile_info or {}).get("instances")
 
-    flat_c, n_stripes = without_esd_stripes(flat, cell, work / "flat_magic_c.gds", kit)
-    esd = [d for d in sc.elements if (d.model or "").startswith(("diodevdd", "diodevss"))]
-    if esd and n_stripes == 0:
-        raise ExtractError("the LVS netlist has ESD diodes but no ESD stripe was found to keep "
-                           "out of Magic's C run")
-    notes.append(f"Magic's C runs read a copy without the diffusion and contacts of the {n_stripes} ESD "
-                 "PAD stripe(s): the kit's ESD diode models hold that junction C (DEV_A, cj0), so it is "
-                 "not counted again as a parasitic")
+    # Magic's C runs read the layout as drawn, ESD stripes included: the kit's
+    # Magic tech gives diffusion no area or perimeter C to the substrate or a
+    # well (the ESD diode models hold the stripes' junction C, DEV_A and cj0),
+    # and the stripe's diffusion is what lies under its own Metal1: without
+    # it, Magic would count that Metal1 against the substrate or well
+    # instead of its own stripe (about 9 fF more PAD C on lna_input)
+    notes.append("Magic's C runs read the layout as drawn: the kit's Magic tech holds no junction C of "
+                 "diffusion (the ESD diode models hold the stripes' junction C), and each stripe's "
+                 "diffusion shields its own Metal1 from the substrate or well")
     magic_runs: list[dict] = []
     types = magic_type_planes(kit)
     c_by_style: dict[str, tuple[dict, dict, str]] = {}
@@ -174,7 +175,7 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
         ec = extraction_corners[corner.extraction]
         if ec.magic_style not in c_by_style:
             wd = work / f"magic_c_{re.sub(r'[^A-Za-z0-9]', '_', ec.magic_style)}"
-            ext_path, _ = run_magic_c(flat_c, cell, wd, kit, runs=magic_runs, style=ec.magic_style)
+            ext_path, _ = run_magic_c(flat, cell, wd, kit, runs=magic_runs, style=ec.magic_style)
             magic_runs[-1]["style"] = ec.magic_style
             text = ext_path.read_text()
             seen = ext_style(text)
@@ -246,8 +247,7 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
     if magic_r_sec["ohm"]:
         kl = {net: dict(d) for net, d in sections[tt_name]["route_ohm"].items()}
         cross = compare_tools(kl, magic_r_sec["ohm"], R_TOOLS_FACTOR,
-                              names=(f"klayout.pex RNetExtractor (corner {tt_name})",
-                                     f"magic extresist ({magic_r_sec['figures_from']})"))
+                              names=(f"klayout.pex at {tt_name}", "Magic extresist"))
     else:
         cross = {"verdict": "fail", "compared": 0, "factor": R_TOOLS_FACTOR,
                  "lines": [f"two-tool R comparison: NOT MET: nothing compared (Magic's R run: "

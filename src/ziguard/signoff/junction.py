@@ -15,8 +15,9 @@ ESD_STRIPES = {"diodevdd_2kv": 1, "diodevss_2kv": 1, "diodevdd_4kv": 2, "diodevs
 
 def pad_wiring_c(cap: dict, net: str = "PAD") -> dict:
     """The `net`'s total C from Magic's mapped C section: its C to the ground net
-    plus every coupling C that involves it. Magic's run omits the ESD stripes'
-    diffusion, so this is the wiring and pad metal. A section without `net`
+    plus every coupling C that involves it. The kit's Magic tech gives
+    diffusion no junction C (the ESD diode models hold it), so this is the
+    wiring and pad metal. A section without `net`
     (no figure to ground) or with a figure that is no finite number fails."""
     try:
         ground = cap["to_ground_F"]
@@ -37,8 +38,8 @@ def pad_wiring_c(cap: dict, net: str = "PAD") -> dict:
         if not isinstance(c, (int, float)) or isinstance(c, bool) or not math.isfinite(c) or c < 0:
             raise ExtractError(f"C {k} = {c!r} is not a finite, non-negative number")
     return {"net": net, "total_F": sum(terms.values()), "parts_F": terms, "tool": "magic",
-            "what": f"{net} to {gnet} plus every coupling involving {net}, Magic's run without "
-                    "the ESD stripes' diffusion: wiring and pad metal"}
+            "what": f"{net} to {gnet} plus every coupling involving {net}, Magic's run on the layout "
+                    "as drawn (the kit's Magic tech holds no junction C of diffusion): wiring and pad metal"}
 
 
 def esd_on_net(sc, net: str = "PAD") -> dict[str, int]:

@@ -48,29 +48,6 @@ def magic_version() -> str:
     return r.stdout.strip() or r.stderr.strip()
 
 
-def without_esd_stripes(flat_gds: Path, cell: str, out: Path, kit: Kit) -> tuple[Path, int]:
-    """A copy for Magic's C run with the ESD diodes' PAD stripes' diffusion and
-    contacts removed. Magic does not know the ESD diodes, so it would count the
-    stripe's junction C as a parasitic of PAD, while the kit's diode model
-    holds that junction C already (DEV_A, cj0). The metal over the stripe stays."""
-    from .own_rules import _Flat, _stripes
-    f = _Flat(flat_gds, kit, cell)
-    stripes = db.Region()
-    for _form, poly, _holders in _stripes(f):
-        stripes.insert(poly)
-    ly = f.layout
-    for name in ("Activ", "Cont", "pSD", "nSD"):
-        li = kit.layer(name)
-        idx = ly.find_layer(li.layer, li.datatype)
-        if idx is None:
-            continue
-        r = db.Region(f.top.shapes(idx)) - stripes
-        f.top.shapes(idx).clear()
-        f.top.shapes(idx).insert(r)
-    ly.write(str(out))
-    return out, stripes.count()
-
-
 def magic_run_status(returncode: int | None) -> str:
     """A Magic run's status from its exit code: "ok" (0), "timed out" (None),
     "crashed (signal N[, name])" for a death by signal (negative code, or

@@ -136,7 +136,7 @@ def pad_c_line(sec) -> str:
     try:
         w, j = sec["wiring"], sec["junction"]
         net = sec["net"]
-        return (f"{net} wiring C (tool {w['tool']}; {net} to ground plus couplings, no ESD diffusion) "
+        return (f"{net} wiring C (tool {w['tool']}; {net} to ground plus couplings, no junction C) "
                 f"{w['total_F'] * 1e15:.2f} fF; ESD junction C (tool {j['tool']}; {j['reverse_bias_V']:g} V "
                 f"reverse, {j['f_Hz']:g} Hz, {j['temp_C']:g} C, {j['count']}) {j['total_F'] * 1e15:.2f} fF")
     except (KeyError, TypeError, ValueError) as e:
@@ -145,21 +145,47 @@ def pad_c_line(sec) -> str:
 
 def netlist_header(path: Path) -> dict | None:
     """The key=value fields of a post-layout netlist's first line; None when
-    the file or its header is missing."""
+    the file or its header is missing, or the header is garbled (a token
+    without "=", a key given twice)."""
     from .postlayout import HEADER
     if not path.is_file() or path.stat().st_size == 0:
         return None
-    first = path.read_text().splitlines()[0] if path.read_text() else ""
+    first = path.read_text().splitlines()[0]
     if not first.startswith(HEADER):
         return None
+    out: dict[str, str] = {}
+    for tok in first[len(HEADER):].split():
+        k, sep, v = tok.partition("=")
+        if not sep or not k or not v or k in out:
+            return None
+        out[k] = v
+    return out
+
+
+def _header_off(h: dict, corner: str, c, ec, feed: str) -> list[str]:
+    """What a post-layout netlist's header says that its corner's pair does not."""
+    want = {"corner": corner, "extraction": ec.name, "magic_style": ec.magic_style, "column": ec.column,
+            "feed": feed}
+    off = [f"{k} {h.get(k)!r} (not {v!r})" for k, v in want.items() if h.get(k) != v]
     try:
-        return dict(tok.split("=", 1) for tok in first[len(HEADER):].split())
-    except ValueError:
-        return None
+        if float(h.get("wiring_temp_c")) != c.temp_c:
+            raise ValueError
+    except (TypeError, ValueError):
+        off.append(f"wiring_temp_c {h.get('wiring_temp_c')!r} (not {c.temp_c:g})")
+    return off
 
 
 def extraction_judged(ext: dict, build: Path, design: str, corners=None,
                       extraction_corners=None) -> tuple[bool, list[str], list[str]]:
+    """See _extraction_judged; a garbled part of the report raises SummaryError."""
+    try:
+        return _extraction_judged(ext, build, design, corners, extraction_corners)
+    except (AttributeError, TypeError, ValueError, KeyError) as e:
+        raise SummaryError(f"extract report: a corner section or Magic run record is garbled: {e!r}") from None
+
+
+def _extraction_judged(ext: dict, build: Path, design: str, corners=None,
+                       extraction_corners=None) -> tuple[bool, list[str], list[str]]:
     """Row signoff_extraction: every corner of corners.yaml extracted at its
     own extraction corner: a Magic C run at that corner's style that ended ok
     and whose .ext names that style, Magic's C section and PAD wiring C with
@@ -220,9 +246,13 @@ def extraction_judged(ext: dict, build: Path, design: str, corners=None,
         h = netlist_header(f)
         if h is None:
             why.append(f"corner {name}: no post-layout netlist {f.name} with its header")
-        elif h.get("corner") != name or h.get("extraction") != ec.name or h.get("feed") != "both":
-            why.append(f"corner {name}: {f.name} names corner {h.get('corner')}, extraction "
-                       f"{h.get('extraction')}, feed {h.get('feed')}")
+        elif _header_off(h, name, c, ec, "both"):
+            why.append(f"corner {name}: {f.name} names " + ", ".join(_header_off(h, name, c, ec, "both")))
+        if not sec.get("route_ohm"):
+            why.append(f"corner {name}: no route R from the pin shapes")
+        for net in ("VDD", "VSS"):
+            if net in (sec.get("networks") or {}) and net not in (sec.get("rail_end_to_end_ohm") or {}):
+                why.append(f"corner {name}: no end-to-end R of the {net} rail")
         lines.append(f"{name}: extraction {got.get('extraction')} (Magic {got.get('magic_style')}, wiring R "
                      f"{got.get('column')} column at {got.get('wiring_temp_c')} C)")
         if "pad_c" in sec:
@@ -236,6 +266,11 @@ def extraction_judged(ext: dict, build: Path, design: str, corners=None,
     h = netlist_header(one)
     if h is None or h.get("feed") != "one_end" or h.get("corner") != "tt":
         why.append(f"no one-end-fed tt netlist {one.name} with its header")
+    elif "tt" in corners and _header_off(h, "tt", corners["tt"], extraction_corners[corners["tt"].extraction],
+                                         "one_end"):
+        why.append(f"{one.name} names " + ", ".join(_header_off(h, "tt", corners["tt"],
+                                                              extraction_corners[corners["tt"].extraction],
+                                                              "one_end")))
     if not ext["devices"]:
         why.append("the extraction report lists no device: nothing extracted")
     return not why, lines, why
@@ -248,7 +283,10 @@ def magic_r_judged(ext: dict) -> tuple[bool, list[str]]:
     m = ext.get("magic_r")
     if not isinstance(m, dict):
         raise SummaryError("extract report has no 'magic_r' section")
-    n = sum(len(v) for v in (m.get("ohm") or {}).values() if isinstance(v, dict))
+    ohm = m.get("ohm") or {}
+    if not isinstance(ohm, dict) or not all(isinstance(v, dict) for v in ohm.values()):
+        raise SummaryError("extract report: magic_r.ohm is not {net: {terminal: ohm}}")
+    n = sum(len(v) for v in ohm.values())
     ok = m.get("as_drawn") == "ok" and m.get("figures_from") == "the layout as drawn" and n > 0
     line = (f"Magic extresist on the layout as drawn: {m.get('as_drawn')}; {n} figure(s)"
             + (f" from {m.get('figures_from')}" if m.get("figures_from") else "")
@@ -272,7 +310,10 @@ def tools_judged(ext: dict, table=None) -> tuple[bool, list[str]]:
     if cross.get("factor") != factor:
         return False, lines + [f"the comparison used factor {cross.get('factor')!r}, the table's row {factor:g}"
                                ": NOT MET"]
-    ok = cross["verdict"] == "pass" and int(cross.get("compared") or 0) > 0
+    n = cross.get("compared")
+    if isinstance(n, bool) or not isinstance(n, int):
+        raise SummaryError(f"extract report: crosscheck.compared {n!r} is not a count")
+    ok = cross["verdict"] == "pass" and n > 0
     return ok, lines
 
 

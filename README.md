@@ -60,9 +60,12 @@ One row of fingers in the placer's common-centroid order (clamp and dual-diode
 fingers interleaved), the trigger PMOS and the RC detector at its right end.
 Below the row, Metal3 channel tracks for G, X and T and the VDD and VSS rails
 (Metal3 with Metal5 over it), sized by `rail_width_um`; every leaf port reaches
-its track by a Metal4 strap. The VDD and VSS pins are the Metal5 rails along
-their whole length (`Metal5.pin`): the chip's supply rails run over them and
-join them along it. The PAD net goes up: a short via stack at the centre of
+its track by a Metal4 strap. The VDD and VSS pins are squares of the rail's
+width at both ends of each Metal5 rail (`Metal5.pin`, a pin text on each):
+the chip joins the cell there, as a pad ring's supply rails abut a pad cell
+from both sides, and nowhere else. The rail between its two ends is the
+cell's own wiring: it enters the post-layout netlist as extracted, and the
+benches join the supply at those pins only. The PAD net goes up: a short via stack at the centre of
 each ESD stripe (`pad_stack_um`), a TopMetal1 plate with TopVia2, and in
 TopMetal2 a drop per stripe, a bar across the finger's two drops, a stub up to
 the finger's own lane, and the lane from the pad's edge (the pin: the pad's
@@ -77,22 +80,34 @@ The router gives every finger the same path R to the pad and to its rail
 (row router_equal_resistance). Classes of finger terminal: the up- and
 down-diodes' stripes from the pad, their base rings from their rail, the clamp
 fingers' ballast heads (the ballast left out) and sources from their rail.
-Each finger of a kind gets the same straps to the rails (the rails being the
-pins, its path to its rail is its own straps); the PAD lanes are sized so that
-every stripe's path from the pad is the same: the nearest finger's lane lowest
-and narrowest, the farthest finger's `pad_bus_um` wide, a TopVia2 cut or two
-taken from the plates of a finger too near the pad for the narrowest lane. The
-router's own estimate of each path (the kit's sheet and via R from its ITF
-file) goes to `compile.json`; the extraction stage proves it with klayout.pex
-RNetExtractor on the layout, from the pin shapes to each finger's port and to
-its device's contacts, and the post-layout netlist keeps one resistor per
-finger path (the ESD diodes that the kit's LVS combines, written once per
-finger), so that each finger's current is seen in the HBM benches.
+Each finger of a kind gets the same straps to its rail; the PAD lanes are
+sized so that every stripe's path from the pad is the same: the nearest
+finger's lane lowest and narrowest, the farthest finger's `pad_bus_um` wide,
+a TopVia2 cut or two taken from the plates of a finger too near the pad for
+the narrowest lane. The router's own estimate of each path (the kit's sheet
+and via R from its ITF file) goes to `compile.json`; the extraction stage
+proves it with klayout.pex RNetExtractor on the layout, from the pad's pin
+shape and from each rail's whole Metal5 box (the router's promise is the same
+path to the rail; the rail's own R, from its end pins, is in the post-layout
+netlist) to each finger's port and to its device's contacts.
 
 ## Flow
 
-    designs/<name>.yaml -> compile (GDS, SPICE) -> DRC, own rules, LVS -> extraction (Magic C and R,
-    second-tool R) -> post-layout netlist -> ngspice benches at tt, slow, fast -> checker (unmet list)
+    designs/<name>.yaml -> compile (GDS, SPICE) -> DRC, own rules, LVS -> extraction at each corner's
+    extraction corner (Magic C, R networks, Magic R) -> a post-layout netlist per corner -> ngspice
+    benches, each corner on its own netlist -> checker (unmet list)
+
+Corners (`src/ziguard/spec/corners.yaml`, loaded and checked by
+`ziguard.corners`): each pairs the kit's device corner sections, temperature
+and supply with an extraction corner. tt: the typical extraction (Magic
+`ngspice()`, the process specification's target sheet and via R at 27 C);
+slow (mos_ss, 125 C, 1.08 V): Magic's high-R high-C variant `ngspice(hrhc)`
+and the max sheet and via R at 125 C; fast (mos_ff, -40 C, 1.32 V): the
+low-R low-C variant `ngspice(lrlc)` and the min R at -40 C. The second tool's
+sheet and via R per corner are read from the SG13G2 Process Specification
+(sections 2.13 and 2.14, with the temperature coefficients of section 2.13
+and Attachment A.af; vias and contacts have none) by `ziguard.stack`; a
+test holds them and the Magic variants to that document.
 
 Each stage reads only the files the stage before it wrote under `build/<name>/`.
 
@@ -103,9 +118,9 @@ Each stage reads only the files the stage before it wrote under `build/<name>/`.
 | kit DRC | `ziguard.signoff.drc` | `drc/report.json` |
 | own layout rules | `ziguard.signoff.own_rules` | `own_rules/report.json`: ZG.esd_stripe_area (each ESD stripe's width and length exactly the model's, the cell named), ZG.guard_ring_closed (every device inside a closed ring; every ring a leaf declares whole on Activ, its implant, Metal1 and its contact row, a gap of one grid step named by ring, leaf and layer), ZG.pad_clear |
 | kit LVS and port order | `ziguard.signoff.lvs` | `lvs/report.json` |
-| extraction | `ziguard.signoff.extract` | `extract/report.json` (Magic C and R, each Magic run's end: ok or crashed; each finger's path R per class, `ziguard.signoff.paths`), `extract/<name>.post.spice` |
-| benches | `ziguard.benches` | `bench/<bench>.json`: C_ESD, HBM PS and NS (tester charge at t = 0 checked, one corner per mode repeated ten times tighter, per-finger peak currents), supply ramp (whole clamp circuit), leakage, the detector's tau from the SPICE view, and the clamp fingers' current sharing under HBM PS with its fixed-seed Monte Carlo of device mismatch (8 samples in the short form, 64 in the full). Every stimulus (1 kV, 100 pF, 1.5 kOhm, the 0 to 1.2 V ramp in 1 us, 2.44 GHz) is read from the specification's table and written into the bench's JSON |
-| sign-off rows | `ziguard.signoff.summary` | `rows/signoff.json`, router_equal_resistance among them (limits read from the table) |
+| extraction | `ziguard.signoff.extract` | `extract/report.json` and `extract/<name>.<corner>.post.spice` for tt, slow and fast, and `extract/<name>.tt.one_end.post.spice`. Per corner: Magic C at its extraction corner's style on the layout as drawn (`ziguard.signoff.magic`), the PAD net's wiring C apart from the ESD diodes' junction C at the corner's temperature (`ziguard.signoff.junction`), every net's R network by klayout.pex RNetExtractor at the corner's stack, contact R included, reduced onto its pin shapes and device terminals (`ziguard.signoff.rnet`), each terminal's route R from its net's pin shapes and each rail's R from end pin to end pin. Magic extresist once, on the layout as drawn (its end recorded; where it crashes, a copy without Recog.diode gives figures for the comparison only), its R taken from the pin shapes too; the two tools' figures compared (`ziguard.signoff.crosscheck`); each finger's path R per class (`ziguard.signoff.paths`). Each netlist's first line names its corner, extraction corner, Magic style, R column, wiring temperature and feed (`both`: each net's pin shapes all join its port; `one_end`: only the first, a sensitivity) |
+| benches | `ziguard.benches` (`python3 -m ziguard.benches build/<name>/extract ...`) | `bench/<bench>.json`, each corner run on its own post-layout netlist, whose header must name that corner and its pair in corners.yaml (else the bench fails), recorded per corner under `netlists`: C_ESD, HBM PS and NS (tester charge at t = 0 checked, one corner per mode repeated ten times tighter, per-finger peak currents), supply ramp (whole clamp circuit), leakage, the detector's tau from the SPICE view, and the clamp fingers' current sharing under HBM PS with its fixed-seed Monte Carlo of device mismatch (8 samples in the short form, 64 in the full) and, printed only, its figure with the supply joined at one end of each rail (the tt one-end netlist). Every stimulus (1 kV, 100 pF, 1.5 kOhm, the 0 to 1.2 V ramp in 1 us, 2.44 GHz) is read from the specification's table and written into the bench's JSON |
+| sign-off rows | `ziguard.signoff.summary` | `rows/signoff.json`: signoff_extraction (every corner on its own extraction corner, Magic C at its style, its netlist's header), extraction_magic_r_as_drawn (Magic's R run on the layout as drawn ended ok: unmet while it crashes), extraction_r_tools_agree (the two tools' R within the table's factor), router_equal_resistance (limits read from the table) among them |
 | planted faults | `ziguard.signoff.faults` | `rows/faults.json`: LVS must fail W/L and diode-area copies just past the deck's tolerance, swapped ports, a dropped pin, a mis-sized clamp, a short and an open; the kit's DRC a spacing cut; ZG.guard_ring_closed a deleted guard-ring segment; ZG.pad_clear a PAD strap drawn over a clamp finger; ZG.esd_stripe_area sixteen stripes one grid step off (both forms, each edge, out and in); ZG.guard_ring_closed thirty-six ring gaps (one grid step and 2 um, Activ and Metal1, every ring role); and the fixed cases of `tests/cases/survivors.yaml` (the survivors of a random draw of planted faults, rebuilt on the current layout), each a row `fault_<name>`. Each case records the cause its gate gave (`cause`) and counts as caught only for the causes that fit the fault (`expect_cause`: a device parameter, device, net, pin or port-order mismatch in LVS, the rule planted in DRC, the ring or finger in our own rules); a crash, a time-out or an unreadable report is undecided and fails the stage |
 | checker | `ziguard.check` | `check.json` and the unmet list |
 
