@@ -9,7 +9,7 @@ import yaml
 
 from ziguard import compile as C
 from ziguard.check import load_table
-from ziguard.route import (CLASS_ORDER, Lane, plan_lanes, sheet_and_via_r, strap_r, via_cuts,
+from ziguard.route import (CLASS_ORDER, Lane, plan_header, plan_lanes, sheet_and_via_r, strap_r, via_cuts,
                            stack_r)
 from ziguard.signoff import paths as P
 from ziguard.signoff import lvsdb as L
@@ -244,3 +244,67 @@ def test_summary_reads_the_limits_from_the_table(tmp_path):
         router_judged({"paths": p}, t)
     assert not router_judged({}, load_table())[0]
     assert not router_judged({"paths": {"terminal_ohm": "garbled"}}, load_table())[0]
+
+
+# ------------------------------------------------ the pad above the row --
+def test_plan_header_centres_the_pad_and_keeps_the_spread_to_the_header(kit):
+    """Three fingers under a pad 40 um wide: the pad centred on their span,
+    the middle finger fed without header R, the outer two through the header
+    from the pad's span; with the feed at the kit's TopMetal2 minimum no stub
+    can be narrowed, so the spread of the estimates is the header's R."""
+    rsq, _ = sheet_and_via_r(kit)
+    w = kit.rule_dbu("TM2_a")
+    xs = [50000, 130000, 210000]
+    lanes, hdr = plan_header(kit, _lanes(xs), 40000, 10000, w, 40000, 8000)
+    assert hdr.pad_x == 130000 and hdr.x0 < 50000 and hdr.x1 > 210000
+    by = {ln.finger: ln for ln in lanes}
+    assert by["D1"].length == 0 and by["D0"].length == by["D2"].length == 80000 - 20000
+    head = rsq["TopMetal2"] * 60000 / 10000
+    assert by["D0"].r_est[0] - by["D1"].r_est[0] == pytest.approx(head, rel=1e-6)
+    assert all(ln.stub_w == w for ln in lanes)
+    # the bars under the header by the kit's space
+    sp = kit.rule_dbu("TM2_b")
+    assert all(40000 - (ln.y_bar + w // 2) >= sp for ln in lanes)
+
+
+def test_plan_header_narrows_the_nearer_stubs_when_the_feed_allows(kit):
+    """A wider feed leaves room: the middle finger's stub is narrower than the
+    outer ones' and the estimates come closer than the header's R apart."""
+    rsq, _ = sheet_and_via_r(kit)
+    w = 6000
+    lanes, hdr = plan_header(kit, _lanes([50000, 130000, 210000]), 40000, 10000, w, 40000, 8000)
+    by = {ln.finger: ln for ln in lanes}
+    assert by["D1"].stub_w < by["D0"].stub_w == w
+    r = [x for ln in lanes for x in ln.r_est]
+    assert max(r) - min(r) < rsq["TopMetal2"] * 60000 / 10000
+
+
+def test_pad_above_the_row_is_clear_of_every_cell_and_joined_by_a_neck(kit, tmp_path):
+    spec = _spec(tmp_path, 3, 4)
+    spec.pad_place = "above"
+    d = C.build(spec, kit)
+    pad = next(p for p in d.placed if p.kind == "pad")
+    pb = pad.leaf.cell.bbox().transformed(pad.trans)
+    clear = C.um(kit.rule("Pad_d1R"))
+    for p in d.placed:
+        b = p.leaf.cell.bbox().transformed(p.trans)
+        if p is pad or b.right <= pb.left - clear or b.left >= pb.right + clear:
+            continue
+        assert pb.bottom - b.top >= clear, p.name
+    # the PAD TopMetal2 below the pad reaches it over at least the kit's exit length
+    li = kit.layer("TopMetal2")
+    tm2 = db.Region(d.top.begin_shapes_rec(d.layout.find_layer(li.layer, li.datatype))).merged()
+    below = tm2 & db.Region(db.Box(pb.left, pb.bottom - C.um(kit.rule("Pad_fR")), pb.right, pb.bottom))
+    assert not below.is_empty()
+    assert below.bbox().height() >= C.um(kit.rule("Pad_fR"))
+    assert set(d.paths) == set(CLASS_ORDER)
+
+
+def test_an_unknown_pad_place_is_refused(kit, tmp_path):
+    d = yaml.safe_load(open("designs/lna_input.yaml"))
+    d["design"] = "tplace"
+    d["pad_place"] = "below"
+    p = tmp_path / "tplace.yaml"
+    p.write_text(yaml.safe_dump(d))
+    with pytest.raises(ValueError, match="pad_place"):
+        C.load_spec(p)

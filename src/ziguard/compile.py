@@ -10,13 +10,17 @@ reached from above: a Via2/Metal3/Via3 patch on the port and a vertical
 Metal4 strap down to its net's track; straps of different nets in one leaf
 get disjoint x intervals. PAD goes up instead: a short via stack at the
 centre of each ESD stripe, a TopMetal1 plate with TopVia2, and TopMetal2
-above: a drop per stripe, a bar across the finger's two drops, a stub up to
-the finger's own lane, and the lane from the pad's edge (the pad left of the
-row; the lanes above the clamp fingers, never over one).
+above: a drop per stripe and a bar across the finger's two drops. With the
+pad left of the row (pad_place "left") a stub from each bar rises to the
+finger's own lane, which runs from the pad's edge; with the pad above the row
+(pad_place "above", centred on the diode fingers) each stub rises into one
+header under the pad, and a neck joins the header to the pad. Either way the
+PAD metal lies above the clamp fingers, never over one.
 
 The router gives every finger the same path R (route.PATH_CLASSES): the PAD
 lanes are sized so that each stripe's path from the pad is the same
-(route.plan_lanes), and each finger of a kind gets the same straps to the
+(route.plan_lanes), or the stubs into the header narrowed towards the
+farthest finger's R (route.plan_header), and each finger of a kind gets the same straps to the
 VDD and VSS rails, so its path to its rail is its own straps. The VDD and
 VSS pins are squares at both ends of each rail (Metal5.pin), where the
 chip's supply rails abut; the rail between them is the cell's own wiring,
@@ -46,8 +50,8 @@ from .cells.trigger import TriggerParams, trigger_pmos
 from .kit import Kit, KitError, get_kit, um
 from .netlist_writer import rename_device, write_subckt
 from .place import centroid_order
-from .route import (PATH_CLASSES, Lane, TooNearThePad, _ins, draw_lanes, pad_bottom, plan_lanes,
-                    sheet_and_via_r, strap_r, via_array)
+from .route import (PATH_CLASSES, Lane, TooNearThePad, _ins, draw_header, draw_lanes, pad_bottom,
+                    plan_header, plan_lanes, sheet_and_via_r, strap_r, via_array)
 
 # ---------------------------------------------------------------- spec file
 #
@@ -108,6 +112,7 @@ MAX_DIODE_FINGERS = 16
 LANDING_CUTS = 2
 FEED_W_UM = 2.0
 MAX_CLAMP_FINGERS = 64
+PAD_PLACES = ("left", "above")
 
 
 @dataclass
@@ -138,9 +143,17 @@ class NetworkSpec:
     # length of the PAD via stack at each stripe's centre: the compiler's
     # bounds, 2 .. 40 um (a stack longer than the stripe is the stripe)
     pad_stack_um: float = bounded(6.0, 2.0, 40.0, "the compiler's bound")
+    # where the pad sits: "left" of the row, each diode finger fed by its own
+    # lane from the pad's edge (route.plan_lanes: equal R for rows of any
+    # length); "above" the row's diode fingers, each finger's stub rising
+    # into one header under the pad (route.plan_header: the shortest PAD
+    # net, for rows whose header R stays under the router's spread)
+    pad_place: str = "left"
 
     def check(self, kit: Kit | None = None) -> None:
         check_bounds(self, kit)
+        if self.pad_place not in PAD_PLACES:
+            raise ParamError(f"pad_place = {self.pad_place!r} is not one of {', '.join(PAD_PLACES)}")
         if self.pins != ["PAD", "T", "VDD", "VSS"]:
             raise ParamError(f"pins = {self.pins} must be PAD, T, VDD, VSS in that order")
         if not isinstance(self.design, str) or not self.design.isidentifier():
@@ -557,11 +570,11 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     # PAD goes up and over: on each stripe a short stack Metal2 .. TopMetal1
     # and a TopMetal1 plate with TopVia2; above it all TopMetal2: a drop
     # from each plate up to its finger's bar, the bar across the finger's
-    # two drops, a stub from the bar's centre up to the finger's own lane,
-    # and the lane from the pad's edge (route.plan_lanes: each lane as wide
-    # as makes every stripe's path from the pad the same). The lanes lie
-    # above the clamp fingers (never over one), the pad left of the row,
-    # its edge the lanes' common start.
+    # two drops, and a stub from the bar's centre up to the finger's own
+    # lane from the pad's edge (pad left of the row, route.plan_lanes: each
+    # lane as wide as makes every stripe's path from the pad the same), or
+    # up into the header under the pad (pad above the row, route.plan_header).
+    # The PAD metal lies above the clamp fingers, never over one.
     n = LANDING_CUTS
     plate_w = 2 * kit.rule_dbu("TV2_d") + n * kit.rule_dbu("TV2_a") + (n - 1) * kit.rule_dbu("TV2_b")
     plate_w = max(plate_w, kit.rule_dbu("TM2_a"))
@@ -580,39 +593,20 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
     pad = rf_pad(ly, kit, {**spec.pad, "tab_l_um": 0.0})
     pad_metal = pad.cell.bbox()
     pad_clear = um(kit.rule("Pad_d1R")) + um(2.0)     # pad opening to Activ, with margin
-    x_pe = -pad_clear                                 # the pad's right edge
     lanes = []
     for pl in d.placed:
         if pl.name in finger_stacks:
             sts = [b for b, _ in finger_stacks[pl.name]]
             xc = (min(st.left for st in sts) + max(st.right for st in sts)) // 2
             lanes.append(Lane(pl.name, sts, xc - xc % g))
-    # the header (lanes beyond the pad's edge start from it) at least the
-    # kit's TopMetal2 exit length from the pad (Pad.fR) wide
-    header_w = max(um(spec.pad_bus_um), um(kit.rule("Pad_fR")) + um(1.0))
-    # a long row's far drops (up through the stacked lanes) can take more R
-    # than the nearest finger can be given: the feed then widens, step by step
-    for k in range(4):
-        try:
-            planned = plan_lanes(kit, lanes, x_pe, lane_y0, um(spec.pad_bus_um), feed_w,
-                                 pad_metal.height(), header_w, plate_w)
-            break
-        except TooNearThePad:
-            if k == 3:
-                raise
-            feed_w *= 2
-            for ln in lanes:
-                ln.cut = 0
-    lanes = planned
-    d.routes["PAD"] = draw_lanes(top, kit, lanes, x_pe, feed_w, um(1.0), header_w, pad_metal.height(),
-                                 plate_w)
-    d.lanes = lanes
-    for ln in lanes:
+    if spec.pad_place == "above":
+        pt = _feed_above(d, kit, lanes, lane_y0, feed_w, plate_w, pad_metal, pad_clear)
+    else:
+        pt = _feed_left(d, kit, lanes, lane_y0, feed_w, plate_w, pad_metal, pad_clear)
+    for ln in d.lanes:
         for (st, tag), r in zip(finger_stacks[ln.finger], ln.r_est):
             klass = PATH_CLASSES[("diode", "PAD", tag)]
             d.paths.setdefault(klass, {})[ln.finger] = {"r_est_ohm": r, "ports": [_box(st)]}
-    py = pad_bottom(kit, lanes, pad_metal.height()) - pad_metal.bottom
-    pt = db.Trans(db.Vector(x_pe - pad_metal.right, py))
     top.insert(db.CellInstArray(pad.cell.cell_index(), pt))
     d.placed.append(Placed("PADCELL", "pad", pad, pt, {"PAD": "PAD"}))
 
@@ -638,6 +632,60 @@ def build(spec: NetworkSpec, kit: Kit | None = None) -> Design:
         for line in pl.leaf.devices:
             d.devices.append(rename_device(line, pl.name, pl.netmap))
     return d
+
+
+def _feed_left(d: Design, kit: Kit, lanes: list, lane_y0: int, feed_w: int, plate_w: int,
+               pad_metal: db.Box, pad_clear: int) -> db.Trans:
+    """The pad left of the row, each diode finger's own lane from the pad's
+    edge (route.plan_lanes); returns the pad's placement."""
+    spec, g = d.spec, d.kit.rule_dbu("grid")
+    x_pe = -pad_clear                                 # the pad's right edge
+    # the header (lanes beyond the pad's edge start from it) at least the
+    # kit's TopMetal2 exit length from the pad (Pad.fR) wide
+    header_w = max(um(spec.pad_bus_um), um(kit.rule("Pad_fR")) + um(1.0))
+    # a long row's far drops (up through the stacked lanes) can take more R
+    # than the nearest finger can be given: the feed then widens, step by step
+    for k in range(4):
+        try:
+            planned = plan_lanes(kit, lanes, x_pe, lane_y0, um(spec.pad_bus_um), feed_w,
+                                 pad_metal.height(), header_w, plate_w)
+            break
+        except TooNearThePad:
+            if k == 3:
+                raise
+            feed_w *= 2
+            for ln in lanes:
+                ln.cut = 0
+    d.routes["PAD"] = draw_lanes(d.top, kit, planned, x_pe, feed_w, um(1.0), header_w, pad_metal.height(),
+                                 plate_w)
+    d.lanes = planned
+    py = pad_bottom(kit, planned, pad_metal.height()) - pad_metal.bottom
+    return db.Trans(db.Vector(x_pe - pad_metal.right, py))
+
+
+def _feed_above(d: Design, kit: Kit, lanes: list, lane_y0: int, feed_w: int, plate_w: int,
+                pad_metal: db.Box, pad_clear: int) -> db.Trans:
+    """The pad above the row, centred on the diode fingers' span: each
+    finger's stub rises into a TopMetal2 header under the pad, a neck joins
+    the header to the pad's bottom edge (at least the kit's exit length
+    Pad.fR tall, and tall enough to hold the pad's opening Pad.d1R plus a
+    margin above every cell under it); returns the pad's placement."""
+    spec, g = d.spec, d.kit.rule_dbu("grid")
+    header_h = um(spec.pad_bus_um)
+    neck_h = um(kit.rule("Pad_fR")) + um(1.0)
+    planned, hdr = plan_header(kit, lanes, lane_y0, header_h, feed_w, pad_metal.width(), neck_h, plate_w)
+    x_lo, x_hi = hdr.pad_x - pad_metal.width() // 2 - pad_clear, hdr.pad_x + pad_metal.width() // 2 + pad_clear
+    under = [p.leaf.cell.bbox().transformed(p.trans) for p in d.placed]
+    top_under = max((b.top for b in under if b.right > x_lo and b.left < x_hi), default=hdr.top)
+    pad_y = max(hdr.top + neck_h, top_under + pad_clear)
+    pad_y += (-pad_y) % g
+    hdr.neck_h = pad_y - hdr.top
+    r_neck = sheet_and_via_r(kit)[0]["TopMetal2"] * hdr.neck_h / hdr.neck_w
+    for ln in planned:
+        ln.r_est = [r + r_neck for r in ln.r_est]
+    d.routes["PAD"] = draw_header(d.top, kit, planned, hdr, feed_w, um(1.0), plate_w)
+    d.lanes = planned
+    return db.Trans(db.Vector(hdr.pad_x - pad_metal.center().x, pad_y - pad_metal.bottom))
 
 
 def _box(b: db.Box) -> list[int]:

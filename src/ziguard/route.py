@@ -159,6 +159,7 @@ class Lane:
     cut: int = 0            # TopVia2 on each plate: 0 all, 1 one row, 2 one cut (tv2_area)
     r_fixed: list = None    # per stack: everything but the lane
     r_est: list = None      # per stack: the whole path
+    stub_w: int = 0         # the stub's width (0: the feed width)
 
 
 def sheet_and_via_r(kit: Kit) -> tuple[dict, dict]:
@@ -309,6 +310,122 @@ def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: i
         lane_r = r2 * ln.length / ln.width
         ln.r_est = [lane_r + f for f in ln.r_fixed]
     return lanes
+
+
+@dataclass
+class Header:
+    """The PAD feed with the pad above the row (pad_place "above"): a
+    horizontal TopMetal2 header over the row, from the first finger's stub
+    to the last's, under the pad's centre; a neck from the header up into
+    the pad, at least the kit's exit length (Pad.fR) tall; the pad above it.
+    All dbu."""
+    x0: int                 # the header's ends
+    x1: int
+    y: int                  # its bottom
+    h: int                  # its height
+    pad_x: int              # the pad's centre line
+    pad_w: int              # the pad's width (and the span along the header fed without header R)
+    neck_w: int
+    neck_h: int
+
+    @property
+    def top(self) -> int:
+        return self.y + self.h
+
+
+def plan_header(kit: Kit, lanes: list[Lane], y0: int, header_h: int, w: int, pad_w: int,
+                neck_h: int, plate_w: int | None = None) -> tuple[list[Lane], Header]:
+    """Size the feed of a pad above the row so that every stripe's path from
+    the pad has the same estimated R. Every finger's bar lies just below y0,
+    its stub rises from the bar into the header (bottom y0, header_h tall),
+    which runs along the row under the pad; the pad is centred on the
+    fingers' span. A stripe's path: its stack and plate, the drop, the bar,
+    the stub, and the header from the stub to the pad's span (the header
+    carries one finger's current in this estimate, as plan_lanes' header
+    does). The nearer fingers' stubs are narrowed towards the farthest's R,
+    down to the kit's TopMetal2 minimum; what a short stub cannot take stays
+    in the estimate (r_est) for the extraction's row to judge. The header's
+    height sets how far apart the fingers' paths are: the header R to the
+    farthest finger is the spread that the stubs must take up.""" 
+    rsq, via_r = sheet_and_via_r(kit)
+    g = kit.rule_dbu("grid")
+    tm2_min = kit.rule_dbu("TM2_a")
+    sp = kit.rule_dbu("TM2_b")
+    r2 = rsq["TopMetal2"]
+    plate_w = plate_w or w
+    if not lanes:
+        raise ValueError("no diode finger to feed")
+    xs = [ln.xc for ln in lanes]
+    pad_x = (min(xs) + max(xs)) // 2
+    pad_x -= pad_x % g
+    y_bar = y0 - sp - w // 2
+    y_bar -= y_bar % g
+    hdr = Header(min(xs) - w // 2, max(xs) + w // 2, y0, header_h, pad_x, pad_w,
+                 min(pad_w, kit.rule_dbu("Slt_c") // (2 * g) * 2 * g), neck_h)
+    for ln in lanes:
+        ln.y_bar, ln.y, ln.width, ln.stub_w, ln.cut = y_bar, y0 + header_h // 2, header_h, w, 0
+        ln.length = max(0, abs(ln.xc - pad_x) - pad_w // 2)
+        ln.header = 0
+    rest = []
+    for ln in lanes:
+        ln.r_fixed = []
+        for st in ln.stacks:
+            n_tv2 = len(via_cuts(kit, "TopVia2", tv2_area(kit, plate_box(st, plate_w, g), ln.cut)))
+            if n_tv2 == 0:
+                raise ValueError(f"{ln.finger}: no TopVia2 fits the plate on {st}")
+            sx, sy = (st.left + st.right) // 2, (st.bottom + st.top) // 2
+            r = stack_r(kit, st, "Metal2", "TopMetal1", via_r) + via_r["TopVia2"] / n_tv2
+            r += r2 * (ln.y_bar - sy) / w                                 # drop
+            r += r2 * abs(sx - ln.xc) / w                                 # bar
+            r += r2 * ln.length / header_h                                # header
+            ln.r_fixed.append(r)
+        rest.append(sum(ln.r_fixed) / len(ln.r_fixed))
+    stub_l = y0 - y_bar
+    target = max(f + r2 * stub_l / w for f in rest)
+    for ln, f in zip(lanes, rest):
+        x = r2 * stub_l / (target - f)
+        ln.stub_w = max(tm2_min, min(w, round(x / (2 * g)) * 2 * g))
+        stub = r2 * stub_l / ln.stub_w
+        ln.r_est = [r + stub for r in ln.r_fixed]
+    return lanes, hdr
+
+
+def draw_header(cell: db.Cell, kit: Kit, lanes: list[Lane], hdr: Header, w: int, overlap: int,
+                plate_w: int | None = None) -> list[list[int]]:
+    """Draw what plan_header sized: per stripe the stack (Metal2 .. TopMetal1,
+    TopVia1), the TopMetal1 plate with TopVia2 and the TopMetal2 drop; per
+    finger the bar and its stub into the header; the header and the neck up
+    to the pad's bottom edge, `overlap` into the pad. Returns the shapes'
+    boxes for the report."""
+    g = kit.rule_dbu("grid")
+    out = []
+    for ln in lanes:
+        xs = []
+        for st in ln.stacks:
+            via_stack(cell, kit, st, "Metal2", "Metal5")
+            via_array(cell, kit, "TopVia1", st)
+            plate = plate_box(st, plate_w or w, g)
+            _ins(cell, kit, "TopMetal1", plate)
+            via_array(cell, kit, "TopVia2", tv2_area(kit, plate, ln.cut))
+            _ins(cell, kit, "TopMetal2", plate)
+            foot = plate_box(st, w, g)
+            drop = db.Box(foot.left, foot.bottom, foot.right, ln.y_bar + w // 2)
+            _ins(cell, kit, "TopMetal2", drop)
+            xs.append(foot.center().x)
+            out.append([drop.left, drop.bottom, drop.right, drop.top])
+        bar = db.Box(min(xs) - w // 2, ln.y_bar - w // 2, max(xs) + w // 2, ln.y_bar + w // 2)
+        sw = ln.stub_w or w
+        stub = db.Box(ln.xc - sw // 2, ln.y_bar, ln.xc + sw // 2, hdr.y)
+        for b in (bar, stub):
+            _ins(cell, kit, "TopMetal2", b)
+            out.append([b.left, b.bottom, b.right, b.top])
+    head = db.Box(hdr.x0, hdr.y, hdr.x1, hdr.top)
+    neck = db.Box(hdr.pad_x - hdr.neck_w // 2, hdr.top - overlap, hdr.pad_x + hdr.neck_w // 2,
+                  hdr.top + hdr.neck_h + overlap)
+    for b in (head, neck):
+        _ins(cell, kit, "TopMetal2", b)
+        out.append([b.left, b.bottom, b.right, b.top])
+    return out
 
 
 def pad_bottom(kit: Kit, lanes: list[Lane], pad_h: int) -> int:

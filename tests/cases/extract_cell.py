@@ -7,12 +7,19 @@ Circuit (pins IN, G, D, VSS):
   D1  VSS G        dantenna 0.78u x 0.78u
 IN reaches R1 and C1 through a long plain Metal3 wire (LONG_WIRE_*), whose R
 and C can be computed by hand. A p+ tap ring (Activ, pSD, Cont, Metal1)
-around the NMOS carries VSS. Pin text is on <metal>.text.
+around the NMOS carries VSS. Each pin is a box on <metal>.pin with its text
+on <metal>.text at the box's centre (as ziguard.compile.pin draws them),
+every pin box inside its net's drawn metal (the kit's LVS connects the text,
+not the pin shape). The IN pin is a LONG_WIRE_W_UM square of Metal3 past the
+wire's far end, so the wire between the landing and the pin's edge is
+LONG_WIRE_L_UM long.
 
     python3 tests/cases/extract_cell.py OUT_DIR   -> OUT_DIR/extract_cell.gds, .spice
 """
 from __future__ import annotations
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -49,6 +56,17 @@ class _Draw:
 
     def text(self, metal: str, label: str, x: int, y: int) -> None:
         self.cell.shapes(self.li(f"{metal}.text")).insert(db.Text(label, db.Trans(db.Vector(x, y))))
+
+    def pin(self, metal: str, label: str, b: db.Box) -> db.Box:
+        """A pin: box b on <metal>.pin and its text at the box's centre. The box
+        must lie inside the metal already drawn here (checked)."""
+        m = db.Region(self.cell.begin_shapes_rec(self.li(metal))).merged()
+        if not (db.Region(b) - m).is_empty():
+            raise ValueError(f"pin {label}: its {metal}.pin box {b} is not inside the drawn {metal}")
+        self.box(f"{metal}.pin", b)
+        c = b.center()
+        self.text(metal, label, c.x, c.y)
+        return b
 
     def vias(self, via: str, b: db.Box, size: int, space: int) -> None:
         """An array of square cuts centred in box b."""
@@ -110,7 +128,7 @@ def build(kit: Kit | None = None) -> db.Layout:
     for side in (db.Box(r_out.left, r_in.bottom, r_in.left, r_in.top),
                  db.Box(r_in.right, r_in.bottom, r_out.right, r_in.top)):
         d.vias("Cont", side.enlarged(-um(0.22), -um(0.7)), cnt_a, cnt_b)
-    d.text("Metal1", "VSS", r_out.left + ring_w // 2, r_out.center().y)
+    vss_pin_y = r_out.center().y
 
     # source -> left ring side on Metal1
     ym = s_m1.center().y
@@ -136,7 +154,7 @@ def build(kit: Kit | None = None) -> db.Layout:
     d.vias("Via1", land.enlarged(-um(0.15), -um(0.15)), v1_a, v1_b)
     d.box("Metal2", db.Box(land.left, land.bottom, land.right, g_y + um(0.5)))
     d.box("Metal2", db.Box(land.left, g_y - um(0.5) + um(0.5), gm1.right, g_y + um(0.5)))
-    d.text("Metal2", "G", land.center().x, g_y)
+    d.pin("Metal2", "G", db.Box(land.left, g_y - um(0.25), land.right, g_y + um(0.25)))
 
     # ---- drain: Metal1 down, Via1, Metal2 right (net D) -----------------
     dl = d.box("Metal1", db.Box(d_m1.left, act.bottom - um(0.9), d_m1.left + um(0.5), d_m1.bottom + um(0.3)))
@@ -151,7 +169,7 @@ def build(kit: Kit | None = None) -> db.Layout:
     d.box("Metal2", db.Box(dv.left, min(dv.bottom, d_y0), t_bot.right, min(dv.bottom, d_y0) + um(0.5)))
     d.box("Metal2", db.Box(t_bot.left, min(dv.bottom, d_y0), t_bot.right, t_bot.top))
     d.box("Metal2", db.Box(dv.left, min(dv.bottom, d_y0), dv.right, dv.top))
-    d.text("Metal2", "D", t_bot.center().x, min(dv.bottom, d_y0) + um(0.25))
+    d.pin("Metal2", "D", db.Box(t_bot.left, min(dv.bottom, d_y0), t_bot.right, min(dv.bottom, d_y0) + um(0.5)))
 
     # top terminal: Via1, Metal2, Via2 up to Metal3 (net IN)
     d.vias("Via1", t_top, v1_a, v1_b)
@@ -196,7 +214,11 @@ def build(kit: Kit | None = None) -> db.Layout:
     wy = in_m3.bottom - um(6.0)
     d.box("Metal3", db.Box(in_m3.left, wy, in_m3.right, in_m3.top))
     wire = d.box("Metal3", db.Box(x0, wy, x0 + wl, wy + ww))
-    d.text("Metal3", "IN", wire.right - ww // 2, wire.center().y)
+    in_pin = d.box("Metal3", db.Box(wire.right, wy, wire.right + ww, wy + ww))
+    d.pin("Metal3", "IN", in_pin)
+    # VSS: on the tap ring's left side, a ring-wide box centred where its text was
+    d.pin("Metal1", "VSS", db.Box(r_out.left, vss_pin_y - ring_w // 2, r_out.left + ring_w,
+                                  vss_pin_y + ring_w // 2))
     return ly
 
 
@@ -209,6 +231,32 @@ def write(out_dir: str | Path, kit: Kit | None = None) -> tuple[Path, Path]:
     sp = out / f"{CELL}.spice"
     sp.write_text(SCHEMATIC)
     return gds, sp
+
+
+def lvs(gds: Path, spice: Path, run_dir: Path) -> tuple[Path, Path]:
+    """The kit's LVS (deep) of gds against spice in a fresh run_dir; returns the
+    extracted netlist and the .lvsdb (a missing one raises; the caller judges
+    the match)."""
+    kit = get_kit()
+    if Path(run_dir).exists():
+        raise FileExistsError(f"run folder {run_dir} exists: use a fresh one")
+    py = os.environ.get("PYTHON_EXE", sys.executable)
+    subprocess.run([py, str(kit.run_lvs), f"--layout={gds}", f"--netlist={spice}",
+                    f"--run_dir={run_dir}", "--run_mode=deep"], capture_output=True, timeout=600)
+    cir, lvsdb = Path(run_dir) / f"{Path(gds).stem}_extracted.cir", Path(run_dir) / f"{Path(gds).stem}.lvsdb"
+    if not (cir.is_file() and lvsdb.is_file()):
+        raise FileNotFoundError(f"LVS in {run_dir} wrote no extracted netlist or database")
+    return cir, lvsdb
+
+
+def lvs_matches(lvsdb: Path) -> bool:
+    """Every circuit pair of the .lvsdb's cross-reference is a Match (an empty
+    cross-reference is not)."""
+    import klayout.db as kdb
+    l2n = kdb.LayoutVsSchematic()
+    l2n.read(str(lvsdb))
+    pairs = list(l2n.xref().each_circuit_pair())
+    return bool(pairs) and all(str(p.status()) == "Match" for p in pairs)
 
 
 if __name__ == "__main__":

@@ -46,8 +46,8 @@ from ..stack import corner_stack, kit_stack
 from .crosscheck import R_TOOLS_FACTOR, compare_tools
 from .junction import pad_c_section
 from .lvsdb import ExtractError, LvsDb, flatten_gds, pin_shapes
-from .magic import (TRIVIAL_C_F, magic_pin_r, magic_type_planes, magic_version, map_capacitance,
-                    parse_ext, run_magic_c, run_magic_r)
+from .magic import (DSUBCKT_NOTE, TRIVIAL_C_F, magic_pin_r, magic_type_planes, magic_version,
+                    map_capacitance, parse_ext, run_magic_c, run_magic_r)
 from .rnet import Network, net_networks
 
 MAGIC_R_STYLE = "ngspice()"      # Magic's R run: the typical variant, compared with the second tool's typical
@@ -211,7 +211,9 @@ def extract(gds: str | Path, lvs_netlist: str | Path, lvsdb: str | Path, out_dir
                              / f"{cell}.ext").read_text())
 
         def magic_r_from_pins(g: Path, wd: Path) -> dict:
-            rx, rsp, _ = run_magic_r(g, cell, wd, kit, runs=magic_runs, style=MAGIC_R_STYLE)
+            rx, rsp, n_dsub = run_magic_r(g, cell, wd, kit, runs=magic_runs, style=MAGIC_R_STYLE)
+            if n_dsub:
+                notes.append(f"{wd.name}: {DSUBCKT_NOTE} ({n_dsub} record(s))")
             try:
                 return magic_pin_r(rsp, rx, node_map, lvs, ext_typ, pins)
             except ExtractError as e:

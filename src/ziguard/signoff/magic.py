@@ -126,26 +126,95 @@ ext2spice -o {cell}.magic.spice"""
     return ext, sp
 
 
+# Magic 8.3.629's extresist reads the .ext itself (resis/ResReadExt.c,
+# ResReadDevice) and takes the first node after a device record's parameters
+# as the substrate, unless it is "None". Its extractor writes dsubckt records
+# (the kit's dantenna, `device dsubcircuit` in ihp-sg13g2-extract.tech) with
+# no substrate token, so extresist took the cathode for the substrate and the
+# next token ("0", a terminal length) for a node name, found no such node and
+# dereferenced NULL (SIGSEGV in ResNodeAddDevice). csubckt records (cap_cmim,
+# dpantenna) carry "None" and read as meant. extresist is given a copy of the
+# .ext whose dsubckt records have the "None" token; the original goes back
+# before ext2spice, whose reader takes dsubckt records as written.
+DSUBCKT_NOTE = ("extresist read a copy of the .ext whose dsubckt records (dantenna) carry a \"None\" "
+                "substrate token (Magic 8.3.629's extresist reader takes the first node as the "
+                "substrate and crashed on the record as written); ext2spice read the .ext as written")
+_DSUBCKT_TCL = r"""proc zg_dsubckt_substrate {path} {
+    set f [open $path r]; set lines [split [read $f] "\n"]; close $f
+    set n 0; set out {}
+    foreach l $lines {
+        if {[string match "device dsubckt *" $l]} {
+            set toks [regexp -all -inline {"[^"]*"|[^ \t]+} $l]
+            set i 7
+            while {$i < [llength $toks] && ([string first = [lindex $toks $i]] >= 0
+                    || [string is integer -strict [lindex $toks $i]])} { incr i }
+            if {$i < [llength $toks] && ([llength $toks] - $i) % 3 == 0} {
+                set l [join [linsert $toks $i {"None"}] " "]
+                incr n
+            }
+        }
+        lappend out $l
+    }
+    set f [open $path w]; puts -nonewline $f [join $out "\n"]; close $f
+    puts "zg dsubckt substrate added: $n"
+}"""
+_DSUBCKT_DONE = re.compile(r"^zg dsubckt substrate added: (\d+)$", re.M)
+
+
+def dsubckt_records_without_substrate(ext_text: str) -> int:
+    """dsubckt device records of a .ext whose node fields come in whole
+    (node, length, attributes) triples, i.e. with no substrate token."""
+    n = 0
+    for line in ext_text.splitlines():
+        if not line.startswith("device dsubckt "):
+            continue
+        toks = _ext_tokens(line)
+        i = 7
+        while i < len(toks) and ("=" in toks[i] or re.fullmatch(r"-?\d+", toks[i])):
+            i += 1
+        if i < len(toks) and (len(toks) - i) % 3 == 0:
+            n += 1
+    return n
+
+
 def run_magic_r(flat_gds: Path, cell: str, workdir: Path, kit: Kit,
                 timeout: int = MAGIC_TIMEOUT_S, runs: list | None = None,
                 style: str = "ngspice()") -> tuple[Path, Path, int]:
-    """Magic extresist; returns (.res.ext, netlist with R, exit code). Raises on a
-    crash. With `runs`, the run's record is appended (_magic_batch)."""
+    """Magic extresist on the layout as drawn; returns (.res.ext, netlist with
+    R, number of dsubckt records given a "None" substrate for extresist, see
+    DSUBCKT_NOTE). Raises on a crash, or when the count Magic reports differs
+    from the count read back from the .ext as written. With `runs`, the run's
+    record is appended (_magic_batch) with that count as "dsubckt_substrate"."""
     steps = f"""extract style {style}
 extract do local
 extract all
 ext2sim labels on
 ext2sim
+{_DSUBCKT_TCL}
+file copy -force {cell}.ext {cell}.ext.as_written
+zg_dsubckt_substrate {cell}.ext
 extresist tolerance 10
 extresist all
+file copy -force {cell}.ext {cell}.ext.for_extresist
+file copy -force {cell}.ext.as_written {cell}.ext
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
 ext2spice -o {cell}.res.spice"""
-    rx, sp = _magic_batch(flat_gds, cell, workdir, kit, steps, "magic extresist", "magic_r.log",
-                          [f"{cell}.res.ext", f"{cell}.res.spice"], timeout, runs)
-    return rx, sp, 0
-
+    outputs = [f"{cell}.res.ext", f"{cell}.res.spice", f"{cell}.ext.as_written"]
+    rx, sp, _ = _magic_batch(flat_gds, cell, workdir, kit, steps, "magic extresist", "magic_r.log",
+                             outputs, timeout, runs)
+    said = _DSUBCKT_DONE.findall((workdir / "magic_r.log").read_text())
+    want = dsubckt_records_without_substrate((workdir / f"{cell}.ext.as_written").read_text())
+    if len(said) != 1 or int(said[0]) != want:
+        err = (f"magic extresist: the dsubckt substrate step reported {said or 'nothing'}, "
+               f"the .ext as written holds {want} such record(s) (log {workdir / 'magic_r.log'})")
+        if runs is not None:
+            runs[-1].update(status="output unreadable", error=err)
+        raise ExtractError(err)
+    if runs is not None:
+        runs[-1]["dsubckt_substrate"] = want
+    return rx, sp, want
 
 
 @dataclass
