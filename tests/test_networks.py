@@ -120,10 +120,19 @@ def test_ports_in_pieces_raise():
     R.kron_reduce("N", [(1, 2, 1.0), (2, 3, 1.0)], {"a": {1}, "b": {3}})
 
 
-@pytest.mark.parametrize("r", [0.0, -1.0, -1e-9, float("inf"), float("nan")])
+@pytest.mark.parametrize("r", [0.0, -1.0, -1e-9, float("-inf"), float("nan")])
 def test_an_edge_of_no_positive_finite_ohm_raises(r):
     with pytest.raises(ExtractError, match="ohm"):
         R.kron_reduce("N", [(1, 2, 1.0), (2, 3, r)], {"a": {1}, "b": {3}})
+
+
+def test_an_edge_of_infinite_ohm_is_an_open():
+    """klayout.pex writes an element of infinite R where two shapes meet at a
+    point: no current, left out; the net is still judged on what remains."""
+    nw = R.kron_reduce("N", [(1, 2, 1.0), (2, 3, 1.0), (1, 3, float("inf"))], {"a": {1}, "b": {3}})
+    assert nw.r(["a"], ["b"]) == pytest.approx(2.0, rel=1e-12)
+    with pytest.raises(ExtractError, match="pieces"):
+        R.kron_reduce("N", [(1, 2, 1.0), (2, 3, float("inf"))], {"a": {1}, "b": {3}})
 
 
 def test_a_small_positive_edge_is_kept():

@@ -173,7 +173,8 @@ def kron_reduce(net: str, edges: list[tuple[int, int, float]], groups: dict[str,
     matrix on the ports (exact at DC; every reduced conductance is positive).
     Ports that share a node are one (the later an alias of the earlier). A
     port on no edge, or ports in pieces of the net that no metal joins,
-    raise ExtractError."""
+    raise ExtractError; an element of infinite ohm is an open and is left
+    out, one of zero, negative or no number raises."""
     from scipy.sparse.csgraph import connected_components
     from scipy.sparse.linalg import splu
     keys = list(groups)
@@ -208,6 +209,8 @@ def kron_reduce(net: str, edges: list[tuple[int, int, float]], groups: dict[str,
         ia, ib = node(a), node(b)
         if ia == ib:
             continue
+        if r == math.inf:
+            continue            # an open (klayout.pex writes one where two shapes meet at a point)
         if not (r > 0 and math.isfinite(r)):
             raise ExtractError(f"net {net}: an extracted resistor of {r} ohm")
         g = 1.0 / r
