@@ -206,6 +206,44 @@ def tv2_area(kit: Kit, plate: db.Box, cut: int) -> db.Box:
     return db.Box(plate.left, plate.bottom, plate.right if cut == 1 else plate.left + c, plate.bottom + c)
 
 
+def draw_feed(cell: db.Cell, kit: Kit, ln: Lane, w: int, plate_w: int, out: list) -> db.Box:
+    """One finger's feed up to its bar: per stripe the stack (Metal2 ..
+    TopMetal1, TopVia1), the TopMetal1 plate with TopVia2 and the TopMetal2
+    drop; then the bar across the drops. Appends the drops' and the bar's
+    boxes to `out`; returns the bar."""
+    g = kit.rule_dbu("grid")
+    xs = []
+    for st in ln.stacks:
+        via_stack(cell, kit, st, "Metal2", "Metal5")
+        via_array(cell, kit, "TopVia1", st)
+        plate = plate_box(st, plate_w, g)
+        _ins(cell, kit, "TopMetal1", plate)
+        via_array(cell, kit, "TopVia2", tv2_area(kit, plate, ln.cut))
+        _ins(cell, kit, "TopMetal2", plate)          # TopVia2's landing, the drop's foot
+        foot = plate_box(st, w, g)
+        drop = db.Box(foot.left, foot.bottom, foot.right, ln.y_bar + w // 2)
+        _ins(cell, kit, "TopMetal2", drop)
+        xs.append(foot.center().x)
+        out.append([drop.left, drop.bottom, drop.right, drop.top])
+    bar = db.Box(min(xs) - w // 2, ln.y_bar - w // 2, max(xs) + w // 2, ln.y_bar + w // 2)
+    _ins(cell, kit, "TopMetal2", bar)
+    out.append([bar.left, bar.bottom, bar.right, bar.top])
+    return bar
+
+
+def feed_r(kit: Kit, ln: Lane, st: db.Box, w: int, plate_w: int, via_r: dict, r2: float) -> float:
+    """The router's estimate of one stripe's feed up to its finger's bar: the
+    stack's via arrays, the plate's TopVia2 cuts, the drop and the bar to
+    the finger's centre line."""
+    g = kit.rule_dbu("grid")
+    n_tv2 = len(via_cuts(kit, "TopVia2", tv2_area(kit, plate_box(st, plate_w, g), ln.cut)))
+    if n_tv2 == 0:
+        raise ValueError(f"{ln.finger}: no TopVia2 fits the plate on {st}")
+    sx, sy = (st.left + st.right) // 2, (st.bottom + st.top) // 2
+    return (stack_r(kit, st, "Metal2", "TopMetal1", via_r) + via_r["TopVia2"] / n_tv2
+            + r2 * (ln.y_bar - sy) / w + r2 * abs(sx - ln.xc) / w)
+
+
 def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: int,
                pad_h: int, header_w: int, plate_w: int | None = None) -> list[Lane]:
     """Size the lanes so that every stripe's path from the pad edge x_pe has
@@ -238,15 +276,6 @@ def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: i
     w_start = w_max
     plate_w = plate_w or w
 
-    def stack_part(ln):
-        part = []
-        for st in ln.stacks:
-            n_tv2 = len(via_cuts(kit, "TopVia2", tv2_area(kit, plate_box(st, plate_w, g), ln.cut)))
-            if n_tv2 == 0:
-                raise ValueError(f"{ln.finger}: no TopVia2 fits the plate on {st}")
-            part.append(stack_r(kit, st, "Metal2", "TopMetal1", via_r) + via_r["TopVia2"] / n_tv2)
-        return part
-
     for _ in range(2000):
         y = y0
         for ln in lanes:
@@ -257,18 +286,11 @@ def plan_lanes(kit: Kit, lanes: list[Lane], x_pe: int, y0: int, w_max: int, w: i
             y = ln.y + ln.width // 2 + sp
         yc = (lanes[0].y - lanes[0].width // 2 + lanes[-1].y + lanes[-1].width // 2) // 2
         for ln in lanes:
-            part = stack_part(ln)
             ln.header = max(0, abs(ln.y - yc) - pad_h // 2)
-            ln.r_fixed = []
-            for st, r_st in zip(ln.stacks, part):
-                sx = (st.left + st.right) // 2
-                sy = (st.bottom + st.top) // 2
-                r = r_st
-                r += r2 * (ln.y_bar - sy) / w                          # drop
-                r += r2 * abs(sx - ln.xc) / w                          # bar
-                r += r2 * (ln.y - ln.width // 2 - ln.y_bar) / w        # stub
-                r += r2 * ln.header / header_w                         # header
-                ln.r_fixed.append(r)
+            ln.r_fixed = [feed_r(kit, ln, st, w, plate_w, via_r, r2)
+                          + r2 * (ln.y - ln.width // 2 - ln.y_bar) / w        # stub
+                          + r2 * ln.header / header_w                         # header
+                          for st in ln.stacks]
         fixed = [sum(ln.r_fixed) / len(ln.r_fixed) for ln in lanes]
         target = max(r2 * ln.length / w_max + f for ln, f in zip(lanes, fixed))
         if any(target - f <= 0 for f in fixed):
@@ -368,17 +390,8 @@ def plan_header(kit: Kit, lanes: list[Lane], y0: int, header_h: int, w: int, pad
         ln.header = 0
     rest = []
     for ln in lanes:
-        ln.r_fixed = []
-        for st in ln.stacks:
-            n_tv2 = len(via_cuts(kit, "TopVia2", tv2_area(kit, plate_box(st, plate_w, g), ln.cut)))
-            if n_tv2 == 0:
-                raise ValueError(f"{ln.finger}: no TopVia2 fits the plate on {st}")
-            sx, sy = (st.left + st.right) // 2, (st.bottom + st.top) // 2
-            r = stack_r(kit, st, "Metal2", "TopMetal1", via_r) + via_r["TopVia2"] / n_tv2
-            r += r2 * (ln.y_bar - sy) / w                                 # drop
-            r += r2 * abs(sx - ln.xc) / w                                 # bar
-            r += r2 * ln.length / header_h                                # header
-            ln.r_fixed.append(r)
+        ln.r_fixed = [feed_r(kit, ln, st, w, plate_w, via_r, r2) + r2 * ln.length / header_h  # header
+                      for st in ln.stacks]
         rest.append(sum(ln.r_fixed) / len(ln.r_fixed))
     stub_l = y0 - y_bar
     target = max(f + r2 * stub_l / w for f in rest)
@@ -397,28 +410,13 @@ def draw_header(cell: db.Cell, kit: Kit, lanes: list[Lane], hdr: Header, w: int,
     finger the bar and its stub into the header; the header and the neck up
     to the pad's bottom edge, `overlap` into the pad. Returns the shapes'
     boxes for the report."""
-    g = kit.rule_dbu("grid")
-    out = []
+    out: list = []
     for ln in lanes:
-        xs = []
-        for st in ln.stacks:
-            via_stack(cell, kit, st, "Metal2", "Metal5")
-            via_array(cell, kit, "TopVia1", st)
-            plate = plate_box(st, plate_w or w, g)
-            _ins(cell, kit, "TopMetal1", plate)
-            via_array(cell, kit, "TopVia2", tv2_area(kit, plate, ln.cut))
-            _ins(cell, kit, "TopMetal2", plate)
-            foot = plate_box(st, w, g)
-            drop = db.Box(foot.left, foot.bottom, foot.right, ln.y_bar + w // 2)
-            _ins(cell, kit, "TopMetal2", drop)
-            xs.append(foot.center().x)
-            out.append([drop.left, drop.bottom, drop.right, drop.top])
-        bar = db.Box(min(xs) - w // 2, ln.y_bar - w // 2, max(xs) + w // 2, ln.y_bar + w // 2)
+        draw_feed(cell, kit, ln, w, plate_w or w, out)
         sw = ln.stub_w or w
         stub = db.Box(ln.xc - sw // 2, ln.y_bar, ln.xc + sw // 2, hdr.y)
-        for b in (bar, stub):
-            _ins(cell, kit, "TopMetal2", b)
-            out.append([b.left, b.bottom, b.right, b.top])
+        _ins(cell, kit, "TopMetal2", stub)
+        out.append([stub.left, stub.bottom, stub.right, stub.top])
     head = db.Box(hdr.x0, hdr.y, hdr.x1, hdr.top)
     neck = db.Box(hdr.pad_x - hdr.neck_w // 2, hdr.top - overlap, hdr.pad_x + hdr.neck_w // 2,
                   hdr.top + hdr.neck_h + overlap)
@@ -448,23 +446,10 @@ def draw_lanes(cell: db.Cell, kit: Kit, lanes: list[Lane], x_pe: int, w: int,
     pad_lo = pad_bottom(kit, lanes, pad_h)
     pad_hi = pad_lo + pad_h
     for ln in lanes:
-        xs = []
-        for st in ln.stacks:
-            via_stack(cell, kit, st, "Metal2", "Metal5")
-            via_array(cell, kit, "TopVia1", st)
-            plate = plate_box(st, plate_w or w, g)
-            _ins(cell, kit, "TopMetal1", plate)
-            via_array(cell, kit, "TopVia2", tv2_area(kit, plate, ln.cut))
-            _ins(cell, kit, "TopMetal2", plate)          # TopVia2's landing, the drop's foot
-            foot = plate_box(st, w, g)
-            drop = db.Box(foot.left, foot.bottom, foot.right, ln.y_bar + w // 2)
-            _ins(cell, kit, "TopMetal2", drop)
-            xs.append(foot.center().x)
-            out.append([drop.left, drop.bottom, drop.right, drop.top])
-        bar = db.Box(min(xs) - w // 2, ln.y_bar - w // 2, max(xs) + w // 2, ln.y_bar + w // 2)
+        draw_feed(cell, kit, ln, w, plate_w or w, out)
         stub = db.Box(ln.xc - w // 2, ln.y_bar, ln.xc + w // 2, ln.y)
         lane = db.Box(x_pe, ln.y - ln.width // 2, ln.xc + w // 2, ln.y + ln.width // 2)
-        for b in (bar, stub, lane):
+        for b in (stub, lane):
             _ins(cell, kit, "TopMetal2", b)
             out.append([b.left, b.bottom, b.right, b.top])
         lo, hi = max(lane.bottom, pad_lo), min(lane.top, pad_hi)

@@ -65,26 +65,38 @@ width at both ends of each Metal5 rail (`Metal5.pin`, a pin text on each):
 the chip joins the cell there, as a pad ring's supply rails abut a pad cell
 from both sides, and nowhere else. The rail between its two ends is the
 cell's own wiring: it enters the post-layout netlist as extracted, and the
-benches join the supply at those pins only. The PAD net goes up: a short via stack at the centre of
-each ESD stripe (`pad_stack_um`), a TopMetal1 plate with TopVia2, and in
-TopMetal2 a drop per stripe, a bar across the finger's two drops, a stub up to
-the finger's own lane, and the lane from the pad's edge (the pin: the pad's
-TopMetal2), the pad left of the row. The lanes lie above the clamp fingers,
-never over one; rule ZG.pad_clear holds the whole PAD net off every clamp
-finger, the trigger and the detector. The compile step prints the bounding box
-and the share of it the leaf cells cover; the extraction report gives the PAD
-net's wiring C (Magic) apart from the ESD diodes' junction C (ngspice on the
-kit's ESD models).
+benches join the supply at those pins only.
+
+The PAD net goes up: a short via stack at the centre of each ESD stripe
+(`pad_stack_um`), a TopMetal1 plate with TopVia2, and in TopMetal2 a drop per
+stripe and a bar across the finger's two drops. Where the pad goes is the
+design file's `pad_place`. `above` (lna_input): the pad above the row,
+centred on the diode fingers; each bar's stub rises into one TopMetal2
+header under the pad (`pad_bus_um` tall) and a neck, at least the kit's
+exit length Pad.fR tall, joins the header to the pad's bottom edge: the
+shortest PAD net, for rows whose header R to the outer fingers stays small.
+`left` (the spine, and any long row): the pad left of the row, each finger's
+stub rising to its own lane from the pad's edge. The pin is the pad's
+TopMetal2. The PAD metal lies above the clamp fingers, never over one; rule
+ZG.pad_clear holds the whole PAD net off every clamp finger, the trigger and
+the detector. The compile step prints the bounding box and the share of it
+the leaf cells cover; the extraction report gives the PAD net's wiring C
+(Magic) apart from the ESD diodes' junction C (ngspice on the kit's ESD
+models).
 
 The router gives every finger the same path R to the pad and to its rail
 (row router_equal_resistance). Classes of finger terminal: the up- and
 down-diodes' stripes from the pad, their base rings from their rail, the clamp
 fingers' ballast heads (the ballast left out) and sources from their rail.
-Each finger of a kind gets the same straps to its rail; the PAD lanes are
-sized so that every stripe's path from the pad is the same: the nearest
-finger's lane lowest and narrowest, the farthest finger's `pad_bus_um` wide,
-a TopVia2 cut or two taken from the plates of a finger too near the pad for
-the narrowest lane. The router's own estimate of each path (the kit's sheet
+Each finger of a kind gets the same straps to its rail. With the pad left of
+the row the PAD lanes are sized so that every stripe's path from the pad is
+the same: the nearest finger's lane lowest and narrowest, the farthest
+finger's `pad_bus_um` wide, a TopVia2 cut or two taken from the plates of a
+finger too near the pad for the narrowest lane. With the pad above, the stubs
+of the fingers nearer the pad are narrowed towards the farthest finger's R
+as far as the kit's TopMetal2 minimum allows; what they cannot take (the
+header's R to the outer fingers) stays in the router's estimate and in the
+row's spread. The router's own estimate of each path (the kit's sheet
 and via R from its ITF file) goes to `compile.json`; the extraction stage
 proves it with klayout.pex RNetExtractor on the layout, from the pad's pin
 shape and from each rail's whole Metal5 box (the router's promise is the same
