@@ -81,10 +81,11 @@ def test_plan_lanes_finger_left_of_the_pad_fails(kit):
         plan_lanes(kit, _lanes([-20000]), -13200, 40000, 6000, 3860, 40000, 10000)
 
 
-def _spec(tmp_path, diodes, clamps):
+def _spec(tmp_path, diodes, clamps, place="left"):
     d = yaml.safe_load(open("designs/lna_input.yaml"))
     d["design"] = f"t{diodes}x{clamps}"
     d["diode_fingers"], d["clamp_fingers"] = diodes, clamps
+    d["pad_place"] = place
     p = tmp_path / f"{d['design']}.yaml"
     p.write_text(yaml.safe_dump(d))
     return C.load_spec(p)
@@ -92,8 +93,10 @@ def _spec(tmp_path, diodes, clamps):
 
 @pytest.mark.parametrize("diodes,clamps", [(1, 1), (2, 16), (16, 2), (16, C.MAX_CLAMP_FINGERS)])
 def test_every_finger_count_gets_equal_router_estimates(kit, tmp_path, diodes, clamps):
-    """The compiler's bounds and corners of them: every class of the router's
-    has every finger, and the router's own estimates are equal within 1 %."""
+    """The compiler's bounds and corners of them, with the pad left of the row
+    (the lanes' planner, which equalises rows of any length): every class of
+    the router's has every finger, and the router's own estimates are equal
+    within 1 %."""
     d = C.build(_spec(tmp_path, diodes, clamps), kit)
     assert set(d.paths) == set(CLASS_ORDER)
     # no lane needs the slits of TopMetal2 wider than the kit's Slt.c
@@ -308,3 +311,23 @@ def test_an_unknown_pad_place_is_refused(kit, tmp_path):
     p.write_text(yaml.safe_dump(d))
     with pytest.raises(ValueError, match="pad_place"):
         C.load_spec(p)
+
+
+def test_pad_above_spreads_the_pad_paths_by_the_headers_r(kit, tmp_path):
+    """The default network's floor plan (pad above, 3 diode fingers): the
+    rails' classes equal within 1 %; the PAD classes apart by the header's R
+    from the pad's span to the outer fingers, which the stubs at the kit's
+    TopMetal2 minimum cannot take up: the middle finger lowest."""
+    d = C.build(_spec(tmp_path, 3, 4, "above"), kit)
+    rsq, _ = sheet_and_via_r(kit)
+    hdr_r = None
+    for klass, fs in d.paths.items():
+        r = {f: v["r_est_ohm"] for f, v in fs.items()}
+        if not klass.startswith("PAD@"):
+            assert (max(r.values()) - min(r.values())) / min(r.values()) < 0.01, klass
+            continue
+        assert min(r, key=r.get) == "D1" and r["D0"] == pytest.approx(r["D2"], rel=1e-9)
+        ln = next(x for x in d.lanes if x.finger == "D0")
+        hdr_r = rsq["TopMetal2"] * ln.length / C.um(d.spec.pad_bus_um)
+        assert r["D0"] - r["D1"] == pytest.approx(hdr_r, rel=1e-6)
+    assert hdr_r
