@@ -250,20 +250,30 @@ def test_summary_reads_the_limits_from_the_table(tmp_path):
 
 
 # ------------------------------------------------ the pad above the row --
-def test_plan_header_centres_the_pad_and_keeps_the_spread_to_the_header(kit):
+def test_plan_header_centres_the_pad_and_takes_cuts_from_the_nearer_fingers(kit):
     """Three fingers under a pad 40 um wide: the pad centred on their span,
     the middle finger fed without header R, the outer two through the header
-    from the pad's span; with the feed at the kit's TopMetal2 minimum no stub
-    can be narrowed, so the spread of the estimates is the header's R."""
-    rsq, _ = sheet_and_via_r(kit)
+    from the neck's edge (the neck as wide as the pad, at most the kit's
+    slit width); with the feed at the kit's TopMetal2 minimum no stub can be
+    narrowed, so the middle finger gives up TopVia2 cuts, one at a time,
+    while that brings it nearer the outer ones: the spread left is less
+    than the header's R and less than one cut's worth."""
+    rsq, via_r = sheet_and_via_r(kit)
     w = kit.rule_dbu("TM2_a")
     xs = [50000, 130000, 210000]
-    lanes, hdr = plan_header(kit, _lanes(xs), 40000, 10000, w, 40000, 8000)
+    lanes, hdr = plan_header(kit, _lanes(xs), 40000, 10000, w, 40000, 8000, plate_w=3860)
     assert hdr.pad_x == 130000 and hdr.x0 < 50000 and hdr.x1 > 210000
+    assert hdr.neck_w == min(40000, kit.rule_dbu("Slt_c") // 10 * 10)
     by = {ln.finger: ln for ln in lanes}
-    assert by["D1"].length == 0 and by["D0"].length == by["D2"].length == 80000 - 20000
-    head = rsq["TopMetal2"] * 60000 / 10000
-    assert by["D0"].r_est[0] - by["D1"].r_est[0] == pytest.approx(head, rel=1e-6)
+    assert by["D1"].length == 0 and by["D0"].length == by["D2"].length == 80000 - hdr.neck_w // 2
+    head = rsq["TopMetal2"] * by["D0"].length / 10000
+    assert by["D0"].tv2_keep == by["D2"].tv2_keep == 0 and 0 < by["D1"].tv2_keep
+    gap = by["D0"].r_est[0] - by["D1"].r_est[0]
+    n = by["D1"].tv2_keep
+    # at most half the step to either neighbour of the cut count chosen
+    steps = [via_r["TopVia2"] / (n - 1) - via_r["TopVia2"] / n] if n > 1 else []
+    steps.append(via_r["TopVia2"] / n - via_r["TopVia2"] / (n + 1))
+    assert abs(gap) < head and abs(gap) <= max(steps) / 2 + 1e-12
     assert all(ln.stub_w == w for ln in lanes)
     # the bars under the header by the kit's space
     sp = kit.rule_dbu("TM2_b")
@@ -271,15 +281,15 @@ def test_plan_header_centres_the_pad_and_keeps_the_spread_to_the_header(kit):
 
 
 def test_plan_header_narrows_the_nearer_stubs_when_the_feed_allows(kit):
-    """A wider feed leaves room: the middle finger's stub is narrower than the
-    outer ones' and the estimates come closer than the header's R apart."""
+    """A wider feed leaves room: the middle finger's stub is no wider than
+    the outer ones' and the estimates come closer than the header's R apart."""
     rsq, _ = sheet_and_via_r(kit)
     w = 6000
     lanes, hdr = plan_header(kit, _lanes([50000, 130000, 210000]), 40000, 10000, w, 40000, 8000)
     by = {ln.finger: ln for ln in lanes}
-    assert by["D1"].stub_w < by["D0"].stub_w == w
+    assert by["D1"].stub_w <= by["D0"].stub_w == w
     r = [x for ln in lanes for x in ln.r_est]
-    assert max(r) - min(r) < rsq["TopMetal2"] * 60000 / 10000
+    assert max(r) - min(r) < rsq["TopMetal2"] * by["D0"].length / 10000
 
 
 def test_pad_above_the_row_is_clear_of_every_cell_and_joined_by_a_neck(kit, tmp_path):
@@ -313,21 +323,26 @@ def test_an_unknown_pad_place_is_refused(kit, tmp_path):
         C.load_spec(p)
 
 
-def test_pad_above_spreads_the_pad_paths_by_the_headers_r(kit, tmp_path):
+def test_pad_above_feeds_every_pad_path_alike(kit, tmp_path):
     """The default network's floor plan (pad above, 3 diode fingers): the
-    rails' classes equal within 1 %; the PAD classes apart by the header's R
-    from the pad's span to the outer fingers, which the stubs at the kit's
-    TopMetal2 minimum cannot take up: the middle finger lowest."""
+    rails' classes equal within 1 %; the PAD classes within half a TopVia2
+    cut's R once the middle finger has given up cuts; its plates hold fewer
+    cuts than the outer fingers' (as drawn)."""
     d = C.build(_spec(tmp_path, 3, 4, "above"), kit)
-    rsq, _ = sheet_and_via_r(kit)
-    hdr_r = None
+    _, via_r = sheet_and_via_r(kit)
     for klass, fs in d.paths.items():
-        r = {f: v["r_est_ohm"] for f, v in fs.items()}
-        if not klass.startswith("PAD@"):
-            assert (max(r.values()) - min(r.values())) / min(r.values()) < 0.01, klass
-            continue
-        assert min(r, key=r.get) == "D1" and r["D0"] == pytest.approx(r["D2"], rel=1e-9)
-        ln = next(x for x in d.lanes if x.finger == "D0")
-        hdr_r = rsq["TopMetal2"] * ln.length / C.um(d.spec.pad_bus_um)
-        assert r["D0"] - r["D1"] == pytest.approx(hdr_r, rel=1e-6)
-    assert hdr_r
+        r = [v["r_est_ohm"] for v in fs.values()]
+        if klass.startswith("PAD@"):
+            # what is left is at most half the step of one more cut taken
+            n = next(x for x in d.lanes if x.finger == "D1").tv2_keep
+            assert n > 1 and max(r) - min(r) <= (via_r["TopVia2"] / (n - 1) - via_r["TopVia2"] / n) / 2, (klass, r)
+        else:
+            assert (max(r) - min(r)) / min(r) < 0.01, (klass, r)
+    by = {ln.finger: ln for ln in d.lanes}
+    assert 0 < by["D1"].tv2_keep and by["D0"].tv2_keep == by["D2"].tv2_keep == 0
+    li = kit.layer("TopVia2")
+    tv2 = db.Region(d.top.begin_shapes_rec(d.layout.find_layer(li.layer, li.datatype)))
+
+    def cuts(ln):
+        return sum(tv2.interacting(db.Region(st.enlarged(3000, 0))).count() for st in ln.stacks)
+    assert cuts(by["D1"]) == 2 * by["D1"].tv2_keep < cuts(by["D0"]) == cuts(by["D2"])

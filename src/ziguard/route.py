@@ -160,6 +160,7 @@ class Lane:
     r_fixed: list = None    # per stack: everything but the lane
     r_est: list = None      # per stack: the whole path
     stub_w: int = 0         # the stub's width (0: the feed width)
+    tv2_keep: int = 0       # TopVia2 cuts kept on each plate, the first of tv2_area's (0: all of them)
 
 
 def sheet_and_via_r(kit: Kit) -> tuple[dict, dict]:
@@ -206,6 +207,14 @@ def tv2_area(kit: Kit, plate: db.Box, cut: int) -> db.Box:
     return db.Box(plate.left, plate.bottom, plate.right if cut == 1 else plate.left + c, plate.bottom + c)
 
 
+def plate_cuts(kit: Kit, ln: Lane, plate: db.Box) -> list[db.Box]:
+    """The TopVia2 cuts on one of the finger's plates: tv2_area's, the first
+    tv2_keep of them when it is set (the header planner's fine knob: one cut
+    of a plate's four is 0.09 ohm of the typical stack)."""
+    cuts = via_cuts(kit, "TopVia2", tv2_area(kit, plate, ln.cut))
+    return cuts[:ln.tv2_keep] if ln.tv2_keep else cuts
+
+
 def draw_feed(cell: db.Cell, kit: Kit, ln: Lane, w: int, plate_w: int, out: list) -> db.Box:
     """One finger's feed up to its bar: per stripe the stack (Metal2 ..
     TopMetal1, TopVia1), the TopMetal1 plate with TopVia2 and the TopMetal2
@@ -218,7 +227,11 @@ def draw_feed(cell: db.Cell, kit: Kit, ln: Lane, w: int, plate_w: int, out: list
         via_array(cell, kit, "TopVia1", st)
         plate = plate_box(st, plate_w, g)
         _ins(cell, kit, "TopMetal1", plate)
-        via_array(cell, kit, "TopVia2", tv2_area(kit, plate, ln.cut))
+        cuts = plate_cuts(kit, ln, plate)
+        if not cuts:
+            raise ValueError(f"{ln.finger}: no TopVia2 fits the plate on {st}")
+        for c in cuts:
+            _ins(cell, kit, "TopVia2", c)
         _ins(cell, kit, "TopMetal2", plate)          # TopVia2's landing, the drop's foot
         foot = plate_box(st, w, g)
         drop = db.Box(foot.left, foot.bottom, foot.right, ln.y_bar + w // 2)
@@ -236,7 +249,7 @@ def feed_r(kit: Kit, ln: Lane, st: db.Box, w: int, plate_w: int, via_r: dict, r2
     stack's via arrays, the plate's TopVia2 cuts, the drop and the bar to
     the finger's centre line."""
     g = kit.rule_dbu("grid")
-    n_tv2 = len(via_cuts(kit, "TopVia2", tv2_area(kit, plate_box(st, plate_w, g), ln.cut)))
+    n_tv2 = len(plate_cuts(kit, ln, plate_box(st, plate_w, g)))
     if n_tv2 == 0:
         raise ValueError(f"{ln.finger}: no TopVia2 fits the plate on {st}")
     sx, sy = (st.left + st.right) // 2, (st.bottom + st.top) // 2
@@ -364,11 +377,11 @@ def plan_header(kit: Kit, lanes: list[Lane], y0: int, header_h: int, w: int, pad
     fingers' span. A stripe's path: its stack and plate, the drop, the bar,
     the stub, and the header from the stub to the pad's span (the header
     carries one finger's current in this estimate, as plan_lanes' header
-    does). The nearer fingers' stubs are narrowed towards the farthest's R,
-    down to the kit's TopMetal2 minimum; what a short stub cannot take stays
-    in the estimate (r_est) for the extraction's row to judge. The header's
-    height sets how far apart the fingers' paths are: the header R to the
-    farthest finger is the spread that the stubs must take up.""" 
+    does; it starts at the neck's edge). The nearer fingers give up TopVia2
+    cuts on their plates, one at a time, while that brings their R nearer
+    the farthest finger's, and their stubs are narrowed towards it, down to
+    the kit's TopMetal2 minimum; what is left stays in the estimate (r_est)
+    for the extraction's row to judge.""" 
     rsq, via_r = sheet_and_via_r(kit)
     g = kit.rule_dbu("grid")
     tm2_min = kit.rule_dbu("TM2_a")
@@ -385,18 +398,29 @@ def plan_header(kit: Kit, lanes: list[Lane], y0: int, header_h: int, w: int, pad
     hdr = Header(min(xs) - w // 2, max(xs) + w // 2, y0, header_h, pad_x, pad_w,
                  min(pad_w, kit.rule_dbu("Slt_c") // (2 * g) * 2 * g), neck_h)
     for ln in lanes:
-        ln.y_bar, ln.y, ln.width, ln.stub_w, ln.cut = y_bar, y0 + header_h // 2, header_h, w, 0
-        ln.length = max(0, abs(ln.xc - pad_x) - pad_w // 2)
+        ln.y_bar, ln.y, ln.width, ln.stub_w, ln.cut, ln.tv2_keep = y_bar, y0 + header_h // 2, header_h, w, 0, 0
+        ln.length = max(0, abs(ln.xc - pad_x) - hdr.neck_w // 2)
         ln.header = 0
-    rest = []
-    for ln in lanes:
+
+    def fixed(ln):
         ln.r_fixed = [feed_r(kit, ln, st, w, plate_w, via_r, r2) + r2 * ln.length / header_h  # header
                       for st in ln.stacks]
-        rest.append(sum(ln.r_fixed) / len(ln.r_fixed))
+        return sum(ln.r_fixed) / len(ln.r_fixed)
+
     stub_l = y0 - y_bar
-    target = max(f + r2 * stub_l / w for f in rest)
+    target = max(fixed(ln) + r2 * stub_l / w for ln in lanes)
+    # the nearer fingers give up TopVia2 cuts, one at a time, while that
+    # brings them nearer the farthest finger's R
+    n_all = len(via_cuts(kit, "TopVia2", tv2_area(kit, plate_box(lanes[0].stacks[0], plate_w, g), 0)))
+    for ln in lanes:
+        best = (abs(fixed(ln) + r2 * stub_l / w - target), 0)
+        for keep in range(n_all - 1, 0, -1):
+            ln.tv2_keep = keep
+            best = min(best, (abs(fixed(ln) + r2 * stub_l / w - target), keep))
+        ln.tv2_keep = best[1]
+    rest = [fixed(ln) for ln in lanes]
     for ln, f in zip(lanes, rest):
-        x = r2 * stub_l / (target - f)
+        x = r2 * stub_l / (target - f) if target > f else w
         ln.stub_w = max(tm2_min, min(w, round(x / (2 * g)) * 2 * g))
         stub = r2 * stub_l / ln.stub_w
         ln.r_est = [r + stub for r in ln.r_fixed]

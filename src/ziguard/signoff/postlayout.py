@@ -76,6 +76,10 @@ def _match_device(el: nlmod.Element, names: list[str], free: dict) -> str:
 
 
 HEADER = "* ziguard post-layout netlist:"
+# resistors whose kit model takes the contacts' share out of its head R with
+# postsim=1 (rz = rzspec/w - rqrc/w, resistors_mod.lib), for an extraction
+# that holds the contacts: the networks here hold every contact's R
+POSTSIM_MODELS = ("rppd", "rsil", "rhigh")
 WIRING_PREFIX = "Rpar"      # the name of every extracted wiring resistor (the benches read nets by it)
 
 
@@ -183,8 +187,13 @@ def build_postlayout(lvs_extracted_netlist: str | Path, extract_report: str | Pa
             if inst is not None:
                 params["m"] = str(m)
                 name = f"{el.name}_{_safe(inst) or 'top'}"
-            lines.append(nlmod.convert(nlmod.Element(name, el.kind, nodes, el.model, params, el.value,
-                                                     el.line), models))
+            line = nlmod.convert(nlmod.Element(name, el.kind, nodes, el.model, params, el.value, el.line),
+                                 models)
+            if cls in POSTSIM_MODELS:
+                if "postsim" not in models[cls].params:
+                    raise PostLayoutError(f"{el.name}: the kit's {cls} model has no postsim parameter")
+                line += " postsim=1"
+            lines.append(line)
     known = set(rep.get("unported", []))
     stray = sorted(set(unported) - known)
     if stray:

@@ -74,11 +74,6 @@ def r_eff(edges: list[tuple[object, object, float]], src: set, dst: set) -> floa
 
 
 CONT_BOTTOM = "Cont.bottom"      # the device side of each contact: a port, one node per cut
-# devices whose model already holds its terminals' contact R: the kit's rppd,
-# rsil and rhigh models add rzspec / w at each head (rppd: 35 ohm um; with
-# postsim=1 they would take it out again, for an extraction that holds it).
-# Their ports stay on the contacts' Metal1, so the contact R is counted once.
-MODEL_HOLDS_CONTACT_R = {"rppd", "rsil", "rhigh"}
 
 
 def rx_tech(stack: Stack):
@@ -266,10 +261,10 @@ def net_networks(lvs: LvsDb, pins: dict, stack: Stack, instances: list[dict] | N
     reduced onto its ports: each of its declared pin shapes (`pins`,
     lvsdb.pin_shapes) a port of its own, cut in strips that are one node;
     each device terminal on the net a port at the bottom of its contacts (so
-    the contact R is in the path; the poly contacts of a MOS gate take the
-    stack's diffusion-contact R too) or, for the resistors whose model holds
-    its head's contact R (MODEL_HOLDS_CONTACT_R), at the contacts' Metal1, or
-    at its plate (MIM); a device that the
+    the contact R is in the path; poly contacts, of a MOS gate or a
+    resistor's head, take the stack's diffusion-contact R too; the
+    post-layout netlist sets the resistors' postsim=1, which takes the
+    contact share out of their model's head R) or at its plate (MIM); a device that the
     kit's LVS combined from parts in several instances of compile.json's
     `instances` (the ESD stripes of several diode fingers) one port per
     instance. Substrate and well terminals (MOS bulk, resistor body tie,
@@ -324,7 +319,7 @@ def net_networks(lvs: LvsDb, pins: dict, stack: Stack, instances: list[dict] | N
                 if len(plist) > 1:
                     own = box.enlarged(PART_MARGIN, PART_MARGIN)
                     polys = [p for p in polys if own.contains(p.bbox().center())]
-                if layer == lid["Metal1"] and cls not in MODEL_HOLDS_CONTACT_R:
+                if layer == lid["Metal1"]:
                     layer = lid[CONT_BOTTOM]
                     for p in polys:
                         contacts.insert(p)
