@@ -232,7 +232,9 @@ def test_one_end_gives_more_r_to_the_far_terminal(tmp_path):
 @pytest.mark.parametrize("feed", ["both", "one_end"])
 def test_header_round_trips(tmp_path, feed):
     _write(tmp_path, _report(), feed)
-    assert SUM.netlist_header(tmp_path / "p.spice") == {"corner": "tt", **EXTRACTION, "feed": feed}
+    # the one reader of the benches and the sign-off rows: wiring_temp_c as a number
+    assert SUM.netlist_header(tmp_path / "p.spice") == {"corner": "tt", **EXTRACTION, "wiring_temp_c": 27.0,
+                                                        "feed": feed}
 
 
 def test_header_line_gate():

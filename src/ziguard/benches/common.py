@@ -25,6 +25,7 @@ import yaml
 from .. import corners as _corners
 from ..corners import Corner, CornerError, ExtractionCorner
 from ..kit import Kit, get_kit
+from ..signoff.postlayout import FEEDS, HEADER, HEADER_KEYS, PostLayoutError, read_header
 
 PORTS = ("PAD", "T", "VDD", "VSS")
 TAG = "ZGMEAS"
@@ -72,9 +73,7 @@ def select_corners(names: list[str] | None, path: str | Path | None = None) -> l
 # (and <subckt>.tt.one_end.post.spice, the supply joined at one end of each
 # rail), each starting with one header line:
 #   * ziguard post-layout netlist: corner=slow extraction=high_rc magic_style=ngspice(hrhc) column=max wiring_temp_c=125 feed=both
-POST_HEADER = "* ziguard post-layout netlist:"
-HEADER_KEYS = ("corner", "extraction", "magic_style", "column", "wiring_temp_c", "feed")
-FEEDS = ("both", "one_end")
+POST_HEADER = HEADER
 
 
 def post_netlist_path(extract_dir: str | Path, subckt: str, corner: str, feed: str = "both") -> Path:
@@ -87,44 +86,13 @@ def post_netlist_path(extract_dir: str | Path, subckt: str, corner: str, feed: s
 
 
 def read_post_header(netlist: str | Path) -> dict:
-    """The header fields of a post-layout netlist's first line ({key: value},
-    wiring_temp_c as a float). A missing file, a first line that is not the
-    header, a token that is not key=value, a repeated or empty key or value, a
-    missing field of HEADER_KEYS, a wiring_temp_c that is not a finite number
-    or a feed other than FEEDS raises BenchError. Keys beyond HEADER_KEYS are
-    kept as they are."""
-    p = Path(netlist)
+    """The header fields of a post-layout netlist's first line
+    (signoff.postlayout.read_header: wiring_temp_c a float); a missing,
+    garbled or incomplete header raises BenchError."""
     try:
-        with p.open() as f:
-            first = f.readline().rstrip("\r\n")
-    except FileNotFoundError:
-        raise BenchError(f"post-layout netlist not found: {p}") from None
-    except (OSError, UnicodeDecodeError) as e:
-        raise BenchError(f"post-layout netlist unreadable: {p}: {e}") from None
-    if not first.startswith(POST_HEADER):
-        raise BenchError(f"{p}: no header: the first line is {first[:120]!r}, not {POST_HEADER!r} "
-                         "followed by key=value fields")
-    out: dict = {}
-    for tok in first[len(POST_HEADER):].split():
-        k, eq, v = tok.partition("=")
-        if not eq or not k or not v:
-            raise BenchError(f"{p}: garbled header: token {tok!r} is not key=value")
-        if k in out:
-            raise BenchError(f"{p}: garbled header: {k} given twice")
-        out[k] = v
-    missing = [k for k in HEADER_KEYS if k not in out]
-    if missing:
-        raise BenchError(f"{p}: garbled header: no {', '.join(missing)}")
-    try:
-        t = float(out["wiring_temp_c"])
-    except ValueError:
-        t = float("nan")
-    if not math.isfinite(t):
-        raise BenchError(f"{p}: garbled header: wiring_temp_c={out['wiring_temp_c']!r} is not a number")
-    out["wiring_temp_c"] = t
-    if out["feed"] not in FEEDS:
-        raise BenchError(f"{p}: garbled header: feed={out['feed']!r}, not one of {FEEDS}")
-    return out
+        return read_header(netlist)
+    except PostLayoutError as e:
+        raise BenchError(str(e)) from None
 
 
 def check_post_header(h: dict, corner: Corner, ext: ExtractionCorner, feed: str, where) -> None:

@@ -83,6 +83,51 @@ POSTSIM_MODELS = ("rppd", "rsil", "rhigh")
 WIRING_PREFIX = "Rpar"      # the name of every extracted wiring resistor (the benches read nets by it)
 
 
+HEADER_KEYS = ("corner", "extraction", "magic_style", "column", "wiring_temp_c", "feed")
+FEEDS = ("both", "one_end")
+
+
+def read_header(netlist: str | Path) -> dict:
+    """The header fields of a post-layout netlist's first line ({key: value},
+    wiring_temp_c as a float). A missing file, a first line that is not the
+    header, a token that is not key=value, a repeated or empty key or value, a
+    missing field of HEADER_KEYS, a wiring_temp_c that is not a finite number
+    or a feed other than FEEDS raises PostLayoutError (the benches and the sign-off rows read it). Keys beyond HEADER_KEYS are
+    kept as they are."""
+    p = Path(netlist)
+    try:
+        with p.open() as f:
+            first = f.readline().rstrip("\r\n")
+    except FileNotFoundError:
+        raise PostLayoutError(f"post-layout netlist not found: {p}") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise PostLayoutError(f"post-layout netlist unreadable: {p}: {e}") from None
+    if not first.startswith(HEADER):
+        raise PostLayoutError(f"{p}: no header: the first line is {first[:120]!r}, not {HEADER!r} "
+                         "followed by key=value fields")
+    out: dict = {}
+    for tok in first[len(HEADER):].split():
+        k, eq, v = tok.partition("=")
+        if not eq or not k or not v:
+            raise PostLayoutError(f"{p}: garbled header: token {tok!r} is not key=value")
+        if k in out:
+            raise PostLayoutError(f"{p}: garbled header: {k} given twice")
+        out[k] = v
+    missing = [k for k in HEADER_KEYS if k not in out]
+    if missing:
+        raise PostLayoutError(f"{p}: garbled header: no {', '.join(missing)}")
+    try:
+        t = float(out["wiring_temp_c"])
+    except ValueError:
+        t = float("nan")
+    if not math.isfinite(t):
+        raise PostLayoutError(f"{p}: garbled header: wiring_temp_c={out['wiring_temp_c']!r} is not a number")
+    out["wiring_temp_c"] = t
+    if out["feed"] not in FEEDS:
+        raise PostLayoutError(f"{p}: garbled header: feed={out['feed']!r}, not one of {FEEDS}")
+    return out
+
+
 def header_line(info: dict) -> str:
     """The first line: HEADER and key=value tokens (corner, extraction,
     magic_style, column, wiring_temp_c, feed)."""

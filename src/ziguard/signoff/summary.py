@@ -144,22 +144,13 @@ def pad_c_line(sec) -> str:
 
 
 def netlist_header(path: Path) -> dict | None:
-    """The key=value fields of a post-layout netlist's first line; None when
-    the file or its header is missing, or the header is garbled (a token
-    without "=", a key given twice)."""
-    from .postlayout import HEADER
-    if not path.is_file() or path.stat().st_size == 0:
+    """The header fields of a post-layout netlist (postlayout.read_header);
+    None when the file or its header is missing, garbled or incomplete."""
+    from .postlayout import PostLayoutError, read_header
+    try:
+        return read_header(path)
+    except PostLayoutError:
         return None
-    first = path.read_text().splitlines()[0]
-    if not first.startswith(HEADER):
-        return None
-    out: dict[str, str] = {}
-    for tok in first[len(HEADER):].split():
-        k, sep, v = tok.partition("=")
-        if not sep or not k or not v or k in out:
-            return None
-        out[k] = v
-    return out
 
 
 def _header_off(h: dict, corner: str, c, ec, feed: str) -> list[str]:
