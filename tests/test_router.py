@@ -253,8 +253,8 @@ def test_summary_reads_the_limits_from_the_table(tmp_path):
 def test_plan_header_centres_the_pad_and_takes_cuts_from_the_nearer_fingers(kit):
     """Three fingers under a pad 40 um wide: the pad centred on their span,
     the middle finger fed without header R, the outer two through the header
-    from the neck's edge (the neck as wide as the pad, at most the kit's
-    slit width); with the feed at the kit's TopMetal2 minimum no stub can be
+    from the neck's centre line (the neck as wide as the pad, at most the
+    kit's slit width); with the feed at the kit's TopMetal2 minimum no stub can be
     narrowed, so the middle finger gives up TopVia2 cuts, one at a time,
     while that brings it nearer the outer ones: the spread left is less
     than the header's R and less than one cut's worth."""
@@ -265,7 +265,7 @@ def test_plan_header_centres_the_pad_and_takes_cuts_from_the_nearer_fingers(kit)
     assert hdr.pad_x == 130000 and hdr.x0 < 50000 and hdr.x1 > 210000
     assert hdr.neck_w == min(40000, kit.rule_dbu("Slt_c") // 10 * 10)
     by = {ln.finger: ln for ln in lanes}
-    assert by["D1"].length == 0 and by["D0"].length == by["D2"].length == 80000 - hdr.neck_w // 2
+    assert by["D1"].length == 0 and by["D0"].length == by["D2"].length == 80000
     head = rsq["TopMetal2"] * by["D0"].length / 10000
     assert by["D0"].tv2_keep == by["D2"].tv2_keep == 0 and 0 < by["D1"].tv2_keep
     gap = by["D0"].r_est[0] - by["D1"].r_est[0]

@@ -377,7 +377,10 @@ def plan_header(kit: Kit, lanes: list[Lane], y0: int, header_h: int, w: int, pad
     fingers' span. A stripe's path: its stack and plate, the drop, the bar,
     the stub, and the header from the stub to the pad's span (the header
     carries one finger's current in this estimate, as plan_lanes' header
-    does; it starts at the neck's edge). The nearer fingers give up TopVia2
+    does; it is taken from the neck's centre line, where the pad's current
+    enters the header on average for a finger under the neck and beyond
+    what it takes for a finger far out: an upper bound of the header's R).
+    The nearer fingers give up TopVia2
     cuts on their plates, one at a time, while that brings their R nearer
     the farthest finger's, and their stubs are narrowed towards it, down to
     the kit's TopMetal2 minimum; what is left stays in the estimate (r_est)
@@ -399,7 +402,7 @@ def plan_header(kit: Kit, lanes: list[Lane], y0: int, header_h: int, w: int, pad
                  min(pad_w, kit.rule_dbu("Slt_c") // (2 * g) * 2 * g), neck_h)
     for ln in lanes:
         ln.y_bar, ln.y, ln.width, ln.stub_w, ln.cut, ln.tv2_keep = y_bar, y0 + header_h // 2, header_h, w, 0, 0
-        ln.length = max(0, abs(ln.xc - pad_x) - hdr.neck_w // 2)
+        ln.length = abs(ln.xc - pad_x)
         ln.header = 0
 
     def fixed(ln):
