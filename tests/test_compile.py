@@ -212,9 +212,10 @@ def test_pad_stack_at_the_stripe_centre(kit):
 
 
 def test_lna_input_floor_plan(tmp_path):
-    """The use-case-1 network: the pad left of the row, the PAD bus on
-    TopMetal2 above every clamp finger, a PAD stack on every stripe, rails of
-    the asked width on Metal3 and Metal5, and the diode fingers' PAD ports
+    """The use-case-1 network: the pad above the row, centred on the diode
+    fingers and clear of every cell by the kit's Pad.d1R, the PAD metal on
+    TopMetal2 never over a clamp finger, a PAD stack on every stripe, rails
+    of the asked width on Metal3 and Metal5, and the diode fingers' PAD ports
     only as long as asked."""
     import os
     spec_path = ROOT / "designs" / "lna_input.yaml"
@@ -246,4 +247,11 @@ def test_lna_input_floor_plan(tmp_path):
     m5_rails = [b.bbox() for b in region("Metal5").merged().each() if b.bbox().top <= 0]
     assert len(m5_rails) == 2
     assert all(b.height() == round(spec.rail_width_um * 1000) for b in m5_rails)
-    assert "PADCELL" in inst and inst["PADCELL"]["at_um"][0] < 0
+    assert spec.pad_place == "above" and "PADCELL" in inst
+    pad = inst["PADCELL"]["bbox_um"]
+    diodes = [i["bbox_um"] for i in info["instances"] if i["kind"] == "diode"]
+    centre = (min(b[0] for b in diodes) + max(b[2] for b in diodes)) / 2
+    assert abs((pad[0] + pad[2]) / 2 - centre) < 2.0
+    clear = kit.rule("Pad_d1R")
+    assert all(pad[1] - i["bbox_um"][3] >= clear for i in info["instances"]
+               if i["name"] != "PADCELL" and i["bbox_um"][2] > pad[0] - clear and i["bbox_um"][0] < pad[2] + clear)
