@@ -105,7 +105,7 @@ def test_whole_own_rules_run_is_fast(kit, lna):
     ly = db.Layout()
     ly.read(str(lna))
     bb = ly.top_cell().dbbox()
-    assert bb.width() > 400 and bb.height() > 100              # about 470 x 120 um
+    assert bb.width() > 350 and bb.height() > 100              # about 390 x 130 um
     t = time.monotonic()
     rep = run_all(lna, kit)
     dt = time.monotonic() - t
@@ -152,10 +152,14 @@ def test_pad_topmetal2_over_the_clamp_circuit_fails(kit, lna, tmp_path, target):
 
 
 def _metal4_column(kit, ly, top, stack: bool):
-    """A Metal4 column over clamp finger C0, up to under the PAD bus; with
-    `stack`, joined to the bus by Via4, Metal5, TopVia1, TopMetal1, TopVia2."""
-    c = _inst_boxes(ly, top, "zg_clamp_")[0]
+    """A Metal4 column over the first clamp finger under the PAD bus (the
+    widest PAD TopMetal2 box: the header under the pad above the row), up to
+    under the bus; with `stack`, joined to the bus by Via4, Metal5, TopVia1,
+    TopMetal1, TopVia2. Returns (the overlap with the clamp, the clamp's name
+    as ZG.pad_clear gives it, C<k> from the left)."""
     bus = _bus(kit, top)
+    clamps = _inst_boxes(ly, top, "zg_clamp_")
+    k, c = next((k, b) for k, b in enumerate(clamps) if b.right > bus.left + 3000 and b.left < bus.right - 3000)
     w = 3000
     y_mid = (bus.bottom + bus.top) // 2
     y1 = (c.bottom + c.top) // 2
@@ -170,18 +174,18 @@ def _metal4_column(kit, ly, top, stack: bool):
         via_array(top, kit, "TopVia1", pad)
         shapes(top, kit, "TopMetal1").insert(pad)
         via_array(top, kit, "TopVia2", pad)
-    return (col & c).area()
+    return (col & c).area(), f"C{k}"
 
 
 def test_pad_metal4_over_a_clamp_joined_by_a_via_stack_fails(kit, lna, tmp_path):
     planted = {}
     gds = _copy(lna, tmp_path / "m4.gds",
-                lambda ly, top: planted.update(over=_metal4_column(kit, ly, top, stack=True)))
+                lambda ly, top: planted.update(zip(("over", "name"), _metal4_column(kit, ly, top, stack=True))))
     r = check_pad_clear(gds, kit)
     assert r["pass"] is False and "error" not in r, r
     assert {v["layer"] for v in r["violations"]} == {"Metal4"}, r["violations"]
     (v,) = _the(r, layer="Metal4")
-    assert v["instance"] == "C0" and v["cell"].startswith("zg_clamp_")
+    assert v["instance"] == planted["name"] and v["cell"].startswith("zg_clamp_")
     assert v["overlap_um2"] == pytest.approx(planted["over"] * 1e-6)
 
 
@@ -305,12 +309,14 @@ def test_cli_reports_pad_clear(kit, lna, tmp_path):
 
 def test_fault_pad_over_clamp_is_caught_by_pad_clear(kit, lna, tmp_path):
     what, victim = faults.pad_over_clamp_layout(lna, tmp_path / "over.gds", "lna_input")
-    assert victim == "C0"                     # the clamp finger nearest the pad (on the left)
+    # the clamp finger nearest the PAD text: the pad sits above D1, between
+    # C1 (on its left, the nearer by the row's grid) and C2
+    assert victim == "C1"
     c = faults._own_case("pad_over_clamp", what, tmp_path / "over.gds", "lna_input", RULE_PAD, victim)
     assert c["verdict"] == "fail" and c["rule"] == RULE_PAD
-    assert c["cause"].startswith("ZG.pad_clear: PAD net on TopMetal2 over clamp C0")
+    assert c["cause"].startswith(f"ZG.pad_clear: PAD net on TopMetal2 over clamp {victim}")
     # the intact design: nothing caught
-    c = faults._own_case("pad_over_clamp", "none", lna, "lna_input", RULE_PAD, "C0")
+    c = faults._own_case("pad_over_clamp", "none", lna, "lna_input", RULE_PAD, victim)
     assert c["verdict"] == "pass"
 
 
