@@ -2,6 +2,7 @@
 compared), node mapping, the per-corner post-layout netlists."""
 import dataclasses
 import json
+import re
 import os
 import subprocess
 import sys
@@ -146,6 +147,11 @@ def test_missing_magic_binary_raises(monkeypatch):
 # ---------------------------------------------------------- the test cell --
 # device names in the kit's LVS database of the test cell (C1, R1, D1, M1 of the schematic)
 MIM, RPPD, ANT, MOS = "$1", "$2", "$3", "$4"
+RPPD_W_M = 0.5e-6          # the test cell's rppd (tests/cases/extract_cell.py)
+# the kit's rppd model: the contacts' share of its head R, which postsim=1
+# takes out (rz = rzspec/w - (postsim>0) rqrc/w), read from the model file
+RQRC_OHM_M = float(re.search(r"\.subckt rppd .*?\+rqrc=([0-9.eE+-]+)",
+                             (get_kit().models / "resistors_mod.lib").read_text(), re.S).group(1))
 ROUTES = {"IN": {f"{MIM}.mim_top", f"{RPPD}.rppd_2"}, "G": {f"{ANT}.C", f"{MOS}.G"},
           "D": {f"{RPPD}.rppd_1", f"{MOS}.D"}, "VSS": {f"{MIM}.mim_btm", f"{MOS}.S"}}
 PIN_METAL = {"IN": "Metal3", "G": "Metal2", "D": "Metal2", "VSS": "Metal1"}
@@ -379,7 +385,7 @@ def test_cli_writes_report_and_postlayout(cell, tmp_path):
         h = SUM.netlist_header(o / f"{EC.CELL}.{name}.post.spice")
         ec = ecs[c.extraction]
         assert h == {"corner": name, "extraction": ec.name, "magic_style": ec.magic_style, "column": ec.column,
-                     "wiring_temp_c": f"{c.temp_c:g}", "feed": "both"}, (name, h)
+                     "wiring_temp_c": c.temp_c, "feed": "both"}, (name, h)
     h = SUM.netlist_header(o / f"{EC.CELL}.{X.ONE_END}.one_end.post.spice")
     assert h is not None and h["corner"] == X.ONE_END and h["feed"] == "one_end"
     assert sorted(p.name for p in o.glob("*.post.spice")) == sorted(
@@ -448,7 +454,9 @@ def test_postlayout_simulates_and_differs_as_predicted(cell, extracted, tmp_path
         sec = rep["corners"][name]
         route = sec["route_ohm"]
         d_r = route["IN"][f"{RPPD}.rppd_2"] + route["D"][f"{RPPD}.rppd_1"]
-        assert 0.6 / i_p - 0.6 / i_s == pytest.approx(d_r, rel=0.01), name
+        # postsim=1 takes the contacts' share out of the rppd model's two heads
+        # (rqrc / w each), which the networks hold instead
+        assert 0.6 / i_p - 0.6 / i_s == pytest.approx(d_r - 2 * RQRC_OHM_M / RPPD_W_M, rel=0.01), name
         cap = sec["capacitance"]
         c_mag = cap["to_ground_F"]["IN"] + cap["coupling_F"].get("D|IN", 0.0)
         nw = R.Network.from_dict(sec["networks"]["IN"])
