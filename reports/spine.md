@@ -1,16 +1,18 @@
 # spine: figures of one flow run
 
-Run: `make DESIGN=spine` on commit 5d26e5c, 2026-12-17; benches in their short form on the post-layout netlist (LVS-extracted devices with the extracted R and C) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
+Run: `make DESIGN=spine` on commit c030447, 2026-12-18; benches in their short form, each corner on its own post-layout netlist (LVS-extracted devices with the R and C extracted at the corner's extraction corner) at the corners tt, slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V) and fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The ESD diode models have no corners: they are the same at every corner. HBM figures come from a stated model (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays; the kit's device models: the ESD diode models hold reverse breakdown, about 11.8 V for diodevdd and 11.3 V for diodevss with a 10 V substrate diode, the MOS models no breakdown and no model snapback; kit notes, ESD behaviour), not from silicon.
 
 ## The specification's rows
 
-| row | kind | limit | tt | slow | fast | status |
+| row | kind | limit | tt (typical) | slow (high_rc) | fast (low_rc) | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| hbm_gate_peak_ps | binding | <= 5.00 V | 8.88 V | 8.41 V | 9.26 V | missed |
-| hbm_gate_peak_ns | binding | <= 5.00 V | 3.77 V | 3.71 V | 3.80 V | met |
-| ramp_clamp_peak | binding | <= 2 mA | 17.4 uA | 25 uA | 14.1 uA | met |
-| cesd | binding | <= 250.0 fF | 187.1 fF | 193.6 fF | 181.1 fF | met |
+| hbm_gate_peak_ps | binding | <= 5.00 V | 9.14 V | 8.53 V | 9.59 V | missed |
+| hbm_gate_peak_ns | binding | <= 5.00 V | 3.88 V | 4.70 V | 3.45 V | met |
+| ramp_clamp_peak | binding | <= 2 mA | 17.4 uA | 25 uA | 14 uA | met |
+| cesd | binding | <= 250.0 fF | 181.4 fF | 195.5 fF | 167.6 fF | met |
 | clamp_leakage | stretch | <= 0.1 uA | 0.0845 uA | 0.579 uA | 0.0202 uA | missed |
+
+Each column's benches read that corner's own post-layout netlist, by its header line: tt spine.tt.post.spice (extraction typical: Magic ngspice(), wiring R from the target column at 27 C); slow spine.slow.post.spice (extraction high_rc: Magic ngspice(hrhc), wiring R from the max column at 125 C); fast spine.fast.post.spice (extraction low_rc: Magic ngspice(lrlc), wiring R from the min column at -40 C).
 
 Other rows measured in the run:
 
@@ -19,12 +21,14 @@ Other rows measured in the run:
 - signoff_drc (check): 0, met
 - signoff_lvs (check): true, met
 - signoff_extraction (check): true, met
+- extraction_magic_r_as_drawn (check): true, met
+- extraction_r_tools_agree (check): true, met
 - placer_common_centroid (check): true, met
 - router_equal_resistance (check): true, met
 - view_gds (view): true, met
 - view_spice (view): true, met
-- sweep_finger_sharing (check): tt 5e-05, slow 4e-05, fast 5.33e-05, met
-- sweep_sharing_mc (check): tt 0.00946, met
+- sweep_finger_sharing (check): tt 0.00054, slow 0.00118, fast 0.000303, met
+- sweep_sharing_mc (check): tt 0.00978, met
 - fault_guard_segment_deleted (fault): true, met
 - fault_pad_over_clamp (fault): true, met
 - fault_device_missized (fault): true, met
@@ -46,35 +50,114 @@ Not built yet (27, on the unmet list): lna_s11, lna_nf, lna_s21, lna_supply_curr
 
 Floor plan: bounding box 325.8 x 105.2 um; the leaf cells cover 41.3 % of it (14165 of 34268 um2).
 
-PAD net: wiring and pad metal 83.2 fF (magic); ESD diodes' junction C 106.4 fF at 0.5 V reverse and 2.44 GHz (ngspice .ac on the kit's ESD models (sg13g2_esd.lib); {'diodevss_2kv': 2, 'diodevdd_2kv': 2}).
+Each corner is extracted at its own extraction corner (corners.yaml): Magic's C at the corner's extraction style, each net's R network by klayout.pex RNetExtractor with the process specification's sheet and via R of the corner's column at the corner's temperature.
 
-Capacitance (magic), to VSS: PAD 53.8 fF, T 2.0 fF, VDD 444.5 fF; coupling: PAD|VDD 29.5 fF, T|VDD 5.1 fF.
+### tt: extraction typical: Magic ngspice(), wiring R from the target column at 27 C
 
-Route resistance, a star per pin net (pin to each device terminal), and the tool that gave it:
+Magic's .ext of this corner's C run names style ngspice().
 
-- PAD -> $4.E (diodevss_2kv terminal E; device on PAD VDD VSS): 0.87 ohm (klayout.pex RNetExtractor)
-- PAD -> $5.E (diodevdd_2kv terminal E; device on PAD VDD VSS): 0.87 ohm (klayout.pex RNetExtractor)
-- VDD -> $10.S (sg13_lv_pmos terminal S; device on $4 $6 VDD): 6.89 ohm (magic extresist)
-- VDD -> $2.rppd_1 (rppd terminal rppd_1; device on $6 VDD VSS): 10.50 ohm (magic extresist)
-- VDD -> $4.C (diodevss_2kv terminal C; device on PAD VDD VSS): 0.59 ohm (klayout.pex RNetExtractor)
-- VDD -> $5.B (diodevdd_2kv terminal B; device on PAD VDD VSS): 0.62 ohm (klayout.pex RNetExtractor)
-- VDD -> $6.rppd_1 (rppd terminal rppd_1; device on $I9 VDD VSS): 1.02 ohm (magic extresist)
-- VDD -> $7.rppd_1 (rppd terminal rppd_1; device on $I10 VDD VSS): 1.55 ohm (magic extresist)
-- VSS -> $1.mim_btm (cap_cmim terminal mim_btm; device on $6 VSS): 6.02 ohm (magic extresist)
-- VSS -> $12.S (sg13_lv_nmos terminal S; device on $4 $6 VSS): 7.43 ohm (magic extresist)
-- VSS -> $4.B (diodevss_2kv terminal B; device on PAD VDD VSS): 0.78 ohm (klayout.pex RNetExtractor)
-- VSS -> $5.C (diodevdd_2kv terminal C; device on PAD VDD VSS): 0.74 ohm (klayout.pex RNetExtractor)
-- VSS -> $8.D (sg13_lv_nmos terminal D; device on $4 $I9 VSS): 0.68 ohm (magic extresist)
-- VSS -> $9.D (sg13_lv_nmos terminal D; device on $4 $I10 VSS): 1.20 ohm (magic extresist)
-- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 28.40 ohm (magic extresist)
+PAD net: wiring and pad metal C 77.5 fF (magic: PAD to VSS plus every coupling involving PAD, Magic's run on the layout as drawn (the kit's Magic tech holds no junction C of diffusion): wiring and pad metal); ESD diodes' junction C 106.4 fF at 0.5 V reverse, 2.44 GHz and 27 C (ngspice .ac on the kit's ESD models (sg13g2_esd.lib); diodevdd_2kv x2, diodevss_2kv x2).
 
-Why: Magic extresist where it ran and reported the terminal; klayout.pex RNetExtractor (metal and via sheet/cut resistance from the kit's ITF, ports at the pin label and at each terminal's contacts or plate) for every other terminal: Magic crashes with dantenna present and does not recognise the ESD diodes, so it has no terminal there. Substrate/well terminals (MOS bulk, resistor body tie, antenna anode) get no series R. One star per net: pin -> each device terminal, each the effective resistance with the other terminals open.
+Capacitance (magic), to VSS: PAD 50.5 fF, T 2.0 fF, VDD 444.5 fF; coupling: PAD|VDD 27.0 fF, T|VDD 5.1 fF.
 
-- Magic resistor-body nodes (the rppd body) have their C split half to each resistor terminal: ['a_19694_752#', 'a_306_752#', 'a_34942_895#']
-- Magic's C run reads a copy without the diffusion and contacts of the 4 ESD PAD stripe(s): the kit's ESD diode models hold that junction C (DEV_A, cj0), so it is not counted again as a parasitic
-- Magic extresist on the layout as drawn failed: magic extresist exited -11: crashed (signal 11, segmentation fault)
-- R VDD->$2.rppd_1: magic 10.5 ohm vs klayout 5.07 ohm differ by more than 2x
+Route R of each pin net's device terminals (klayout.pex RNetExtractor, from the net's pin shapes, contact R included); in the extraction's words: klayout.pex RNetExtractor with the corner's stack (the process specification's target column at 27 C; contact R included): effective R from all of the net's pin shapes (shorted) to the device terminal's ports (shorted), every other port open.
+
+- PAD -> $4.E (diodevss_2kv terminal E; device on PAD VDD VSS): 0.874 ohm
+- PAD -> $5.E (diodevdd_2kv terminal E; device on PAD VDD VSS): 0.875 ohm
+- VDD -> $10.S (sg13_lv_pmos terminal S; device on $4 $6 VDD): 6.456 ohm
+- VDD -> $2.rppd_1 (rppd terminal rppd_1; device on $6 VDD VSS): 7.742 ohm
+- VDD -> $4.C (diodevss_2kv terminal C; device on PAD VDD VSS): 0.706 ohm
+- VDD -> $5.B (diodevdd_2kv terminal B; device on PAD VDD VSS): 0.725 ohm
+- VDD -> $6.rppd_1 (rppd terminal rppd_1; device on $I9 VDD VSS): 0.890 ohm
+- VDD -> $7.rppd_1 (rppd terminal rppd_1; device on $I10 VDD VSS): 1.027 ohm
+- VSS -> $1.mim_btm (cap_cmim terminal mim_btm; device on $6 VSS): 4.632 ohm
+- VSS -> $12.S (sg13_lv_nmos terminal S; device on $4 $6 VSS): 6.526 ohm
+- VSS -> $4.B (diodevss_2kv terminal B; device on PAD VDD VSS): 0.907 ohm
+- VSS -> $5.C (diodevdd_2kv terminal C; device on PAD VDD VSS): 0.864 ohm
+- VSS -> $8.D (sg13_lv_nmos terminal D; device on $4 $I9 VSS): 0.548 ohm
+- VSS -> $9.D (sg13_lv_nmos terminal D; device on $4 $I10 VSS): 0.533 ohm
+- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 28.372 ohm
+
+Rails end to end, pin to pin (klayout.pex RNetExtractor with the corner's stack: the effective R between the net's first and last pin shape from the left, every other port open): VDD 0.866 ohm, VSS 0.829 ohm.
+
+### slow: extraction high_rc: Magic ngspice(hrhc), wiring R from the max column at 125 C
+
+Magic's .ext of this corner's C run names style ngspice(hrhc).
+
+PAD net: wiring and pad metal C 85.2 fF (magic: PAD to VSS plus every coupling involving PAD, Magic's run on the layout as drawn (the kit's Magic tech holds no junction C of diffusion): wiring and pad metal); ESD diodes' junction C 111.7 fF at 0.5 V reverse, 2.44 GHz and 125 C (ngspice .ac on the kit's ESD models (sg13g2_esd.lib); diodevdd_2kv x2, diodevss_2kv x2).
+
+Capacitance (magic), to VSS: PAD 55.0 fF, T 2.3 fF, VDD 490.0 fF; coupling: PAD|VDD 30.2 fF, T|VDD 5.7 fF.
+
+Route R of each pin net's device terminals (klayout.pex RNetExtractor, from the net's pin shapes, contact R included); in the extraction's words: klayout.pex RNetExtractor with the corner's stack (the process specification's max column at 125 C; contact R included): effective R from all of the net's pin shapes (shorted) to the device terminal's ports (shorted), every other port open.
+
+- PAD -> $4.E (diodevss_2kv terminal E; device on PAD VDD VSS): 1.742 ohm
+- PAD -> $5.E (diodevdd_2kv terminal E; device on PAD VDD VSS): 1.743 ohm
+- VDD -> $10.S (sg13_lv_pmos terminal S; device on $4 $6 VDD): 12.171 ohm
+- VDD -> $2.rppd_1 (rppd terminal rppd_1; device on $6 VDD VSS): 13.350 ohm
+- VDD -> $4.C (diodevss_2kv terminal C; device on PAD VDD VSS): 1.185 ohm
+- VDD -> $5.B (diodevdd_2kv terminal B; device on PAD VDD VSS): 1.215 ohm
+- VDD -> $6.rppd_1 (rppd terminal rppd_1; device on $I9 VDD VSS): 1.634 ohm
+- VDD -> $7.rppd_1 (rppd terminal rppd_1; device on $I10 VDD VSS): 1.857 ohm
+- VSS -> $1.mim_btm (cap_cmim terminal mim_btm; device on $6 VSS): 8.667 ohm
+- VSS -> $12.S (sg13_lv_nmos terminal S; device on $4 $6 VSS): 12.183 ohm
+- VSS -> $4.B (diodevss_2kv terminal B; device on PAD VDD VSS): 1.503 ohm
+- VSS -> $5.C (diodevdd_2kv terminal C; device on PAD VDD VSS): 1.434 ohm
+- VSS -> $8.D (sg13_lv_nmos terminal D; device on $4 $I9 VSS): 0.916 ohm
+- VSS -> $9.D (sg13_lv_nmos terminal D; device on $4 $I10 VSS): 0.890 ohm
+- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 59.565 ohm
+
+Rails end to end, pin to pin (klayout.pex RNetExtractor with the corner's stack: the effective R between the net's first and last pin shape from the left, every other port open): VDD 1.408 ohm, VSS 1.346 ohm.
+
+### fast: extraction low_rc: Magic ngspice(lrlc), wiring R from the min column at -40 C
+
+Magic's .ext of this corner's C run names style ngspice(lrlc).
+
+PAD net: wiring and pad metal C 69.8 fF (magic: PAD to VSS plus every coupling involving PAD, Magic's run on the layout as drawn (the kit's Magic tech holds no junction C of diffusion): wiring and pad metal); ESD diodes' junction C 101.2 fF at 0.5 V reverse, 2.44 GHz and -40 C (ngspice .ac on the kit's ESD models (sg13g2_esd.lib); diodevdd_2kv x2, diodevss_2kv x2).
+
+Capacitance (magic), to VSS: PAD 45.9 fF, T 1.8 fF, VDD 398.6 fF; coupling: PAD|VDD 23.9 fF, T|VDD 4.6 fF.
+
+Route R of each pin net's device terminals (klayout.pex RNetExtractor, from the net's pin shapes, contact R included); in the extraction's words: klayout.pex RNetExtractor with the corner's stack (the process specification's min column at -40 C; contact R included): effective R from all of the net's pin shapes (shorted) to the device terminal's ports (shorted), every other port open.
+
+- PAD -> $4.E (diodevss_2kv terminal E; device on PAD VDD VSS): 0.450 ohm
+- PAD -> $5.E (diodevdd_2kv terminal E; device on PAD VDD VSS): 0.451 ohm
+- VDD -> $10.S (sg13_lv_pmos terminal S; device on $4 $6 VDD): 3.709 ohm
+- VDD -> $2.rppd_1 (rppd terminal rppd_1; device on $6 VDD VSS): 4.135 ohm
+- VDD -> $4.C (diodevss_2kv terminal C; device on PAD VDD VSS): 0.436 ohm
+- VDD -> $5.B (diodevdd_2kv terminal B; device on PAD VDD VSS): 0.447 ohm
+- VDD -> $6.rppd_1 (rppd terminal rppd_1; device on $I9 VDD VSS): 0.511 ohm
+- VDD -> $7.rppd_1 (rppd terminal rppd_1; device on $I10 VDD VSS): 0.597 ohm
+- VSS -> $1.mim_btm (cap_cmim terminal mim_btm; device on $6 VSS): 2.771 ohm
+- VSS -> $12.S (sg13_lv_nmos terminal S; device on $4 $6 VSS): 3.733 ohm
+- VSS -> $4.B (diodevss_2kv terminal B; device on PAD VDD VSS): 0.563 ohm
+- VSS -> $5.C (diodevdd_2kv terminal C; device on PAD VDD VSS): 0.536 ohm
+- VSS -> $8.D (sg13_lv_nmos terminal D; device on $4 $I9 VSS): 0.329 ohm
+- VSS -> $9.D (sg13_lv_nmos terminal D; device on $4 $I10 VSS): 0.320 ohm
+- T -> $3.S (sg13_lv_pmos terminal S; device on $4 $6 T VDD): 16.034 ohm
+
+Rails end to end, pin to pin (klayout.pex RNetExtractor with the corner's stack: the effective R between the net's first and last pin shape from the left, every other port open): VDD 0.543 ohm, VSS 0.520 ohm.
+
+### Magic's R on the layout as drawn
+
+Magic extresist (style ngspice()) on the layout as drawn: ok; 9 route R figure(s), from the layout as drawn.
+
+Magic runs, in the order run: magic C extraction ngspice(): ok; magic C extraction ngspice(hrhc): ok; magic C extraction ngspice(lrlc): ok; magic extresist: ok.
+
+### The two tools' route R
+
+- R of the two tools from the pin shapes (klayout.pex at tt / Magic extresist): 9 terminal(s) judged within [0.5, 2]: pass
+- worst: VDD $2.rppd_1: klayout.pex at tt 7.742 ohm, Magic extresist 9.331 ohm, ratio 0.83
+- only in klayout.pex at tt (not judged): PAD $4.E, PAD $5.E, VDD $4.C, VDD $5.B, VSS $4.B, VSS $5.C
+
+Worst terminal: VDD $2.rppd_1: klayout.pex RNetExtractor 7.742 ohm, Magic extresist 9.331 ohm (ratio 0.83; verdict pass at factor 2, 9 terminal(s) judged).
+
+Notes of the extraction:
+
+- Magic's C runs read the layout as drawn: the kit's Magic tech holds no junction C of diffusion (the ESD diode models hold the stripes' junction C), and each stripe's diffusion shields its own Metal1 from the substrate or well
+- ngspice(): Magic resistor-body nodes (the rppd body) have their C split half to each resistor terminal: ['a_19694_752#', 'a_306_752#', 'a_34942_895#']
+- ngspice(hrhc): Magic resistor-body nodes (the rppd body) have their C split half to each resistor terminal: ['a_19694_752#', 'a_306_752#', 'a_34942_895#']
+- ngspice(lrlc): Magic resistor-body nodes (the rppd body) have their C split half to each resistor terminal: ['a_19694_752#', 'a_306_752#', 'a_34942_895#']
+- magic_r: extresist read a copy of the .ext whose dsubckt records (dantenna) carry a "None" substrate token (Magic 8.3.629's extresist reader takes the first node as the substrate and crashed on the record as written); ext2spice read the .ext as written (1 record(s))
 
 ## L_ESD
 
-Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS, Section II.A) from C_ESD and C_MT measured in the same run at tt: C_MT 13.63 fF, L_eq 22.7 nH, L_ESD 334.9 nH (an ideal bench inductor with the stated Q, outside the laid-out cell).
+Sized by the reference paper's equations (1) to (3) (A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS, Section II.A) from C_ESD and C_MT measured in the same run at tt: C_MT 13.63 fF, L_eq 23.5 nH, L_ESD 335.6 nH (an ideal bench inductor with the stated Q, outside the laid-out cell).
