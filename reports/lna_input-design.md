@@ -1,298 +1,163 @@
 # lna_input: the design analysis behind the sizes
 
-This is the analysis behind the sizes in `designs/lna_input.yaml`, the network of the ziguard specification's section "Use cases, 1". That network is the RF-pad network of "A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS" (Section II.A, equations (1) to (3)), rebuilt from the kit's ESD diodes and an RC-triggered power clamp in IHP SG13G2.
+This is the analysis behind the sizes in `designs/lna_input.yaml`, the network of the ziguard specification's section "Use cases, 1": the RF-pad network of "A 56-67 GHz Low-Noise Amplifier with 5.1-dB NF and 2.5-kV HBM ESD Protection in 65-nm CMOS" (Section II.A, equations (1) to (3)), rebuilt from the kit's ESD diodes and an RC-triggered power clamp in IHP SG13G2. It is written for the sign-off on the parasitics a designer signs: each corner simulated on its own extraction corner, every net (the rails included) in the post-layout netlist as its extracted R network, the supply joined at the pins at both ends of each rail.
 
-Sources of the figures:
+HBM figures come from a stated model (the benches' HBM source and the kit's device models), not from silicon.
 
-- **Final run.** `make DESIGN=lna_input` on commit 2e2628a, 2026-12-17 (clamp ballast folded: two rppd of 30 x 0.5 um in parallel per finger, `ballast_segments: 2`; VDD and VSS rails 10 um wide; stripe-to-base-ring gap 2.0 um). Benches ran in their short form on the post-layout netlist at three corners: tt; slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V); fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V). The extraction is typical at every corner (one ITF). Files read: `compile.json`, `extract/report.json`, `bench/*.json`, `rows/signoff.json`, `rows/faults.json` and `check.json`.
-- **Previous runs.** `make DESIGN=lna_input` on commit beb5c98, 2026-12-17 (one rppd ballast of 60 x 0.5 um per finger, 16 um rails, gap 2.0 um), and on commit 17e97d5, 2026-12-17 (ballast rppd 40 x 0.5 um, 16 um rails, gap 1.2 um), with the same benches and corners. Their figures are steps of the history in section 5; they can be reproduced from those commits.
-- **Schematic study.** The study made today with ngspice 45 that chose the topology and the sizes, attempt D1_final: 6 clamp fingers of 200 um, with no route R unless stated.
-- **Simulations run for this document.** ngspice 45 with PDK=ihp-sg13g2, the kit's `.spiceinit` beside each deck and `set num_threads=1`. The hand-written decks (`hbm_short`, `stripe_dc_*`, `stripe_ac*`, `ballast*`) are committed in `reports/lna_input-design/`; run each from a folder holding it and the kit's `.spiceinit` (its model path finds the kit's libraries). The `pl_*` decks are copies of a flow run's own HBM decks with its post-layout netlist (`deck.sp` with `dut.spice` from `build/lna_input/bench/runs/hbm_ps_slow_*` and `hbm_ns_slow_*`, and for PS also the tt and fast runs); being extraction output they are not committed. The `2e2628a/pl_*` copies reproduce the final run's rows to every printed digit (4.38013 V PS and -3.04475 V NS at slow, 4.3634 V and 4.36464 V PS at tt and fast) and also write node voltages; the `beb5c98/pl_*` copies reproduced that run's 4.45936 V PS and -3.09937 V NS; the `pl_*` copies without a prefix are those of the 17e97d5 run. A `_r137` suffix marks a copy with every extracted route resistor (`Rpar*`) scaled by 1.37 and nothing else changed.
-- **Intermediate layout and intermediate runs.** These figures were computed while the layout was being drawn, some by `make DESIGN=lna_input` with the code of a later commit run from a scratch folder; they cannot be reproduced from a commit. Section 5 names each one.
+## Sources
 
-HBM figures come from a stated model: the benches' HBM source and the kit's device models. They do not come from silicon.
+- **Final run.** `make DESIGN=lna_input` on commit c030447, 2026-12-18, from a fresh copy of the tree, with the design file as committed in bd5a222 (unchanged at c030447). The checker exited 0. Files read: `compile.json`, `extract/report.json` (the per-corner sections `corners.tt/slow/fast`, and `paths`, `magic_r`, `crosscheck`), `bench/{cesd,hbm_ps,hbm_ns,ramp,leakage,tau,sharing}.json`, `rows/signoff.json`, `rows/faults.json`, `check.json`. Benches in their short form, each corner on its own post-layout netlist (`src/ziguard/spec/corners.yaml`): tt (mos_tt, res_typ, cap_typ, 27 C, 1.2 V; Magic `ngspice()`, the target sheet and via R at 27 C); slow (mos_ss, res_wcs, cap_wcs, 125 C, 1.08 V; Magic `ngspice(hrhc)`, the max column of the SG13G2 Process Specification Rev. 1.2, sections 2.13 and 2.14, at 125 C with its temperature coefficients); fast (mos_ff, res_bcs, cap_bcs, -40 C, 1.32 V; Magic `ngspice(lrlc)`, the min column at -40 C). The ESD diodes run at dio_tt everywhere (they have no corners).
+- **Earlier runs of the same design file.** `make DESIGN=lna_input` on commit 77a7e59 (the header planner measuring the outer fingers' header R from the neck's edge): used in section 5 only. The run on commit bd5a222 was stopped during its benches and is not used.
+- **The old design on the new extraction.** `make DESIGN=lna_input` with the design file of commit 8f364e1 on the code of commit 0318d1b (Magic C on a copy of the layout without the ESD stripes): the "8f364e1, flow" row of section 4.
+- **Attempts.** Each attempt is a design file that differs from the one of commit 8f364e1 in the fields that section 4 names. Each was compiled, checked by the kit's LVS, extracted at the three corners (Magic's R run left out) and benched in the short form (cesd, hbm_ps, hbm_ns, ramp) by the flow's own modules from a scratch folder, on the code of the working tree at that time. They cannot be reproduced from a commit. Code states, from the files' times: a1, a2 between commits 0318d1b and e29d755 (Magic C on the copy without the stripes); b0, b2, b4 after e29d755 and c1 to c3 before e0eb662 (Magic C on the layout as drawn); c4 to c6 between e0eb662 and bd5a222; c7 at the time of bd5a222. Up to c3 each rppd head's contact R is counted twice, in the extraction and in the model (the attempts' slow netlists: 0.482 ohm from ballast to clamp, no `postsim`); c4 to c6 count it in the model only (0.369 ohm). The final code (77a7e59 onwards) counts the head's contacts in the extraction and sets the model's `postsim=1`, which takes the contacts' share out of its head R.
+- **Simulations for this document.** ngspice 45, PDK=ihp-sg13g2, the kit's `.spiceinit` beside each deck, `set num_threads=1`. Decks written for this analysis, in `reports/lna_input-design/`: `hbm_short.spice`, `stripe_dc_{tt,slow,fast}.spice`, `stripe_ac_{tt,slow,fast}.spice` (rerun for this version, same figures as before) and `ballast30x2_{tt,slow,fast}_postsim.spice` (new). `ps_breakdown.sh` reruns a flow HBM PS run's own deck and post-layout netlist and prints the node voltages at the PAD's peak and the PS terms; it was run on the final run's `bench/runs/hbm_ps_slow_*` and on the slow PS runs of attempts b0, c1 and c4, and reproduces each row to the printed digit (4.69167, 5.20150, 5.00122, 4.67515 V). The other decks in that folder belong to the earlier analysis.
+- **Earlier history.** The schematic study that chose the topology (six fingers of 200 um, no route R), the ballast steps (40 um, 60 um, then folded into two rppd of 30 x 0.5 um), the 10 um rails, the trigger M_T that holds the clamp on (40 um, ng 8, fed from the pad side through L_ESD) and the inverter pull-down of 4 um (1 um let a 1 V RF swing turn the clamp on in that study) are in the versions of this document up to commit c82a7f5, with the runs of commits 17e97d5, beb5c98, 2e2628a and aa93d01. Those figures were taken with typical wiring R at every corner and a star model of the route R; they are not repeated here.
 
-## 1. HBM peak current and its share
+## 1. HBM peak current and its share (final run)
 
-| quantity | figure | source |
+| quantity | tt | slow | fast | source |
+|---|---|---|---|---|
+| HBM source into a short, 1 kV | 0.6046 A at 17.97 ns | | | `hbm_short.spice` (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays, as the benches' source) |
+| source current into the network, PS / NS | 0.6022 / 0.6029 A | 0.6018 / 0.6026 A | 0.6024 / 0.6030 A | `hbm_ps.json` `i_src_max`, `hbm_ns.json` `i_src_min` |
+| per up-stripe, PS (D0 / D1 / D2) | 0.1977 / 0.1974 / 0.1977 A | 0.1974 / 0.1968 / 0.1974 A | 0.1979 / 0.1978 / 0.1979 A | `hbm_ps.json` `diode_peak` |
+| per down-stripe, NS (D0 / D1 / D2) | 0.2021 / 0.1991 / 0.2016 A | 0.2024 / 0.1984 / 0.2018 A | 0.2019 / 0.1996 / 0.2015 A | `hbm_ns.json` `diode_peak` |
+| per clamp finger, PS (C0 / C1 / C2 / C3) | 0.1542 / 0.1479 / 0.1473 / 0.1527 A | 0.1553 / 0.1469 / 0.1462 / 0.1534 A | 0.1532 / 0.1487 / 0.1483 / 0.1521 A | `hbm_ps.json` `clamp_finger_peak` |
+
+The bench names the clamp fingers by device: XMn_26 is C0, XMn_86 C1, XMn_66 C2 and XMn_46 C3 (the extraction report's `paths.devices`). The up-stripes share within 0.29 % at slow and the down-stripes within 1.98 % (`sharing.json`, `diode_sharing`). At the PAD's peak at slow (17.995 ns, `ps_breakdown.sh`) the source carries 0.6018 A and the three up-stripes 0.5915 A; the other 10.3 mA equals (4.692 - 2.533 V) / 210 ohm, the current through the series R of the bench's L_ESD (Q 10 at 2.44 GHz) into T. The four clamp fingers carry 0.6017 A together at that instant. In NS the clamp fingers carry 21 to 22 uA each at slow.
+
+## 2. The PS budget at slow (wiring R at 125 C, rails as drawn)
+
+The slow netlist holds every net's R network at the process specification's max column at 125 C: the PAD route from the pad's pin to the three up-stripes together is 1.242 ohm (0.616 at tt, 0.318 at fast), the VDD rail 1.854 ohm from end pin to end pin (1.148 / 0.721) and the VSS rail 1.738 ohm (1.082 / 0.681) (`extract/report.json`, `route_ohm` and `rail_end_to_end_ohm`). In PS, VDD is not supplied: the current leaves the up-stripes' VDD rings, runs along the VDD rail to the clamp fingers' ballast heads, and leaves through the VSS rail to the VSS pins at both ends.
+
+**Breakdown.** Node voltages at the PAD's peak, final run, slow (`ps_breakdown.sh` on `bench/runs/hbm_ps_slow_*`, 4.69167 V, the row's figure), along the path through the outer up-stripe D0 and, in turn, the largest clamp finger C0 and the smallest C2:
+
+| term | via C0 (0.1553 A) | via C2 (0.1462 A) |
 |---|---|---|
-| HBM source into a short, 1 kV | 0.605 A at 18.0 ns | `hbm_short.spice` (100 pF, 1.5 kOhm, 7.5 uH, 1 pF and 10 pF strays, as in the project's hbm_source bench); the kit notes, section "ESD behaviour", give 0.60 A |
-| source current into the network, final run (2e2628a) | 0.602 A (PS 0.6020 A, NS 0.6027 A, all corners) | `bench/hbm_ps.json`, `hbm_ns.json` (`i_src_max` / `i_src_min`) |
-| per up-stripe (PS), 3 stripes | analysis 0.20 A; post-layout 0.196 A (0.589 A in the m=3 device) | `diode_peak`, hbm_ps, tt/slow/fast |
-| per down-stripe (NS), 3 stripes | analysis 0.20 A; post-layout 0.201 A (0.603 A) | `diode_peak`, hbm_ns |
-| per clamp finger (PS), 4 fingers | analysis 0.15 A; post-layout 0.143 / 0.143 / 0.158 / 0.158 A at slow (largest 10.5 % above smallest; 12.2 % at fast, 11.6 % at tt). beb5c98 run: 9 % at slow; 17e97d5 run with the 40 um ballast: 6 % | `clamp_finger_peak`, hbm_ps |
+| PAD route, pad to D0's up-stripe terminal (the whole stripe's contacts) | 0.737 V | 0.737 V |
+| up-diode D0, diodevdd_2kv at 125 C, 0.1974 A (`stripe_dc_slow`: 2.600 V at 0.20 A) | 2.578 V | 2.578 V |
+| VDD wiring, D0's ring to the ballast head (rail as drawn, head contacts included) | 0.429 V | 0.399 V |
+| ballast, two rppd 30 x 0.5 um as one device with m=2, 3.354 ohm (`ballast30x2_slow_postsim`: 3.354 ohm) | 0.521 V | 0.490 V |
+| ballast to clamp wiring (0.482 ohm) | 0.075 V | 0.070 V |
+| clamp channel, gate at 1.821 V | 0.232 V | 0.228 V |
+| VSS wiring, clamp terminal to the VSS pins | 0.120 V | 0.189 V |
+| **PS at slow** | **4.692 V** | **4.692 V** |
+| margin to the specification's 5.0 V | 0.308 V | |
 
-The schematic study had 6 fingers, so each one carried 0.10 A there. In PS about 13 mA of the source current does not pass through the up-diodes: it goes to the 10 pF stray, the gate load and the T branch. The finger currents spread more than in the 17e97d5 run because the ballast is lower (3.49 ohm against 5.24 ohm at slow): the difference in clamp route R between the fingers weighs more. In the 2e2628a run fingers 0 and 1 (the bench's numbering) have 1.82 ohm of clamp route (VDD side plus VSS side) and carry 0.143 A, fingers 2 and 3 have 1.17 to 1.18 ohm and carry 0.158 A; in the beb5c98 run the two pairs had 2.16 to 2.19 and 1.58 to 1.62 ohm. The gap between the pairs grew from about 0.57 to 0.64 ohm against the same ballast, hence the wider spread.
+The wiring takes 1.361 V of the 4.692 V through C0 (PAD route, VDD, ballast-to-clamp and VSS wiring), the diode 2.578 V, the clamp finger with its ballast 0.753 V. D1, the centre finger, has 0.731 V of PAD route (section 5). The VDD pins float at 1.075 V, which is also the bench's `vdd_vmax` at slow.
 
-## 2. The 5.0 V budget at the slow corner
+**What each lever bought.** The same breakdown on the attempts' slow PS runs (section 4 names each attempt):
 
-**Up- and down-stripe drops.** `stripe_dc_{tt,slow,fast}.spice` forces a DC current through one diodevdd_2kv stripe and one diodevss_2kv stripe of the kit's models. The ESD diodes have no process corners, so only the temperature changes between the decks.
+| design | PAD route to D0 | up-diode D0 | VDD wiring to C0 | ballast + wiring to C0 | channel + VSS wiring, C0 | PS at slow | PAD route R (pin to the three up-stripes) |
+|---|---|---|---|---|---|---|---|
+| b0: the 8f364e1 design, pad left of the row, 4 um stack | 1.242 V | 2.568 V | 0.427 V | 0.616 V | 0.348 V | 5.202 V | 2.097 ohm |
+| c1: pad above the row, 10 um header | 1.043 V | 2.567 V | 0.427 V | 0.616 V | 0.348 V | 5.001 V | 1.748 ohm |
+| c4: c1 with a 6 um stack (the committed file) | 0.734 V | 2.570 V | 0.419 V | 0.599 V | 0.354 V | 4.675 V | 1.221 ohm |
+| final run (c4's file, code of c030447) | 0.737 V | 2.578 V | 0.429 V | 0.596 V | 0.353 V | 4.692 V | 1.242 ohm |
 
-| stripe drop at 0.20 A | tt (27 C) | slow (125 C) | fast (-40 C) |
-|---|---|---|---|
-| diodevdd_2kv (up) | 2.670 V | 2.600 V | 2.711 V |
-| diodevss_2kv (down) | 2.207 V | 2.143 V | 2.246 V |
+The levers act on the PAD route: the pad above the row took 0.199 V off it, the 6 um stack another 0.310 V; the other terms moved by at most 0.021 V. From b0 to the final run PS at slow fell by 0.510 V, of which 0.505 V in the PAD route. b0 and c1 count each ballast head's contacts twice (0.021 V more in the ballast at 0.155 A: 3.490 against 3.354 ohm); c4 counts them in the model only (0.010 V less VDD wiring, 0.004 V more in the ballast path than the final code). From c4 to the final run PS rose by 0.017 V: the head contacts (+0.010 V VDD wiring, -0.004 V ballast path), and the header planner of c030447, which takes four TopVia2 cuts off the centre finger's plates (8 of 12 left, counted in the final GDS) so that D0 and D2 carry more (+0.008 V up-diode, +0.003 V PAD route); the channel took 0.001 V less. Levers without a breakdown, from section 4's table: stack and stripe Metal2 at 8 um (c2) 4.511 V, at 12 um (c3) 4.364 V; clamp fingers of 600 um (c5) -0.069 V against c4; ballast rppd 40 um wide (c6) -0.106 V; five clamp fingers with a 6 um stack, pad left (b4) 4.906 V; an 8 um stack over 4 um of stripe Metal2 (a1, with 20 um rails and 45 um ballast) only 5.148 V, while 8 um of Metal2 under the same stack (a2) gave 4.552 V.
 
-**Route resistance.** The route R comes from `extract/report.json` of the final run (commit 2e2628a), a star of one resistor per pin net. LVS combines each diode kind into one device with m=3. The figures, with the beb5c98 run's in brackets, are:
+**NS at slow** is 3.380 V (1.620 V of margin); the down-stripes carry 0.198 to 0.202 A and VDD dips to -0.141 V (`hbm_ns.json`).
 
-- PAD to the up-diodes' terminals: 1.063 ohm (1.132 ohm).
-- PAD to the down-diodes' terminals: 1.085 ohm (1.154 ohm).
-- Up-diode ring to the VDD pin: 0.335 ohm (0.313 ohm).
-- Down-diode ring to the VSS pin: 0.402 ohm (0.424 ohm).
+## 3. The C_ESD budget at high C (2.44 GHz, PAD at 0.5 V, VDD at the corner's voltage)
 
-The PAD routes fell by 0.07 ohm with the row 102.6 um shorter (the TopMetal2 PAD bus runs along the row; section 5). The up-diode ring route rose by 0.022 ohm and the down-diode ring route fell by 0.022 ohm, with the rails narrower (10 um against 16 um) and shorter at once; neither ring change was traced to its shapes.
+**PAD wiring C** (Magic at the corner's style on the layout as drawn, the pad's own TopMetal2 included; `pad_c.wiring`): 70.81 / 77.37 / 64.21 fF at tt / slow / fast, of it 50.96 / 55.11 / 46.77 fF to VSS and 19.84 / 22.25 / 17.44 fF to VDD. The high-C variant adds 6.56 fF (9.3 %) to the tt figure. The 40 x 40 um TopMetal2-only pad is 10.2 fF at tt (kit notes, "IHP SG13G2 on this machine", section "Models").
 
-These were computed by klayout.pex RNetExtractor, because Magic does not recognise the ESD diodes.
-
-The clamp routes were computed by Magic extresist (the flow's run with the diode recognition layer removed, as its report states):
-
-- VDD pin to each finger's ballast: 0.64 to 1.00 ohm (beb5c98 run: 0.99 to 1.29 ohm).
-- Each finger's VSS-side terminal to the VSS pin: 0.49 to 0.86 ohm (0.59 to 0.92 ohm).
-
-The extraction is typical. The kit notes (section "Wiring R across corners") give about 1.37 x the wiring R at 125 C, before any process spread. The right-hand column applies that factor to the route terms.
-
-The clamp terms are node voltages from `2e2628a/pl_ps_slow`, read at the PAD peak (18.05 ns), for finger 0 (0.143 A; its routes are 1.00 ohm on the VDD side, the longest VDD route, and 0.81 ohm on the VSS side). The ballast is now two rppd of 30 x 0.5 um in parallel per finger, which LVS writes as one rppd with m=2. `ballast30x2_slow.spice` computes it at 3.490 ohm at res_wcs and 125 C, which gives 0.500 V at 0.143 A; the same deck with two separate instances (`ballast30x2_slow_two.spice`) gives the same 3.490 ohm, so the m=2 form changes nothing. At res_typ and 27 C it is 3.333 ohm (the 3.3 ohm of the kit PCell formula) and at res_bcs and -40 C 3.172 ohm (`ballast30x2_tt`, `ballast30x2_fast`). These are the figures of the single 60 x 0.5 um rppd of the beb5c98 run to 0.001 ohm (`ballast60_{tt,slow,fast}.spice`: 3.334 / 3.491 / 3.172 ohm). The 40 um ballast of the 17e97d5 run was 5.24 ohm at slow (`ballast_slow.spice`).
-
-**PS at slow (PAD -> up-diodes -> VDD -> clamp -> VSS):**
-
-| term | typical wiring R | wiring R x 1.37 |
-|---|---|---|
-| up-diode drop, 0.20 A per stripe (`stripe_dc_slow`) | 2.600 V | 2.600 V |
-| PAD route, 1.063 ohm x 0.589 A | 0.626 V | 0.858 V |
-| up-diode ring -> VDD pin, 0.335 ohm x 0.589 A | 0.198 V | 0.271 V |
-| clamp routes, VDD side 1.00 ohm + VSS side 0.81 ohm, x 0.143 A | 0.260 V | 0.356 V |
-| ballast (folded, 2 x 30 um), 3.49 ohm x 0.143 A | 0.500 V | 0.500 V |
-| clamp channel (with the 0.07 ohm source strap; node voltages of `2e2628a/pl_ps_slow`) | 0.227 V | 0.227 V |
-| **sum (analysis)** | **4.411 V** | **4.812 V** |
-| VDD at the PAD peak (clamp routes + ballast + channel) | 0.987 V | 1.065 V (`2e2628a/pl_ps_slow_r137`) |
-| post-layout row, slow (final run, commit 2e2628a) | **4.380 V** | **4.758 V** (`2e2628a/pl_ps_slow_r137`) |
-| margin to the 5.0 V limit | 0.620 V | 0.242 V |
-
-In the final run, VDD at the PAD peak was 0.900 / 0.987 / 0.860 V at tt / slow / fast (node voltages of `2e2628a/pl_ps_{tt,slow,fast}`; beb5c98 run 0.956 / 1.040 / 0.918 V; 17e97d5 run 1.186 / 1.266 / 1.140 V). At slow it is the sum of the clamp's route, ballast and channel terms above (0.260 + 0.500 + 0.227 V). The flow's `vdd_vmax` prints 0.900 / 1.012 / 0.860 V. At slow its maximum is not at the PAD peak: it is an early peak of 1.012 V at 0.77 ns, while the clamp gate is still coming up (0.58 V at 0.72 ns) and the PAD is at 2.1 V. The beb5c98 deck has the same early peak (1.017 V at 0.76 ns, `beb5c98/pl_ps_slow`), below its 1.040 V at the PAD peak, so there `vdd_vmax` was the PAD-peak figure. In the schematic study, VDD at the PAD peak was 0.783 V at slow (0.512 V at tt): 6 fingers at 0.10 A, a ballast of about 1 ohm, and no routes.
-
-The analysis with typical R is 0.7 % above the row. That difference is about the current: the stripes carry 0.196 A, not 0.20 A. The post-layout up-diode drop is 2.569 V (node voltages of `2e2628a/pl_ps_slow`).
-
-With the route R scaled by 1.37, PS at slow stays under the 5.0 V limit. The analysis gives 4.81 V. The simulation with every extracted route resistor scaled by 1.37 (`2e2628a/pl_ps_slow_r137`, slow corner, copy of the final run's deck; its unscaled copy `2e2628a/pl_ps_slow` gives the row's 4.38013 V) gave 4.758 V: met, with 0.24 V of margin. In it finger 0 carried 0.141 A. The analysis is 1.1 % above it, again mostly because the stripes carry 0.196 A. The same simulation gave 4.868 V on the beb5c98 run (`beb5c98/pl_ps_slow_r137`, 0.13 V of margin) and 5.092 V on the 17e97d5 run (`pl_ps_slow_r137`), over the limit; that result was the reason for the 60 um ballast (section 5). The row as signed off still uses typical wiring R, as the project's benches do at every corner; the x1.37 figure is from this document's simulation, not from the flow.
-
-**NS at slow (VSS -> down-diodes -> PAD).** VSS is the return, and each clamp finger carries 23 uA (final run, slow; 21 uA in the beb5c98 run).
-
-| term | typical wiring R | wiring R x 1.37 |
-|---|---|---|
-| down-diode drop, 0.20 A per stripe (`stripe_dc_slow`) | 2.143 V | 2.143 V |
-| PAD route, 1.085 ohm x 0.603 A | 0.654 V | 0.896 V |
-| down-diode ring -> VSS pin, 0.402 ohm x 0.603 A | 0.242 V | 0.332 V |
-| **sum (analysis)** | **3.039 V** | **3.371 V** |
-| post-layout row, slow (final run, commit 2e2628a) | **3.045 V** | **3.376 V** (`2e2628a/pl_ns_slow_r137`) |
-| margin to the 5.0 V limit | 1.955 V | 1.624 V |
-
-The analysis is 0.2 % below the row (0.1 % below with x1.37): the down-stripes carry 0.201 A, and the post-layout down-diode drop is 2.148 V (node voltages of `2e2628a/pl_ns_slow`). The unscaled copy `2e2628a/pl_ns_slow` gives the row's -3.04475 V. NS at slow with the route R x 1.37 is met with 1.62 V of margin (beb5c98 run: 3.450 V, `beb5c98/pl_ns_slow_r137`; 17e97d5 run: 3.480 V, `pl_ns_slow_r137`). The worst NS corner of the row is fast (3.147 V, 1.85 V of margin).
-
-## 3. C_ESD budget (2.44 GHz, PAD at 0.5 V, VDD at the corner voltage)
-
-The junction term is the operating C at the PAD terminal, computed by `stripe_ac_{tt,slow,fast}.spice`:
-
-- The diodevdd junction is reverse-biased by VDD - 0.5 V: 0.70 V at tt, 0.58 V at slow, 0.82 V at fast.
-- The diodevss junction is reverse-biased by 0.5 V.
-
-The extraction's `pad_c` section (final run, commit 2e2628a) simulates both junctions at 0.5 V reverse and 27 C. It gives 25.35 fF (diodevdd) and 27.87 fF (diodevss), 159.6 fF for all six stripes.
-
-Magic's PAD C in the same section (`pad_c.wiring`) is 74.5 fF: 55.3 fF to VSS plus 19.2 fF to VDD, typical at every corner (beb5c98 run: 80.6 fF, 61.4 fF plus 19.2 fF; 17e97d5 run: 78.4 fF, 56.7 fF plus 21.7 fF). The pad is 40 x 40 um of TopMetal2 only; the kit notes (section "Models") give 10.2 fF for it. So the wiring is 74.5 - 10.2 = 64.3 fF. The whole fall of 6.1 fF from the beb5c98 run is in the C to VSS. The two intermediate runs of section 5 (folded ballast with 16 um and with 10 um rails) give the same C_ESD to 0.1 fF, so none of the fall comes from the narrower rails; it comes with the folded ballast, that is the shorter row and PAD bus.
+**Junction C** (`pad_c.junction`: the kit's ESD models at 0.5 V reverse and the corner's temperature): diodevdd_2kv 25.35 / 26.66 / 24.03 fF and diodevss_2kv 27.86 / 29.20 / 26.57 fF per stripe, 159.63 / 167.59 / 151.79 fF for the six. In operation the diodevdd stripe is reverse-biased by VDD - 0.5 V (0.70 / 0.58 / 0.82 V), where `stripe_ac_{tt,slow,fast}.spice` gives 24.05 / 25.97 / 22.34 fF per stripe; the diodevss figures stay.
 
 | term | tt | slow | fast |
 |---|---|---|---|
-| pad, 40 x 40 um TopMetal2-only (kit notes) | 10.2 fF | 10.2 fF | 10.2 fF |
-| wiring: Magic PAD C less the pad | 64.3 fF | 64.3 fF | 64.3 fF |
-| 3 x diodevdd_2kv (24.05 / 25.97 / 22.34 fF each) | 72.2 fF | 77.9 fF | 67.0 fF |
-| 3 x diodevss_2kv (27.86 / 29.20 / 26.57 fF each) | 83.6 fF | 87.6 fF | 79.7 fF |
-| **sum (analysis)** | **230.3 fF** | **240.0 fF** | **221.3 fF** |
-| cesd bench, final run (commit 2e2628a) | 230.3 fF | 240.0 fF | 221.3 fF |
-| specification's limit | 250 fF | 250 fF | 250 fF |
-| margin | 19.7 fF | 10.0 fF | 28.7 fF |
+| PAD wiring C (Magic) | 70.81 fF | 77.37 fF | 64.21 fF |
+| 3 x diodevss_2kv, 0.5 V reverse | 83.59 fF | 87.60 fF | 79.70 fF |
+| 3 x diodevdd_2kv, VDD - 0.5 V reverse | 72.16 fF | 77.90 fF | 67.03 fF |
+| **sum** | **226.56 fF** | **242.87 fF** | **210.95 fF** |
+| cesd bench, final run | 226.56 fF | 242.87 fF | 210.95 fF |
+| margin to the specification's 250 fF | 23.44 fF | 7.13 fF | 39.05 fF |
 
-The analysis and the bench agree to within 0.1 fF. C_ESD is met at every corner; the margin at slow, the worst corner, is 10.0 fF (3.9 fF in the beb5c98 run, 6.1 fF in the 17e97d5 run). Equations (1) to (3) of the reference paper turn these figures into the bench inductor (final run, tt):
+The sum and the bench agree to 0.01 fF. From the bench (tt): C_MT 36.0 fF, L_eq 18.8 nH (equation (1)), L_ESD 137.0 nH (equation (2)), the inductor of the HBM, ramp and leakage benches.
 
-- C_MT is 49.6 fF at tt.
-- L_eq (equation (1)) is 18.5 nH.
-- L_ESD (equation (2)) is 104.3 nH; the HBM, ramp and leakage benches used it (beb5c98 run: 18.0 nH and 103.9 nH).
+**The Magic measurement change.** Magic's C now reads the layout as drawn; before commit e29d755 it read a copy without the ESD stripes. On the same layout (the 8f364e1 design) the PAD wiring C was 78.55 / 85.19 / 71.83 fF on that copy (flow run on 0318d1b) and 69.59 / 75.62 / 63.52 fF as drawn (attempt b0): 8.96 / 9.57 / 8.31 fF less, and C_ESD at slow 250.7 against 241.1 fF. Magic runs on that layout by another analysis of this change (a scratch folder, not committed) gave the same totals (78.546 and 69.593 fF at tt, 85.186 and 75.616 fF at slow). The evidence that the layout as drawn is the right one is `tests/test_magic_junction_c.py` (2 passed, run for this document): a p+ stripe 23 um long instead of 5 um gains less than 5 % of the 19 fF a junction model would add for the added area, so the kit's Magic tech holds no junction C of diffusion (the ESD models hold it); and with the stripe's diffusion removed its Metal1 is counted against the well, at least its area C more. The ESD junction C is therefore counted once, from the models.
 
-## 4. Where the analysis and the figures differ by more than 20 %
+**What the pad above the row and the stack length cost or saved** (PAD wiring C tt / slow; section 4's attempts):
 
-The budgets in sections 2 and 3 agree with the post-layout rows to within 1.1 %. The schematic study does not. Compared with the final run (commit 2e2628a) at slow:
+- Pad above the row with a 10 um header, against the pad left of the row with the 4 um lanes (b0 to c1): -4.46 / -4.58 fF, C_ESD at slow 241.1 to 236.5 fF, PS at slow -0.201 V. The header runs under the pad, centred on the diode fingers; each finger's stub rises into it and a 30 um neck, taller than the kit's TopMetal2 exit length (rule Pad.fR), joins it to the pad (`compile.json` straps: header 144.92 x 10 um, neck 30 x 13.89 um).
+- PAD via stack and stripe Metal2 with the pad above: 4 to 6 um (c1 to c4) +6.21 / +6.94 fF and PS -0.326 V; 6 to 8 um (c4 to c2) +6.21 / +6.93 fF and -0.164 V; 8 to 12 um (c2 to c3) +12.41 / +13.83 fF and -0.147 V. Each 2 um of stack costs about 7 fF at slow; what it buys in PS falls from 0.047 V/fF (4 to 6 um) to 0.024 V/fF (6 to 8 um) and 0.011 V/fF (8 to 12 um).
+- The final code's planner, four TopVia2 cuts fewer on the centre finger: -0.53 / -0.61 fF against c4.
 
-- PS is 3.37 V in the study against 4.38 V here (+30 %).
-- NS is 2.15 V against 3.05 V (+42 %).
-- The tt C_ESD is 166 fF against 230 fF (+39 %).
+## 4. The trade and the chosen point
 
-The causes are:
+PS at slow wants a low PAD route R, which the stack's vias set; C_ESD at slow wants little PAD metal, which the stack adds. Attempts (figures at slow unless named; the PAD wiring C of a1 and a2 is from the copy without the stripes, which read 9.57 fF above the layout as drawn at slow on the 8f364e1 layout, section 3):
 
-- **No route R in the study.** Here the route IR is 0.82 V in PS (PAD route plus ring route) and 0.90 V in NS. That accounts for all of the NS difference (0.90 V against 0.89 V).
-- **The clamp.** Four fingers, each with a folded ballast of two 30 um wide rppd (3.49 ohm at slow), replaced six fingers with a 200 um wide one. At the PS peak, the ballast drops 0.50 V where the study's dropped about 0.1 V, and the clamp routes add 0.26 V. VDD at the peak went from 0.78 V to 0.99 V. Route IR and VDD together account for the PS difference (0.82 + 0.20 V against 1.01 V).
-- **The star-R model.** The post-layout netlist is a star of one resistor per pin net. Diode-to-clamp current therefore leaves the diode ring, goes to the VDD pin point and goes back out to each finger. On the drawn 10 um rails, part of it would flow along the rail directly. So the 0.198 V ring term and the clamp route terms are an upper bound, and the post-layout PS figure is pessimistic by an amount that was not computed.
-- **Wiring C.** The study's C_ESD had no wiring: it was the pad plus the junctions. Here the wiring adds 64 fF, which is the whole difference (166 + 64 fF against 230 fF).
-
-## 5. Layout decisions and what each was for
-
-Figures in this section are from the intermediate layout unless a row names a commit: they were computed while the layout was drawn and cannot be reproduced from a commit. The rows of the runs on commits 17e97d5, beb5c98 and 2e2628a (`make DESIGN=lna_input`) can be reproduced from those commits. The PAD C is Magic's C of the PAD node, with the same extraction setup. The HBM figures are post-layout bench runs at tt / slow / fast.
-
-- **PAD net off the spine.** The PAD bus was a Metal3 bus under the clamp fingers. It was replaced by:
-  - a via stack on each diode stripe;
-  - TopMetal1/TopMetal2 straps;
-  - a TopMetal2 bus above the row, never over a clamp finger or the detector (rule ZG.pad_clear checks this).
-- **PAD C, step by step:**
-
-| layout | PAD wiring C |
-|---|---|
-| full-length PAD stack on each stripe | 189 fF (C_ESD 280 fF at tt, over the 250 fF limit) |
-| stack shortened to 6 um at the stripe centre | 125 fF |
-| stripe Metal2 only at the centre (6 um); 4 clamp fingers of 300 um instead of 6 of 200 um (shorter row and bus) | 102 fF |
-| stripe-to-ring gap 0.6 -> 1.2 um; bus 10 -> 6 um | 81 fF |
-| stack and stripe Metal2 4 um | 76 fF (3 um: 73 fF; 8 um: 86 fF) |
-| 4 fingers of 400 um (longer row), run on commit 17e97d5 | 78.4 fF |
-| stripe-to-ring gap 1.2 -> 2.0 um and 60 um ballasts (row 89.6 um longer), run on commit beb5c98 | 80.6 fF (`extract/report.json`) |
-| ballast folded into two 30 um rppd per finger (row 102.6 um shorter) and 10 um rails, final run on commit 2e2628a | 74.5 fF (55.3 fF to VSS, 19.2 fF to VDD; `extract/report.json`) |
-
-- **One dual-diode finger alone:**
-  - 21 fF with full stripe Metal2 and a 0.6 um gap;
-  - 15.7 fF with Metal2 at 6 um;
-  - 12.0 fF with the gap also at 1.2 um;
-  - 11.1 fF with a 2.0 um gap.
-
-  The 17e97d5 design kept 1.2 um; the designs of commits beb5c98 and 2e2628a use 2.0 um. In the whole cell (run on beb5c98) the PAD C did not fall: it rose from 78.4 to 80.6 fF (C to VDD -2.5 fF, C to VSS +4.7 fF). The cell is 556.2 um long against 466.6 um, 89.6 um more. That matches 20 um more per clamp finger (the rppd ballast's width lies along the row) and 3.2 um more per diode finger (four gaps of 0.8 um more). The TopMetal2 PAD bus runs along the row, past three of the four clamp fingers, so it is longer too, and so are the PAD routes (1.07 -> 1.13 ohm). The longer bus is the likely cause of the rise. Its share and the gap's saving were not computed separately.
-- **Rejected:**
-  - Widening the stack beyond the stripe (more vias) added 30 fF.
-  - Two columns of TopVia2 added 4.4 fF to save about 0.09 ohm.
-- **PS peak on the post-layout netlist:**
-
-| step | PS peak, tt / slow / fast |
-|---|---|
-| first extraction | 6.42 V (see below) |
-| with every stripe's terminal (fixed in the extraction) | 4.86 / 4.89 / 4.85 V |
-| Metal5 over the VDD and VSS rails, and a taller clamp VDD port | 4.73 / 4.76 / 4.72 V |
-| clamp fingers 300 -> 400 um, intermediate run | 4.67 / 4.68 / 4.67 V, C_ESD 234 / 244 / 225 fF |
-| clamp fingers 300 -> 400 um, run on commit 17e97d5 | 4.674 / 4.683 / 4.669 V; NS 3.185 / 3.121 / 3.224 V; C_ESD 234.1 / 243.9 / 225.1 fF; ramp 104 / 237 / 57 uA. With route R x 1.37 at slow: PS 5.092 V (`pl_ps_slow_r137`), over 5.0 V |
-| ballast 40 -> 60 um, stripe gap 1.2 -> 2.0 um, intermediate run (same layout code, run from a scratch folder, not a commit) | 4.447 / 4.459 / 4.449 V; NS 3.163 / 3.099 / 3.202 V; C_ESD 236.3 / 246.1 / 227.3 fF |
-| the same sizes, run on commit beb5c98 | 4.446 / 4.459 / 4.449 V; NS 3.163 / 3.099 / 3.202 V; C_ESD 236.3 / 246.1 / 227.3 fF; ramp 104 / 237 / 57 uA; area share 33 %. With route R x 1.37 at slow: PS 4.868 V (`beb5c98/pl_ps_slow_r137`), NS 3.450 V |
-| ballast folded (two rppd of 30 x 0.5 um per finger), 16 um rails, intermediate run (the 2e2628a code with 16 um rails, run from a scratch folder, not a commit) | 4.321 / 4.338 / 4.321 V; NS 3.113 / 3.049 / 3.152 V; C_ESD 230.3 / 240.0 / 221.3 fF; area share 35.4 % |
-| rails 16 -> 10 um, intermediate run (same code, scratch folder) | 4.363 / 4.380 / 4.365 V; C_ESD 230.3 / 240.0 / 221.3 fF; area share 39.3 % |
-| the same sizes, final run on commit 2e2628a | 4.363 / 4.380 / 4.365 V; NS 3.108 / 3.045 / 3.147 V; C_ESD 230.3 / 240.0 / 221.3 fF; ramp 104 / 237 / 57 uA; area share 39.3 %. With route R x 1.37 at slow: PS 4.758 V (`2e2628a/pl_ps_slow_r137`), NS 3.376 V (`2e2628a/pl_ns_slow_r137`) |
-
-  The first figure was high because LVS had combined three stripes into one ESD device (m=3), and the extraction took that device's ports from one stripe only. That gave a 2.7 ohm PAD route. The 17e97d5 run had 1.07 ohm, the beb5c98 run 1.13 ohm, the final run (2e2628a) 1.06 ohm.
-- **Ballast 40 -> 60 um and stripe gap 1.2 -> 2.0 um (commit beb5c98).** The 17e97d5 design met PS at slow with typical wiring R (4.683 V), but the kit notes (section "Wiring R across corners") give about 1.37 x the wiring R at 125 C, and with it PS at slow was 5.092 V, over the 5.0 V limit. The ballast was the largest term that was not a diode drop: 5.24 ohm at slow, 0.77 V at the PS peak. At 60 um it is 3.49 ohm at slow (3.3 ohm by the kit PCell formula) and drops 0.505 V. PS at slow fell by 0.224 V, to 4.459 V with typical wiring R and 4.868 V with x 1.37, which is under the limit. The smaller ballast left the clamp fingers sharing within 9 % instead of 6 % (section 1); the ramp row did not change (237 uA at slow in both runs). The wider ballast also made each clamp finger 20 um longer along the row (80 um for the row), which adds PAD C (see PAD C above). The stripe gap went to 2.0 um to take back some of that C: 0.9 fF per finger in the intermediate layout. In the beb5c98 run C_ESD was still 2.2 fF above the 17e97d5 run's (246.1 fF at slow, 3.9 fF of margin); the folded ballast below took that length back.
-- **Ballast folded: two rppd of 30 x 0.5 um per finger (commit 2e2628a).** The 60 um ballast's width lay along the row, so it set the clamp finger's length (63.1 um in the beb5c98 run). The folded ballast keeps the resistance and puts the width across: two rppd of 30 x 0.5 um in parallel (`ballast_segments: 2`), the second mirrored under the first. Their VDD terminals face each other and form the finger's VDD port; the second one's drain terminal reaches the drain bus by Metal1 bars on both sides. The kit's LVS writes the two segments as one rppd with m=2. The resistance is the same: 3.333 / 3.490 / 3.172 ohm at tt / slow / fast (`ballast30x2_{tt,slow,fast}.spice`), against 3.334 / 3.491 / 3.172 ohm for the single 60 um rppd (about 3.3 ohm by the kit PCell formula in both). The clamp finger is 37.4 um long (leaf-cell box in the 2e2628a run's GDS) instead of 63.1 um (the beb5c98 row, with the same diode fingers, was 102.6 um longer over four clamp fingers), so the row is 453.6 um long against 556.2 um, and shorter than the 17e97d5 row (466.6 um) as well. What the shorter row gave, intermediate run with 16 um rails against the beb5c98 run: PS at slow 4.459 -> 4.338 V (-0.121 V), NS at slow 3.099 -> 3.049 V, C_ESD at slow 246.1 -> 240.0 fF (margin 3.9 -> 10.0 fF), area share 33 -> 35.4 %. In the final run the PAD routes are 0.07 ohm lower (1.13 -> 1.06 ohm to the up-diodes), the clamp VDD routes 0.99 to 1.29 -> 0.64 to 1.00 ohm, and the PAD C to VSS 61.4 -> 55.3 fF (section 3); the rails are 102.6 um shorter, and the TopMetal2 PAD bus, which runs from the pad past three clamp fingers to the last diode finger (230.2 um long in `compile.json`), about 77 um shorter. The finger sharing at slow went from within 9 % to within 10.5 % (section 1).
-- **Rails 16 -> 10 um (commit 2e2628a).** The VDD and VSS rails under the row (Metal3 with Metal5 over it) were narrowed from 16 um to 10 um, for area: the cell's height fell from 119.1 to 107.1 um and the cells' share of the bounding box rose from 35.4 % to 39.3 % (intermediate runs; beb5c98 run: 33 %). The cost, between the two intermediate runs: PS +0.042 V at slow (4.338 -> 4.380 V), +0.042 / +0.044 V at tt / fast; C_ESD unchanged to 0.1 fF at every corner. The final run's NS (3.108 / 3.045 / 3.147 V) is within 0.005 V of the 16 um intermediate run's. The Magic C between VDD and VSS fell from 1.035 pF (beb5c98 run) to 0.760 pF (2e2628a run), from the narrower and shorter rails together. With the rails at 10 um, PS at slow keeps 0.62 V of margin with typical wiring R and 0.24 V with x1.37 (section 2).
-- **Hold-on.** M_T (40u, ng 8) is fed from the pad side through L_ESD. It keeps the clamp gate up while the up-diodes conduct. In the final run (2e2628a) the gate was at 1.77 V at the slow PS peak (`2e2628a/pl_ps_slow`; 1.82 V in the beb5c98 run, `beb5c98/pl_ps_slow`; 2.05 V in the 17e97d5 run, `pl_ps_slow`). Without M_T, the schematic study's plain inverter released at about 100 ns, and VDD rose to 5.8 V (attempt A3).
-- **Inverter pull-down 4 um, not 1 um.** In the schematic study, 1 um let a 1 V RF swing on the pad turn the clamp on: 11 mA at slow. 4 um kept it off, with 2 uA at 1 V and 4 uA at 1.5 V. The HBM figures were the same for 1, 4 and 12 um.
-
-## 6. Rows of the final run (`make DESIGN=lna_input`, commit 2e2628a)
-
-| row | kind | limit | tt | slow | fast | status, margin at the worst corner |
+| attempt | change against the design of commit 8f364e1 | PAD wiring C tt / slow | C_ESD | PS | NS | ramp |
 |---|---|---|---|---|---|---|
-| hbm_gate_peak_ps | binding | <= 5.0 V | 4.363 V | 4.380 V | 4.365 V | met, 0.62 V (slow); with wiring R x 1.37 at slow 4.758 V, 0.24 V (section 2) |
-| hbm_gate_peak_ns | binding | <= 5.0 V | 3.108 V | 3.045 V | 3.147 V | met, 1.85 V (fast); with wiring R x 1.37 at slow 3.376 V, 1.62 V |
-| ramp_clamp_peak | binding | <= 2 mA | 104 uA | 237 uA | 57 uA | met, 1.76 mA (slow) |
-| cesd | binding | <= 250 fF | 230.3 fF | 240.0 fF | 221.3 fF | met, 10.0 fF (slow) |
-| clamp_leakage | stretch | <= 0.1 uA | 0.381 uA | 2.54 uA | 0.089 uA | **missed** at tt and slow (met at fast, 0.011 uA); worst 2.54 uA at slow, 25 x the limit |
-| detector_tau (res_typ, cap_typ, 27 C) | check | 0.1 us +/- 10 % (the issue's band) | 99.4 ns | - | - | met, 0.6 ns from the centre, 9.4 ns inside the band |
+| 8f364e1, flow (0318d1b) | none (pad left, 4 um lanes, 4 um stack) | 78.55 / 85.19 fF | **250.7 fF** | **5.201 V** | 3.894 V | 237.4 uA |
+| b0 | none | 69.59 / 75.62 fF | 241.1 fF | **5.202 V** | 3.894 V | 237.6 uA |
+| a1 | rails 20 um, ballast 45 um, stack 8 um | 81.97 / 88.73 fF | **254.2 fF** | **5.148 V** | 4.057 V | 238.2 uA |
+| a2 | a1 and stripe Metal2 8 um | 94.25 / 102.48 fF | **268.0 fF** | 4.552 V | 3.434 V | 238.4 uA |
+| b2 | stack and stripe Metal2 8 um | 81.57 / 88.92 fF | **254.4 fF** | 4.721 V | 3.393 V | 237.4 uA |
+| b4 | five clamp fingers, stack and stripe Metal2 6 um | 76.80 / 83.38 fF | 248.9 fF | 4.906 V | 3.769 V | 322.3 uA |
+| c1 | pad above the row, header 10 um | 65.13 / 71.04 fF | 236.5 fF | **5.001 V** | 3.685 V | 237.6 uA |
+| c2 | c1, stack and stripe Metal2 8 um | 77.55 / 84.91 fF | **250.4 fF** | 4.511 V | 3.175 V | 237.5 uA |
+| c3 | c1, stack and stripe Metal2 12 um | 89.96 / 98.74 fF | **264.2 fF** | 4.364 V | 3.023 V | 237.6 uA |
+| c4 | c1, stack and stripe Metal2 6 um | 71.34 / 77.98 fF | 243.5 fF | 4.675 V | 3.368 V | 237.4 uA |
+| c5 | c4, clamp fingers 600 um | 73.86 / 80.44 fF | 245.9 fF | 4.606 V | 3.390 V | 436.7 uA |
+| c6 | c4, ballast rppd 40 um wide | 73.28 / 80.05 fF | 245.6 fF | 4.569 V | 3.392 V | 237.6 uA |
+| c7 | c4, header 6 um | 69.58 / 76.02 fF | 241.5 fF | 4.681 V | 3.374 V | 237.4 uA |
+| final run (c030447) | c4's file | 70.81 / 77.37 fF | 242.9 fF | 4.692 V | 3.380 V | 237.3 uA |
 
-None of this issue's binding rows is missed in the final run. All HBM runs passed their start and convergence checks:
+Bold: past the specification's limit (C_ESD 250 fF, PS 5.0 V). Sources: each attempt's extraction and bench logs (scratch folders, not committed; the benches print four digits), the flow log of the 8f364e1 run, and the final run's files.
 
-- The tester read +/-1000.0 V at t = 0.
-- The tt base and tight settings agreed to 2e-5 (relative change 1.1e-5 in PS, 6.4e-6 in NS; the bench's limit is 0.02).
+**Why c4.** Four attempts meet both rows at slow: b4 (1.1 fF and 0.094 V of margin), c4 (6.5 fF, 0.325 V), c5 (4.1 fF, 0.394 V) and c6 (4.4 fF, 0.431 V). C_ESD is the nearer row in each (c4: 2.6 % of its limit against 6.5 % for PS), and c4 keeps the largest C_ESD margin of the four, so the largest smaller margin. c5 and c6 buy PS margin with C margin (and c5 nearly doubles the ramp current, c6 lengthens the row by 40 um, `bbox` 427.42 against 387.42 um); the 8 um stack (c2) is over the C_ESD limit by 0.4 fF; the 4 um stack (c1) over the PS limit by 1 mV. The committed design file is c4's (`pad_place: above`, `pad_bus_um: 10`, `pad_stack_um: 6`, `stripe_m2_um: 6`). On the final code it keeps 7.13 fF and 0.308 V (section 6).
 
-Clamp leakage is the stretch row. It is missed by the 1600 um clamp at 125 C, and at tt as well; the figures are the same as in the beb5c98 and 17e97d5 runs (the ballast and the rails do not set them). The clamp devices' own current is 379 / 2510 / 85 nA. That is above the kit notes' per-um figures for the schematic device, which give 104 / 736 / 22 nA for 1600 um. The cause (for example, the extracted drain and source areas of the post-layout devices) was not investigated.
+## 5. Clamp sharing with the rails, and the router's equal-R row
 
-The cell's bounding box is 453.6 x 107.1 um (48 574 um2), and the leaf cells' boxes, merged, fill 19 111 um2 of it: 39.3 % (`compile.json`, final run on commit 2e2628a; the beb5c98 run had 556.2 x 119.1 um and 33 %, the 17e97d5 run 466.6 x 119.1 um and 34 %). The target that the cells fill at least half the bounding box is **not met**: 39.3 % against 50 %, 10.7 points short; the box would have to lose about 10 350 um2 (to 38 222 um2) at the same cells. Where the area goes, computed from the leaf-cell boxes of the run's GDS:
+**Both ends and one end** (`bench/sharing.json`; figure = (largest - smallest) / smallest clamp-finger peak under HBM PS; the specification's 20 %):
 
-- The RC detector with its 10 pF MIM (two cap_cmim plates of 57.67 x 57.67 um) is one cell of 119.7 x 73.1 um, 8 751 um2: 46 % of all the cells' area, more than the seven row fingers together (8 182 um2: four clamp fingers of 37.4 x 30.8 um, three dual-diode fingers of 28.0 x 42.5 um). The pad cell is 2 080 um2, the trigger 98 um2.
-- The detector's height (73.1 um) sets the top of the box. Over the row, whose cells are 30.8 um (clamp) and 42.5 um (diode) tall, that leaves 11 282 um2 with no leaf cell (23 % of the box); the TopMetal2 PAD bus runs there.
-- The rails and channel tracks under the row (VDD and VSS, 10 um each, and the G, X and T tracks) are a band 34.0 um tall across the whole width, 15 423 um2 with no leaf cell (32 % of the box).
-- The pad's column at the left end, including the clearance between the pad and the first clamp finger, holds 2 685 um2 with no leaf cell (6 % of the box).
+| supply joined | tt | slow | fast |
+|---|---|---|---|
+| at both ends of each rail (the sign-off) | 4.65 % | 6.25 % | 3.36 % |
+| Monte Carlo of device mismatch at tt, 8 fixed seeds, worst (seed 4) | 5.43 % | - | - |
+| at the first pin of each rail only (the left ends; sensitivity, not judged) | 34.2 % (C0 0.1758 A, C3 0.1309 A); PS 4.189 V against 4.045 V | - | - |
 
-The sign-off rows in `rows/signoff.json` were read:
+With both ends joined the end fingers carry more: at slow C0 0.1553 A and C3 0.1534 A against C1 0.1469 A and C2 0.1462 A. Their ballast heads sit at 0.948 V (C0, C3) and 0.978 V (C1, C2) at the PS peak, but their VSS terminals at 0.120 / 0.129 V against 0.186 / 0.189 V: the middle fingers' current goes further along the VSS rail to the pins (route R from the pins at slow: 0.603 / 0.634 ohm for C0 / C3, 0.850 / 0.865 ohm for C1 / C2, `route_ohm`). With the supply at the left ends only, the fingers spread 34 %; the sign-off joins it at both ends, where the chip's supply rails abut the cell.
 
-- DRC 0;
-- LVS true;
-- laid out whole;
-- extraction true;
-- common-centroid placement;
-- GDS and SPICE views.
+**Router's equal-R row** (`extract/report.json`, `paths`, typical stack; the row's limits: spread at most 5 % per class, the router's estimate within 10 %; met in the final run):
 
-`check.json` of the final run (commit 2e2628a) was also read; the checker exited with code 0. In it:
+| class | to the device's contacts | spread | to the router's ports | spread | router's estimate, worst |
+|---|---|---|---|---|---|
+| PAD@up | 1.692 to 1.713 ohm | 1.24 % | 1.477 to 1.498 ohm | 1.42 % | +1.56 % |
+| PAD@down | 1.691 to 1.711 ohm | 1.24 % | 1.476 to 1.497 ohm | 1.42 % | +1.56 % |
+| VDD@up | 0.753 ohm | 0.00 % | 0.724 ohm | 0.00 % | +3.10 % |
+| VSS@down | 0.963 ohm | 0.00 % | 0.932 ohm | 0.00 % | +2.48 % |
+| VDD@clamp | 0.403 ohm | 0.08 % | 0.2035 to 0.2039 ohm | 0.19 % | +1.16 % |
+| VSS@clamp | 0.273 to 0.274 ohm | 0.28 % | 0.234 to 0.235 ohm | 0.31 % | +1.50 % |
 
-- The four binding rows of this issue are met.
-- detector_tau is met.
-- The seven sign-off and view rows are met.
-- The eight planted faults are all caught, ZG.pad_clear's fault_pad_over_clamp among them.
-- clamp_leakage is printed as missed, with its worst figure of 2.54 uA at slow.
-- 30 rows are not built yet: the LNA client, the sweeps, the pad forms and the other stretch rows.
-- The checker counts 23 release-blocking rows. All of them are rows that are not built yet.
+With the pad above the row the centre finger D1 lies under the neck and the outer fingers D0 and D2 reach it along the header, so the header's R is the spread the feed must take up. The stubs and bars are already at the kit's TopMetal2 minimum width (2.0 um, rule TM2.a; every PAD stub and bar in `compile.json` is 2.0 um), so D1's path cannot be raised by a narrower stub; the planner takes TopVia2 cuts off D1's plates instead, one at a time. On this layout the PAD@up spread was 7.15 % to the contacts and 8.26 % to the ports with all twelve cuts (attempt c4's extraction), 4.65 % and 5.36 % on commit 77a7e59 with ten (the header R counted from the neck's edge; the row was not met, `router_equal_resistance: recorded met, missed now`), and 1.24 % and 1.42 % on c030447 with eight (from the neck's centre line). The rails' own R along their length is outside this row (each rail's path is measured from its whole Metal5 box); it is in the post-layout netlist, where the fingers' routes through it differ (the route R above) while their paths in this row agree within 0.28 %.
+
+## 6. Margins of the final run (commit c030447)
+
+| row | kind | limit | tt | slow | fast | margin at the worst corner |
+|---|---|---|---|---|---|---|
+| hbm_gate_peak_ps | binding | <= 5.0 V | 4.045 V (0.955) | 4.692 V (0.308) | 3.717 V (1.283) | 0.308 V, slow |
+| hbm_gate_peak_ns | binding | <= 5.0 V | 2.866 V (2.134) | 3.380 V (1.620) | 2.616 V (2.384) | 1.620 V, slow |
+| ramp_clamp_peak | binding | <= 2 mA | 103.6 uA (1.896 mA) | 237.3 uA (1.763 mA) | 56.9 uA (1.943 mA) | 1.763 mA, slow |
+| cesd | binding | <= 250 fF | 226.56 fF (23.44) | 242.87 fF (7.13) | 210.95 fF (39.05) | 7.13 fF, slow |
+| clamp_leakage | stretch | <= 100 nA | 380.9 nA (missed) | 2543 nA (missed) | 88.6 nA (11.4) | missed at tt and slow, 25 x the limit at slow |
+| detector_tau (res_typ, cap_typ, 27 C) | check | 90 to 110 ns | 99.37 ns | - | - | 9.37 ns to the band's lower edge |
+| sweep_finger_sharing | check | <= 0.2 | 0.0465 | 0.0625 | 0.0336 | 0.1375, slow |
+| sweep_sharing_mc (8 seeds) | check | <= 0.2 | 0.0543 | - | - | 0.1457, tt |
+| router_equal_resistance | check | spread <= 5 %, estimate within 10 % | worst spread 1.42 %, worst estimate +3.10 % | | | met |
+| extraction_r_tools_agree | check | factor 2 | worst ratio 0.828 (VDD at the detector rppd's head: klayout.pex 7.675 ohm, Magic 9.274 ohm) | | | met |
+
+Every HBM run read its tester at +/-1000.0 V at t = 0, and the tt runs with ten times tighter settings agreed to 9.9e-6 (PS) and 7.0e-6 (NS) relative (the bench's limit 0.02). `rows/signoff.json`: DRC 0 (main, extra and antenna rules), LVS match, laid out whole, signoff_extraction, Magic's R on the layout as drawn, the two tools' R, common-centroid placement, the GDS and SPICE views, router_equal_resistance: all met. `rows/faults.json`: the 14 planted-fault rows caught. `check.json`: exit 0, no error, 31 rows met, 20 release-blocking rows, all of them rows not built yet (the LNA client's six rows, four views, signoff_post_layout, the two sweeps, the three pad-form rows, three planted faults and ci_runtime); clamp_leakage printed as a missed stretch row. The clamp devices' own leakage is 378.6 / 2510 / 84.8 nA, above what the kit notes' per-um figures give for 1600 um (104 / 736 / 22 nA, section "ESD behaviour seen in simulation"); the cause was not investigated.
 
 ## 7. Not done or not modelled
 
-- **No snapback.** The MOS models hold no snapback or breakdown. Figures above 5 to 6 V are outside what they represent (kit notes, "ESD behaviour").
-- **Typical wiring R only.** The extraction has no wiring-R corners (typical ITF only). The slow rows therefore use 27 C wiring R. The effect of the 1.37 factor is estimated in section 2 and simulated on copies of the final run's slow PS and NS decks only (4.758 V and 3.376 V). It is not part of the flow. The factor is for temperature alone; process spread of the wiring R is not included.
-- **Folded ballast as one device.** LVS writes each finger's two ballast segments as one rppd with m=2, so the post-layout netlist has one route R from the VDD pin to that device and one 0.070 ohm resistor from the ballast to the clamp device. The two segments are simulated as equal and in parallel; a different route to each segment (the second one's drain terminal reaches the drain bus by Metal1 bars) is not modelled, and whether those bars are in the 0.070 ohm was not traced.
-- **Area share under half.** The leaf cells fill 39.3 % of the bounding box (final run, commit 2e2628a); the target of at least half is not met. The detector's 10 pF MIM cell alone is 8 751 um2, taller than the row, and the rails and tracks under the row and the pad's clearance column hold no leaf cell (section 6). No other floor plan (for example the detector beside the pad or under the PAD bus, or the channel tracks under the cells) was computed for this document.
-- **Star model of route R.** Route R is one resistor per pin to each terminal, and the m=3 ESD devices are lumped. Current sharing between individual stripes, and rail-to-rail current paths, are not modelled.
-- **Early VDD peak.** At slow the flow's `vdd_vmax` (1.012 V) is an early peak at 0.77 ns, before the clamp is on, not the VDD at the PAD peak (0.987 V). The beb5c98 deck has it too (1.017 V at 0.76 ns); its cause was not traced. It does not set the PAD peak, and it is far below the 5.0 V limit.
-- **HBM source.** The HBM figures come from the stated HBM source of the benches, not from silicon. Only 1 kV was run, in the PS and NS modes.
-- **Not run on this layout:**
-  - 2 kV HBM;
-  - the TLP-like edge;
-  - the RF-swing check (run only in the schematic study);
-  - Monte Carlo.
-- **ESD diode models.** These have no process corners; only their temperature changes between corners.
-
-## 8. Equal path resistance (commit aa93d01)
-
-The router now gives every finger the same path R to the pad and to its rail (row router_equal_resistance; the issue "Equal path resistance, proven by an independent extraction; clamp current sharing with fixed-seed Monte Carlo; gates that judge the cause" sets its limits: at most 5 % spread per class, the router's estimate within 10 %). Sections 1 to 7 describe the 2e2628a run and are left as they were; this section gives what changed and the figures of `make DESIGN=lna_input` on commit aa93d01 (the CI run on a fresh clone, tt, slow and fast as in section 6).
-
-What changed in the layout:
-
-- **Pins.** VDD and VSS are the Metal5 rails along their whole length (`Metal5.pin`); the chip's supply rails run over them. Each clamp finger and each diode finger of a kind has the same straps, so its path to its rail is its own straps. PAD is the pad's TopMetal2.
-- **PAD feed.** The TopMetal2 bus along the row, which gave the diode finger nearest the pad 0.26 ohm less than the farthest one (2.72 against 2.98 ohm to the stripe's contacts, 9.6 %; the path extraction run from a scratch folder on the layout of commit e2f3532 with the pin shapes added), is replaced by one TopMetal2 lane per diode finger from the pad's edge, sized by the router: the nearest finger's lane lowest and narrowest (2.14 um, with one row of TopVia2 taken from its plates), the farthest one 4 um wide (`pad_bus_um`). Each stripe has a TopMetal1 plate with 2 x 2 TopVia2 and a 2 um TopMetal2 drop; the finger's two drops meet in a bar and a stub up to the lane, so both stripes of a finger see the same lane.
-- **No pad tab.** The lanes start at the pad's edge.
-
-Attempts for the PAD feed, each compiled from the working tree before commit aa93d01 in a scratch folder and its PAD node's C taken by Magic the way the extraction stage does (the flattened GDS without the ESD stripes); the R is the router's estimate from the pad's edge to a stripe's Metal2:
-
-| PAD feed | PAD wiring C (Magic) | path R, pad edge to stripe Metal2 |
-|---|---|---|
-| the bus of commit e2f3532 (one 6 um TopMetal2 bus along the row) | 74.5 fF | no estimate (the extraction: 2.72 to 2.98 ohm to the contacts, 9.6 % spread) |
-| a lane per finger, the farthest lowest; TopMetal1 drops under the lanes, 3 x 3 TopVia2 landing, lanes up to 6 um | 90.4 fF | 2.31 ohm |
-| a lane per finger, the nearest lowest; all TopMetal2 above the plates, 3.86 um drops, lanes up to 6 um | 83.2 fF | 2.36 ohm |
-| the same, lanes above the diode fingers' top edge | 89.5 fF | 2.47 ohm |
-| the same, 2 um drops, 2 x 2 TopVia2, lanes up to 6 um | 81.9 fF | 2.50 ohm |
-| the same, lanes up to 4 um (chosen) | 78.5 fF | 2.68 ohm |
-| the same, lanes up to 3 um | 77.5 fF | 3.24 ohm |
-| one column of TopVia2 and 2 um drops, lanes up to 6 um | 75.3 fF | 3.00 ohm |
-
-The chosen feed costs 4.0 fF of PAD C against the e2f3532 bus (78.5 against 74.5 fF; in the aa93d01 run 78.5 fF, 57.9 fF to VSS plus 20.6 fF to VDD). Its stripe path to the contacts is 3.00 to 3.01 ohm, about the bus's farthest one (2.98 ohm). The lanes' C is mostly their edges and their run over the row: their widths change it less than their number.
-
-Figures of the aa93d01 run:
-
-| row | tt | slow | fast | 2e2628a run (tt / slow / fast) |
-|---|---|---|---|---|
-| hbm_gate_peak_ps (<= 5.0 V) | 4.173 V | 4.196 V | 4.173 V | 4.363 / 4.380 / 4.365 V |
-| hbm_gate_peak_ns (<= 5.0 V) | 3.009 V | 2.946 V | 3.048 V | 3.108 / 3.045 / 3.147 V |
-| cesd (<= 250 fF) | 234.3 fF | 244.0 fF | 225.3 fF | 230.3 / 240.0 / 221.3 fF |
-| ramp_clamp_peak (<= 2 mA) | 104 uA | 237 uA | 57 uA | the same |
-| sweep_finger_sharing (<= 0.2) | 0.00021 | 0.00020 | 0.00023 | clamp fingers within about 10 % (section 1) |
-| sweep_sharing_mc (<= 0.2, 8 seeds) | 0.0085 (seed 6) | - | - | not run |
-
-C_ESD at slow keeps 6.0 fF of margin (10.0 fF in the 2e2628a run). PS fell by 0.18 to 0.19 V: the clamp fingers no longer differ in route R (their VSS paths were 0.49 to 0.86 ohm in the 2e2628a run's star; every finger now has 0.273 ohm from the rail to its sources and 0.403 ohm to its ballast head), and the post-layout netlist gives each finger and each ESD stripe its own path instead of a star from the pin text at the row's centre. The PS run with the wiring R x 1.37 (section 2) was not repeated on this layout.
-
-Router row, from the extraction report (`extract/report.json`, `paths`): per class the spread of the paths to the device's contacts and to the router's ports, and the router's estimate against the extraction:
-
-| class | path to the contacts (ohm) | spread | router's estimate, worst |
-|---|---|---|---|
-| PAD@up | 3.000 to 3.010 | 0.30 % | -0.4 % |
-| PAD@down | 2.999 to 3.008 | 0.30 % | -0.4 % |
-| VDD@up | 0.753 | 0.00 % | +3.1 % |
-| VSS@down | 0.963 | 0.00 % | +2.5 % |
-| VDD@clamp | 0.403 | 0.08 % | +1.2 % |
-| VSS@clamp | 0.273 to 0.274 | 0.28 % | +1.5 % |
-
-What this section does not cover: the planted router faults (one finger's strap narrowed, one per class) run on the spine in the tests (`tests/test_finger_paths.py`), not on this network; finger counts other than 3 and 4 were compiled and their router estimates compared (tests/test_router.py: 1 x 1, 2 x 16, 16 x 2 and 16 x 64 diode x clamp fingers), and a 16 x 2 array was run through the kit's DRC and LVS once from a scratch folder (see the closing lines of this section), but none of them was extracted.
-
-The 16 x 2 array (16 diode and 2 clamp fingers, the lna_input design file with the counts changed) was compiled by the final code of this change and run through the kit's DRC (main, extra and antenna rules: 0 violations) and LVS (match) from a scratch folder. A version of the router before it drew one lane 35.7 um wide there and broke Slt.c.TM2 (TopMetal2 wider than 30 um needs slits); the lanes are now held to the kit's Slt.c. Earlier still, the lanes' stub into the pad beyond its edge broke Pad.fR_TM2 (the TopMetal2 exit length); the lanes beyond the pad's edge now start from a header at least that long.
-
+- **No snapback.** The MOS models hold no snapback or breakdown; figures above 5 to 6 V are outside what they represent (kit notes, "ESD behaviour seen in simulation").
+- **ESD diode models.** No process corners or statistics: only their temperature changes between corners, and the Monte Carlo does not vary them (kit notes, "Models").
+- **HBM source.** Figures come from the benches' stated source. Only 1 kV was run, in PS and NS. Not run on this layout: 2 kV HBM, the TLP-like edge, the RF-swing check of the inverter pull-down (run only in the schematic study).
+- **Header equalisation.** The PAD feed's stubs and bars are at the kit's TopMetal2 minimum, so the planner can raise the centre finger's path only by whole TopVia2 cuts (each cut a step of R, and PAD R added to the whole net: 1.221 to 1.242 ohm at slow from c4 to the final run); what a step leaves stays in the spread (1.24 %). A longer row, or a header lower than 10 um, has more header R to take up. The 6 um header (c7, on the planner of bd5a222, which took no TopVia2 cuts) gave 1.96 fF less PAD wiring C at slow than c4 and 0.006 V more PS, but its PAD paths spread 8.85 % to the devices' contacts (the router row's 5 % missed; its extraction log); it was not taken for the committed file.
+- **Poly contacts.** The MOS gates' poly contacts, and the rppd heads' contacts, take the stack's diffusion-contact R (SG13G2 Process Specification Rev. 1.2, section 2.14: 8 / 17 / 22 ohm per contact, min / target / max) in the R networks, not the poly-contact row of the same section (8 / 15 / 20 ohm).
+- **rppd head contacts.** Counted in the extraction, with the model's `postsim=1` taking the contacts' share (rqrc / w) out of its head R; the contacts' R in the network is the diffusion-contact figure above, not the model's rqrc.
+- **Folded ballast as one device.** LVS writes each finger's two ballast segments as one rppd with m=2; the network reduces onto one port per terminal, so the two segments are simulated as equal and in parallel.
+- **Magic and the ESD diodes.** Magic does not recognise the ESD diodes, so the PAD routes and the diode rings' routes come from klayout.pex alone (the tools' comparison lists them as "only in klayout.pex, not judged"); Magic's extresist reads a copy of the .ext with a substrate token on the antenna diode's record (the extraction report's note).
+- **Area share under half.** The leaf cells fill 37.0 % of the bounding box (18 631 of 50 366 um2; 388.39 x 129.68 um), against 39.5 % for the 8f364e1 layout (b0); the pad above the row raised the box's top from 73.08 to 95.68 um. The target of at least half is not met; no other floor plan was computed for this document.
