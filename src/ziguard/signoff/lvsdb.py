@@ -193,19 +193,13 @@ class LvsDb:
         cell, placed by the device's and the abstract's transformations. Where
         one part's shapes on a layer hold several terminals (a MOS's source and
         drain diffusion), the port finder keeps only the net's own contacts."""
-        ly = self.l2n.internal_layout()
         out = []
-        for net in self.circuit.each_net():
-            for tr in net.each_terminal():
-                d = tr.device()
-                shapes = {li: r.dup() for li, r in self.l2n.shapes_of_terminal(tr).items()}
-                for ca in d.each_combined_abstract():
-                    cell = ly.cell(ca.device_abstract.cell_index())
-                    t = db.ICplxTrans(d.trans * ca.trans, ly.dbu)
-                    for li in list(shapes):
-                        shapes[li].insert(db.Region(cell.begin_shapes_rec(li)).transformed(t))
-                out.append((d.expanded_name(), d.device_class().name, tr.terminal_def().name,
-                            net.expanded_name(), shapes))
+        for dname, cls, tname, net, parts in self.terminal_parts():
+            shapes = {li: r.dup() for li, r in parts[0][1].items()}
+            for _box, more in parts[1:]:
+                for li, r in more.items():
+                    shapes[li].insert(r)
+            out.append((dname, cls, tname, net, shapes))
         return out
 
 
