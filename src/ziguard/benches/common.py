@@ -25,7 +25,7 @@ import yaml
 from .. import corners as _corners
 from ..corners import Corner, CornerError, ExtractionCorner
 from ..kit import Kit, get_kit
-from ..signoff.postlayout import FEEDS, HEADER, HEADER_KEYS, PostLayoutError, read_header
+from ..signoff.postlayout import FEEDS, HEADER, PostLayoutError, read_header
 
 PORTS = ("PAD", "T", "VDD", "VSS")
 TAG = "ZGMEAS"

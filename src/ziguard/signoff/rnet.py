@@ -6,14 +6,12 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 from scipy import sparse
 from scipy.sparse.linalg import spsolve
 
-from ..kit import Kit
 from ..stack import METALS, VIAS, Stack
 from .lvsdb import BULK_TERMINALS, PART_MARGIN, ExtractError, LvsDb, pin_tiles
 

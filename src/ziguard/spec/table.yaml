@@ -332,7 +332,7 @@ rows:
     bench: ziguard.signoff.summary
     built: true
     conditions: {spread_max: 0.05, estimate_within: 0.10}
-    notes: "The specification states no tolerance for 'the same'; an issue sets both, and each is quoted here: condition spread_max, set by the issue \"Equal path resistance, proven by an independent extraction; clamp current sharing with fixed-seed Monte Carlo; gates that judge the cause\": \"(largest - smallest) / smallest path R at most 5 %\"; condition estimate_within, set by the issue \"Equal path resistance, proven by an independent extraction; clamp current sharing with fixed-seed Monte Carlo; gates that judge the cause\": \"the router's estimate within 10 % of the extraction\". Classes of finger terminal: the up- and down-diodes' stripes from the pad, their base rings from their rail, the clamp fingers' ballast heads (ballast excluded) and sources from their rail. Path: the effective R from the pin (the pad; the VDD and VSS rails along their length) to one finger, the others open, by klayout.pex RNetExtractor on the layout. Met when, in every class, both the paths to the device terminals and the paths to the router's ports keep the spread, and every estimate of the router's is within its 10 %."
+    notes: "The specification states no tolerance for 'the same'; an issue sets both, and each is quoted here: condition spread_max, set by the issue \"Equal path resistance, proven by an independent extraction; clamp current sharing with fixed-seed Monte Carlo; gates that judge the cause\": \"(largest - smallest) / smallest path R at most 5 %\"; condition estimate_within, set by the issue \"Equal path resistance, proven by an independent extraction; clamp current sharing with fixed-seed Monte Carlo; gates that judge the cause\": \"the router's estimate within 10 % of the extraction\". Classes of finger terminal: the up- and down-diodes' stripes from the pad, their base rings from their rail, the clamp fingers' ballast heads (ballast excluded) and sources from their rail. Path: the effective R from the pad's pin, or from the VDD or VSS rail's whole Metal5 box (the same path to the rail; the rail's own R, from the pins at its ends, is in the post-layout netlist), to one finger, the others open, by klayout.pex RNetExtractor on the layout. Met when, in every class, both the paths to the device terminals and the paths to the router's ports keep the spread, and every estimate of the router's is within its 10 %."
 
   # ---- Views (opening paragraph)
   - id: view_gds

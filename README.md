@@ -130,7 +130,7 @@ Each stage reads only the files the stage before it wrote under `build/<name>/`.
 | kit DRC | `ziguard.signoff.drc` | `drc/report.json` |
 | own layout rules | `ziguard.signoff.own_rules` | `own_rules/report.json`: ZG.esd_stripe_area (each ESD stripe's width and length exactly the model's, the cell named), ZG.guard_ring_closed (every device inside a closed ring; every ring a leaf declares whole on Activ, its implant, Metal1 and its contact row, a gap of one grid step named by ring, leaf and layer), ZG.pad_clear |
 | kit LVS and port order | `ziguard.signoff.lvs` | `lvs/report.json` |
-| extraction | `ziguard.signoff.extract` | `extract/report.json` and `extract/<name>.<corner>.post.spice` for tt, slow and fast, and `extract/<name>.tt.one_end.post.spice`. Per corner: Magic C at its extraction corner's style on the layout as drawn (`ziguard.signoff.magic`), the PAD net's wiring C apart from the ESD diodes' junction C at the corner's temperature (`ziguard.signoff.junction`), every net's R network by klayout.pex RNetExtractor at the corner's stack, contact R included, reduced onto its pin shapes and device terminals (`ziguard.signoff.rnet`), each terminal's route R from its net's pin shapes and each rail's R from end pin to end pin. Magic extresist once, on the layout as drawn (its end recorded; where it crashes, a copy without Recog.diode gives figures for the comparison only), its R taken from the pin shapes too; the two tools' figures compared (`ziguard.signoff.crosscheck`); each finger's path R per class (`ziguard.signoff.paths`). Each netlist's first line names its corner, extraction corner, Magic style, R column, wiring temperature and feed (`both`: each net's pin shapes all join its port; `one_end`: only the first, a sensitivity) |
+| extraction | `ziguard.signoff.extract` | `extract/report.json` and `extract/<name>.<corner>.post.spice` for tt, slow and fast, and `extract/<name>.tt.one_end.post.spice`. Per corner: Magic C at its extraction corner's style on the layout as drawn (`ziguard.signoff.magic`), the PAD net's wiring C apart from the ESD diodes' junction C at the corner's temperature (`ziguard.signoff.junction`), every net's R network by klayout.pex RNetExtractor at the corner's stack, contact R included, reduced onto its pin shapes and device terminals (`ziguard.signoff.rnet`), each terminal's route R from its net's pin shapes and each rail's R from end pin to end pin. Magic extresist once, on the layout as drawn (its end recorded; extresist reads a copy of Magic's .ext whose antenna-diode records carry the substrate token its reader expects, since the record as written crashed it; where it still crashes, a copy of the layout without Recog.diode gives figures for the comparison only), its R taken from the pin shapes too; the two tools' figures compared (`ziguard.signoff.crosscheck`); each finger's path R per class (`ziguard.signoff.paths`). Each netlist's first line names its corner, extraction corner, Magic style, R column, wiring temperature and feed (`both`: each net's pin shapes all join its port; `one_end`: only the first, a sensitivity) |
 | benches | `ziguard.benches` (`python3 -m ziguard.benches build/<name>/extract ...`) | `bench/<bench>.json`, each corner run on its own post-layout netlist, whose header must name that corner and its pair in corners.yaml (else the bench fails), recorded per corner under `netlists`: C_ESD, HBM PS and NS (tester charge at t = 0 checked, one corner per mode repeated ten times tighter, per-finger peak currents), supply ramp (whole clamp circuit), leakage, the detector's tau from the SPICE view, and the clamp fingers' current sharing under HBM PS with its fixed-seed Monte Carlo of device mismatch (8 samples in the short form, 64 in the full) and, printed only, its figure with the supply joined at one end of each rail (the tt one-end netlist). Every stimulus (1 kV, 100 pF, 1.5 kOhm, the 0 to 1.2 V ramp in 1 us, 2.44 GHz) is read from the specification's table and written into the bench's JSON |
 | sign-off rows | `ziguard.signoff.summary` | `rows/signoff.json`: signoff_extraction (every corner on its own extraction corner, Magic C at its style, its netlist's header), extraction_magic_r_as_drawn (Magic's R run on the layout as drawn ended ok: unmet while it crashes), extraction_r_tools_agree (the two tools' R within the table's factor), router_equal_resistance (limits read from the table) among them |
 | planted faults | `ziguard.signoff.faults` | `rows/faults.json`: LVS must fail W/L and diode-area copies just past the deck's tolerance, swapped ports, a dropped pin, a mis-sized clamp, a short and an open; the kit's DRC a spacing cut; ZG.guard_ring_closed a deleted guard-ring segment; ZG.pad_clear a PAD strap drawn over a clamp finger; ZG.esd_stripe_area sixteen stripes one grid step off (both forms, each edge, out and in); ZG.guard_ring_closed thirty-six ring gaps (one grid step and 2 um, Activ and Metal1, every ring role); and the fixed cases of `tests/cases/survivors.yaml` (the survivors of a random draw of planted faults, rebuilt on the current layout), each a row `fault_<name>`. Each case records the cause its gate gave (`cause`) and counts as caught only for the causes that fit the fault (`expect_cause`: a device parameter, device, net, pin or port-order mismatch in LVS, the rule planted in DRC, the ring or finger in our own rules); a crash, a time-out or an unreadable report is undecided and fails the stage |
